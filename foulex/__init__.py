@@ -1,0 +1,1 @@
+"""Foulex design and measurement code."""
