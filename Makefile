@@ -1,0 +1,37 @@
+# Foulex build
+
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all logic variants tables synthesis test signoff clean
+
+all: logic variants
+
+logic: build/spice/fx_ctrl.sp
+
+build/logic/fx_ctrl.json: rtl/fx_ctrl.sv rtl/fx_ctrl.ys
+	mkdir -p build/logic
+	yosys -q -s rtl/fx_ctrl.ys
+
+build/spice/fx_ctrl.sp: build/logic/fx_ctrl.json foulex/gates.py
+	$(PYTHON) -m foulex.gates $< $@
+
+variants: build/spice/fx_slice_nobranch.sp
+
+build/spice/fx_slice_nobranch.sp: spice/fx_slice.sp foulex/variants.py
+	$(PYTHON) -m foulex.variants $< $@
+
+tables:
+	$(PYTHON) -m foulex.tables build/tables
+
+synthesis:
+	$(PYTHON) -m foulex.synthesis > doc/synthesis.md
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/foulex.toml
+
+clean:
+	rm -rf build

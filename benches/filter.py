@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Trimmed filter benches"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from foulex import kit, measure, trim  # noqa: E402
+
+OUTPUTS = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+
+
+def deck(folder, slice_file):
+    """Write the bench deck around the corner's header and cells."""
+    lines = [
+        "Foulex filter bench",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'build/spice/fx_ctrl.sp'}",
+        f".include {slice_file}",
+        f".include {ROOT / 'spice/foulex.sp'}",
+        f".include {ROOT / 'benches/fixture.sp'}",
+        ".end",
+    ]
+    path = Path(folder) / "filter.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def gain_at(session, frequency, sign, name):
+    """I and Q differential phasors for a quadrature source at one frequency."""
+    session.set_params(sgn=sign)
+    _, *vectors = session.ac(frequency, frequency, 1, OUTPUTS, name)
+    out_i, out_q = trim.differential(vectors)
+    return out_i[0], out_q[0]
+
+
+def range_bench(session, range_name):
+    code, results = trim.search(session, range_name)
+    low, high, ripple = results[code]
+    say("code", code)
+    say("ripple_db", ripple)
+    say("edge_low_pct", low)
+    say("edge_high_pct", high)
+
+
+def image_bench(session):
+    trim.search(session, "wide")
+    i_pos, q_pos = gain_at(session, 13e6, 1, "image_pos")
+    i_neg, q_neg = gain_at(session, 13e6, -1, "image_neg")
+    say("irr_db", measure.image_rejection_db(abs(i_pos), abs(i_neg), abs(q_pos), abs(q_neg)))
+
+
+def noise_contributions(text):
+    """Output noise densities by device from a printed noise1 plot, whole devices only."""
+    found = {name: float(value) for name, value in re.findall(r"(?m)^onoise_(\S+) = (\S+)$", text)}
+    if "spectrum" not in found:
+        raise RuntimeError("the noise run printed no onoise_spectrum")
+    return {name: value for name, value in found.items()
+            if not any(name.startswith(other + "_") for other in found if other != name)}
+
+
+def noise_bench(session):
+    trim.search(session, "wide")
+    out_i, _ = gain_at(session, 13e6, 1, "noise_gain")
+    output = session.command("noise v(outip,outin) vip1 lin 1 13meg 13meg 1\nsetplot noise1\nprint all")
+    densities = noise_contributions(output)
+    total = densities.pop("spectrum")
+    say("vin_nv", 1e9 * measure.noise_per_channel(total, abs(out_i)))
+    for name, value in sorted(densities.items(), key=lambda item: -item[1])[:8]:
+        print(f"contributor {name}: {1e9 * value:.3g} nV/rtHz at the output")
+
+
+def transient(session, stop, name):
+    path = Path(session.folder) / f"{name}.txt"
+    session.command(f"tran 0.1n {stop} 0 0.25n\nwrdata {path.name} v(outip,outin) v(outqp,outqn)")
+    return measure.read_wrdata(path, 2)
+
+
+def im3_bench(session):
+    trim.search(session, "wide")
+    out_1, _ = gain_at(session, 12e6, 1, "im3_gain1")
+    out_2, _ = gain_at(session, 14e6, 1, "im3_gain2")
+    # scale each tone to 400 mVppd differential at the output
+    session.set_params(sgn=1, amp1=0.2 / abs(out_1), freq1="12meg", amp2=0.2 / abs(out_2), freq2="14meg")
+    time, out_i, _ = transient(session, "1.6u", "im3_tran")
+    say("im3_dbc", measure.im3_dbc(time, out_i, 12e6, 14e6, 0.6e-6, 1.6e-6))
+
+
+def function_bench(session):
+    trim.search(session, "wide")
+    session.set_params(sgn=1, amp1=0.2 / 2, freq1="13meg", amp2=0)
+    time, out_i, out_q = transient(session, "1.5u", "function_tran")
+    start = 1.5e-6 - 10 / 13e6
+    say("gain_db", 20 * math.log10(measure.tone_amplitude(time, out_i, 13e6, start, 1.5e-6) / 0.1))
+    say("gain_q_db", 20 * math.log10(measure.tone_amplitude(time, out_q, 13e6, start, 1.5e-6) / 0.1))
+
+
+def main():
+    bench = sys.argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    slice_file = ROOT / ("build/spice/fx_slice_nobranch.sp" if bench == "no_branch" else "spice/fx_slice.sp")
+    print(f"{bench}: corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
+    session = trim.Session(deck(folder, slice_file), folder)
+    try:
+        {
+            "wide": lambda: range_bench(session, "wide"),
+            "no_branch": lambda: range_bench(session, "wide"),
+            "narrow": lambda: range_bench(session, "narrow"),
+            "image": lambda: image_bench(session),
+            "noise": lambda: noise_bench(session),
+            "im3": lambda: im3_bench(session),
+            "function": lambda: function_bench(session),
+        }[bench]()
+    finally:
+        session.close()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,119 @@
+"""Trim search in one ngspice session"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from foulex import measure
+
+SENTINEL = "@@foulex-done@@"
+
+# Nominal passbands and sweeps of the two ranges
+RANGES = {
+    "wide": dict(bit=0, low=4.7e6, high=21.3e6, sweep=(1.0e6, 40.0e6, 781)),
+    "narrow": dict(bit=1, low=1.175e6, high=5.325e6, sweep=(0.25e6, 10.0e6, 781)),
+}
+RIPPLE_DESIGN_DB = 0.6
+POINTS = 201
+
+
+class Session:
+    """One ngspice process in pipe mode, so that a mismatch sample keeps its draw across resets."""
+
+    def __init__(self, deck, folder):
+        self.folder = Path(folder)
+        self.log = open(self.folder / "session.log", "w")
+        env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, env=env, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("echo loaded")
+
+    def command(self, text):
+        """Send commands and return what ngspice printed; raise on any error line."""
+        self.process.stdin.write(f"{text}\necho {SENTINEL}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == SENTINEL:
+                break
+            lines.append(line)
+        else:
+            raise RuntimeError(f"ngspice ended during: {text.splitlines()[0]}")
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        bad = [line for line in lines if _is_error(line)]
+        if bad:
+            raise RuntimeError(f"ngspice: {bad[0].strip()} (during: {text.splitlines()[0]})")
+        return output
+
+    def set_params(self, **values):
+        """Change deck parameters and re-read the circuit."""
+        self.command("\n".join(f"alterparam {name}={value}" for name, value in values.items()) + "\nreset")
+
+    def ac(self, start, stop, points, vectors, name):
+        """Run a linear AC sweep and return the frequency and one complex array per vector."""
+        path = self.folder / f"{name}.txt"
+        if path.exists():
+            path.unlink()
+        self.command(f"ac lin {points} {start} {stop}\nwrdata {path.name} {' '.join(vectors)}")
+        return measure.read_wrdata(path, len(vectors), complex_values=True, rows=points)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+
+def _is_error(line):
+    text = line.strip().lower()
+    return (text.startswith(("error", "fatal")) or "timestep too small" in text
+            or "simulation(s) aborted" in text or "no such command" in text)
+
+
+def code_bits(code):
+    return {f"c{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def differential(vectors):
+    """I and Q differential outputs from the four output phasors."""
+    outip, outin, outqp, outqn = vectors
+    return outip - outin, outqp - outqn
+
+
+def response(session, range_name, code, name):
+    """Ripple-window and edge-sweep responses of one code, I and Q in dB."""
+    band = RANGES[range_name]
+    session.set_params(rng=band["bit"], sgn=1, **code_bits(code))
+    outputs = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+    freq_band, *band_vectors = session.ac(band["low"], band["high"], POINTS, outputs, f"{name}_band")
+    freq_edge, *edge_vectors = session.ac(*band["sweep"], outputs, f"{name}_edge")
+    return freq_band, differential(band_vectors), freq_edge, differential(edge_vectors)
+
+
+def figures(range_name, freq_band, band_iq, freq_edge, edge_iq):
+    """Ripple and edge errors, the worse of I and Q."""
+    band = RANGES[range_name]
+    ripple = max(measure.ripple_db(freq_band, measure.gain_db(out), band["low"], band["high"]) for out in band_iq)
+    edges = [measure.band_edges(freq_edge, measure.gain_db(out), RIPPLE_DESIGN_DB, band["low"], band["high"])
+             for out in edge_iq]
+    low = max((pair[0] for pair in edges), key=abs)
+    high = max((pair[1] for pair in edges), key=abs)
+    return low, high, ripple
+
+
+def search(session, range_name, report=print):
+    """Try all sixteen codes and choose one by the trim rule; leave the session at that code."""
+    results = {}
+    for code in range(16):
+        low, high, ripple = figures(range_name, *response(session, range_name, code, f"trim_{range_name}_{code}"))
+        results[code] = (low, high, ripple)
+        report(f"trim {range_name} code {code:2d}: edges {low:+6.2f} % {high:+6.2f} %, ripple {ripple:5.2f} dB")
+    code, inside = measure.choose_code(results)
+    report(f"trim {range_name}: code {code}" + ("" if inside else " (no code has both edges within 5 %)"))
+    session.set_params(rng=RANGES[range_name]["bit"], sgn=1, **code_bits(code))
+    return code, results
