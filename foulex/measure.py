@@ -1,0 +1,289 @@
+"""Filter figures from simulation results"""
+
+from collections.abc import Mapping
+
+import numpy as np
+
+EDGE_WINDOW_PCT = 5.0
+SUPPLY_TOLERANCE = 0.05
+
+
+def _finite(name, *arrays):
+    out = [np.asarray(array) for array in arrays]
+    for array in out:
+        if array.size == 0:
+            raise ValueError(f"{name}: empty input")
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name}: input holds nan or inf")
+    return out
+
+
+def _sweep(name, freq, values):
+    freq, values = _finite(name, freq, values)
+    if freq.shape != values.shape:
+        raise ValueError(f"{name}: {freq.size} frequencies for {values.size} values")
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError(f"{name}: frequencies must rise")
+    return freq.astype(float), values
+
+
+def gain_db(phasors, source=1.0):
+    """Gain in dB of output phasors for a source of the given amplitude."""
+    (phasors,) = _finite("gain_db", phasors)
+    magnitude = np.abs(phasors) / abs(source)
+    if np.any(magnitude == 0):
+        raise ValueError("gain_db: zero output")
+    return 20 * np.log10(magnitude)
+
+
+def ripple_db(freq, gain, low=4.7e6, high=21.3e6):
+    """Peak-to-peak gain in dB over [low, high]."""
+    freq, gain = _sweep("ripple_db", freq, gain)
+    slack = 1e-9 * high
+    if freq[0] > low + slack or freq[-1] < high - slack:
+        raise ValueError(f"ripple_db: sweep {freq[0]:g} to {freq[-1]:g} Hz misses {low:g} to {high:g} Hz")
+    inside = gain[(freq >= low - slack) & (freq <= high + slack)]
+    if inside.size < 3:
+        raise ValueError("ripple_db: fewer than 3 points in the window")
+    return float(inside.max() - inside.min())
+
+
+def _crossing(freq, gain, threshold, indices):
+    previous = indices[0]
+    if gain[previous] >= threshold:
+        raise ValueError("band_edges: sweep starts inside the passband")
+    for index in indices[1:]:
+        if gain[index] >= threshold:
+            fraction = (threshold - gain[previous]) / (gain[index] - gain[previous])
+            return freq[previous] + fraction * (freq[index] - freq[previous])
+        previous = index
+    raise ValueError("band_edges: gain never reaches the edge threshold")
+
+
+def band_edges(freq, gain, ripple_design_db, low_nominal, high_nominal):
+    """Edge errors in percent of nominal (low, high), positive when an edge sits above nominal.
+
+    Each edge is searched from its own stopband toward the centre, so a dip inside
+    the passband is never taken for an edge. The sweep must start and end in the stopband.
+    """
+    freq, gain = _sweep("band_edges", freq, gain)
+    passband = (freq >= low_nominal) & (freq <= high_nominal)
+    if not np.any(passband):
+        raise ValueError("band_edges: no point in the nominal passband")
+    threshold = gain[passband].max() - ripple_design_db
+
+    # Search each side from the stopband
+    count = freq.size
+    low_edge = _crossing(freq, gain, threshold, list(range(count)))
+    high_edge = _crossing(freq, gain, threshold, list(range(count - 1, -1, -1)))
+    return (100 * (low_edge / low_nominal - 1), 100 * (high_edge / high_nominal - 1))
+
+
+def choose_code(results):
+    """Pick the trim code from {code: (edge_low_pct, edge_high_pct, ripple_db)}.
+
+    Returns (code, inside). Among codes with both edges within +-5 % the least
+    ripple wins. If none qualifies, the code with the smallest worse edge error
+    is returned with inside False, so the bench can still print its figures.
+    """
+    if not results:
+        raise ValueError("choose_code: no results")
+    for code, figures in results.items():
+        _finite(f"choose_code: code {code}", np.asarray(figures, dtype=float))
+
+    inside = [code for code, (low, high, _) in results.items()
+              if abs(low) <= EDGE_WINDOW_PCT and abs(high) <= EDGE_WINDOW_PCT]
+    if inside:
+        return min(inside, key=lambda code: (results[code][2], code)), True
+    worst_edge = {code: max(abs(low), abs(high)) for code, (low, high, _) in results.items()}
+    return min(worst_edge, key=lambda code: (worst_edge[code], code)), False
+
+
+def image_rejection_db(gain_i_pos, gain_i_neg, gain_q_pos, gain_q_neg):
+    """Gain at +f over gain at -f in dB, the I or Q figure nearer zero, with its sign.
+
+    Taking the figure nearer zero rather than the lower one keeps the result
+    exactly antisymmetric when I and Q are swapped. A tie goes to I.
+    """
+    values = _finite("image_rejection_db", gain_i_pos, gain_i_neg, gain_q_pos, gain_q_neg)
+    i_pos, i_neg, q_pos, q_neg = (float(np.abs(value)) for value in values)
+    if min(i_pos, i_neg, q_pos, q_neg) == 0:
+        raise ValueError("image_rejection_db: zero gain")
+    figure_i = 20 * np.log10(i_pos / i_neg)
+    figure_q = 20 * np.log10(q_pos / q_neg)
+    return float(figure_q if abs(figure_q) < abs(figure_i) else figure_i)
+
+
+def noise_per_channel(output_density, quadrature_gain):
+    """Per-channel input-referred noise density from the I output density and quadrature gain.
+
+    .noise at one output sums both channels' noise, while the quadrature gain
+    counts the signal of both, so the plain ratio reads sqrt(2) low.
+    """
+    density, gain = _finite("noise_per_channel", output_density, quadrature_gain)
+    if np.any(np.abs(gain) == 0):
+        raise ValueError("noise_per_channel: zero gain")
+    return np.sqrt(2) * np.abs(density) / np.abs(gain)
+
+
+def _uniform_window(name, time, value, start, stop, frequencies):
+    time, value = _finite(name, time, value)
+    if time.shape != value.shape:
+        raise ValueError(f"{name}: {time.size} times for {value.size} values")
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{name}: time runs backward")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"{name}: record {time[0]:g} to {time[-1]:g} s misses window {start:g} to {stop:g} s")
+
+    # Demand whole periods, because a rectangular window leaks otherwise
+    for frequency in frequencies:
+        cycles = frequency * (stop - start)
+        if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+            raise ValueError(f"{name}: window holds {cycles:.4f} periods of {frequency:g} Hz")
+
+    # Resample onto a uniform grid
+    count = max(4096, 4 * int(np.count_nonzero((time >= start) & (time <= stop))))
+    grid = start + (stop - start) * np.arange(count) / count
+    return grid, np.interp(grid, time, value)
+
+
+def _dft_amplitude(grid, samples, frequency):
+    phasor = np.sum(samples * np.exp(-2j * np.pi * frequency * grid))
+    return float(2 * np.abs(phasor) / grid.size)
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of one tone from a DFT over [start, stop] of a non-uniform transient."""
+    grid, samples = _uniform_window("tone_amplitude", time, value, start, stop, [frequency])
+    return _dft_amplitude(grid, samples, frequency)
+
+
+def im3_dbc(time, value, f1=12e6, f2=14e6, start=0.6e-6, stop=1.6e-6):
+    """Larger third-order product over the smaller tone, in dBc."""
+    products = [2 * f1 - f2, 2 * f2 - f1]
+    grid, samples = _uniform_window("im3_dbc", time, value, start, stop, [f1, f2] + products)
+    tone = min(_dft_amplitude(grid, samples, frequency) for frequency in (f1, f2))
+    product = max(_dft_amplitude(grid, samples, frequency) for frequency in products)
+    if tone == 0:
+        raise ValueError("im3_dbc: no tone")
+    if product == 0:
+        raise ValueError("im3_dbc: products exactly zero")
+    return float(20 * np.log10(product / tone))
+
+
+def tian_loop_gain(a, b, c, d):
+    """Loop gain T(f) from the two AC runs of a Tian probe.
+
+    The probe sits at a break x-y of the loop:
+        vprobe y x dc 0 ac {vac}    series voltage, v(y) = v(x) + vac
+        iprobe 0 x dc 0 ac {iac}    shunt current injected into x
+    Run 1 has vac=1, iac=0 and run 2 vac=0, iac=1. In each run the node voltage
+    v(x) and the probe current from x to y, -i(vprobe), are read:
+        a = v(x) and b = -i(vprobe) in run 1, c = v(x) and d = -i(vprobe) in run 2.
+    T is positive at low frequency for a loop with negative feedback, and the
+    result does not depend on which side of the break drives.
+    """
+    a, b, c, d = (np.asarray(value, dtype=complex) for value in _finite("tian_loop_gain", a, b, c, d))
+    cross = a * d - b * c
+    return (2 * cross - a + d) / (-2 * cross + a - d + 1)
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Phase margin at the unity crossing of |T|, the worst if |T| crosses 1 more than once."""
+    freq, loop_gain = _sweep("phase_margin_deg", freq, np.asarray(loop_gain, dtype=complex))
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise ValueError("phase_margin_deg: zero loop gain")
+    level = np.log(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    above = level >= 0
+
+    # Interpolate phase at each crossing on a log frequency axis
+    margins = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        fraction = level[index] / (level[index] - level[index + 1])
+        crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margin = (180.0 + crossing_phase) % 360.0
+        margins.append(margin - 360.0 if margin > 180.0 else margin)
+    if not margins:
+        raise ValueError("phase_margin_deg: |T| never crosses 1")
+    return float(min(margins))
+
+
+def smallest_margin(margins):
+    """Smallest of several phase margins, as (name, margin); a sequence is named by index."""
+    items = dict(margins) if isinstance(margins, Mapping) else dict(enumerate(margins))
+    if not items:
+        raise ValueError("smallest_margin: no margins")
+    for name, margin in items.items():
+        if margin is None or not np.isfinite(margin):
+            raise ValueError(f"smallest_margin: no figure for {name}")
+    name = min(items, key=lambda key: items[key])
+    return name, float(items[name])
+
+
+def _time_mean(time, value, begin):
+    grid = np.concatenate(([begin], time[time > begin]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (grid[-1] - grid[0]))
+
+
+def _rows(name, signals, count):
+    array = np.atleast_2d(np.asarray(signals, dtype=float))
+    if array.shape[1] != count:
+        raise ValueError(f"{name}: {array.shape[1]} samples for {count} time points")
+    return array
+
+
+def settling_time(time, outputs_cm, outputs_diff, supply_current, edge_time, vcm_target,
+                  enabled_supply_current, tolerance=0.020, final_window=1e-6, end_time=None):
+    """Start-up time from the EN edge, or None when there is no figure.
+
+    outputs_cm and outputs_diff are one array or a list of arrays on the time
+    axis. There is no figure if the outputs never stay in the band, if any final
+    common mode is more than tolerance from vcm_target, or if the final supply
+    current is more than 5 % from enabled_supply_current, because a filter that
+    never starts or latches at a rail would otherwise settle at once. An output
+    still outside the band within the final window also has no figure, since
+    its final value is not settled. Give end_time to reject a record that stops early.
+    """
+    (time,) = _finite("settling_time", time)
+    time = time.astype(float)
+    count = time.size
+    common = _rows("settling_time", outputs_cm, count)
+    differential = _rows("settling_time", outputs_diff, count)
+    current = _rows("settling_time", supply_current, count)[0]
+    _finite("settling_time", common, differential, current)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("settling_time: time runs backward")
+    if end_time is not None and time[-1] < end_time * (1 - 1e-9):
+        raise ValueError(f"settling_time: record ends at {time[-1]:g} s, before {end_time:g} s")
+    final_start = time[-1] - final_window
+    if final_start <= edge_time or time[0] > edge_time:
+        raise ValueError("settling_time: record too short for the edge and the final window")
+
+    # Reject a filter that never starts or sits at a rail
+    final_common = np.array([_time_mean(time, row, final_start) for row in common])
+    final_current = _time_mean(time, current, final_start)
+    if np.any(np.abs(final_common - vcm_target) > tolerance):
+        return None
+    if abs(final_current - enabled_supply_current) > SUPPLY_TOLERANCE * abs(enabled_supply_current):
+        return None
+
+    # Find the last excursion after the edge
+    deviation = np.vstack([np.abs(common - final_common[:, None]), np.abs(differential)])
+    after = time >= edge_time
+    outside = np.any(deviation > tolerance, axis=0) & after
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if time[last] >= final_start:
+        return None
+
+    # Interpolate the band entry of every signal that was outside at the last excursion
+    entry = time[last]
+    for row in deviation:
+        if row[last] > tolerance:
+            fraction = (row[last] - tolerance) / (row[last] - row[last + 1])
+            entry = max(entry, time[last] + fraction * (time[last + 1] - time[last]))
+    return float(max(entry, edge_time) - edge_time)

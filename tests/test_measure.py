@@ -1,0 +1,350 @@
+"""Tests of the filter measurements"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import optimize, signal
+
+from foulex import kit, measure
+from foulex.spicedata import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+
+RIPPLE_DESIGN = 0.6
+CENTER = 13e6
+BANDWIDTH = 8.3e6
+LOW, HIGH = 4.7e6, 21.3e6
+PEAK_DB = 6.0
+
+
+def chebyshev(freq, scale=1.0, center=CENTER):
+    """Ideal complex Chebyshev band-pass, its capacitance multiplied by scale."""
+    numerator, denominator = signal.cheby1(3, RIPPLE_DESIGN, 2 * np.pi * BANDWIDTH, analog=True)
+    shifted = 2 * np.pi * (np.asarray(freq) * scale - center)
+    _, response = signal.freqs(numerator, denominator, shifted)
+    return 10 ** (PEAK_DB / 20) * response
+
+
+def chebyshev_db(freq, scale=1.0, center=CENTER):
+    return measure.gain_db(chebyshev(freq, scale, center))
+
+
+def prototype_loss_db(x):
+    epsilon_squared = 10 ** (RIPPLE_DESIGN / 10) - 1
+    return 10 * np.log10(1 + epsilon_squared * (4 * x**3 - 3 * x) ** 2)
+
+
+def run_case(name, folder, replace=()):
+    deck = (CASES / name).read_text()
+    for old, new in replace:
+        assert old in deck
+        deck = deck.replace(old, new)
+    kit.run(deck, Path(folder).resolve())
+    return Path(folder)
+
+
+WINDOW = np.linspace(LOW, HIGH, 201)
+SWEEP = np.linspace(0.5e6, 60e6, 11901)
+
+
+# Gain
+def test_gain_db():
+    assert measure.gain_db(np.array([2.0, -1j])) == pytest.approx([6.0206, 0.0], abs=1e-4)
+    with pytest.raises(ValueError):
+        measure.gain_db(np.array([1.0, 0.0]))
+
+
+# Ripple and edges on an ideal Chebyshev
+def test_ripple_of_nominal_chebyshev():
+    assert measure.ripple_db(WINDOW, chebyshev_db(WINDOW)) == pytest.approx(RIPPLE_DESIGN, abs=1e-6)
+
+
+def test_ripple_of_shifted_chebyshev():
+    center = 13.5e6
+    expected = prototype_loss_db((LOW - center) / BANDWIDTH)
+    assert expected > 1.0
+    measured = measure.ripple_db(WINDOW, chebyshev_db(WINDOW, center=center))
+    assert measured == pytest.approx(expected, abs=1e-3)
+
+
+def test_ripple_needs_the_whole_window():
+    freq = np.linspace(5e6, HIGH, 201)
+    with pytest.raises(ValueError):
+        measure.ripple_db(freq, chebyshev_db(freq))
+
+
+def test_edges_of_nominal_chebyshev():
+    low, high = measure.band_edges(SWEEP, chebyshev_db(SWEEP), RIPPLE_DESIGN, LOW, HIGH)
+    assert low == pytest.approx(0.0, abs=0.02)
+    assert high == pytest.approx(0.0, abs=0.02)
+
+
+def test_edges_of_off_centre_chebyshev():
+    low, high = measure.band_edges(SWEEP, chebyshev_db(SWEEP, center=13.5e6), RIPPLE_DESIGN, LOW, HIGH)
+    assert low == pytest.approx(100 * (5.2 / 4.7 - 1), abs=0.02)
+    assert high == pytest.approx(100 * (21.8 / 21.3 - 1), abs=0.02)
+
+
+def test_edges_of_scaled_chebyshev():
+    low, high = measure.band_edges(SWEEP, chebyshev_db(SWEEP, scale=1.04), RIPPLE_DESIGN, LOW, HIGH)
+    assert low == pytest.approx(100 * (1 / 1.04 - 1), abs=0.02)
+    assert high == pytest.approx(100 * (1 / 1.04 - 1), abs=0.02)
+
+
+def test_edges_need_a_stopband():
+    with pytest.raises(ValueError):
+        measure.band_edges(WINDOW[10:-10], chebyshev_db(WINDOW[10:-10]), RIPPLE_DESIGN, LOW, HIGH)
+    with pytest.raises(ValueError):
+        measure.band_edges(SWEEP, np.full(SWEEP.size, 6.0), RIPPLE_DESIGN, LOW, HIGH)
+
+
+# Trim rule
+def trim_results(rc_factor):
+    results = {}
+    for code in range(16):
+        scale = rc_factor * (0.76 + 0.036 * code)
+        low, high = measure.band_edges(SWEEP, chebyshev_db(SWEEP, scale), RIPPLE_DESIGN, LOW, HIGH)
+        results[code] = (low, high, measure.ripple_db(WINDOW, chebyshev_db(WINDOW, scale)))
+    return results
+
+
+def test_trim_prefers_least_ripple():
+    # CODE 6 puts the band 1.5 % low and CODE 5 2.3 % high. The upper edge
+    # costs more ripple, so CODE 5 must win although CODE 6 is nearer nominal.
+    results = trim_results(1.040)
+    assert results[5][0] == pytest.approx(100 * (1 / (1.040 * 0.94) - 1), abs=0.05)
+    assert results[6][1] == pytest.approx(100 * (1 / (1.040 * 0.976) - 1), abs=0.05)
+    least_edge = min(results, key=lambda code: max(abs(results[code][0]), abs(results[code][1])))
+    assert least_edge == 6
+    assert results[5][2] < results[6][2]
+    assert measure.choose_code(results) == (5, True)
+
+
+def test_trim_outside_window():
+    assert measure.choose_code(trim_results(1.6)) == (0, False)
+    assert measure.choose_code(trim_results(0.7)) == (15, False)
+
+
+def test_trim_both_orders():
+    first = {3: (1.0, -2.0, 0.9), 4: (-2.0, 1.5, 0.7), 9: (6.0, 1.0, 0.1)}
+    second = {3: (1.0, -2.0, 0.7), 4: (-2.0, 1.5, 0.9), 9: (6.0, 1.0, 0.1)}
+    assert measure.choose_code(first) == (4, True)
+    assert measure.choose_code(second) == (3, True)
+    assert measure.choose_code(dict(reversed(list(second.items())))) == (3, True)
+    assert measure.choose_code({0: (6.0, 9.0, 0.1), 1: (-7.0, -5.5, 0.2)}) == (1, False)
+    assert measure.choose_code({0: (6.0, 5.5, 0.1), 1: (-7.0, -9.0, 0.2)}) == (0, False)
+
+
+# Image rejection
+def image_case():
+    ideal = 10 ** (-32.8 / 20)
+    mismatch = 10 ** (-31.1 / 20) - ideal
+    gain_i_pos = 2.0 * np.exp(0.3j)
+    gain_q_pos = 2.0 * np.exp(-1.2j)
+    gain_i_neg = 2.0 * (ideal + mismatch) * np.exp(2.0j)
+    gain_q_neg = 2.0 * (ideal - mismatch) * np.exp(0.4j)
+    return gain_i_pos, gain_i_neg, gain_q_pos, gain_q_neg
+
+
+def test_image_nearer_zero():
+    i_pos, i_neg, q_pos, q_neg = image_case()
+    assert 20 * np.log10(abs(q_pos / q_neg)) == pytest.approx(34.9, abs=0.1)
+    assert measure.image_rejection_db(i_pos, i_neg, q_pos, q_neg) == pytest.approx(31.1, abs=1e-9)
+    assert measure.image_rejection_db(q_pos, q_neg, i_pos, i_neg) == pytest.approx(31.1, abs=1e-9)
+
+
+def test_image_swapped_i_and_q():
+    i_pos, i_neg, q_pos, q_neg = image_case()
+    straight = measure.image_rejection_db(i_pos, i_neg, q_pos, q_neg)
+    assert measure.image_rejection_db(i_neg, i_pos, q_neg, q_pos) == -straight
+    assert measure.image_rejection_db(q_neg, q_pos, i_neg, i_pos) == -straight
+
+
+# Noise referral on a complex test network
+def test_noise_per_channel(tmp_path):
+    folder = run_case("noise_complex.sp", tmp_path)
+    freq, (gain,) = read_wrdata(folder / "gain.txt", complex_values=True, rows=3)
+    noise_freq, (density,) = read_wrdata(folder / "noise.txt", rows=3)
+    assert freq[1] == noise_freq[1] == 13e6
+    expected = np.sqrt(4 * BOLTZMANN * 300.15 * 1e3)
+    assert measure.noise_per_channel(density[1], gain[1]) == pytest.approx(expected, rel=0.02)
+
+
+def test_noise_of_one_channel(tmp_path):
+    # A resistor at one input only reads 1/sqrt(2) of its density: the I output
+    # then carries half the noise power, while the quadrature gain still counts
+    # the signal of both channels.
+    folder = run_case("noise_complex.sp", tmp_path, [("rq sq xq 1k", "rq sq xq 1k noisy=0")])
+    _, (gain,) = read_wrdata(folder / "gain.txt", complex_values=True, rows=3)
+    _, (density,) = read_wrdata(folder / "noise.txt", rows=3)
+    expected = np.sqrt(4 * BOLTZMANN * 300.15 * 1e3) / np.sqrt(2)
+    assert measure.noise_per_channel(density[1], gain[1]) == pytest.approx(expected, rel=0.02)
+
+
+# Tian loop gain
+def ideal_loop(freq, gain=1000.0):
+    s = 2j * np.pi * freq
+    load = 1 / (1 / 1e3 + s * 636.62e-12)
+    return gain / (1 + s * 1e3 * 159.155e-9) * load / (1e3 + load)
+
+
+def ideal_margin():
+    crossing = optimize.brentq(lambda f: abs(ideal_loop(f)) - 1, 1e3, 1e8, xtol=1e-3)
+    return 180 + np.degrees(np.angle(ideal_loop(crossing)))
+
+
+def probe_loop(folder, gain):
+    folder = run_case("tian_loop.sp", folder, [(".param gain=1000", f".param gain={gain}")])
+    freq, (a, b) = read_wrdata(folder / "voltage_run.txt", vectors=2, complex_values=True)
+    current_freq, (c, d) = read_wrdata(folder / "current_run.txt", vectors=2, complex_values=True,
+                                       rows=freq.size)
+    assert np.array_equal(freq, current_freq)
+    return freq, measure.tian_loop_gain(a, b, c, d)
+
+
+def test_tian_on_ideal_loop(tmp_path):
+    freq, loop_gain = probe_loop(tmp_path, 1000)
+    assert np.allclose(loop_gain, ideal_loop(freq), rtol=1e-4)
+    expected = ideal_margin()
+    assert 45 < expected < 60
+    assert measure.phase_margin_deg(freq, loop_gain) == pytest.approx(expected, abs=1.0)
+
+
+def test_tian_without_unity_crossing(tmp_path):
+    freq, loop_gain = probe_loop(tmp_path, 1)
+    with pytest.raises(ValueError):
+        measure.phase_margin_deg(freq, loop_gain)
+
+
+def loop_with_three_crossings(first_phase, middle_phase):
+    exponent = np.linspace(3, 9, 601)
+    level = np.interp(exponent, [3, 4, 5, 6, 7, 9], [2, 0.5, -0.3, 0.3, -0.5, -2])
+    phase = np.full(exponent.size, -100.0)
+    phase[(exponent > 4.6) & (exponent < 5.0)] = first_phase
+    phase[(exponent > 5.3) & (exponent < 5.7)] = middle_phase
+    return 10**exponent, 10**level * np.exp(1j * np.radians(phase))
+
+
+def test_phase_margin_worst_crossing():
+    assert measure.phase_margin_deg(*loop_with_three_crossings(-140, -120)) == pytest.approx(40, abs=1e-6)
+    assert measure.phase_margin_deg(*loop_with_three_crossings(-120, -140)) == pytest.approx(40, abs=1e-6)
+    assert measure.phase_margin_deg(*loop_with_three_crossings(-100, -100)) == pytest.approx(80, abs=1e-6)
+
+
+def test_smallest_margin_both_orders():
+    assert measure.smallest_margin({"differential": 62.0, "common": 57.0}) == ("common", 57.0)
+    assert measure.smallest_margin({"differential": 57.0, "common": 62.0}) == ("differential", 57.0)
+    assert measure.smallest_margin([70.0, 55.5, 61.0]) == (1, 55.5)
+    with pytest.raises(ValueError):
+        measure.smallest_margin({"differential": 62.0, "common": None})
+    with pytest.raises(ValueError):
+        measure.smallest_margin({})
+
+
+# Tone amplitude and IM3
+def two_tone(tones=(0.2, 0.19), products=(2e-3, 6e-4), seed=1):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2e-9, 0.8e-9, size=4000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= 1.7e-6]
+    value = 0.4 + sum(amplitude * np.cos(2 * np.pi * frequency * time + phase)
+                      for amplitude, frequency, phase in zip(tones + products, (12e6, 14e6, 10e6, 16e6),
+                                                             (0.3, 1.1, -0.7, 2.0)))
+    return time, value
+
+
+def test_tone_amplitude():
+    time, value = two_tone()
+    assert measure.tone_amplitude(time, value, 12e6, 0.6e-6, 1.6e-6) == pytest.approx(0.2, rel=2e-3)
+    assert measure.tone_amplitude(time, value, 16e6, 0.6e-6, 1.6e-6) == pytest.approx(6e-4, rel=2e-2)
+
+
+def test_tone_window_checks():
+    time, value = two_tone()
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(time, value, 12.5e6, 0.6e-6, 1.65e-6)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(time, value, 12e6, 0.6e-6, 1.8e-6)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(time[:-5], value, 12e6, 0.6e-6, 1.6e-6)
+
+
+def test_im3_both_orders():
+    expected = 20 * np.log10(2e-3 / 0.19)
+    for tones in ((0.2, 0.19), (0.19, 0.2)):
+        for products in ((2e-3, 6e-4), (6e-4, 2e-3)):
+            time, value = two_tone(tones, products)
+            assert measure.im3_dbc(time, value) == pytest.approx(expected, abs=0.05)
+
+
+# Start-up settling
+EDGE = 2e-6
+VCM = 0.4
+ENABLED_CURRENT = 9.6e-3
+
+
+def startup(common=None, differential=None, current=None):
+    time = np.linspace(0, 8e-6, 1601)
+    after = np.clip(time - EDGE, 0, None)
+    if common is None:
+        common = np.where(time < EDGE, 0.0, VCM + 0.3 * np.exp(-after / 0.4e-6))
+    if differential is None:
+        differential = np.where(time < EDGE, 0.0, 0.05 * np.exp(-after / 0.2e-6))
+    if current is None:
+        current = np.where(time < EDGE, 1e-6, ENABLED_CURRENT)
+    return time, [common, common + 0.001], [differential], current
+
+
+def test_settling_of_exponential():
+    time, common, differential, current = startup()
+    figure = measure.settling_time(time, common, differential, current, EDGE, VCM, ENABLED_CURRENT,
+                                   end_time=8e-6)
+    assert figure == pytest.approx(0.4e-6 * np.log(0.3 / 0.020), rel=0.01)
+
+
+def test_settling_on_slowest_output():
+    time = np.linspace(0, 8e-6, 1601)
+    after = np.clip(time - EDGE, 0, None)
+    slow = np.where(time < EDGE, 0.0, VCM - 0.3 * np.exp(-after / 0.8e-6))
+    fast = np.where(time < EDGE, 0.0, VCM - 0.3 * np.exp(-after / 0.4e-6))
+    current = np.where(time < EDGE, 1e-6, ENABLED_CURRENT)
+    for common in ([slow, fast], [fast, slow]):
+        figure = measure.settling_time(time, common, [np.zeros(time.size)], current, EDGE, VCM, ENABLED_CURRENT)
+        assert figure == pytest.approx(0.8e-6 * np.log(0.3 / 0.020), rel=0.01)
+
+
+def test_settling_never():
+    time = np.linspace(0, 8e-6, 1601)
+    ringing = VCM + 0.05 * np.sin(2 * np.pi * 3e6 * time)
+    _, _, differential, current = startup()
+    assert measure.settling_time(time, [ringing], differential, current, EDGE, VCM, ENABLED_CURRENT) is None
+
+
+def test_settling_stuck_at_supply():
+    time = np.linspace(0, 8e-6, 1601)
+    stuck = np.where(time < EDGE, 0.0, 1.2)
+    _, _, differential, current = startup()
+    assert measure.settling_time(time, [stuck], differential, current, EDGE, VCM, ENABLED_CURRENT) is None
+
+
+def test_settling_never_started():
+    time, common, differential, _ = startup()
+    idle = np.full(time.size, 1e-6)
+    assert measure.settling_time(time, common, differential, idle, EDGE, VCM, ENABLED_CURRENT) is None
+
+
+def test_settling_truncated():
+    time, common, differential, current = startup()
+    with pytest.raises(ValueError):
+        measure.settling_time(time, [row[:-100] for row in common], differential, current,
+                              EDGE, VCM, ENABLED_CURRENT)
+    cut = time <= 5e-6
+    with pytest.raises(ValueError):
+        measure.settling_time(time[cut], [row[cut] for row in common], [differential[0][cut]], current[cut],
+                              EDGE, VCM, ENABLED_CURRENT, end_time=8e-6)
+    with pytest.raises(ValueError):
+        measure.settling_time(time[time < 2.5e-6], [row[time < 2.5e-6] for row in common],
+                              [differential[0][time < 2.5e-6]], current[time < 2.5e-6],
+                              EDGE, VCM, ENABLED_CURRENT)
