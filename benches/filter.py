@@ -41,7 +41,7 @@ def say(name, value):
 def gain_at(session, frequency, sign, name):
     """I and Q differential phasors for a quadrature source at one frequency."""
     session.set_params(sgn=sign)
-    _, *vectors = session.ac(frequency, frequency, 1, OUTPUTS, name)
+    _, vectors = session.ac(frequency, frequency, 1, OUTPUTS, name)
     out_i, out_q = trim.differential(vectors)
     return out_i[0], out_q[0]
 
@@ -83,9 +83,8 @@ def noise_bench(session):
 
 
 def transient(session, stop, name):
-    path = Path(session.folder) / f"{name}.txt"
-    session.command(f"tran 0.1n {stop} 0 0.25n\nwrdata {path.name} v(outip,outin) v(outqp,outqn)")
-    return measure.read_wrdata(path, 2)
+    time, (out_i, out_q) = session.analyse(f"tran 0.1n {stop} 0 0.25n", ["v(outip,outin)", "v(outqp,outqn)"], name)
+    return time, out_i, out_q
 
 
 def im3_bench(session):

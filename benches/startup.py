@@ -2,6 +2,7 @@
 """Start-up bench"""
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from foulex import kit, measure  # noqa: E402
+from foulex import measure, spicedata  # noqa: E402
 
 CODE = 7
 EDGE = 2e-6
@@ -62,7 +63,6 @@ def control_lines(name):
 def run(folder, name, body, params):
     path = deck(folder, name, body, params)
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-    import subprocess
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
@@ -89,7 +89,7 @@ def main():
         if case["preset"]:
             body += "\n.ic v(outip)={vdd} v(outin)={vdd} v(outqp)={vdd} v(outqn)={vdd}\n"
         run(folder, name, body, params)
-        time, outip, outin, outqp, outqn, idd = measure.read_wrdata(folder / f"{name}.txt", 5)
+        time, (outip, outin, outqp, outqn, idd) = spicedata.read_wrdata(folder / f"{name}.txt", 5)
         settle = measure.settling_time(time, [(outip + outin) / 2, (outqp + outqn) / 2], [outip - outin, outqp - outqn],
                                        idd, case["edge"], vdd / 3, enabled)
         figures[name] = settle

@@ -45,7 +45,7 @@ def write_init(folder):
 
 def run(deck_text, folder, name="run", timeout=1800):
     """Run one ngspice batch deck in its own folder and return its log; raise on any error."""
-    folder = write_init(folder)
+    folder = write_init(Path(folder).resolve())
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from foulex import measure
+from foulex import measure, spicedata
 
 SENTINEL = "@@foulex-done@@"
 
@@ -53,13 +53,18 @@ class Session:
         """Change deck parameters and re-read the circuit."""
         self.command("\n".join(f"alterparam {name}={value}" for name, value in values.items()) + "\nreset")
 
-    def ac(self, start, stop, points, vectors, name):
-        """Run a linear AC sweep and return the frequency and one complex array per vector."""
+    def ac(self, start, stop, points, vectors, name, spacing="lin"):
+        """Run an AC sweep and return the frequency and a list of complex arrays, one per vector."""
+        rows = points if spacing == "lin" else None
+        return self.analyse(f"ac {spacing} {points} {start} {stop}", vectors, name, True, rows)
+
+    def analyse(self, analysis, vectors, name, complex_values=False, rows=None):
+        """Run one analysis, write the vectors with wrdata and read them back."""
         path = self.folder / f"{name}.txt"
         if path.exists():
             path.unlink()
-        self.command(f"ac lin {points} {start} {stop}\nwrdata {path.name} {' '.join(vectors)}")
-        return measure.read_wrdata(path, len(vectors), complex_values=True, rows=points)
+        self.command(f"{analysis}\nwrdata {path.name} {' '.join(vectors)}")
+        return spicedata.read_wrdata(path, len(vectors), complex_values=complex_values, rows=rows)
 
     def close(self):
         if self.process.poll() is None:
@@ -90,8 +95,8 @@ def response(session, range_name, code, name):
     band = RANGES[range_name]
     session.set_params(rng=band["bit"], sgn=1, **code_bits(code))
     outputs = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
-    freq_band, *band_vectors = session.ac(band["low"], band["high"], POINTS, outputs, f"{name}_band")
-    freq_edge, *edge_vectors = session.ac(*band["sweep"], outputs, f"{name}_edge")
+    freq_band, band_vectors = session.ac(band["low"], band["high"], POINTS, outputs, f"{name}_band")
+    freq_edge, edge_vectors = session.ac(*band["sweep"], outputs, f"{name}_edge")
     return freq_band, differential(band_vectors), freq_edge, differential(edge_vectors)
 
 

@@ -1,0 +1,74 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was designed, and a second reading of the plan added cases S1 to S3. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The tests are in ``tests/`` and the runs are benches of ``signoff/foulex.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold the code with the least edge error put 21.3 MHz outside the passband and cost 0.68 dB of ripple.
+     - serious
+     - Trim picks the least ripple among codes with both edges within 5 %. Design ripple lowered to 0.6 dB.
+     - ``test_measure.py`` trim-rule tests; wide bench at ss_cold
+   * - R2
+     - A fixed C_a could not follow an amplifier bandwidth set by a constant bias current.
+     - serious
+     - Amplifier currents come from a constant-gm reference on rppd, and C_c, C_a and C_p are MIM.
+     - no_branch bench beside the wide bench at every corner
+   * - R3
+     - Start-up and function records ended before start-up finished.
+     - serious
+     - Start-up runs to 8 us with final values from the last 1 us. Function and IM3 start from the enabled operating point.
+     - settling tests in ``test_measure.py``; startup bench
+   * - R4
+     - A VDD divider could not hold the input common mode at a fixed 0.40 V.
+     - moderate
+     - VCM is VDD/3 by design and the bench follows the same ratio.
+     - im3 bench at ss_cold; startup bench checks every output common mode
+   * - R5
+     - Output density over quadrature gain reads sqrt(2) low.
+     - serious
+     - The figure is sqrt(2) times that ratio, the per-channel density.
+     - single-resistor noise test in ``test_measure.py``
+   * - R6
+     - The noise budget understated the inner slices and the hot corner.
+     - serious
+     - Impedance halved to 2.5 kOhm per pin, first stage given 0.45 mA.
+     - noise bench at every corner, which prints its largest contributors
+   * - R7
+     - Picking the lower of the I and Q image figures broke the swap test.
+     - moderate
+     - The figure is the one nearer zero, with its sign.
+     - swapped-I/Q test in ``test_measure.py``
+   * - R8
+     - The trim range had no room for the amplifiers' frequency shift.
+     - moderate
+     - Nominal C defined with the amplifiers in place at tt, array spans 0.76 to 1.30.
+     - wide and narrow benches at ss_hot and ff_cold print the chosen code
+   * - R9
+     - The CPU time did not fit the CI aim.
+     - moderate
+     - Transients start from the operating point, start-up takes coarse steps, long sweeps are make targets.
+     - CI run time
+   * - S1
+     - A filter that never starts, or whose outputs latch at VDD, passed the start-up row with a figure near zero.
+     - serious
+     - The start-up figure exists only if every final output common mode is within 20 mV of VDD/3 and the final supply current is within 5 % of the enabled operating point's.
+     - settling tests for a stuck and a dead record in ``test_measure.py``; startup bench
+   * - S2
+     - A probe at the amplifier outputs left the CMFB loop closed, so the common-mode margin was not measured.
+     - serious
+     - The sensed common mode leaves fx_amp at CMS and returns at CMR, joined in fx_slice, and the common-mode probe is placed there.
+     - stability bench
+   * - S3
+     - With all outputs at VDD the input pairs and second stages are off, a second stable state.
+     - serious
+     - The CMFB pulls the first-stage outputs up through a path that bypasses the input pair.
+     - startup bench cases with enable high through the supply ramp and with the outputs preset to VDD
