@@ -33,7 +33,6 @@ MIM_BOTTOM_PLATE = 7.1e-18
 RPPD_WIDTH_UM = 1.0
 RPPD_SLOPE = 256.9
 RPPD_ENDS = 76.6
-RPPD_SHEET = 260.0
 
 # Switches, NMOS at L = 0.2 um (see switch table)
 SWITCH_LENGTH_UM = 0.2
@@ -238,7 +237,7 @@ def rppd_length_um(resistance, width_um=RPPD_WIDTH_UM):
 
 def mim_side_um(capacitance):
     """Side of a square cap_cmim, counting its edge term."""
-    area_f = MIM_AREA * 1e0
+    area_f = MIM_AREA
     edge = 4 * MIM_EDGE
     return (-edge + math.sqrt(edge ** 2 + 4 * area_f * capacitance)) / (2 * area_f)
 
@@ -417,9 +416,10 @@ def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, 
         "its on-chip input resistor, so its C_p is enlarged by (2.5 / 1.5) squared to give the same lead.")
     add("")
     add(table(["Integrator", "C_k ideal (pF)", "Shift (pF)", "Nominal bank C (pF)", "Narrow extra (pF)",
-               "C_a (fF)", "C_p (fF)"],
+               "C_a (fF)", "C_a side (um)", "C_p (fF)", "C_p side (um)"],
               [(f"I{k + 1}", pf(design.c[k]), pf(design.shift[k]), pf(design.c_bank[k]),
-                pf(design.narrow_extra[k]), ff(design.ca[k]), ff(design.cp[k])) for k in range(ORDER)]))
+                pf(design.narrow_extra[k]), ff(design.ca[k]), f"{mim_side_um(design.ca[k]):.2f}",
+                ff(design.cp[k]), f"{mim_side_um(design.cp[k]):.2f}") for k in range(ORDER)]))
     add("")
     add("## Capacitor bank")
     add("")

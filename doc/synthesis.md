@@ -43,11 +43,11 @@ The amplifier is taken as a one-pole gain with omega_t = 2 pi 350 MHz and 50 dB 
 
 The cross-coupled compensation branch follows A Receiver Architecture for Dual-Antenna Systems, Section IV-B. C_a is placed beside each R0 and C_p across each forward input resistor. Finite omega_t leaves a real term omega (C_a - omega C / omega_t) in each complex integrator, so C_a = C_k omega_a / omega_t cancels the excess phase at omega_a. C_p lifts the droop that remains below omega_a. The script trims omega_a, C_p / C_a and a common bank scale to the ideal response with a bounded Nelder-Mead search. The result is omega_a = 0.788 x 2 pi 13 MHz, C_p / C_a = 1.465 and a bank scale of 1.0048, with at most 0.123 dB of deviation from the ideal response over the passband. Stage 1 sees the 1 kOhm bench source in series with its on-chip input resistor, so its C_p is enlarged by (2.5 / 1.5) squared to give the same lead.
 
-| Integrator | C_k ideal (pF) | Shift (pF) | Nominal bank C (pF) | Narrow extra (pF) | C_a (fF) | C_p (fF) |
-|---|---|---|---|---|---|---|
-| I1 | 3.245 | 0.393 | 2.865 | 1.180 | 95.0 | 386.7 |
-| I2 | 2.062 | 0.168 | 1.903 | 0.503 | 60.4 | 88.4 |
-| I3 | 3.245 | 0.211 | 3.048 | 0.634 | 95.0 | 139.2 |
+| Integrator | C_k ideal (pF) | Shift (pF) | Nominal bank C (pF) | Narrow extra (pF) | C_a (fF) | C_a side (um) | C_p (fF) | C_p side (um) |
+|---|---|---|---|---|---|---|---|---|
+| I1 | 3.245 | 0.393 | 2.865 | 1.180 | 95.0 | 7.91 | 386.7 | 16.00 |
+| I2 | 2.062 | 0.168 | 1.903 | 0.503 | 60.4 | 6.29 | 88.4 | 7.63 |
+| I3 | 3.245 | 0.211 | 3.048 | 0.634 | 95.0 | 7.91 | 139.2 | 9.58 |
 
 ## Capacitor bank
 
