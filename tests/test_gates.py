@@ -26,7 +26,7 @@ def netlist(tmp_path_factory):
     (folder / "build" / "logic").mkdir(parents=True)
     for name in ("fx_ctrl.sv", "fx_ctrl.ys"):
         shutil.copy(ROOT / "rtl" / name, folder / "rtl" / name)
-    (folder / "build" / "logic" / "stdcell_typ.lib").symlink_to(LIBERTY)
+    assert LIBERTY.exists(), f"{LIBERTY} is missing"
     print("running yosys")
     subprocess.run(["yosys", "-q", "-s", "rtl/fx_ctrl.ys"], cwd=folder, check=True,
                    env=dict(os.environ, TMPDIR="/tmp"))
