@@ -40,7 +40,8 @@ PHASE_SPREAD_LIMIT = 2e-3
 OFF_CAP_LIMIT = 0.05
 R_HOLD = 200e3
 
-OMEGA_T = 2 * math.pi * 350e6
+OMEGA_T = 2 * math.pi * 300e6
+CA_SCALE = 1.8
 DC_GAIN_DB = 50.0
 
 
@@ -71,6 +72,7 @@ class Design:
     omega_a: float = 0.0
     shift: list = field(default_factory=lambda: [0.0] * ORDER)
     narrow_extra: list = field(default_factory=lambda: [0.0] * ORDER)
+    vg_cap: list = field(default_factory=lambda: [0.0] * ORDER)
 
 
 def ideal_design():
@@ -141,7 +143,7 @@ def response(design, freqs, ideal=False, dc_gain_db=DC_GAIN_DB, sign=+1, narrow=
                 if narrow:
                     cap = NARROW_FACTOR * cap + design.narrow_extra[k]
                 matrix[row, y_index(k, channel)] -= s * cap
-                matrix[row, e_index(k, channel)] -= total + s * cap
+                matrix[row, e_index(k, channel)] -= total + s * (cap + design.vg_cap[k])
 
                 # Amplifier: e = y / A, or e = 0 when ideal
                 amp_row = e_index(k, channel)
@@ -195,7 +197,7 @@ def amplifier_shift(design, omega_t):
 
 def apply_branch(design, fa, ratio):
     design.omega_a = fa * 2 * math.pi * F_CENTER
-    design.ca = [c * design.omega_a / design.omega_t for c in design.c]
+    design.ca = [(c + vg) * design.omega_a / design.omega_t for c, vg in zip(design.c, design.vg_cap)]
     design.cp = [ratio * ca for ca in design.ca]
 
     # Stage 1 has the bench source in series with its on-chip resistor, so C_p is scaled up
@@ -203,7 +205,7 @@ def apply_branch(design, fa, ratio):
     design.cp[0] *= (design.r_input / (design.r_input - R_SOURCE)) ** 2
 
 
-def compensate(design, omega_t, iterations=300):
+def compensate(design, omega_t, iterations=300, vg_cap=None):
     """Bank values with the amplifiers in place and the C_a, C_p branch, for one omega_t.
 
     The bank value starts at C - G_total / omega_t. C_a = C omega_a / omega_t cancels the
@@ -211,6 +213,7 @@ def compensate(design, omega_t, iterations=300):
     then trims omega_a, the ratio and a common bank scale to the ideal response.
     """
     design.omega_t = omega_t
+    design.vg_cap = list(vg_cap or [0.0] * ORDER)
     design.shift = amplifier_shift(design, omega_t)
     base = [c - d for c, d in zip(design.c, design.shift)]
     reference = 20 * np.log10(np.abs(response(ideal_design(), BAND_CHECK, ideal=True)[:, 0]))
@@ -311,6 +314,10 @@ def main(argv=None):
     parser.add_argument("--omega-t-mhz", type=float, default=OMEGA_T / (2 * math.pi * 1e6),
                         help="amplifier unity-gain frequency omega_t / 2 pi, in MHz")
     parser.add_argument("--dc-gain-db", type=float, default=DC_GAIN_DB)
+    parser.add_argument("--ca-scale", type=float, default=CA_SCALE,
+                        help="factor on the model's C_a that the transistor-level filter needs")
+    parser.add_argument("--vg-cap-ff", type=float, nargs=ORDER, default=[0.0] * ORDER,
+                        help="capacitance from each virtual-ground pin to ground, per integrator, in fF")
     args = parser.parse_args(argv)
     omega_t = 2 * math.pi * args.omega_t_mhz * 1e6
 
@@ -323,13 +330,13 @@ def main(argv=None):
     ideal_narrow = figures(design, ideal=True, narrow=True)
 
     log(f"compensating for omega_t = 2 pi {args.omega_t_mhz:g} MHz")
-    error, (fa, ratio, scale) = compensate(design, omega_t)
+    error, (fa, ratio, scale) = compensate(design, omega_t, vg_cap=[c * 1e-15 for c in args.vg_cap_ff])
     design.narrow_extra = [3 * shift for shift in design.shift]
     log("one-pole checks")
     compensated = figures(design)
     narrow = figures(design, narrow=True)
-    no_branch = Design(g=design.g, c=design.c, r0=design.r0, c_bank=design.c_bank,
-                       omega_t=omega_t, shift=design.shift, narrow_extra=design.narrow_extra)
+    no_branch = Design(g=design.g, c=design.c, r0=design.r0, c_bank=design.c_bank, omega_t=omega_t,
+                       shift=design.shift, narrow_extra=design.narrow_extra, vg_cap=design.vg_cap)
     uncompensated = figures(no_branch)
     plain_narrow = Design(**{**design.__dict__, "narrow_extra": [0.0] * ORDER})
     narrow_plain = figures(plain_narrow, narrow=True)
@@ -340,15 +347,19 @@ def main(argv=None):
         trial = Design(**{**design.__dict__, "omega_t": omega_t * factor})
         sensitivity.append((factor, figures(trial)))
 
+    log("as-built branch")
+    built = Design(**{**design.__dict__, "ca": [ca * args.ca_scale for ca in design.ca]})
+    sensitivity.append((None, figures(built)))
+
     log("switch sizes")
     unit, fn = switch_widths_per_pf()
     print(render(design, dict(ideal=ideal, ideal_narrow=ideal_narrow, compensated=compensated,
                               narrow=narrow, uncompensated=uncompensated, narrow_plain=narrow_plain),
-                 sensitivity, omega_t, args.dc_gain_db, error, fa, ratio, scale, unit, fn))
+                 sensitivity, omega_t, args.dc_gain_db, error, fa, ratio, scale, unit, fn, args.ca_scale))
     log("done")
 
 
-def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, scale, unit, fn):
+def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, scale, unit, fn, ca_scale):
     out = []
     add = out.append
     r_chip = design.r_input - R_SOURCE
@@ -421,6 +432,20 @@ def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, 
                 pf(design.narrow_extra[k]), ff(design.ca[k]), f"{mim_side_um(design.ca[k]):.2f}",
                 ff(design.cp[k]), f"{mim_side_um(design.cp[k]):.2f}") for k in range(ORDER)]))
     add("")
+    add(f"The filter built from these values with the transistor amplifier at tt peaked by 2 dB near the "
+        f"upper edge. The one-pole model leaves out the capacitance at each virtual ground (the input "
+        f"pair's gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of "
+        f"C_a and C_p on the transistor-level filter at tt gave the least ripple with C_a scaled by "
+        f"{ca_scale:g} and C_p as modelled, so the slice instances take these values:")
+    add("")
+    rows = []
+    for k in range(ORDER):
+        forward = r_chip if k == 0 else design.r_internal
+        rows.append((f"xs{k + 1}", f"{design.c_bank[k] * 1e12:.3f}p", f"{design.narrow_extra[k] * 1e12:.3f}p",
+                     f"{rppd_length_um(forward):.2f}u", f"{rppd_length_um(design.r0[k]):.2f}u",
+                     f"{design.ca[k] * ca_scale * 1e15:.1f}f", f"{design.cp[k] * 1e15:.1f}f"))
+    add(table(["Instance", "c", "cextra", "lfwd", "l0", "ca", "cp"], rows))
+    add("")
     add("## Capacitor bank")
     add("")
     add(f"The wide range has a fixed part of {CODE_0} C and four binary bits of {LSB} C, {2 * LSB} C, "
@@ -462,7 +487,9 @@ def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, 
         rows.append((label, f"{f['gain_plus_db']:.2f}", f"{f['gain_minus_db']:.2f}", f"{f['image_db']:.2f}",
                      f"{f['ripple_db']:.2f}", f"{f['edge_low'] / 1e6:.3f}", f"{f['edge_high'] / 1e6:.3f}"))
     for factor, f in sensitivity:
-        rows.append((f"With C_a and C_p, omega_t x {factor:g}, wide", f"{f['gain_plus_db']:.2f}",
+        label = (f"With C_a and C_p, omega_t x {factor:g}, wide" if factor else
+                 f"As built, C_a x {ca_scale:g}, wide")
+        rows.append((label, f"{f['gain_plus_db']:.2f}",
                      f"{f['gain_minus_db']:.2f}", f"{f['image_db']:.2f}", f"{f['ripple_db']:.2f}",
                      f"{f['edge_low'] / 1e6:.3f}", f"{f['edge_high'] / 1e6:.3f}"))
     add(table(["Case", "Gain +13 MHz (dB)", "Gain -13 MHz (dB)", "Image rejection (dB)", "Ripple (dB)",

@@ -39,15 +39,23 @@ The rppd lengths use R = 256.9 ohm/um l + 76.6 ohm at w = 1 um, a fit to typical
 
 ## Amplifiers in place
 
-The amplifier is taken as a one-pole gain with omega_t = 2 pi 350 MHz and 50 dB of DC gain. Finite omega_t adds G_total / omega_t of capacitance at each virtual ground, where G_total is the sum of the branch conductances. The nominal bank value, which CODE 0 and CODE 15 scale by 0.76 and 1.30, is the ideal C_k less that shift. The narrow-range copy of the fixed part carries three times the shift as well, because the amplifier's share is not multiplied by four and the narrow band would otherwise sit high.
+The amplifier is taken as a one-pole gain with omega_t = 2 pi 300 MHz and 50 dB of DC gain. Finite omega_t adds G_total / omega_t of capacitance at each virtual ground, where G_total is the sum of the branch conductances. The nominal bank value, which CODE 0 and CODE 15 scale by 0.76 and 1.30, is the ideal C_k less that shift. The narrow-range copy of the fixed part carries three times the shift as well, because the amplifier's share is not multiplied by four and the narrow band would otherwise sit high.
 
-The cross-coupled compensation branch follows A Receiver Architecture for Dual-Antenna Systems, Section IV-B. C_a is placed beside each R0 and C_p across each forward input resistor. Finite omega_t leaves a real term omega (C_a - omega C / omega_t) in each complex integrator, so C_a = C_k omega_a / omega_t cancels the excess phase at omega_a. C_p lifts the droop that remains below omega_a. The script trims omega_a, C_p / C_a and a common bank scale to the ideal response with a bounded Nelder-Mead search. The result is omega_a = 0.788 x 2 pi 13 MHz, C_p / C_a = 1.465 and a bank scale of 1.0048, with at most 0.123 dB of deviation from the ideal response over the passband. Stage 1 sees the 1 kOhm bench source in series with its on-chip input resistor, so its C_p is enlarged by (2.5 / 1.5) squared to give the same lead.
+The cross-coupled compensation branch follows A Receiver Architecture for Dual-Antenna Systems, Section IV-B. C_a is placed beside each R0 and C_p across each forward input resistor. Finite omega_t leaves a real term omega (C_a - omega C / omega_t) in each complex integrator, so C_a = C_k omega_a / omega_t cancels the excess phase at omega_a. C_p lifts the droop that remains below omega_a. The script trims omega_a, C_p / C_a and a common bank scale to the ideal response with a bounded Nelder-Mead search. The result is omega_a = 0.831 x 2 pi 13 MHz, C_p / C_a = 1.364 and a bank scale of 1.0044, with at most 0.133 dB of deviation from the ideal response over the passband. Stage 1 sees the 1 kOhm bench source in series with its on-chip input resistor, so its C_p is enlarged by (2.5 / 1.5) squared to give the same lead.
 
 | Integrator | C_k ideal (pF) | Shift (pF) | Nominal bank C (pF) | Narrow extra (pF) | C_a (fF) | C_a side (um) | C_p (fF) | C_p side (um) |
 |---|---|---|---|---|---|---|---|---|
-| I1 | 3.245 | 0.393 | 2.865 | 1.180 | 95.0 | 7.91 | 386.7 | 16.00 |
-| I2 | 2.062 | 0.168 | 1.903 | 0.503 | 60.4 | 6.29 | 88.4 | 7.63 |
-| I3 | 3.245 | 0.211 | 3.048 | 0.634 | 95.0 | 7.91 | 139.2 | 9.58 |
+| I1 | 3.245 | 0.459 | 2.798 | 1.377 | 116.8 | 8.77 | 442.4 | 17.12 |
+| I2 | 2.062 | 0.195 | 1.874 | 0.586 | 74.2 | 6.98 | 101.2 | 8.16 |
+| I3 | 3.245 | 0.247 | 3.012 | 0.740 | 116.8 | 8.77 | 159.3 | 10.25 |
+
+The filter built from these values with the transistor amplifier at tt peaked by 2 dB near the upper edge. The one-pole model leaves out the capacitance at each virtual ground (the input pair's gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of C_a and C_p on the transistor-level filter at tt gave the least ripple with C_a scaled by 1.8 and C_p as modelled, so the slice instances take these values:
+
+| Instance | c | cextra | lfwd | l0 | ca | cp |
+|---|---|---|---|---|---|---|
+| xs1 | 2.798p | 1.377p | 5.54u | 14.39u | 210.2f | 442.4f |
+| xs2 | 1.874p | 0.586p | 38.63u | 22.82u | 133.6f | 101.2f |
+| xs3 | 3.012p | 0.740p | 38.63u | 14.39u | 210.2f | 159.3f |
 
 ## Capacitor bank
 
@@ -75,12 +83,13 @@ The nodal model solves the complex leapfrog for a quadrature source of 1 V diffe
 |---|---|---|---|---|---|---|
 | Ideal integrators, wide | 6.02 | -26.79 | 32.81 | 0.60 | 4.710 | 21.290 |
 | Ideal integrators, narrow | 6.02 | -26.79 | 32.81 | 0.60 | 1.177 | 5.322 |
-| One-pole amplifiers with C_a and C_p, wide | 6.05 | -26.73 | 32.78 | 0.76 | 4.840 | 21.150 |
-| One-pole amplifiers with C_a and C_p, narrow | 5.85 | -26.88 | 32.73 | 0.93 | 1.202 | 5.255 |
-| Same, narrow, without the narrow extra | 5.78 | -25.95 | 31.73 | 1.14 | 1.285 | 5.610 |
-| One-pole amplifiers without C_a and C_p, wide | 6.83 | -26.85 | 33.67 | 5.67 | 20.420 | 21.560 |
-| With C_a and C_p, omega_t x 0.9, wide | 6.17 | -26.86 | 33.03 | 0.96 | 5.070 | 21.140 |
-| With C_a and C_p, omega_t x 1.1, wide | 5.96 | -26.62 | 32.58 | 0.88 | 4.810 | 20.960 |
+| One-pole amplifiers with C_a and C_p, wide | 6.05 | -26.68 | 32.73 | 0.77 | 4.850 | 21.160 |
+| One-pole amplifiers with C_a and C_p, narrow | 5.85 | -26.87 | 32.71 | 0.92 | 1.202 | 5.255 |
+| Same, narrow, without the narrow extra | 5.75 | -25.77 | 31.52 | 1.23 | 1.300 | 5.673 |
+| One-pole amplifiers without C_a and C_p, wide | 6.98 | -26.83 | 33.81 | 6.87 | 20.610 | 21.570 |
+| With C_a and C_p, omega_t x 0.9, wide | 6.18 | -26.83 | 33.01 | 0.98 | 5.100 | 21.150 |
+| With C_a and C_p, omega_t x 1.1, wide | 5.94 | -26.55 | 32.49 | 0.88 | 4.810 | 20.920 |
+| As built, C_a x 1.8, wide | 5.22 | -26.64 | 31.86 | 2.06 | 4.720 | 15.850 |
 
 Narrow-range rows are evaluated over 1.175 to 5.325 MHz at +-3.25 MHz. Every row uses the nominal bank value, before any code is chosen.
 
