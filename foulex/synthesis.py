@@ -27,7 +27,6 @@ LSB = 0.036
 NARROW_FACTOR = 4
 MIM_AREA = 1.5e-15
 MIM_EDGE = 40e-18
-MIM_BOTTOM_PLATE = 7.1e-18
 
 # rppd at w = 1 um, typical corner: R = slope * l + ends
 RPPD_WIDTH_UM = 1.0
@@ -245,9 +244,10 @@ def mim_side_um(capacitance):
     return (-edge + math.sqrt(edge ** 2 + 4 * area_f * capacitance)) / (2 * area_f)
 
 
-# Switch on-resistance spread over the five corners at W = 10 um, L = 0.2 um,
-# V_GS = 2 VDD/3, from the switch run in build/helper_filter (ss_hot 283, ff_cold 103 ohm)
+# Switch on-resistance spread over the five corners at W = 10 um, L = 0.2 um, V_GS = 2 VDD/3
+# and V_S = VDD/3 (ngspice op: 283 ohm at ss_hot, 103 ohm at ff_cold)
 SWITCH_RON_SPREAD_OHM_UM = (283 - 103) * 10
+# Open switch at the virtual ground, ss_hot, from an ngspice AC run of W = 10 um
 SWITCH_OFF_CAP_PER_UM = 0.91e-15
 
 
