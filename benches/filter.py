@@ -40,7 +40,7 @@ def say(name, value):
 
 def gain_at(session, frequency, sign, name):
     """I and Q differential phasors for a quadrature source at one frequency."""
-    session.set_params(sgn=sign)
+    session.set_params(side=sign)
     _, vectors = session.ac(frequency, frequency, 1, OUTPUTS, name)
     out_i, out_q = trim.differential(vectors)
     return out_i[0], out_q[0]
@@ -92,14 +92,14 @@ def im3_bench(session):
     out_1, _ = gain_at(session, 12e6, 1, "im3_gain1")
     out_2, _ = gain_at(session, 14e6, 1, "im3_gain2")
     # scale each tone to 400 mVppd differential at the output
-    session.set_params(sgn=1, amp1=0.2 / abs(out_1), freq1="12meg", amp2=0.2 / abs(out_2), freq2="14meg")
+    session.set_params(side=1, amp1=0.2 / abs(out_1), freq1="12meg", amp2=0.2 / abs(out_2), freq2="14meg")
     time, out_i, _ = transient(session, "1.6u", "im3_tran")
     say("im3_dbc", measure.im3_dbc(time, out_i, 12e6, 14e6, 0.6e-6, 1.6e-6))
 
 
 def function_bench(session):
     trim.search(session, "wide")
-    session.set_params(sgn=1, amp1=0.2 / 2, freq1="13meg", amp2=0)
+    session.set_params(side=1, amp1=0.2 / 2, freq1="13meg", amp2=0)
     time, out_i, out_q = transient(session, "1.5u", "function_tran")
     start = 1.5e-6 - 10 / 13e6
     say("gain_db", 20 * math.log10(measure.tone_amplitude(time, out_i, 13e6, start, 1.5e-6) / 0.1))

@@ -1,6 +1,6 @@
 * Foulex bench fixture
 
-.param en=1 rng=0 c0=1 c1=1 c2=1 c3=0 sgn=1 ain=1
+.param en=1 rng=0 c0=1 c1=1 c2=1 c3=0 side=1 ain=1
 .param amp1=0 freq1=13meg amp2=0 freq2=14meg
 .param vcm={vdd/3}
 
@@ -24,18 +24,18 @@ vcode0 code0s 0 {vdd*c0}
 rcode0 code0s code0 1k
 
 * quadrature source, 1 kOhm per pin
-* Q lags I by 90 degrees for sgn = 1 (a positive frequency) and leads it for sgn = -1.
+* Q lags I by 90 degrees for side = 1 (a positive frequency) and leads it for side = -1.
 vip1 sip1 0 dc {vcm} ac {ain/2} 0 sin({vcm} {amp1/2} {freq1} 0 0 90)
 vip2 sip sip1 dc 0 sin(0 {amp2/2} {freq2} 0 0 90)
 rip sip inip 1k noisy=0
 vin1 sin1 0 dc {vcm} ac {ain/2} 180 sin({vcm} {amp1/2} {freq1} 0 0 270)
 vin2 sin sin1 dc 0 sin(0 {amp2/2} {freq2} 0 0 270)
 rin sin inin 1k noisy=0
-vqp1 sqp1 0 dc {vcm} ac {ain/2} {-90*sgn} sin({vcm} {amp1/2} {freq1} 0 0 {90-90*sgn})
-vqp2 sqp sqp1 dc 0 sin(0 {amp2/2} {freq2} 0 0 {90-90*sgn})
+vqp1 sqp1 0 dc {vcm} ac {ain/2} {-90*side} sin({vcm} {amp1/2} {freq1} 0 0 {90-90*side})
+vqp2 sqp sqp1 dc 0 sin(0 {amp2/2} {freq2} 0 0 {90-90*side})
 rqp sqp inqp 1k noisy=0
-vqn1 sqn1 0 dc {vcm} ac {ain/2} {180-90*sgn} sin({vcm} {amp1/2} {freq1} 0 0 {270-90*sgn})
-vqn2 sqn sqn1 dc 0 sin(0 {amp2/2} {freq2} 0 0 {270-90*sgn})
+vqn1 sqn1 0 dc {vcm} ac {ain/2} {180-90*side} sin({vcm} {amp1/2} {freq1} 0 0 {270-90*side})
+vqn2 sqn sqn1 dc 0 sin(0 {amp2/2} {freq2} 0 0 {270-90*side})
 rqn sqn inqn 1k noisy=0
 
 * filter and its ADC loads

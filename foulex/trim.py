@@ -93,7 +93,7 @@ def differential(vectors):
 def response(session, range_name, code, name):
     """Ripple-window and edge-sweep responses of one code, I and Q in dB."""
     band = RANGES[range_name]
-    session.set_params(rng=band["bit"], sgn=1, **code_bits(code))
+    session.set_params(rng=band["bit"], side=1, **code_bits(code))
     outputs = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
     freq_band, band_vectors = session.ac(band["low"], band["high"], POINTS, outputs, f"{name}_band")
     freq_edge, edge_vectors = session.ac(*band["sweep"], outputs, f"{name}_edge")
@@ -112,13 +112,45 @@ def figures(range_name, freq_band, band_iq, freq_edge, edge_iq):
 
 
 def search(session, range_name, report=print):
-    """Try all sixteen codes and choose one by the trim rule; leave the session at that code."""
+    """Choose a code by the trim rule and leave the session at that code.
+
+    A higher code adds capacitance, so both edge errors fall with the code and
+    the codes with both edges inside the window are neighbours. The search walks
+    from the middle code toward the band, then widens until each side has left
+    the window, so it finds the code that a sweep of all sixteen would.
+    """
+    window = measure.EDGE_WINDOW_PCT
     results = {}
-    for code in range(16):
-        low, high, ripple = figures(range_name, *response(session, range_name, code, f"trim_{range_name}_{code}"))
-        results[code] = (low, high, ripple)
-        report(f"trim {range_name} code {code:2d}: edges {low:+6.2f} % {high:+6.2f} %, ripple {ripple:5.2f} dB")
+
+    def evaluate(code):
+        if code not in results:
+            low, high, ripple = figures(range_name, *response(session, range_name, code, f"trim_{range_name}_{code}"))
+            results[code] = (low, high, ripple)
+            report(f"trim {range_name} code {code:2d}: edges {low:+6.2f} % {high:+6.2f} %, ripple {ripple:5.2f} dB")
+        return results[code]
+
+    # walk toward the band
+    code = 7
+    for _ in range(16):
+        low, high, _ = evaluate(code)
+        if min(low, high) > window and code < 15:
+            code += 1
+        elif max(low, high) < -window and code > 0:
+            code -= 1
+        else:
+            break
+
+    # widen on both sides until an edge leaves the window
+    below = code
+    while below > 0 and max(evaluate(below)[:2]) <= window:
+        below -= 1
+        evaluate(below)
+    above = code
+    while above < 15 and min(evaluate(above)[:2]) >= -window:
+        above += 1
+        evaluate(above)
+
     code, inside = measure.choose_code(results)
     report(f"trim {range_name}: code {code}" + ("" if inside else " (no code has both edges within 5 %)"))
-    session.set_params(rng=RANGES[range_name]["bit"], sgn=1, **code_bits(code))
+    session.set_params(rng=RANGES[range_name]["bit"], side=1, **code_bits(code))
     return code, results
