@@ -74,7 +74,7 @@ def noise_contributions(text):
 def noise_bench(session):
     trim.search(session, "wide")
     out_i, _ = gain_at(session, 13e6, 1, "noise_gain")
-    output = session.command("noise v(outip,outin) vip1 lin 1 13meg 13meg 1\nsetplot noise1\nprint all")
+    output = session.command("noise v(outip,outin) vip1 lin 1 13meg 13meg 1\nprint all")
     densities = noise_contributions(output)
     total = densities.pop("spectrum")
     say("vin_nv", 1e9 * measure.noise_per_channel(total, abs(out_i)))

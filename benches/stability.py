@@ -15,7 +15,7 @@ from foulex import measure, trim  # noqa: E402
 
 AMPLIFIERS = ("xampi", "xampq")
 SLICES = ("xs1", "xs2", "xs3")
-SWEEP = (1e3, 20e9, 20)
+SWEEP = (1e4, 1e10, 10)
 CODES = (0, 15)
 # fx_amp ports: VDD VSS INP INN OUTP OUTN VCM IREF CMS CMR
 OUTP, OUTN, CMR = 4, 5, 9
@@ -113,9 +113,10 @@ def main():
                             tag = f"{range_name}_{code}_{slice_name}_{amp}_{loop}"
                             freq, a, b = probe_run(session, position, loop, "v", tag + "_v")
                             _, c, d = probe_run(session, position, loop, "i", tag + "_i")
-                            margin = measure.phase_margin_deg(freq, measure.tian_loop_gain(a, b, c, d))
-                            margins[loop][tag] = margin
-                            print(f"stability {tag}: {margin:.1f} deg", flush=True)
+                            crossings = measure.unity_crossings(freq, measure.tian_loop_gain(a, b, c, d))
+                            margins[loop][tag] = crossings[-1][1]
+                            listed = ", ".join(f"{frequency / 1e6:.3g} MHz {margin:.0f} deg" for frequency, margin in crossings)
+                            print(f"stability {tag}: {crossings[-1][1]:.1f} deg at the crossover; crossings {listed}", flush=True)
     finally:
         session.close()
     for loop, figure in (("diff", "pm_diff_deg"), ("cm", "pm_cm_deg")):

@@ -57,7 +57,7 @@ def deck(folder, name, body, params):
 def control_lines(name):
     if name == "enabled_op":
         return ["op", "let idd = -i(vdd)", "echo \"enabled_idd = $&idd\""]
-    return [f"tran 2n {STOP} 0 5n", f"wrdata {name}.txt v(outip) v(outin) v(outqp) v(outqn) -i(vdd)"]
+    return [f"tran 2n {STOP} 0 5n", f"wrdata {name}.txt v(outip) v(outin) v(outqp) v(outqn) i(vdd)"]
 
 
 def run(folder, name, body, params):
@@ -89,7 +89,8 @@ def main():
         if case["preset"]:
             body += "\n.ic v(outip)={vdd} v(outin)={vdd} v(outqp)={vdd} v(outqn)={vdd}\n"
         run(folder, name, body, params)
-        time, (outip, outin, outqp, outqn, idd) = spicedata.read_wrdata(folder / f"{name}.txt", 5)
+        time, (outip, outin, outqp, outqn, source) = spicedata.read_wrdata(folder / f"{name}.txt", 5)
+        idd = -source
         settle = measure.settling_time(time, [(outip + outin) / 2, (outqp + outqn) / 2], [outip - outin, outqp - outqn],
                                        idd, case["edge"], vdd / 3, enabled)
         figures[name] = settle

@@ -188,26 +188,43 @@ def tian_loop_gain(a, b, c, d):
     return (2 * cross - a + d) / (-2 * cross + a - d + 1)
 
 
-def phase_margin_deg(freq, loop_gain):
-    """Phase margin at the unity crossing of |T|, the worst if |T| crosses 1 more than once."""
-    freq, loop_gain = _sweep("phase_margin_deg", freq, np.asarray(loop_gain, dtype=complex))
+def unity_crossings(freq, loop_gain):
+    """Every unity crossing of |T| as (frequency, phase margin in degrees), lowest frequency first."""
+    freq, loop_gain = _sweep("unity_crossings", freq, np.asarray(loop_gain, dtype=complex))
     magnitude = np.abs(loop_gain)
     if np.any(magnitude == 0):
-        raise ValueError("phase_margin_deg: zero loop gain")
+        raise ValueError("unity_crossings: zero loop gain")
     level = np.log(magnitude)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     above = level >= 0
 
-    # Interpolate phase at each crossing on a log frequency axis
-    margins = []
+    # Interpolate phase and frequency at each crossing on a log frequency axis
+    crossings = []
     for index in np.nonzero(above[:-1] != above[1:])[0]:
         fraction = level[index] / (level[index] - level[index + 1])
         crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+        frequency = np.exp(np.log(freq[index]) + fraction * (np.log(freq[index + 1]) - np.log(freq[index])))
         margin = (180.0 + crossing_phase) % 360.0
-        margins.append(margin - 360.0 if margin > 180.0 else margin)
-    if not margins:
-        raise ValueError("phase_margin_deg: |T| never crosses 1")
-    return float(min(margins))
+        crossings.append((float(frequency), float(margin - 360.0 if margin > 180.0 else margin)))
+    if not crossings:
+        raise ValueError("unity_crossings: |T| never crosses 1")
+    return crossings
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Phase margin at the unity crossing of |T|, the worst if |T| crosses 1 more than once."""
+    return min(margin for _, margin in unity_crossings(freq, loop_gain))
+
+
+def crossover_margin_deg(freq, loop_gain):
+    """Phase margin at the highest-frequency unity crossing of |T|.
+
+    In place in the complex leapfrog, one amplifier's return ratio hovers near
+    unity below and inside the passband, because the other integrators hold its
+    virtual ground there. Those crossings follow the filter's own poles. The
+    amplifier's own crossover is the last one, where its bandwidth acts.
+    """
+    return unity_crossings(freq, loop_gain)[-1][1]
 
 
 def smallest_margin(margins):

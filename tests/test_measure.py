@@ -233,6 +233,23 @@ def test_phase_margin_worst_crossing():
     assert measure.phase_margin_deg(*loop_with_three_crossings(-100, -100)) == pytest.approx(80, abs=1e-6)
 
 
+def test_crossover_margin_takes_last_crossing():
+    freq, loop_gain = loop_with_three_crossings(-140, -120)
+    assert measure.crossover_margin_deg(freq, loop_gain) == pytest.approx(80, abs=1e-6)
+    freq, loop_gain = loop_with_three_crossings(-120, -140)
+    assert measure.crossover_margin_deg(freq, loop_gain) == pytest.approx(80, abs=1e-6)
+
+    # make the last crossing the worst one
+    exponent = np.log10(freq)
+    phase = np.degrees(np.angle(loop_gain))
+    phase[(exponent > 6.2) & (exponent < 6.6)] = -130
+    worse = np.abs(loop_gain) * np.exp(1j * np.radians(phase))
+    assert measure.crossover_margin_deg(freq, worse) == pytest.approx(50, abs=1e-6)
+    crossings = measure.unity_crossings(freq, worse)
+    assert len(crossings) == 3
+    assert crossings[-1][0] == pytest.approx(10**6.375, rel=1e-3)
+
+
 def test_smallest_margin_both_orders():
     assert measure.smallest_margin({"differential": 62.0, "common": 57.0}) == ("common", 57.0)
     assert measure.smallest_margin({"differential": 57.0, "common": 62.0}) == ("differential", 57.0)

@@ -1,0 +1,35 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulation with estimated wire loads unless an entry says otherwise.
+
+## fx_amp
+
+**CMFB stuck at ff_hot.** The outputs sat at 0.05 V because the error amplifier's output node could not rise above the common source of the CMFB pair, so the injection current could not fall. A narrower diode with a 21 kOhm series resistor now holds that node lower, and a bias sink pulls from the load-bias node.
+
+**Positive common-mode loop at 14 pF.** The common-mode margin fell to 43 to 53 degrees with the narrow-range capacitance. A second loop ran through the integrating capacitor, the virtual-ground common mode and the tail's output conductance, and at ss_hot its DC gain exceeded one. The tail was lengthened to L = 1 um and the first-stage loads now take their bias from fingers of the input pair, so they follow the tail current. Loads of L = 1 um instead of 2 um made that bias node fast enough.
+
+**PI-compensated CMFB oscillated.** A CMFB with an integrator, tried to remove the output offset, oscillated rail to rail in the recovery transient because two low-frequency integrators made the loop conditionally stable. The CMFB is proportional again.
+
+**Recovery from all outputs at VDD oscillated.** With L = 2 um loads, their bias decayed slowly after the input pair turned off, so the loads kept sinking. The L = 1 um loads, a doubled bias-finger current and a rescue pair fixed it. The rescue pair is a small PMOS pair gated at 0.4 VDD that steers the tail current into the first-stage outputs when the inputs sit high. The amplifier also recovers without it, so it is a second safeguard.
+
+**False pass in the latch test.** Presetting the first-stage outputs to 0 V made the operating point fail, ngspice fell back to a transient operating point, and the run started at equilibrium. Only the outputs, virtual grounds and CMS are preset now, and the test checks that the outputs start at VDD.
+
+**Reference mirror mismatch.** Unequal drain voltages in the core NMOS mirror of fx_bias gave about 10 % error between the reference and its copies. The core mirror is cascoded like the outputs.
+
+**DC gain short at the hot corners.** The cross-coupled pair that cancels part of the first-stage output conductance does not hold over temperature, and the load in place is about 2 kOhm per pin. DC gain is 47.8 dB at ss_hot and 46.3 dB at ff_hot against a 50 dB budget (block bench fx_amp_ol). A wider cross-coupled pair reached 50.4 dB at ss_hot but not at ff_hot, and drove ff_cold near zero net conductance. This is still open. Note that the filter rows hold the effect of finite gain, and 50 dB is a budget, not a limit.
+
+**Amplifier noise above budget.** The input-referred density is about 5.3 nV/rtHz at 12.6 MHz at tt and 6.4 at ss_hot, against 3.5 in the budget. It is white noise from the pair, the loads and the injection devices. The filter's noise row still has margin at tt, so the budget of 0.45 mA in the first stage has not been raised.
+
+**Output common-mode offset.** The proportional CMFB leaves -19 to +31 mV of output common-mode offset over corners. It is within the swing budget.
+
+## Filter
+
+**Narrow band 9 % high.** The extra capacitance that finite omega_t adds at each virtual ground is not multiplied by four in the narrow range. The narrow copy of the fixed capacitor now also carries three times that extra, through the fx_capbank parameter cextra.
+
+**Passband peaking with the real amplifier.** The band peaked 2.1 to 2.8 dB near 21 MHz because the one-pole amplifier model leaves out the input-pair and switch capacitance at each virtual ground, which adds excess phase. C_a was raised to 1.8 times the model value, chosen by a tt sweep of C_a and C_p, and a larger C_p did not help. The extra C_a costs about 0.3 dB of passband gain. The synthesis script does not yet predict the needed C_a, so its as-built row disagrees with the transistors.
+
+**Switch rules in conflict.** The FN switch needs 51.5 um of width per pF of segment to keep its phase spread at 2 mrad, and that places 4.7 % of the segment on the virtual ground when it is open. Each switch meets both rules, but all open switches together add about 7 % in the wide range.
+
+## Benches
+
+**Source parameter named sgn.** The quadrature source's side parameter was first named sgn, which is a function in ngspice's parameter expressions, so every expression that used it failed to parse and ngspice waited at its "run anyway" prompt. The parameter is named side.
