@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - At ss_cold the code with the least edge error put 21.3 MHz outside the passband and cost 0.68 dB of ripple.
      - serious
      - Trim picks the least ripple among codes with both edges within 5 %. Design ripple lowered to 0.6 dB.
-     - ``test_measure.py`` trim-rule tests; wide bench at ss_cold
+     - ``test_trim_prefers_least_ripple``, ``test_trim_both_orders``; wide bench at ss_cold
    * - R2
      - A fixed C_a could not follow an amplifier bandwidth set by a constant bias current.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - Start-up and function records ended before start-up finished.
      - serious
      - Start-up runs to 8 us with final values from the last 1 us. Function and IM3 start from the enabled operating point.
-     - settling tests in ``test_measure.py``; startup bench
+     - ``test_settling_of_exponential``, ``test_settling_never``, ``test_settling_truncated``; startup bench
    * - R4
      - A VDD divider could not hold the input common mode at a fixed 0.40 V.
      - moderate
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - Output density over quadrature gain reads sqrt(2) low.
      - serious
      - The figure is sqrt(2) times that ratio, the per-channel density.
-     - single-resistor noise test in ``test_measure.py``
+     - ``test_noise_per_channel``, ``test_noise_of_one_channel``
    * - R6
      - The noise budget understated the inner slices and the hot corner.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - Picking the lower of the I and Q image figures broke the swap test.
      - moderate
      - The figure is the one nearer zero, with its sign.
-     - swapped-I/Q test in ``test_measure.py``
+     - ``test_image_swapped_i_and_q``, ``test_image_nearer_zero``
    * - R8
      - The trim range had no room for the amplifiers' frequency shift.
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - A filter that never starts, or whose outputs latch at VDD, passed the start-up row with a figure near zero.
      - serious
      - The start-up figure exists only if every final output common mode is within 20 mV of VDD/3 and the final supply current is within 5 % of the enabled operating point's.
-     - settling tests for a stuck and a dead record in ``test_measure.py``; startup bench
+     - ``test_settling_stuck_at_supply``, ``test_settling_never_started``; startup bench
    * - S2
      - A probe at the amplifier outputs left the CMFB loop closed, so the common-mode margin was not measured.
      - serious

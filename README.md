@@ -1,0 +1,79 @@
+# Foulex
+
+Foulex is a fully differential, third-order complex Chebyshev band-pass filter for the 13 MHz low-IF receiver of a 5 GHz industrial radio, in IHP SG13G2 at 1.08 to 1.32 V and -40 to 125 C. Six two-stage Miller amplifiers form three complex integrator pairs. Each integrator is cross-coupled to its twin in the other channel, so the leapfrog low-pass prototype moves to +13 MHz and the image at -13 MHz is rejected. The wide range passes 4.7 to 21.3 MHz at 6 dB, and the narrow range scales the same response to 1.175 to 5.325 MHz by switching four times the capacitance. A 4-bit code trims the band over process and temperature.
+
+Each integrator carries a cross-coupled compensation branch. C_a, from the twin's output beside the coupling resistor R0, cancels the excess phase that the amplifier's finite bandwidth adds, and C_p across the input resistor restores the droop that C_a causes (after A Receiver Architecture for Dual-Antenna Systems, Section IV-B). The amplifier currents come from a constant-gm reference on rppd, and every compensation capacitor is MIM, so the amplifier bandwidth follows 1/(RC) like the filter and one C_a holds at every corner.
+
+```
+                 +---------- leapfrog feedback, each channel ----------+
+  INIP/ININ --R--> [ I1 ] ----R----> [ I2 ] ----R----> [ I3 ] --+--> OUTIP/OUTIN
+                     |  R0, C_a        |  R0, C_a        |  R0, C_a   (1 pF per pin)
+  INQP/INQN --R--> [ Q1 ] ----R----> [ Q2 ] ----R----> [ Q3 ] --+--> OUTQP/OUTQN
+
+  IBIAS ---------> fx_bias: constant-gm reference, cascoded mirror, VCM = VDD/3
+  EN RANGE CODE --> fx_ctrl --> switches of the twelve capacitor banks
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need the `signoff` command on the PATH, together with ngspice, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at the five locked corners, holds each figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+
+Set up and run the whole sign-off on a fresh machine:
+
+```
+python3 -m pip install -r requirements.txt && make all && signoff run signoff/foulex.toml
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`bash .ci/run` does both, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. A whole sign-off takes about 30 minutes on 8 cores. While you work on one block, `signoff sim signoff/foulex.toml BENCH --corner tt` runs one bench at one corner.
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IBIAS | input | 10 uA into the pin |
+| EN | input | CMOS, high enables the filter |
+| RANGE | input | CMOS, 0 is the wide range, 1 the narrow range |
+| CODE3 to CODE0 | input | CMOS, a higher code adds capacitance and lowers the band |
+| INIP, ININ, INQP, INQN | input | common mode VDD/3, driven through 1 kOhm per pin, Q lags I by 90 degrees for a positive frequency |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | common mode VDD/3, 1 pF load per pin |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | the hand-written circuits: fx_ota, fx_cmfb and fx_amp, fx_bias, fx_capbank, fx_slice and the top level foulex |
+| `rtl/` | fx_ctrl, the capacitor-switch decoder, and its Yosys script |
+| `foulex/` | sizing tables, filter synthesis, gate netlist writer, trim search and measurement code |
+| `benches/` | the filter benches that `signoff` runs, and the amplifier and bias block benches |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement, synthesis and netlist code, with their inputs in `tests/cases/` |
+| `doc/` | filter synthesis, design notes, the design review table and the sizing plots |
+
+`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses.
+
+## Benches
+
+Every filter bench drives the inputs with a quadrature source through 1 kOhm per pin at VDD/3 and loads each output with 1 pF. The trimmed benches choose the code in one ngspice session per corner or mismatch sample. Among the codes whose two band edges are within 5 % of nominal, the one with the least ripple over the nominal passband is chosen.
+
+| Bench | What it measures |
+|---|---|
+| function | gain at +13 MHz of the whole filter in transient, by DFT over the 10 periods that end at 1.5 us |
+| wide, narrow | ripple and band-edge errors after trim |
+| no_branch | the wide bench on a netlist without C_a and C_p, for comparison |
+| image | gain at +13 MHz over gain at -13 MHz, over 30 mismatch samples at tt |
+| noise | per-channel input-referred density at 13 MHz with the source resistors noiseless, and the largest contributors |
+| im3 | two tones at 12 and 14 MHz of 400 mVppd each at the output |
+| stability | Tian's loop gain at each amplifier's output and at its sensed common mode, both ranges, CODE 0 and 15 |
+| startup | enable after the supply ramp, enable high through the ramp, and outputs preset to VDD |
+| supply | supply current from the enabled operating point |
