@@ -6,7 +6,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -15,7 +14,7 @@ from foulex import measure, trim  # noqa: E402
 
 AMPLIFIERS = ("xampi", "xampq")
 SLICES = ("xs1", "xs2", "xs3")
-SWEEP = (1e4, 1e10, 10)
+SWEEP = (1e5, 1e10, 10)
 CODES = (0, 15)
 # fx_amp ports: VDD VSS INP INN OUTP OUTN VCM IREF CMS CMR
 OUTP, OUTN, CMR = 4, 5, 9
@@ -52,7 +51,8 @@ def probed_slice(text):
     return "\n".join(lines) + "\n"
 
 
-def deck(folder):
+def deck(folder, name, params, nodeset=None):
+    """Write a bench deck at one range and code, optionally starting from a saved operating point."""
     sliced = Path(folder) / "fx_slice_probed.sp"
     sliced.write_text("* fx_slice with loop probes, written by benches/stability.py\n"
                       + probed_slice((ROOT / "spice/fx_slice.sp").read_text()))
@@ -64,10 +64,31 @@ def deck(folder):
         f".include {sliced}",
         f".include {ROOT / 'spice/foulex.sp'}",
         f".include {ROOT / 'benches/fixture.sp'}",
+        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+        *([f".include {nodeset}"] if nodeset else []),
         ".end",
     ]
-    path = Path(folder) / "stability.sp"
+    path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def operating_point(folder, name, params):
+    """Solve the operating point once and write it as .nodeset lines.
+
+    Every AC run solves the operating point again, and from zero that takes
+    gmin stepping. Started from the saved point it converges at once.
+    """
+    session = trim.Session(deck(folder, name, params), folder)
+    try:
+        text = session.command("op\nprint all")
+    finally:
+        session.close()
+    values = re.findall(r"(?m)^([\w.]+) = (\S+)$", text)
+    if len(values) < 100:
+        raise SystemExit(f"stability: the operating point of {name} printed {len(values)} node voltages")
+    path = Path(folder) / f"{name}_nodeset.sp"
+    path.write_text("".join(f".nodeset v({node})={value}\n" for node, value in values))
     return path
 
 
@@ -100,25 +121,26 @@ def probe_run(session, position, loop, kind, name):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"stability: corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
-    session = trim.Session(deck(folder), folder)
     margins = {"diff": {}, "cm": {}}
-    try:
-        for range_name, bit in (("wide", 0), ("narrow", 1)):
-            for code in CODES:
-                session.set_params(rng=bit, **trim.code_bits(code))
+    for range_name, bit in (("wide", 0), ("narrow", 1)):
+        for code in CODES:
+            name = f"stability_{range_name}_{code}"
+            params = dict(rng=bit, **trim.code_bits(code))
+            nodeset = operating_point(folder, f"{name}_op", params)
+            session = trim.Session(deck(folder, name, params, nodeset), folder)
+            try:
                 for slice_name in SLICES:
                     for amp in AMPLIFIERS:
                         for loop in ("diff", "cm"):
-                            position = (slice_name, amp)
                             tag = f"{range_name}_{code}_{slice_name}_{amp}_{loop}"
-                            freq, a, b = probe_run(session, position, loop, "v", tag + "_v")
-                            _, c, d = probe_run(session, position, loop, "i", tag + "_i")
+                            freq, a, b = probe_run(session, (slice_name, amp), loop, "v", tag + "_v")
+                            _, c, d = probe_run(session, (slice_name, amp), loop, "i", tag + "_i")
                             crossings = measure.unity_crossings(freq, measure.tian_loop_gain(a, b, c, d))
                             margins[loop][tag] = crossings[-1][1]
                             listed = ", ".join(f"{frequency / 1e6:.3g} MHz {margin:.0f} deg" for frequency, margin in crossings)
                             print(f"stability {tag}: {crossings[-1][1]:.1f} deg at the crossover; crossings {listed}", flush=True)
-    finally:
-        session.close()
+            finally:
+                session.close()
     for loop, figure in (("diff", "pm_diff_deg"), ("cm", "pm_cm_deg")):
         name, margin = measure.smallest_margin(margins[loop])
         print(f"stability: worst {loop} loop {name}")
