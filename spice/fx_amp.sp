@@ -19,7 +19,7 @@ xmn2 VBP2 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xmp2 VBP2 VBP2 VDD VDD sg13_lv_pmos w=1.6u l=0.35u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 xota VDD VSS INP INN OUTP OUTN X1P X1N IREF VBN VBP2 VHALF fx_ota
-xcmfb VDD VSS OUTP OUTN CMS CMR VCM X1P X1N IREF VBN fx_cmfb
+xcmfb VDD VSS OUTP OUTN CMS CMR VCM X1P X1N IREF fx_cmfb
 
 * wire estimates
 xcpiref IREF VSS cparasitic c=12f

@@ -1,5 +1,5 @@
 * fx_cmfb output common-mode feedback
-.subckt fx_cmfb VDD VSS OUTP OUTN CMS CMR VCM X1P X1N VBP VBN
+.subckt fx_cmfb VDD VSS OUTP OUTN CMS CMR VCM X1P X1N VBP
 
 * sense: rppd about 40 kOhm per side with 0.3 pF MIM bypass
 xrsp OUTP CMS VSS rppd w=0.5u l=76u
@@ -14,19 +14,30 @@ xm8 CT VBP VDD VDD sg13_lv_pmos w=84.8u l=1u ng=4 as=22.5p ad=16.1p ps=129u pd=8
 xm7a E CMR CT CT sg13_lv_pmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 xm7b D9 VCM CT CT sg13_lv_pmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 
-* mirror load: nmos L=0.5 near gm/ID 8 (12.5 uA/um)
-xm9b D9 D9 VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm9a E D9 VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror load: nmos L=2 at gm/ID 9.4 (3.2 uA/um), long so that its output conductance adds little offset
+xm9b D9 D9 VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xm9a E D9 VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 
-* E bias sink from VBN, 9 uA, half the injection current at tt
-xm11 E VBN VSS VSS sg13_lv_nmos w=1.7u l=1u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
+* offset current into D9: pmos L=1 at gm/ID 12 (0.9 uA/um), 2.5 uA from the IREF diode. It is the
+* nominal E-side current, so the error pair balances at the injection that the first stage needs
+xm12 VC VBP VDD VDD sg13_lv_pmos w=2.75u l=1u ng=1 as=0.8p ad=0.8p ps=6.08u pd=6.08u
 
-* E diode, with 21 kOhm rppd that keeps E below CT at ff_hot, and 1:2 pmos sources into the
-* first-stage outputs (17 uA each at tt, up to 100 uA with E low)
-xm10 G10 G10 VDD VDD sg13_lv_pmos w=0.7u l=0.35u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xr10 G10 E VSS rppd w=0.5u l=40u
-xm6p X1P G10 VDD VDD sg13_lv_pmos w=1.4u l=0.35u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xm6n X1N G10 VDD VDD sg13_lv_pmos w=1.4u l=0.35u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* E level: xm14 stacks on D9 and gates the cascode xmc10, so E sits one matched VGS below VC, about
+* at D9. Keep both at the same size and current because the E to D9 difference sets the mirror and
+* error-pair offset. Both are nmos L=0.35 at gm/ID 22 (0.9 uA/um)
+xm14 VC VC D9 VSS sg13_lv_nmos w=3u l=0.35u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xmc10 G10 VC E VSS sg13_lv_nmos w=3u l=0.35u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+
+* injection mirror 1:8 into the first-stage outputs: pmos L=0.35 at gm/ID 7.2 (7.9 uA/um),
+* 20 uA per side at tt
+xm10 G10 G10 VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm6p X1P G10 VDD VDD sg13_lv_pmos w=2.8u l=0.35u ng=1 as=0.81p ad=0.81p ps=6.18u pd=6.18u
+xm6n X1N G10 VDD VDD sg13_lv_pmos w=2.8u l=0.35u ng=1 as=0.81p ad=0.81p ps=6.18u pd=6.18u
+
+* lag network on G10: 13 kOhm rppd and 2 pF MIM. Above about 6 MHz it cuts the loop gain by about
+* four, so the 1:8 mirror gives DC accuracy without moving the common-mode crossover past 70 MHz
+xrl10 G10 L10 VSS rppd w=0.5u l=25u
+xcl10 L10 VDD cap_cmim w=36.5u l=36.5u
 
 * wire estimates
 xcpcms CMS VSS cparasitic c=5f
@@ -34,4 +45,6 @@ xcpct CT VSS cparasitic c=3f
 xcpe E VSS cparasitic c=3f
 xcpg10 G10 VSS cparasitic c=2f
 xcpd9 D9 VSS cparasitic c=2f
+xcpvc VC VSS cparasitic c=2f
+xcpl10 L10 VSS cparasitic c=2f
 .ends fx_cmfb

@@ -14,9 +14,10 @@ xm1pa VBN INP TAIL TAIL sg13_lv_pmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=16.7
 xm1na VBN INN TAIL TAIL sg13_lv_pmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * rescue pair at 0.4 VDD: steers the tail current into both first-stage outputs when the inputs sit high,
-* which breaks the all-outputs-high state (inputs near VDD, pair off, second stage off)
-xm1pr X1P VHALF TAIL TAIL sg13_lv_pmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xm1nr X1N VHALF TAIL TAIL sg13_lv_pmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* which breaks the all-outputs-high state (inputs near VDD, pair off, second stage off). Keep it narrow:
+* its leakage at the normal input level rises fourfold from cold to hot, and the CMFB must make it up
+xm1pr X1P VHALF TAIL TAIL sg13_lv_pmos w=2u l=0.35u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm1nr X1N VHALF TAIL TAIL sg13_lv_pmos w=2u l=0.35u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * first-stage loads: nmos L=1 at gm/ID 10 (5.0 uA/um), 9.1 times the VBN diode, 228 uA
 xm3p X1P VBN VSS VSS sg13_lv_nmos w=45.5u l=1u ng=10 as=10p ad=8.64p ps=59u pd=49.3u
