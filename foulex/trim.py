@@ -17,6 +17,7 @@ RANGES = {
 }
 RIPPLE_DESIGN_DB = 0.6
 POINTS = 201
+LSB_PCT = 3.6
 
 
 class Session:
@@ -115,9 +116,10 @@ def search(session, range_name, report=print):
     """Choose a code by the trim rule and leave the session at that code.
 
     A higher code adds capacitance, so both edge errors fall with the code and
-    the codes with both edges inside the window are neighbours. The search walks
-    from the middle code toward the band, then widens until each side has left
-    the window, so it finds the code that a sweep of all sixteen would.
+    the codes with both edges inside the window are neighbours. The search
+    starts where the middle code's edge errors point, walks toward the band,
+    then widens until each side has left the window, so it finds the code that
+    a sweep of all sixteen would.
     """
     window = measure.EDGE_WINDOW_PCT
     results = {}
@@ -129,8 +131,11 @@ def search(session, range_name, report=print):
             report(f"trim {range_name} code {code:2d}: edges {low:+6.2f} % {high:+6.2f} %, ripple {ripple:5.2f} dB")
         return results[code]
 
+    # jump by the middle code's band error, an LSB moves the band by about 3.6 %
+    low, high, _ = evaluate(7)
+    code = min(15, max(0, 7 + round((low + high) / 2 / LSB_PCT)))
+
     # walk toward the band
-    code = 7
     for _ in range(16):
         low, high, _ = evaluate(code)
         if min(low, high) > window and code < 15:
