@@ -41,6 +41,8 @@ R_HOLD = 200e3
 
 OMEGA_T = 2 * math.pi * 300e6
 CA_SCALE = 1.8
+# Passband gain lost on transistors at tt (function bench), made up at the input resistor
+GAIN_TRIM_DB = 0.44
 DC_GAIN_DB = 50.0
 
 
@@ -438,12 +440,22 @@ def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, 
         f"C_a and C_p on the transistor-level filter at tt gave the least ripple with C_a scaled by "
         f"{ca_scale:g} and C_p as modelled, so the slice instances take these values:")
     add("")
+    # Trim the input resistor and hold the lead r_chip^2 C_p / r_input of stage 1
+    r_input_built = design.r_input / 10 ** (GAIN_TRIM_DB / 20)
+    r_chip_built = r_input_built - R_SOURCE
+    lead = r_chip ** 2 * design.cp[0] / design.r_input
+    cp_built = [lead * r_input_built / r_chip_built ** 2] + design.cp[1:]
+    add(f"With these values the passband gain of the transistor-level filter at tt was {GAIN_TRIM_DB:g} dB "
+        f"below 6 dB, mostly from the larger C_a. The on-chip input resistor is therefore "
+        f"{r_chip_built:.0f} ohm instead of {r_chip:.0f} ohm, and the C_p of xs1 keeps the same lead "
+        f"r_chip^2 C_p / R_in.")
+    add("")
     rows = []
     for k in range(ORDER):
-        forward = r_chip if k == 0 else design.r_internal
+        forward = r_chip_built if k == 0 else design.r_internal
         rows.append((f"xs{k + 1}", f"{design.c_bank[k] * 1e12:.3f}p", f"{design.narrow_extra[k] * 1e12:.3f}p",
                      f"{rppd_length_um(forward):.2f}u", f"{rppd_length_um(design.r0[k]):.2f}u",
-                     f"{design.ca[k] * ca_scale * 1e15:.1f}f", f"{design.cp[k] * 1e15:.1f}f"))
+                     f"{design.ca[k] * ca_scale * 1e15:.1f}f", f"{cp_built[k] * 1e15:.1f}f"))
     add(table(["Instance", "c", "cextra", "lfwd", "l0", "ca", "cp"], rows))
     add("")
     add("## Capacitor bank")

@@ -10,10 +10,10 @@ xctrl VDD VSS EN RANGE CODE3 CODE2 CODE1 CODE0 TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 F
 * Integrator pairs
 * Bank values are the synthesis values for omega_t = 2 pi 300 MHz, as measured in place at tt.
 * C_a is 1.8 times the one-pole value because the virtual-ground capacitance adds excess phase.
-* The forward resistor of xs1 is the 1.5 kOhm on-chip input resistor.
+* The forward resistor of xs1 is the on-chip input resistor, trimmed to 1377 ohm for 6 dB of passband gain.
 xs1 VDD VSS VCM IREF1 IREF2 TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN
 + INIP ININ INQP INQN G1IP G1IN G1QP G1QN Y1IP Y1IN Y1QP Y1QN
-+ fx_slice c=2.798p cextra=1.377p lfwd=5.54u l0=14.39u ca=210.2f cp=442.4f
++ fx_slice c=2.798p cextra=1.377p lfwd=5.06u l0=14.39u ca=210.2f cp=499.4f
 xs2 VDD VSS VCM IREF3 IREF4 TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN
 + Y1IP Y1IN Y1QP Y1QN G2IP G2IN G2QP G2QN Y2IP Y2IN Y2QP Y2QN
 + fx_slice c=1.874p cextra=0.586p lfwd=38.63u l0=22.82u ca=133.6f cp=101.2f

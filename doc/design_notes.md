@@ -20,7 +20,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Amplifier noise above budget.** The input-referred density is about 5.3 nV/rtHz at 12.6 MHz at tt and 6.4 at ss_hot, against 3.5 in the budget. It is white noise from the pair, the loads and the injection devices. The filter's noise row still has margin at tt, so the budget of 0.45 mA in the first stage has not been raised.
 
-**Output common-mode offset.** The proportional CMFB leaves -19 to +31 mV of output common-mode offset over corners. It is within the swing budget.
+**Output common mode 23 mV high in the filter.** The start-up bench found the final output common mode at 0.4227 V at tt, 22.7 mV above VDD/3 and still drifting, so the start-up figure did not exist. Two causes added up. The proportional CMFB left +13 mV at tt, +28 mV at ss_cold and -16 mV at ff_hot in place, and VCM was pulled up 13.8 mV by the capacitor banks (see below). The CMFB now has a diode (xm14) fed by an offset current from IREF that gates a matched cascode (xmc10), so its error-amplifier output follows the mirror's drain over corners, and the mirror is L = 2 um. The VBN-derived sink xm11, which went into triode at ss_cold, is gone. The final common mode is now within 4 mV of VDD/3 at every corner, with no drift (startup bench at each corner).
+
+**Rescue-pair leakage.** The rescue pair's gate sits 80 mV above the inputs, and its leakage grew fourfold from cold to hot, which the CMFB had to make up. It was narrowed from 8 um to 2 um and still steers the whole tail current when the inputs are high.
+
+**Common-mode margin traded for CMFB gain.** Raising the injection mirror to 1:4 pushed the common-mode crossover to 89 to 133 MHz and the margin down to 52 to 65 degrees. The mirror is 1:8 with a lag network on G10 (13 kOhm rppd and 2 pF MIM), which keeps the DC gain and cuts the gain above about 6 MHz by four. A first lag network with 100 kOhm made the margin worse (27 to 41 degrees), because the lag only lowers the gain at high frequency when R is well below 1/gm of xm10.
 
 ## Filter
 
@@ -29,6 +33,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Passband peaking with the real amplifier.** The band peaked 2.1 to 2.8 dB near 21 MHz because the one-pole amplifier model leaves out the input-pair and switch capacitance at each virtual ground, which adds excess phase. C_a was raised to 1.8 times the model value, chosen by a tt sweep of C_a and C_p, and a larger C_p did not help. The extra C_a costs about 0.3 dB of passband gain. The synthesis script does not yet predict the needed C_a, so its as-built row disagrees with the transistors.
 
 **Switch rules in conflict.** The FN switch needs 51.5 um of width per pF of segment to keep its phase spread at 2 mrad, and that places 4.7 % of the segment on the virtual ground when it is open. Each switch meets both rules, but all open switches together add about 7 % in the wide range.
+
+**VCM loaded by the holding resistors.** Each bank held its switch nodes at VCM through 200 kOhm of rppd. An ON switch joins that node to the virtual ground, so every ON segment's resistor carried current into VCM, whose divider has about 13 kOhm of source resistance. A PMOS hold to VCM instead let the open switch nodes be kicked to about -0.2 V when the outputs fell from VDD, and their recovery charge (about 76 pC over 12 banks) came through the VCM divider and left the output common mode 18 mV low at 8 us. A hold with its gate on the control bit conducted in the open state, which lowered the passband by 0.5 dB. Each switch node is now held at A (the virtual ground) by a PMOS of W = 0.15 um and L = 1 um whose gate, source and n-well are all on A, so it stays off and draws nothing from VCM. The bank's VCM port is kept for the interface and is not connected inside.
+
+**Passband gain 0.44 dB low.** With C_a raised and the holding resistors gone, the function bench read 5.56 dB at tt, 0.06 dB inside the 5.5 dB limit. The on-chip input resistor was trimmed from 1500 to 1377 ohm, and the C_p of the first slice keeps the same lead.
 
 ## Benches
 

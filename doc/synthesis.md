@@ -51,9 +51,11 @@ The cross-coupled compensation branch follows A Receiver Architecture for Dual-A
 
 The filter built from these values with the transistor amplifier at tt peaked by 2 dB near the upper edge. The one-pole model leaves out the capacitance at each virtual ground (the input pair's gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of C_a and C_p on the transistor-level filter at tt gave the least ripple with C_a scaled by 1.8 and C_p as modelled, so the slice instances take these values:
 
+With these values the passband gain of the transistor-level filter at tt was 0.44 dB below 6 dB, mostly from the larger C_a. The on-chip input resistor is therefore 1377 ohm instead of 1500 ohm, and the C_p of xs1 keeps the same lead r_chip^2 C_p / R_in.
+
 | Instance | c | cextra | lfwd | l0 | ca | cp |
 |---|---|---|---|---|---|---|
-| xs1 | 2.798p | 1.377p | 5.54u | 14.39u | 210.2f | 442.4f |
+| xs1 | 2.798p | 1.377p | 5.06u | 14.39u | 210.2f | 499.4f |
 | xs2 | 1.874p | 0.586p | 38.63u | 22.82u | 133.6f | 101.2f |
 | xs3 | 3.012p | 0.740p | 38.63u | 14.39u | 210.2f | 159.3f |
 
