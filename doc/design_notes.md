@@ -38,6 +38,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Passband gain 0.44 dB low.** With C_a raised and the holding resistors gone, the function bench read 5.56 dB at tt, 0.06 dB inside the 5.5 dB limit. The on-chip input resistor was trimmed from 1500 to 1377 ohm, and the C_p of the first slice keeps the same lead.
 
+**Operating point lost with the held switch nodes.** After the switch nodes were held from A by an off PMOS, their only DC path was leakage, and every operating point of the whole filter failed gmin and source stepping and fell back to a transient solution (41 s instead of 5 s at tt, and a risk of a metastable start). The sign-off options now include rshunt=1e10, which gives every node 10 GOhm to ground. The operating point then converges by gmin stepping, and the function bench at tt reads the same gain to 0.001 dB. The open switch nodes settle 0.1 to 0.3 V below the virtual ground instead of at a level set by junction leakage, which only moves the small junction capacitance of the open switches.
+
 ## Benches
 
 **Source parameter named sgn.** The quadrature source's side parameter was first named sgn, which is a function in ngspice's parameter expressions, so every expression that used it failed to parse and ngspice waited at its "run anyway" prompt. The parameter is named side.
