@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from foulex import kit, measure, trim  # noqa: E402
+from foulex import measure, trim  # noqa: E402
 
 OUTPUTS = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
 

@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -28,10 +26,10 @@ CASES = {
 def fixture(case):
     """The common fixture with this case's supply and enable sources."""
     text = (ROOT / "benches/fixture.sp").read_text()
-    replaced = text.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {case['vdd']}").replace("ven ens 0 {vdd*en}", f"ven ens 0 {case['en']}")
-    if replaced.count("pwl") != text.count("pwl") + ("pwl" in case["vdd"]) + ("pwl" in case["en"]):
+    supply, enable = "vdd vdd 0 {vdd}", "ven ens 0 {vdd*en}"
+    if supply not in text or enable not in text:
         raise RuntimeError("the fixture's supply or enable source was not found")
-    return replaced
+    return text.replace(supply, f"vdd vdd 0 {case['vdd']}").replace(enable, f"ven ens 0 {case['en']}")
 
 
 def deck(folder, name, body, params):
