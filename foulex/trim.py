@@ -4,8 +4,6 @@ import os
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from foulex import measure, spicedata
 
 SENTINEL = "@@foulex-done@@"
