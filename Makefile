@@ -9,9 +9,9 @@ all: logic variants
 
 logic: build/spice/fx_ctrl.sp
 
-build/logic/fx_ctrl.json: rtl/fx_ctrl.sv rtl/fx_ctrl.ys
+build/logic/fx_ctrl.json: rtl/fx_ctrl.sv rtl/fx_ctrl.tcl
 	mkdir -p build/logic
-	yosys -q -s rtl/fx_ctrl.ys
+	yosys -q -c rtl/fx_ctrl.tcl > build/logic/fx_ctrl.log
 
 build/spice/fx_ctrl.sp: build/logic/fx_ctrl.json foulex/gates.py
 	$(PYTHON) -m foulex.gates $< $@

@@ -24,11 +24,11 @@ def netlist(tmp_path_factory):
     # run the project's own script from a scratch copy of the tree layout
     (folder / "rtl").mkdir()
     (folder / "build" / "logic").mkdir(parents=True)
-    for name in ("fx_ctrl.sv", "fx_ctrl.ys"):
+    for name in ("fx_ctrl.sv", "fx_ctrl.tcl"):
         shutil.copy(ROOT / "rtl" / name, folder / "rtl" / name)
     assert LIBERTY.exists(), f"{LIBERTY} is missing"
     print("running yosys")
-    subprocess.run(["yosys", "-q", "-s", "rtl/fx_ctrl.ys"], cwd=folder, check=True,
+    subprocess.run(["yosys", "-q", "-c", "rtl/fx_ctrl.tcl"], cwd=folder, check=True,
                    env=dict(os.environ, TMPDIR="/tmp"))
 
     print("writing the gate netlist")
