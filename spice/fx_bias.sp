@@ -43,12 +43,14 @@ xmc5 IREF5 VNC DO5 VSS sg13_lv_nmos w=9.6u l=0.5u ng=2 as=3.26p ad=1.82p ps=20.6
 xmo6 DO6 NG VSS VSS sg13_lv_nmos w=9.6u l=2u ng=2 as=3.26p ad=1.82p ps=20.6u pd=10.4u
 xmc6 IREF6 VNC DO6 VSS sg13_lv_nmos w=9.6u l=0.5u ng=2 as=3.26p ad=1.82p ps=20.6u pd=10.4u
 
-* VCM = VDD/3: rppd divider (20 kOhm units) with 5 pF MIM decoupling. It is switched by EN so that
-* power-down draws only leakage, and it settles in about 0.2 us after EN rises
-xmdiv DT ENB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
-xrd1 DT DM VSS rppd w=0.5u l=38.5u
-xrd2 DM VCM VSS rppd w=0.5u l=38.5u
-xrd3 VCM VSS VSS rppd w=0.5u l=38.5u
+* VCM = VDD/3: rppd divider (5 kOhm units, 3.3 kOhm source) with 5 pF MIM decoupling. Every open
+* bank segment hangs on VCM through its 200 kOhm hold, so a softer divider let the start-up kick of
+* those segments pull the output common mode for microseconds. It is switched by EN so that
+* power-down draws only leakage.
+xmdiv DT ENB VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8 as=14.6p ad=13.9p ps=102u pd=96.3u ; about 1 % of the divider when on
+xrd1 DT DM VSS rppd w=0.5u l=9.6u
+xrd2 DM VCM VSS rppd w=0.5u l=9.6u
+xrd3 VCM VSS VSS rppd w=0.5u l=9.6u
 xcvcm VCM VSS cap_cmim w=57.7u l=57.7u
 
 * wire and MIM bottom-plate estimates

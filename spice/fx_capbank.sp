@@ -17,12 +17,6 @@
 * Metal5 bottom plate to substrate, 7.1 aF/um2 from the kit's extraction table
 .param kbottom=7.1e-6
 
-* Each switch node is held at A by a PMOS that is always off (gate, source and n-well on A), which
-* sets its DC level through leakage alone. The hold carries no current while its switch is on, and
-* a node kicked at start-up recovers from the virtual ground rather than from VCM, so VCM stays
-* unloaded. Do not hold them from VCM, because a resistor there pulled VCM toward the virtual-ground
-* common mode. VCM remains a port of the fixed interface, but nothing inside draws from it.
-
 * Fixed part, always connected
 xcfix A B cap_cmim w={sfix} l={sfix}
 xpfix B VSS cparasitic c={kbottom*sfix*sfix}
@@ -31,13 +25,13 @@ xpfix B VSS cparasitic c={kbottom*sfix*sfix}
 xcw0_0 sw0 B cap_cmim w={sunit} l={sunit}
 xpw0 B VSS cparasitic c={1*kbottom*sunit*sunit}
 xmw0 A TW0 sw0 VSS sg13_lv_nmos w={wbit} l=0.2u ng=1 as={wbit*dext} ad={wbit*dext} ps={2*(wbit+1*dext)} pd={2*(wbit+1*dext)} ; binary with its segment
-xmhw0 sw0 A A A sg13_lv_pmos w=0.15u l=1u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u ; minimum width, L=1 keeps its loss at ff_hot below 0.01 dB
+xrhw0 sw0 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
 
 xcw1_0 sw1 B cap_cmim w={sunit} l={sunit}
 xcw1_1 sw1 B cap_cmim w={sunit} l={sunit}
 xpw1 B VSS cparasitic c={2*kbottom*sunit*sunit}
 xmw1 A TW1 sw1 VSS sg13_lv_nmos w={2*wbit} l=0.2u ng=1 as={2*wbit*dext} ad={2*wbit*dext} ps={2*(2*wbit+1*dext)} pd={2*(2*wbit+1*dext)} ; binary with its segment
-xmhw1 sw1 A A A sg13_lv_pmos w=0.15u l=1u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u ; minimum width, L=1 keeps its loss at ff_hot below 0.01 dB
+xrhw1 sw1 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
 
 xcw2_0 sw2 B cap_cmim w={sunit} l={sunit}
 xcw2_1 sw2 B cap_cmim w={sunit} l={sunit}
@@ -45,7 +39,7 @@ xcw2_2 sw2 B cap_cmim w={sunit} l={sunit}
 xcw2_3 sw2 B cap_cmim w={sunit} l={sunit}
 xpw2 B VSS cparasitic c={4*kbottom*sunit*sunit}
 xmw2 A TW2 sw2 VSS sg13_lv_nmos w={4*wbit} l=0.2u ng=2 as={4*wbit*dext} ad={4*wbit*dext} ps={2*(4*wbit+2*dext)} pd={2*(4*wbit+2*dext)} ; binary with its segment
-xmhw2 sw2 A A A sg13_lv_pmos w=0.15u l=1u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u ; minimum width, L=1 keeps its loss at ff_hot below 0.01 dB
+xrhw2 sw2 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
 
 xcw3_0 sw3 B cap_cmim w={sunit} l={sunit}
 xcw3_1 sw3 B cap_cmim w={sunit} l={sunit}
@@ -57,7 +51,7 @@ xcw3_6 sw3 B cap_cmim w={sunit} l={sunit}
 xcw3_7 sw3 B cap_cmim w={sunit} l={sunit}
 xpw3 B VSS cparasitic c={8*kbottom*sunit*sunit}
 xmw3 A TW3 sw3 VSS sg13_lv_nmos w={8*wbit} l=0.2u ng=4 as={8*wbit*dext} ad={8*wbit*dext} ps={2*(8*wbit+4*dext)} pd={2*(8*wbit+4*dext)} ; binary with its segment, phase spread below 2 mrad at the range's upper edge (switch table, L = 0.2 um)
-xmhw3 sw3 A A A sg13_lv_pmos w=0.15u l=1u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u ; minimum width, L=1 keeps its loss at ff_hot below 0.01 dB
+xrhw3 sw3 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
 
 * Narrow bits, three times each wide bit
 xcn0_0 sn0 B cap_cmim w={sunit} l={sunit}
@@ -65,7 +59,7 @@ xcn0_1 sn0 B cap_cmim w={sunit} l={sunit}
 xcn0_2 sn0 B cap_cmim w={sunit} l={sunit}
 xpn0 B VSS cparasitic c={3*kbottom*sunit*sunit}
 xmn0 A TN0 sn0 VSS sg13_lv_nmos w={wbit} l=0.2u ng=1 as={wbit*dext} ad={wbit*dext} ps={2*(wbit+1*dext)} pd={2*(wbit+1*dext)} ; binary with its segment
-xmhn0 sn0 A A A sg13_lv_pmos w=0.15u l=1u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u ; minimum width, L=1 keeps its loss at ff_hot below 0.01 dB
+xrhn0 sn0 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
 
 xcn1_0 sn1 B cap_cmim w={sunit} l={sunit}
 xcn1_1 sn1 B cap_cmim w={sunit} l={sunit}
@@ -75,7 +69,7 @@ xcn1_4 sn1 B cap_cmim w={sunit} l={sunit}
 xcn1_5 sn1 B cap_cmim w={sunit} l={sunit}
 xpn1 B VSS cparasitic c={6*kbottom*sunit*sunit}
 xmn1 A TN1 sn1 VSS sg13_lv_nmos w={2*wbit} l=0.2u ng=1 as={2*wbit*dext} ad={2*wbit*dext} ps={2*(2*wbit+1*dext)} pd={2*(2*wbit+1*dext)} ; binary with its segment
-xmhn1 sn1 A A A sg13_lv_pmos w=0.15u l=1u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u ; minimum width, L=1 keeps its loss at ff_hot below 0.01 dB
+xrhn1 sn1 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
 
 xcn2_0 sn2 B cap_cmim w={sunit} l={sunit}
 xcn2_1 sn2 B cap_cmim w={sunit} l={sunit}
@@ -91,7 +85,7 @@ xcn2_10 sn2 B cap_cmim w={sunit} l={sunit}
 xcn2_11 sn2 B cap_cmim w={sunit} l={sunit}
 xpn2 B VSS cparasitic c={12*kbottom*sunit*sunit}
 xmn2 A TN2 sn2 VSS sg13_lv_nmos w={4*wbit} l=0.2u ng=2 as={4*wbit*dext} ad={4*wbit*dext} ps={2*(4*wbit+2*dext)} pd={2*(4*wbit+2*dext)} ; binary with its segment
-xmhn2 sn2 A A A sg13_lv_pmos w=0.15u l=1u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u ; minimum width, L=1 keeps its loss at ff_hot below 0.01 dB
+xrhn2 sn2 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
 
 xcn3_0 sn3 B cap_cmim w={sunit} l={sunit}
 xcn3_1 sn3 B cap_cmim w={sunit} l={sunit}
@@ -119,7 +113,7 @@ xcn3_22 sn3 B cap_cmim w={sunit} l={sunit}
 xcn3_23 sn3 B cap_cmim w={sunit} l={sunit}
 xpn3 B VSS cparasitic c={24*kbottom*sunit*sunit}
 xmn3 A TN3 sn3 VSS sg13_lv_nmos w={8*wbit} l=0.2u ng=4 as={8*wbit*dext} ad={8*wbit*dext} ps={2*(8*wbit+4*dext)} pd={2*(8*wbit+4*dext)} ; binary with its segment, phase spread below 2 mrad at the range's upper edge (switch table, L = 0.2 um)
-xmhn3 sn3 A A A sg13_lv_pmos w=0.15u l=1u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u ; minimum width, L=1 keeps its loss at ff_hot below 0.01 dB
+xrhn3 sn3 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
 
 * Narrow copy of the fixed part
 xcn_fix_0 sfn B cap_cmim w={snarrow} l={snarrow}
@@ -127,6 +121,6 @@ xcn_fix_1 sfn B cap_cmim w={snarrow} l={snarrow}
 xcn_fix_2 sfn B cap_cmim w={snarrow} l={snarrow}
 xpn_fix B VSS cparasitic c={3*kbottom*snarrow*snarrow}
 xmfn A FN sfn VSS sg13_lv_nmos w={wfn} l=0.2u ng=16 as={wfn*dext} ad={wfn*dext} ps={2*(wfn+16*dext)} pd={2*(wfn+16*dext)} ; phase spread 2 mrad at 5.325 MHz, open switch 4.7 % of C (switch table, L = 0.2 um)
-xmhfn sfn A A A sg13_lv_pmos w=0.15u l=1u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u ; minimum width, L=1 keeps its loss at ff_hot below 0.01 dB
+xrhfn sfn VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
 
 .ends fx_capbank

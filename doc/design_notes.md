@@ -34,11 +34,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Switch rules in conflict.** The FN switch needs 51.5 um of width per pF of segment to keep its phase spread at 2 mrad, and that places 4.7 % of the segment on the virtual ground when it is open. Each switch meets both rules, but all open switches together add about 7 % in the wide range.
 
-**VCM loaded by the holding resistors.** Each bank held its switch nodes at VCM through 200 kOhm of rppd. An ON switch joins that node to the virtual ground, so every ON segment's resistor carried current into VCM, whose divider has about 13 kOhm of source resistance. A PMOS hold to VCM instead let the open switch nodes be kicked to about -0.2 V when the outputs fell from VDD, and their recovery charge (about 76 pC over 12 banks) came through the VCM divider and left the output common mode 18 mV low at 8 us. A hold with its gate on the control bit conducted in the open state, which lowered the passband by 0.5 dB. Each switch node is now held at A (the virtual ground) by a PMOS of W = 0.15 um and L = 1 um whose gate, source and n-well are all on A, so it stays off and draws nothing from VCM. The bank's VCM port is kept for the interface and is not connected inside.
+**VCM loaded by the holding resistors.** Each bank holds its open switch nodes at VCM through 200 kOhm of rppd. An ON switch joins that node to the virtual ground, so every ON segment's resistor carries the difference between the virtual-ground common mode and VCM into VCM, and with the first CMFB's offset that moved VCM by 13.8 mV at tt. The open segments also hang on VCM, about 90 pF in all, so the start-up kick of the outputs pulled VCM and the output common mode for microseconds through the 13 kOhm source of the first divider. The CMFB now centres the output common mode on VCM, which leaves almost no DC current in the holds, and the VCM divider has 5 kOhm units (3.3 kOhm source, 80 uA at tt). Start-up at tt fell from 3.1 us to 1.9 us, and at ss_cold from 4.1 us to 2.6 us.
+
+**Holds from the virtual ground broke the operating point and IM3.** A PMOS hold from VCM gated by the bit recovered the start-up kick slowly through VCM. A PMOS hold from A gated by the bit conducted in the open state and lowered the passband by 0.5 dB. A PMOS hold from A with its gate, source and n-well on A stayed off, so the open nodes had no DC path but leakage. Every operating point of the whole filter then failed gmin and source stepping and fell back to a transient solution (41 s instead of 5 s at tt). A 10 GOhm shunt on every node (the rshunt option) restored convergence, but it set the open nodes 0.1 to 0.3 V below the virtual ground, where the output swing coupled through the open segment drove the off switch into conduction, and IM3 at tt fell from -64 to -42 dBc. The banks are back to the 200 kOhm holds at VCM, with the stiffer divider above, and IM3 at tt is -63.5 dBc again. No simulator option is needed.
 
 **Passband gain 0.44 dB low.** With C_a raised and the holding resistors gone, the function bench read 5.56 dB at tt, 0.06 dB inside the 5.5 dB limit. The on-chip input resistor was trimmed from 1500 to 1377 ohm, and the C_p of the first slice keeps the same lead.
-
-**Operating point lost with the held switch nodes.** After the switch nodes were held from A by an off PMOS, their only DC path was leakage, and every operating point of the whole filter failed gmin and source stepping and fell back to a transient solution (41 s instead of 5 s at tt, and a risk of a metastable start). The sign-off options now include rshunt=1e10, which gives every node 10 GOhm to ground. The operating point then converges by gmin stepping, and the function bench at tt reads the same gain to 0.001 dB. The open switch nodes settle 0.1 to 0.3 V below the virtual ground instead of at a level set by junction leakage, which only moves the small junction capacitance of the open switches.
 
 ## Benches
 
