@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **VCM loaded by the holding resistors.** Each bank holds its open switch nodes at VCM through 200 kOhm of rppd. An ON switch joins that node to the virtual ground, so every ON segment's resistor carries the difference between the virtual-ground common mode and VCM into VCM, and with the first CMFB's offset that moved VCM by 13.8 mV at tt. The open segments also hang on VCM, about 90 pF in all, so the start-up kick of the outputs pulled VCM and the output common mode for microseconds through the 13 kOhm source of the first divider. The CMFB now centres the output common mode on VCM, which leaves almost no DC current in the holds, and the VCM divider has 5 kOhm units (3.3 kOhm source, 80 uA at tt). Start-up at tt fell from 3.1 us to 1.9 us, and at ss_cold from 4.1 us to 2.6 us.
 
-**Holds from the virtual ground broke the operating point and IM3.** A PMOS hold from VCM gated by the bit recovered the start-up kick slowly through VCM. A PMOS hold from A gated by the bit conducted in the open state and lowered the passband by 0.5 dB. A PMOS hold from A with its gate, source and n-well on A stayed off, so the open nodes had no DC path but leakage. Every operating point of the whole filter then failed gmin and source stepping and fell back to a transient solution (41 s instead of 5 s at tt). A 10 GOhm shunt on every node (the rshunt option) restored convergence, but it set the open nodes 0.1 to 0.3 V below the virtual ground, where the output swing coupled through the open segment drove the off switch into conduction, and IM3 at tt fell from -64 to -42 dBc. The banks are back to the 200 kOhm holds at VCM, with the stiffer divider above, and IM3 at tt is -63.5 dBc again. No simulator option is needed.
+**Holds from the virtual ground broke the operating point and IM3.** A PMOS hold from VCM gated by the bit recovered the start-up kick slowly through VCM. A PMOS hold from A gated by the bit conducted in the open state and lowered the passband by 0.5 dB. A PMOS hold from A with its gate, source and n-well on A stayed off, so the open nodes had no DC path but leakage. Every operating point of the whole filter then failed gmin and source stepping and fell back to a transient solution (41 s instead of 5 s at tt). A 10 GOhm shunt on every node (the rshunt option) restored convergence, but IM3 at tt fell from -64 to -42 dBc. The shunt set the open nodes 0.1 to 0.3 V below the virtual ground, and the likely cause is that the output swing coupled through an open segment then turns its off switch partly on. The banks are back to the 200 kOhm holds at VCM, with the stiffer divider above, and IM3 at tt is -63.5 dBc again. No simulator option is needed.
 
 **Passband gain 0.44 dB low.** With C_a raised and the holding resistors gone, the function bench read 5.56 dB at tt, 0.06 dB inside the 5.5 dB limit. The on-chip input resistor was trimmed from 1500 to 1377 ohm, and the C_p of the first slice keeps the same lead.
 
