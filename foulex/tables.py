@@ -6,7 +6,7 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from foulex import kit
+from foulex import kit, spicedata
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LENGTHS_UM = [0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0]
@@ -31,20 +31,10 @@ def device(kind, index):
     return f"@n.xm{index}.nsg13_lv_{kind}"
 
 
-def parse_wrdata(path, count):
-    """Rows of an ngspice wrdata file as lists of the saved vectors, sweep dropped."""
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        values = [float(field) for field in fields]
-        if len(values) != 2 * count:
-            raise ValueError(f"{path}: expected {2 * count} columns, got {len(values)}")
-        rows.append((values[0], values[1::2]))
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    return rows
+def sweep_rows(path, count):
+    """Rows of a wrdata file as (sweep value, [saved vectors])."""
+    scale, vectors = spicedata.read_wrdata(path, count)
+    return [(value, [vector[row] for vector in vectors]) for row, value in enumerate(scale)]
 
 
 def mos_sweep(job):
@@ -68,7 +58,7 @@ def mos_sweep(job):
     kit.run("\n".join(lines) + "\n", folder, "mos")
 
     rows = []
-    for vgs, values in parse_wrdata(Path(folder) / "mos.txt", len(saves)):
+    for vgs, values in sweep_rows(Path(folder) / "mos.txt", len(saves)):
         for index, length in enumerate(LENGTHS_UM):
             ids, gm, gds, cgg, cgsol, cgdol, vth, vdss = values[index * len(names):(index + 1) * len(names)]
             ids, gm, gds = abs(ids), abs(gm), abs(gds)
@@ -100,7 +90,7 @@ def switch_sweep(job):
     kit.run("\n".join(lines) + "\n", folder, "switch")
 
     rows = []
-    for vgs, values in parse_wrdata(Path(folder) / "switch.txt", len(saves)):
+    for vgs, values in sweep_rows(Path(folder) / "switch.txt", len(saves)):
         for index, (width, length) in enumerate(devices):
             ids, gds, cgg, cgsol, cgdol, cjs, cjd = values[index * len(names):(index + 1) * len(names)]
             rows.append(dict(corner=corner, w_um=width, l_um=length, vgs=round(vgs, 4), vcm=round(vcm, 4),
