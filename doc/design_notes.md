@@ -40,6 +40,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Passband gain 0.44 dB low.** With C_a raised and the holding resistors gone, the function bench read 5.56 dB at tt, 0.06 dB inside the 5.5 dB limit. The on-chip input resistor was trimmed from 1500 to 1377 ohm, and the C_p of the first slice keeps the same lead.
 
+**Wide-range ripple at ss_hot.** The first whole sign-off run read 1.86 dB of ripple at ss_hot against the 1.5 dB limit. The passband at ss_hot is about 5 % narrow after trim (CODE 1 puts the lower edge 5.17 % high and the upper edge 0.12 % low), so the trim rule takes CODE 2, whose edges are inside the 5 % window but whose ripple is 1.86 dB. The narrowing most likely comes from the amplifiers' DC gain, which falls to about 48 dB at the hot corners. This row stays open until the amplifier gain is raised.
+
 ## Benches
 
 **Source parameter named sgn.** The quadrature source's side parameter was first named sgn, which is a function in ngspice's parameter expressions, so every expression that used it failed to parse and ngspice waited at its "run anyway" prompt. The parameter is named side.
