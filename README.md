@@ -16,7 +16,32 @@ Each integrator carries a cross-coupled compensation branch. C_a, from the twin'
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the transistor-level netlists with junction areas and estimated wire loads, since nothing is drawn yet. They are the worst case over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection), from the `.ci/run` sign-off run on a fresh clone of commit a9d127a, which ended SIGNOFF OPEN. Rows that are not measured yet, and the missed wide-range ripple at ss_hot, are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Gain at +13 MHz, whole circuit in transient, typical | at least 5.5, at most 6.5 | 6.0265 | dB | tt | met on the schematic |
+| Gain at +13 MHz, whole circuit in transient, every corner | at least 5, at most 7 | 6.5965 | dB | ss_cold | met on the schematic |
+| Wide-range ripple, 4.7 to 21.3 MHz | at most 1.5 | 1.8611 | dB | ss_hot | missed on the schematic (pending) |
+| Wide-range lower band edge, error against 4.7 MHz | at least -8, at most 8 | 4.025 | % | tt | met on the schematic |
+| Wide-range upper band edge, error against 21.3 MHz | at least -8, at most 8 | -4.3968 | % | ss_hot | met on the schematic |
+| Narrow-range lower band edge, error against 1.175 MHz | at least -8, at most 8 | 3.55 | % | ff_hot | met on the schematic |
+| Narrow-range upper band edge, error against 5.325 MHz | at least -8, at most 8 | -5.0109 | % | ss_hot | met on the schematic |
+| Gain at +13 MHz over gain at -13 MHz, 30 mismatch samples | at least 30 | 30.813 | dB | tt sample 19 | met on the schematic |
+| Image rejection, stretch | at least 34 | 30.813 | dB | tt sample 19 | missed on the schematic (stretch) |
+| Input-referred noise at 13 MHz, source resistance excluded | at most 30 | 27.386 | nV/rtHz | ss_hot | met on the schematic |
+| Input-referred noise at 13 MHz, stretch | at most 20 | 27.386 | nV/rtHz | ss_hot | missed on the schematic (stretch) |
+| Two-tone IM3, 12 and 14 MHz, each 400 mVppd at the output | at most -40 | -54.776 | dBc | ss_cold | met on the schematic |
+| Worst differential-loop phase margin, every amplifier in place, both ranges | at least 55 | 58.247 | deg | ss_cold | met on the schematic |
+| Worst common-mode-loop phase margin, every amplifier in place, both ranges | at least 50 | 59.555 | deg | ff_cold | met on the schematic |
+| Enable to settled output common mode and offset, within 20 mV | at most 5 | 2.5666 | us | ss_cold | met on the schematic |
+| Supply current, enabled, no signal | at most 12 | 8.7612 | mA | tt | met on the schematic |
+| Model minus transistors, gain at +13 MHz | at least -0.5, at most 0.5 |  | dB |  | not built yet (pending) |
+| Logic bench mismatches against its reference model | at most 0 |  |  |  | not built yet (pending) |
+| Outputs unknown after the enable-low start, in Icarus | at most 0 |  |  |  | not built yet (pending) |
+| Routing and DRC violations of the control logic | at most 0 |  |  |  | not built yet (pending) |
+| Worst setup or hold slack of the control logic, slow corner | at least 0 |  | ns |  | not built yet (pending) |
+| Worst setup or hold slack of the control logic, fast corner | at least 0 |  | ns |  | not built yet (pending) |
 
 ## Running it
 
@@ -34,7 +59,7 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` does both, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. A whole sign-off takes about 30 minutes on 8 cores. While you work on one block, `signoff sim signoff/foulex.toml BENCH --corner tt` runs one bench at one corner.
+`bash .ci/run` does both, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. The CI run above took 28 minutes on 8 cores, 21.5 of them in the specification check. While you work on one block, `signoff sim signoff/foulex.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Pins
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulation with estimated wire loads unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulation with estimated wire loads. They were read from `signoff sim` runs of the bench that each entry names (fx_amp_ol and fx_bias_dc for the blocks, the filter benches for the whole circuit), at the corner it gives, made while designing and not kept. The whole-run figures are those of the CI run that the README quotes.
 
 ## fx_amp
 
