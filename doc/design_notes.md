@@ -47,3 +47,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Source parameter named sgn.** The quadrature source's side parameter was first named sgn, which is a function in ngspice's parameter expressions, so every expression that used it failed to parse and ngspice waited at its "run anyway" prompt. The parameter is named side.
 
 **Negative margins inside the passband.** The first stability run took the worst of every unity crossing of each amplifier's return ratio and reported -92 degrees for the differential loops, although every transient settles. In place in the complex leapfrog, one amplifier's differential return ratio stays near unity from DC to the passband (0.5 to 5 at 1 kHz), because the other integrators hold its virtual ground there, so |T| crosses unity several times between 0.3 and 35 MHz at the filter's own poles. Those crossings say nothing of the amplifier's bandwidth. The figure is now the margin at each amplifier's own crossover, the highest-frequency crossing (200 to 240 MHz at tt), and the bench log lists every crossing. The common-mode loops cross once.
+
+**Noise plot name in a long session.** The noise bench first selected its results with `setplot noise1`, but after many AC runs in one session the plot had another name and the bench failed. It now prints the current plot right after the noise analysis.
+
+**Supply current read as an expression.** The start-up bench first wrote `v(outqn) -i(vdd)` to wrdata, which ngspice read as one difference, so the file had one column too few and the reader refused it. The bench now writes `i(vdd)` and negates it in Python.
