@@ -2,6 +2,8 @@ fx_amp open loop and loop gain in place
 * Amplifier A runs open loop into its in-place load (DC servo only), B and C run closed
 * as lossy integrators of the narrow (14 pF) and wide (2 pF) range. fx_bias feeds all three.
 
+.include $ROOT/spice/fx_bias.sp
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
