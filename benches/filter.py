@@ -15,9 +15,9 @@ from foulex import measure, trim  # noqa: E402
 OUTPUTS = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
 
 
-def deck(folder, slice_file):
-    """Write the bench deck around the corner's header and cells."""
-    lines = [
+def deck_lines(slice_file):
+    """Bench deck around the corner's header and cells."""
+    return [
         "Foulex filter bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -25,11 +25,7 @@ def deck(folder, slice_file):
         f".include {slice_file}",
         f".include {ROOT / 'spice/foulex.sp'}",
         f".include {ROOT / 'benches/fixture.sp'}",
-        ".end",
     ]
-    path = Path(folder) / "filter.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def say(name, value):
@@ -108,8 +104,11 @@ def main():
     bench = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     slice_file = ROOT / ("build/spice/fx_slice_nobranch.sp" if bench == "no_branch" else "spice/fx_slice.sp")
+    range_name = "narrow" if bench == "narrow" else "wide"
+    run = trim.run_name(bench)
     print(f"{bench}: corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
-    session = trim.Session(deck(folder, slice_file), folder)
+    params = dict(rng=trim.RANGES[range_name]["bit"], **trim.code_bits(trim.START_CODE))
+    session = trim.settled_session(folder, "filter", deck_lines(slice_file), params, run)
     try:
         {
             "wide": lambda: range_bench(session, "wide"),
@@ -122,6 +121,7 @@ def main():
         }[bench]()
     finally:
         session.close()
+    print(f"{bench}: {session.stepped} of the session's operating points needed gmin stepping", flush=True)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Loop stability bench"""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -51,12 +50,12 @@ def probed_slice(text):
     return "\n".join(lines) + "\n"
 
 
-def deck(folder, name, params, nodeset=None):
-    """Write a bench deck at one range and code, optionally starting from a saved operating point."""
+def deck_lines(folder):
+    """Bench deck with the probed slice."""
     sliced = Path(folder) / "fx_slice_probed.sp"
     sliced.write_text("* fx_slice with loop probes, written by benches/stability.py\n"
                       + probed_slice((ROOT / "spice/fx_slice.sp").read_text()))
-    lines = [
+    return [
         "Foulex loop stability bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -64,32 +63,7 @@ def deck(folder, name, params, nodeset=None):
         f".include {sliced}",
         f".include {ROOT / 'spice/foulex.sp'}",
         f".include {ROOT / 'benches/fixture.sp'}",
-        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
-        *([f".include {nodeset}"] if nodeset else []),
-        ".end",
     ]
-    path = Path(folder) / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def operating_point(folder, name, params):
-    """Solve the operating point once and write it as .nodeset lines.
-
-    Every AC run solves the operating point again, and from zero that takes
-    gmin stepping. Started from the saved point it converges at once.
-    """
-    session = trim.Session(deck(folder, name, params), folder)
-    try:
-        text = session.command("op\nprint all")
-    finally:
-        session.close()
-    values = re.findall(r"(?m)^([\w.]+) = (\S+)$", text)
-    if len(values) < 100:
-        raise SystemExit(f"stability: the operating point of {name} printed {len(values)} node voltages")
-    path = Path(folder) / f"{name}_nodeset.sp"
-    path.write_text("".join(f".nodeset v({node})={value}\n" for node, value in values))
-    return path
 
 
 def drive(session, sources, value):
@@ -120,15 +94,16 @@ def probe_run(session, position, loop, kind, name):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    run = trim.run_name("stability")
     print(f"stability: corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
     margins = {"diff": {}, "cm": {}}
+    stepped = 0
     for range_name, bit in (("wide", 0), ("narrow", 1)):
-        for code in CODES:
-            name = f"stability_{range_name}_{code}"
-            params = dict(rng=bit, **trim.code_bits(code))
-            nodeset = operating_point(folder, f"{name}_op", params)
-            session = trim.Session(deck(folder, name, params, nodeset), folder)
-            try:
+        params = dict(rng=bit, **trim.code_bits(CODES[0]))
+        session = trim.settled_session(folder, f"stability_{range_name}", deck_lines(folder), params, run)
+        try:
+            for code in CODES:
+                session.set_code(code)
                 for slice_name in SLICES:
                     for amp in AMPLIFIERS:
                         for loop in ("diff", "cm"):
@@ -139,8 +114,10 @@ def main():
                             margins[loop][tag] = crossings[-1][1]
                             listed = ", ".join(f"{frequency / 1e6:.3g} MHz {margin:.0f} deg" for frequency, margin in crossings)
                             print(f"stability {tag}: {crossings[-1][1]:.1f} deg at the crossover; crossings {listed}", flush=True)
-            finally:
-                session.close()
+        finally:
+            session.close()
+        stepped += session.stepped
+    print(f"stability: {stepped} of the sessions' operating points needed gmin stepping", flush=True)
     for loop, figure in (("diff", "pm_diff_deg"), ("cm", "pm_cm_deg")):
         name, margin = measure.smallest_margin(margins[loop])
         print(f"stability: worst {loop} loop {name}")

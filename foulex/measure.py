@@ -3,8 +3,10 @@
 from collections.abc import Mapping
 
 import numpy as np
+from scipy import interpolate
 
-EDGE_WINDOW_PCT = 5.0
+RIPPLE_LIMIT_DB = 1.5
+EDGE_LIMIT_PCT = 8.0
 SUPPLY_TOLERANCE = 0.05
 
 
@@ -79,24 +81,40 @@ def band_edges(freq, gain, ripple_design_db, low_nominal, high_nominal):
     return (100 * (low_edge / low_nominal - 1), 100 * (high_edge / high_nominal - 1))
 
 
+def trim_score(edge_low_pct, edge_high_pct, ripple_db):
+    """Largest share of its limit that ripple or either edge error takes; at most 1 meets both rows."""
+    return max(ripple_db / RIPPLE_LIMIT_DB, abs(edge_low_pct) / EDGE_LIMIT_PCT, abs(edge_high_pct) / EDGE_LIMIT_PCT)
+
+
 def choose_code(results):
     """Pick the trim code from {code: (edge_low_pct, edge_high_pct, ripple_db)}.
 
-    Returns (code, inside). Among codes with both edges within +-5 % the least
-    ripple wins. If none qualifies, the code with the smallest worse edge error
-    is returned with inside False, so the bench can still print its figures.
+    The code with the least trim score wins, so the one with the most relative
+    margin to both limits. A tie goes to the lower code.
     """
     if not results:
         raise ValueError("choose_code: no results")
     for code, figures in results.items():
-        _finite(f"choose_code: code {code}", np.asarray(figures, dtype=float))
+        values = np.asarray(figures, dtype=float)
+        if values.shape != (3,):
+            raise ValueError(f"choose_code: code {code} has {values.size} figures, not 3")
+        _finite(f"choose_code: code {code}", values)
+        if values[2] < 0:
+            raise ValueError(f"choose_code: code {code} has negative ripple")
+    return min(results, key=lambda code: (trim_score(*results[code]), code))
 
-    inside = [code for code, (low, high, _) in results.items()
-              if abs(low) <= EDGE_WINDOW_PCT and abs(high) <= EDGE_WINDOW_PCT]
-    if inside:
-        return min(inside, key=lambda code: (results[code][2], code)), True
-    worst_edge = {code: max(abs(low), abs(high)) for code, (low, high, _) in results.items()}
-    return min(worst_edge, key=lambda code: (worst_edge[code], code)), False
+
+def refine(freq, gain, factor=16):
+    """A sweep resampled factor times finer by a cubic spline through its gain in dB.
+
+    Edges and ripple of the fine sweep take the response between the simulated
+    points into account, so a coarse AC sweep serves the trim.
+    """
+    freq, gain = _sweep("refine", freq, gain)
+    if freq.size < 4:
+        raise ValueError("refine: fewer than 4 points")
+    fine = np.linspace(freq[0], freq[-1], (freq.size - 1) * factor + 1)
+    return fine, interpolate.CubicSpline(freq, gain)(fine)
 
 
 def image_rejection_db(gain_i_pos, gain_i_neg, gain_q_pos, gain_q_neg):

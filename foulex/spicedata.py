@@ -93,3 +93,79 @@ def read_wrdata(path, vectors=1, complex_values=False, rows=None):
             values.append(table[:, column].copy())
         column += kind
     return scale, values
+
+
+# ngspice's notes when the operating point falls back to a transient one
+FALLBACK_NOTES = ("transient op", "source stepping failed")
+ANALYSIS_NOTE = "doing analysis at temp"
+
+
+def fallback_line(text):
+    """The first line of an ngspice log that shows a transient operating point, or None."""
+    for line in text.splitlines():
+        if any(note in line.lower() for note in FALLBACK_NOTES):
+            return line.strip()
+    return None
+
+
+def check_log(text, run):
+    """Raise RuntimeError naming the run when its log is empty, ran no analysis or fell back.
+
+    ngspice falls back to a transient operating point when gmin and source
+    stepping fail, and reports it only as notes, so the log is read for them.
+    """
+    if not text.strip():
+        raise RuntimeError(f"{run}: the ngspice log is empty")
+    if ANALYSIS_NOTE not in text.lower():
+        raise RuntimeError(f"{run}: the ngspice log shows no analysis")
+    line = fallback_line(text)
+    if line:
+        raise RuntimeError(f"{run}: ngspice fell back to a transient operating point ({line})")
+
+
+def read_raw_last(path):
+    """Last point of an ASCII rawfile of real vectors, as {vector name: value}.
+
+    A header that disagrees with the values, a complex plot, or a value that is
+    not a number raises ValueError.
+    """
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        if line == "Variables:":
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise ValueError(f"{path}: no variable list")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    if header.get("Flags") != "real":
+        raise ValueError(f"{path}: flags '{header.get('Flags')}', only real plots are read")
+    if points < 1 or number + count + 1 >= len(lines) or lines[number + count + 1] != "Values:":
+        raise ValueError(f"{path}: variable list and values do not match the header")
+
+    # Variable names, then one index and count values per point
+    names = []
+    for index, line in enumerate(lines[number + 1:number + count + 1]):
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(index):
+            raise ValueError(f"{path}: variable line '{line.strip()}'")
+        names.append(fields[1])
+    tokens = " ".join(lines[number + count + 2:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values for {points} points of {count} variables")
+    last = tokens[-(count + 1):]
+    if last[0] != str(points - 1):
+        raise ValueError(f"{path}: last point is numbered '{last[0]}'")
+    try:
+        values = [float(item) for item in last[1:]]
+    except ValueError:
+        raise ValueError(f"{path}: a value of the last point is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value of the last point is not finite")
+    return dict(zip(names, values))

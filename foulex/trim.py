@@ -1,6 +1,7 @@
 """Trim search in one ngspice session"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -8,29 +9,51 @@ from foulex import measure, spicedata
 
 SENTINEL = "@@foulex-done@@"
 
-# Nominal passbands and sweeps of the two ranges
+# Nominal passbands of the two ranges
 RANGES = {
-    "wide": dict(bit=0, low=4.7e6, high=21.3e6, sweep=(1.0e6, 40.0e6, 781)),
-    "narrow": dict(bit=1, low=1.175e6, high=5.325e6, sweep=(0.25e6, 10.0e6, 781)),
+    "wide": dict(bit=0, low=4.7e6, high=21.3e6),
+    "narrow": dict(bit=1, low=1.175e6, high=5.325e6),
 }
 RIPPLE_DESIGN_DB = 0.6
-POINTS = 201
 LSB_PCT = 3.6
+CODES = range(16)
+START_CODE = 7
+
+# One AC sweep per code: the nominal passband in 80 steps, with 18 steps below it and 90 above.
+# Both nominal edges fall on the grid, and the spline refinement keeps edges and ripple
+# within 0.02 % and 0.01 dB of a 781-point sweep.
+STEPS_IN_BAND = 80
+STEPS_BELOW = 18
+STEPS_ABOVE = 90
+
+# Power-on transient whose last point seeds every operating point of a session
+SETTLE = "tran 100n 10u 9.9u 100n uic"
+
+
+def run_name(bench):
+    """Bench, corner and mismatch sample of this run, for messages."""
+    name = f"{bench} at {os.environ.get('SIGNOFF_CORNER', 'no corner')}"
+    seed = os.environ.get("SIGNOFF_SEED")
+    return f"{name} sample {seed}" if seed else name
 
 
 class Session:
     """One ngspice process in pipe mode, so that a mismatch sample keeps its draw across resets."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, run):
+        self.run = run
+        self.deck = Path(deck)
         self.folder = Path(folder)
-        self.log = open(self.folder / "session.log", "w")
+        self.stepped = 0
+        self.log = open(self.folder / f"{self.deck.stem}.log", "w")
         env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, env=env, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, env=env, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
         self.command("echo loaded")
 
     def command(self, text):
-        """Send commands and return what ngspice printed; raise on any error line."""
+        """Send commands and return what ngspice printed; raise on an error line or a transient operating point."""
         self.process.stdin.write(f"{text}\necho {SENTINEL}\n")
         self.process.stdin.flush()
         lines = []
@@ -39,18 +62,42 @@ class Session:
                 break
             lines.append(line)
         else:
-            raise RuntimeError(f"ngspice ended during: {text.splitlines()[0]}")
+            raise RuntimeError(f"{self.run}: ngspice ended during: {text.splitlines()[0]}")
         output = "".join(lines)
         self.log.write(output)
         self.log.flush()
         bad = [line for line in lines if _is_error(line)]
         if bad:
-            raise RuntimeError(f"ngspice: {bad[0].strip()} (during: {text.splitlines()[0]})")
+            raise RuntimeError(f"{self.run}: ngspice: {bad[0].strip()} (during: {text.splitlines()[0]})")
+        fallback = spicedata.fallback_line(output)
+        if fallback:
+            raise RuntimeError(f"{self.run}: ngspice fell back to a transient operating point ({fallback}) "
+                               f"in {self.deck.name} during: {text.splitlines()[0]}")
+        self.stepped += output.lower().count("starting dynamic gmin stepping")
         return output
+
+    def value(self, expression):
+        """One real value that ngspice prints for an expression."""
+        output = self.command(f"print {expression}")
+        found = re.findall(r"(?m)^\S+ = (\S+)$", output)
+        if len(found) != 1:
+            raise RuntimeError(f"{self.run}: ngspice printed no single value for {expression}")
+        return float(found[0])
 
     def set_params(self, **values):
         """Change deck parameters and re-read the circuit."""
         self.command("\n".join(f"alterparam {name}={value}" for name, value in values.items()) + "\nreset")
+
+    def set_code(self, code):
+        """Drive the code pins without re-reading the circuit.
+
+        The pin sources are altered at once, and the code parameters follow so
+        that a later reset keeps the code.
+        """
+        level = self.value("@vdd[dc]")
+        bits = code_bits(code)
+        self.command("\n".join([f"alterparam {name}={bit}" for name, bit in bits.items()]
+                               + [f"alter @vcode{name[1]}[dc] = {level * bit}" for name, bit in bits.items()]))
 
     def ac(self, start, stop, points, vectors, name, spacing="lin"):
         """Run an AC sweep and return the frequency and a list of complex arrays, one per vector."""
@@ -79,6 +126,48 @@ def _is_error(line):
             or "simulation(s) aborted" in text or "no such command" in text)
 
 
+def write_deck(path, lines):
+    path = Path(path)
+    path.write_text("\n".join([*lines, ".end"]) + "\n")
+    return path
+
+
+def settle(deck, folder, run):
+    """Run a deck from power-on and write its last point as .nodeset lines; returns the file and the node count.
+
+    A plain operating point of the whole filter needs gmin stepping at every
+    corner, and at ss_cold and at some mismatch samples it falls back to a
+    transient one. Starting every operating point from this settled state lets
+    Newton converge at once.
+    """
+    folder = Path(folder)
+    raw = folder / f"{Path(deck).stem}.raw"
+    session = Session(deck, folder, run)
+    try:
+        session.command(f"set filetype=ascii\n{SETTLE}\nwrite {raw.name}")
+    finally:
+        session.close()
+    voltages = {}
+    for name, value in spicedata.read_raw_last(raw).items():
+        node = re.fullmatch(r"v\(([\w.]+)\)", name)
+        if node:
+            voltages[node.group(1)] = value
+    if not voltages:
+        raise RuntimeError(f"{run}: the settling run of {Path(deck).name} wrote no node voltage")
+    path = folder / f"{Path(deck).stem}_nodeset.sp"
+    path.write_text("".join(f".nodeset v({node})={value:.10g}\n" for node, value in voltages.items()))
+    return path, len(voltages)
+
+
+def settled_session(folder, name, lines, params, run, report=print):
+    """Settle a deck with the given parameters, then open a session that starts from that state."""
+    folder = Path(folder)
+    body = [*lines, ".param " + " ".join(f"{key}={value}" for key, value in params.items())]
+    nodeset, count = settle(write_deck(folder / f"{name}_settle.sp", body), folder, run)
+    report(f"{run}: {name} settled from power-on, {count} nodes set")
+    return Session(write_deck(folder / f"{name}.sp", [*body, f".include {nodeset}"]), folder, run)
+
+
 def code_bits(code):
     return {f"c{bit}": (code >> bit) & 1 for bit in range(4)}
 
@@ -89,71 +178,87 @@ def differential(vectors):
     return outip - outin, outqp - outqn
 
 
+def sweep(range_name):
+    """Start, stop and point count of a range's trim sweep."""
+    band = RANGES[range_name]
+    step = (band["high"] - band["low"]) / STEPS_IN_BAND
+    return band["low"] - STEPS_BELOW * step, band["high"] + STEPS_ABOVE * step, STEPS_BELOW + STEPS_IN_BAND + STEPS_ABOVE + 1
+
+
 def response(session, range_name, code, name):
-    """Ripple-window and edge-sweep responses of one code, I and Q in dB."""
-    band = RANGES[range_name]
-    session.set_params(rng=band["bit"], side=1, **code_bits(code))
+    """I and Q responses of one code over the range's trim sweep."""
+    session.set_code(code)
     outputs = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
-    freq_band, band_vectors = session.ac(band["low"], band["high"], POINTS, outputs, f"{name}_band")
-    freq_edge, edge_vectors = session.ac(*band["sweep"], outputs, f"{name}_edge")
-    return freq_band, differential(band_vectors), freq_edge, differential(edge_vectors)
+    freq, vectors = session.ac(*sweep(range_name), outputs, name)
+    return freq, differential(vectors)
 
 
-def figures(range_name, freq_band, band_iq, freq_edge, edge_iq):
-    """Ripple and edge errors, the worse of I and Q."""
+def figures(range_name, freq, outputs):
+    """Edge errors and ripple of a trim sweep, the worse of I and Q."""
     band = RANGES[range_name]
-    ripple = max(measure.ripple_db(freq_band, measure.gain_db(out), band["low"], band["high"]) for out in band_iq)
-    edges = [measure.band_edges(freq_edge, measure.gain_db(out), RIPPLE_DESIGN_DB, band["low"], band["high"])
-             for out in edge_iq]
+    edges, ripples = [], []
+    for out in outputs:
+        fine, gain = measure.refine(freq, measure.gain_db(out))
+        edges.append(measure.band_edges(fine, gain, RIPPLE_DESIGN_DB, band["low"], band["high"]))
+        ripples.append(measure.ripple_db(fine, gain, band["low"], band["high"]))
     low = max((pair[0] for pair in edges), key=abs)
     high = max((pair[1] for pair in edges), key=abs)
-    return low, high, ripple
+    return low, high, max(ripples)
+
+
+def search_codes(evaluate):
+    """The code that the trim rule takes of all sixteen, evaluating as few as it can.
+
+    evaluate(code) returns (edge_low_pct, edge_high_pct, ripple_db). A higher
+    code adds capacitance, so both edge errors fall with the code. A code that
+    is not evaluated then has edge errors no smaller in size than those of its
+    evaluated neighbours show, which bounds its score from below. Codes are
+    evaluated, least bound first, until no code's bound beats the best score.
+    """
+    results = {}
+
+    def run(code):
+        results[code] = evaluate(code)
+
+    def bound(code):
+        below = [other for other in results if other < code]
+        above = [other for other in results if other > code]
+        least = 0.0
+        if below:
+            least = max(least, *(-edge for edge in results[max(below)][:2]))
+        if above:
+            least = max(least, *results[min(above)][:2])
+        return least / measure.EDGE_LIMIT_PCT
+
+    # jump by the middle code's band error, an LSB moves the band by about 3.6 %
+    run(START_CODE)
+    low, high, _ = results[START_CODE]
+    guess = min(max(CODES), max(min(CODES), START_CODE + round((low + high) / 2 / LSB_PCT)))
+    if guess not in results:
+        run(guess)
+
+    while True:
+        best = measure.choose_code(results)
+        score = measure.trim_score(*results[best])
+        open_codes = [(bound(code), abs(code - best), code) for code in CODES if code not in results]
+        open_codes = [item for item in open_codes if item[0] < score or (item[0] == score and item[2] < best)]
+        if not open_codes:
+            return best, results
+        run(min(open_codes)[2])
 
 
 def search(session, range_name, report=print):
-    """Choose a code by the trim rule and leave the session at that code.
-
-    A higher code adds capacitance, so both edge errors fall with the code and
-    the codes with both edges inside the window are neighbours. The search
-    starts where the middle code's edge errors point, walks toward the band,
-    then widens until each side has left the window, so it finds the code that
-    a sweep of all sixteen would.
-    """
-    window = measure.EDGE_WINDOW_PCT
-    results = {}
+    """Choose a code by the trim rule and leave the session at that code."""
 
     def evaluate(code):
-        if code not in results:
-            low, high, ripple = figures(range_name, *response(session, range_name, code, f"trim_{range_name}_{code}"))
-            results[code] = (low, high, ripple)
-            report(f"trim {range_name} code {code:2d}: edges {low:+6.2f} % {high:+6.2f} %, ripple {ripple:5.2f} dB")
-        return results[code]
+        low, high, ripple = figures(range_name, *response(session, range_name, code, f"trim_{range_name}_{code}"))
+        report(f"trim {range_name} code {code:2d}: edges {low:+6.2f} % {high:+6.2f} %, ripple {ripple:5.2f} dB, "
+               f"score {measure.trim_score(low, high, ripple):.3f}")
+        return low, high, ripple
 
-    # jump by the middle code's band error, an LSB moves the band by about 3.6 %
-    low, high, _ = evaluate(7)
-    code = min(15, max(0, 7 + round((low + high) / 2 / LSB_PCT)))
-
-    # walk toward the band
-    for _ in range(16):
-        low, high, _ = evaluate(code)
-        if min(low, high) > window and code < 15:
-            code += 1
-        elif max(low, high) < -window and code > 0:
-            code -= 1
-        else:
-            break
-
-    # widen on both sides until an edge leaves the window
-    below = code
-    while below > 0 and max(evaluate(below)[:2]) <= window:
-        below -= 1
-        evaluate(below)
-    above = code
-    while above < 15 and min(evaluate(above)[:2]) >= -window:
-        above += 1
-        evaluate(above)
-
-    code, inside = measure.choose_code(results)
-    report(f"trim {range_name}: code {code}" + ("" if inside else " (no code has both edges within 5 %)"))
-    session.set_params(rng=RANGES[range_name]["bit"], side=1, **code_bits(code))
+    code, results = search_codes(evaluate)
+    score = measure.trim_score(*results[code])
+    report(f"trim {range_name}: code {code} of {len(results)} evaluated, score {score:.3f}"
+           + ("" if score <= 1 else " (no code meets both limits)"))
+    session.set_code(code)
     return code, results

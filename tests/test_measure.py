@@ -19,20 +19,20 @@ LOW, HIGH = 4.7e6, 21.3e6
 PEAK_DB = 6.0
 
 
-def chebyshev(freq, scale=1.0, center=CENTER):
+def chebyshev(freq, scale=1.0, center=CENTER, ripple=RIPPLE_DESIGN):
     """Ideal complex Chebyshev band-pass, its capacitance multiplied by scale."""
-    numerator, denominator = signal.cheby1(3, RIPPLE_DESIGN, 2 * np.pi * BANDWIDTH, analog=True)
+    numerator, denominator = signal.cheby1(3, ripple, 2 * np.pi * BANDWIDTH, analog=True)
     shifted = 2 * np.pi * (np.asarray(freq) * scale - center)
     _, response = signal.freqs(numerator, denominator, shifted)
     return 10 ** (PEAK_DB / 20) * response
 
 
-def chebyshev_db(freq, scale=1.0, center=CENTER):
-    return measure.gain_db(chebyshev(freq, scale, center))
+def chebyshev_db(freq, scale=1.0, center=CENTER, ripple=RIPPLE_DESIGN):
+    return measure.gain_db(chebyshev(freq, scale, center, ripple))
 
 
-def prototype_loss_db(x):
-    epsilon_squared = 10 ** (RIPPLE_DESIGN / 10) - 1
+def prototype_loss_db(x, ripple_design=RIPPLE_DESIGN):
+    epsilon_squared = 10 ** (ripple_design / 10) - 1
     return 10 * np.log10(1 + epsilon_squared * (4 * x**3 - 3 * x) ** 2)
 
 
@@ -101,13 +101,25 @@ def test_edges_need_a_stopband():
 
 
 # Trim rule
-def trim_results(rc_factor):
+def trim_results(rc_factor, ripple_design=RIPPLE_DESIGN):
     results = {}
     for code in range(16):
         scale = rc_factor * (0.76 + 0.036 * code)
-        low, high = measure.band_edges(SWEEP, chebyshev_db(SWEEP, scale), RIPPLE_DESIGN, LOW, HIGH)
-        results[code] = (low, high, measure.ripple_db(WINDOW, chebyshev_db(WINDOW, scale)))
+        gain = chebyshev_db(SWEEP, scale, ripple=ripple_design)
+        low, high = measure.band_edges(SWEEP, gain, ripple_design, LOW, HIGH)
+        results[code] = (low, high, measure.ripple_db(WINDOW, chebyshev_db(WINDOW, scale, ripple=ripple_design)))
     return results
+
+
+def both_orders(results):
+    return [dict(results), dict(reversed(list(results.items())))]
+
+
+def test_trim_score():
+    assert measure.trim_score(5.17, -0.12, 0.86) == pytest.approx(5.17 / 8)
+    assert measure.trim_score(-0.12, 5.17, 0.86) == pytest.approx(5.17 / 8)
+    assert measure.trim_score(-6.0, 1.0, 0.3) == pytest.approx(0.75)
+    assert measure.trim_score(1.0, 2.0, 1.8) == pytest.approx(1.2)
 
 
 def test_trim_prefers_least_ripple():
@@ -119,22 +131,67 @@ def test_trim_prefers_least_ripple():
     least_edge = min(results, key=lambda code: max(abs(results[code][0]), abs(results[code][1])))
     assert least_edge == 6
     assert results[5][2] < results[6][2]
-    assert measure.choose_code(results) == (5, True)
+    for ordered in both_orders(results):
+        assert measure.choose_code(ordered) == 5
 
 
-def test_trim_outside_window():
-    assert measure.choose_code(trim_results(1.6)) == (0, False)
-    assert measure.choose_code(trim_results(0.7)) == (15, False)
+@pytest.mark.parametrize("code_2_low", np.linspace(-8.0, 8.0, 33))
+def test_trim_takes_the_ss_hot_code(code_2_low):
+    # First sign-off run at ss_hot: CODE 1 meets both rows with its lower edge
+    # 5.17 % high, and CODE 2 has 1.86 dB of ripple. CODE 2's lower edge was
+    # not recorded, so every lower edge inside the limits is tried.
+    results = {1: (5.17, -0.12, 0.86), 2: (code_2_low, -4.40, 1.86)}
+    for ordered in both_orders(results):
+        assert measure.choose_code(ordered) == 1
+
+
+def r1_case():
+    """Scaled ideal 0.75 dB codes, one of which puts 21.3 MHz at prototype frequency 1.046."""
+    scale = (CENTER + 1.046 * BANDWIDTH) / HIGH
+    rc_factor = scale / (0.76 + 0.036 * 2)
+    return trim_results(rc_factor, ripple_design=0.75)
+
+
+def test_trim_refuses_the_r1_code():
+    results = r1_case()
+    assert prototype_loss_db(1.046, ripple_design=0.75) == pytest.approx(1.43, abs=0.005)
+    assert results[2][2] == pytest.approx(1.43, abs=0.01)
+    assert results[2][1] == pytest.approx(100 * (HIGH / (CENTER + 1.046 * BANDWIDTH) - 1), abs=0.02)
+    assert results[1][0] > 0 and results[1][2] < 1.0
+    for ordered in both_orders(results):
+        assert measure.choose_code(ordered) == 1
+    for ordered in both_orders({1: results[1], 2: results[2]}):
+        assert measure.choose_code(ordered) == 1
+
+
+def test_trim_far_off():
+    assert measure.choose_code(trim_results(1.6)) == 0
+    assert measure.choose_code(trim_results(0.7)) == 15
 
 
 def test_trim_both_orders():
     first = {3: (1.0, -2.0, 0.9), 4: (-2.0, 1.5, 0.7), 9: (6.0, 1.0, 0.1)}
     second = {3: (1.0, -2.0, 0.7), 4: (-2.0, 1.5, 0.9), 9: (6.0, 1.0, 0.1)}
-    assert measure.choose_code(first) == (4, True)
-    assert measure.choose_code(second) == (3, True)
-    assert measure.choose_code(dict(reversed(list(second.items())))) == (3, True)
-    assert measure.choose_code({0: (6.0, 9.0, 0.1), 1: (-7.0, -5.5, 0.2)}) == (1, False)
-    assert measure.choose_code({0: (6.0, 5.5, 0.1), 1: (-7.0, -9.0, 0.2)}) == (0, False)
+    for ordered in both_orders(first):
+        assert measure.choose_code(ordered) == 4
+    for ordered in both_orders(second):
+        assert measure.choose_code(ordered) == 3
+    for ordered in both_orders({0: (6.0, 9.0, 0.1), 1: (-7.0, -5.5, 0.2)}):
+        assert measure.choose_code(ordered) == 1
+    for ordered in both_orders({0: (6.0, 5.5, 0.1), 1: (-7.0, -9.0, 0.2)}):
+        assert measure.choose_code(ordered) == 0
+
+
+@pytest.mark.parametrize("results", [
+    {},
+    {3: (1.0, -2.0)},
+    {3: (1.0, -2.0, float("nan"))},
+    {3: (1.0, -2.0, -0.1)},
+    {3: (1.0, None, 0.5)},
+])
+def test_trim_refuses_bad_figures(results):
+    with pytest.raises((ValueError, TypeError)):
+        measure.choose_code(results)
 
 
 # Image rejection

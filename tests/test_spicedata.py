@@ -1,11 +1,12 @@
 """Tests of the ngspice output reader"""
 
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from foulex import kit
+from foulex import kit, spicedata, trim
 from foulex.spicedata import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -98,3 +99,68 @@ def test_short_file_fails():
 def test_missing_file_fails():
     with pytest.raises(FileNotFoundError):
         read_wrdata(CASES / "no_such_run.txt", vectors=2, complex_values=True)
+
+
+# Operating-point logs
+def test_fallback_log_fails_and_names_the_run():
+    text = (CASES / "op_fallback.log").read_text()
+    assert spicedata.fallback_line(text) == "Warning: source stepping failed"
+    with pytest.raises(RuntimeError, match="wide at ss_cold sample 3: ngspice fell back"):
+        spicedata.check_log(text, "wide at ss_cold sample 3")
+
+
+def test_clean_log_passes():
+    text = (CASES / "op_clean.log").read_text()
+    assert "Source stepping completed" in text
+    assert spicedata.fallback_line(text) is None
+    spicedata.check_log(text, "supply at tt")
+
+
+@pytest.mark.parametrize("keep", [0, 3])
+def test_empty_or_cut_log_fails(keep):
+    text = "\n".join((CASES / "op_clean.log").read_text().splitlines()[:keep])
+    with pytest.raises(RuntimeError, match="amp at tt"):
+        spicedata.check_log(text, "amp at tt")
+
+
+def test_fallback_deck_still_falls_back(tmp_path):
+    log = kit.run((CASES / "op_fallback.sp").read_text(), tmp_path)
+    with pytest.raises(RuntimeError, match="fell back"):
+        spicedata.check_log(log, "op_fallback")
+
+
+# Rawfile of a settling run
+@pytest.fixture(scope="module")
+def settled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("settle")
+    deck = folder / "settle_rc.sp"
+    deck.write_text((CASES / "settle_rc.sp").read_text())
+    nodeset, count = trim.settle(deck, folder, "settle_rc")
+    return folder, nodeset, count
+
+
+def test_settle_writes_last_point(settled):
+    folder, nodeset, count = settled
+    last = spicedata.read_raw_last(folder / "settle_rc.raw")
+    assert last["time"] == pytest.approx(10e-6)
+    assert last["v(mid)"] == pytest.approx(0.6, abs=1e-6)
+    assert last["v(slow)"] == pytest.approx(1.2 * (1 - np.exp(-5)), rel=2e-3)
+    assert count == 3
+    written = dict(re.findall(r"(?m)^\.nodeset v\((\w+)\)=(\S+)$", nodeset.read_text()))
+    assert sorted(written) == ["mid", "slow", "vdd"]
+    assert float(written["mid"]) == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text[:len(text) - 40],
+    lambda text: text.replace("No. Points:", "No. Pts:"),
+    lambda text: text.replace("Flags: real", "Flags: complex"),
+    lambda text: text[:text.rindex("e-")] + "x" + text[text.rindex("e-") + 1:],
+    lambda text: "",
+])
+def test_damaged_rawfile_fails(settled, tmp_path, damage):
+    folder, _, _ = settled
+    path = tmp_path / "damaged.raw"
+    path.write_text(damage((folder / "settle_rc.raw").read_text()))
+    with pytest.raises(ValueError):
+        spicedata.read_raw_last(path)
