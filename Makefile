@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic variants tables synthesis test signoff clean
+.PHONY: all logic variants tables synthesis test signoff crossed clean
 
 all: logic variants
 
@@ -32,6 +32,12 @@ test: all
 
 signoff: all
 	signoff run signoff/foulex.toml
+
+# Crossed corners, outside CI, with every result and failure kept in build/crossed.log
+crossed: all
+	mkdir -p build
+	signoff sim benches/crossed.toml amp bias wide -j 2 --out build/crossed > build/crossed.log 2>&1; \
+	status=$$?; cat build/crossed.log; exit $$status
 
 clean:
 	rm -rf build

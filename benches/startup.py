@@ -17,6 +17,7 @@ STOP = "8u"
 PRESET_TOLERANCE = 0.050
 OUTPUTS = ("outip", "outin", "outqp", "outqn")
 RAMP = "pwl(0 0 1u {vdd})"
+PRESET_SETTLE = "tran 20n 0.6u 0.55u 20n uic"
 
 # Four ways in: enable after the supply ramp in either range, enable tied high through the ramp, outputs preset to VDD
 CASES = {
@@ -53,44 +54,66 @@ def settings(case):
     return dict(rng=trim.RANGES[case["range_name"]]["bit"], **trim.code_bits(case["code"]))
 
 
-def enabled_current(folder, case, run):
-    """Supply current of the enabled operating point at the case's range and code."""
+def params_line(case):
+    return ".param " + " ".join(f"{key}={value}" for key, value in settings(case).items())
+
+
+def enabled_state(folder, case, run):
+    """Supply current and .nodeset file of the enabled operating point at the case's range and code."""
     name = f"enabled_{case['range_name']}_{case['code']}"
     lines = deck_lines(name, (ROOT / "benches/fixture.sp").read_text())
     session = trim.settled_session(folder, name, lines, settings(case), run)
     try:
         session.command("op")
-        return session.value("-i(vdd)")
+        return session.value("-i(vdd)"), session.nodeset
     finally:
         session.close()
 
 
-def preset_nodeset(folder, name, body, case, run):
-    """Settle the circuit with its outputs held at VDD, as .nodeset lines for the preset case.
+def preset_nodeset(folder, name, body, case, enabled, run):
+    """The enabled state with its outputs pulled to VDD and held there, as .nodeset lines.
 
     The preset operating point holds the outputs at VDD through .ic, and from
-    zero it fails at ss_cold. Started from this state it converges, so the
-    record begins with the outputs at VDD.
+    zero it fails at ss_cold. Held sources pull the outputs from VDD/3 to VDD
+    in 0.3 us, starting from the enabled state, and the state 0.3 us later
+    seeds that operating point, so the record begins with the outputs at VDD.
     """
-    holds = [f"vhold{index} {node} 0 {{vdd}}" for index, node in enumerate(OUTPUTS)]
-    params = ".param " + " ".join(f"{key}={value}" for key, value in settings(case).items())
-    deck = trim.write_deck(Path(folder) / f"{name}_settle.sp", [*deck_lines(name, body), *holds, params])
-    nodeset, count = trim.settle(deck, folder, run)
+    holds = [f"vhold{index} {node} 0 pwl(0 {{vdd/3}} 0.3u {{vdd}})" for index, node in enumerate(OUTPUTS)]
+    start = enabled.read_text().replace(".nodeset ", ".ic ")
+    deck = trim.write_deck(Path(folder) / f"{name}_settle.sp", [*deck_lines(name, body), *holds, params_line(case), start])
+    nodeset, count = trim.settle(deck, folder, run, PRESET_SETTLE)
     print(f"{run}: {name} settled with the outputs held at VDD, {count} nodes set", flush=True)
     return nodeset
 
 
-def run_case(folder, name, case, run):
+def off_state(folder, name, case, run):
+    """The unpowered state at the case's range and code, as .ic lines.
+
+    The ramp cases begin with VDD at 0 V while the bench drives the control
+    pins and the bias current. That operating point leaves nodes held only by
+    leakage and fails at ss_cold even from a settled state, so every node is
+    held through it at the state that 10 us unpowered reach.
+    """
+    off = dict(case, vdd="dc 0", en="dc 0")
+    deck = trim.write_deck(Path(folder) / f"{name}_settle.sp", [*deck_lines(name, fixture(off)), params_line(case)])
+    nodeset, count = trim.settle(deck, folder, run)
+    print(f"{run}: {name} settled unpowered, {count} nodes set", flush=True)
+    path = Path(folder) / f"{name}_off.sp"
+    path.write_text(nodeset.read_text().replace(".nodeset ", ".ic "))
+    return path
+
+
+def run_case(folder, name, case, enabled, run):
     """Run one case's transient and return its log."""
     body = fixture(case)
-    extra = []
     if case.get("preset"):
-        extra = [f".include {preset_nodeset(folder, name, body, case, run)}",
+        start = [f".include {preset_nodeset(folder, name, body, case, enabled, run)}",
                  ".ic " + " ".join(f"v({node})={{vdd}}" for node in OUTPUTS)]
-    params = ".param " + " ".join(f"{key}={value}" for key, value in settings(case).items())
+    else:
+        start = [f".include {off_state(folder, name, case, run)}"]
     control = [".control", f"tran 2n {STOP} 0 5n", f"wrdata {name}.txt {' '.join(f'v({node})' for node in OUTPUTS)} i(vdd)",
                ".endc"]
-    path = trim.write_deck(Path(folder) / f"{name}.sp", [*deck_lines(name, body), params, *extra, *control])
+    path = trim.write_deck(Path(folder) / f"{name}.sp", [*deck_lines(name, body), params_line(case), *start, *control])
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -126,17 +149,19 @@ def main():
     for case in CASES.values():
         key = (case["range_name"], case["code"])
         if key not in enabled:
-            enabled[key] = enabled_current(folder, case, run)
-            print(f"startup: enabled supply current {1e3 * enabled[key]:.3f} mA, {key[0]} range, code {key[1]}", flush=True)
+            enabled[key] = enabled_state(folder, case, run)
+            print(f"startup: enabled supply current {1e3 * enabled[key][0]:.3f} mA, {key[0]} range, code {key[1]}",
+                  flush=True)
 
     figures = {}
     for name, case in CASES.items():
-        run_case(folder, name, case, run)
+        key = (case["range_name"], case["code"])
+        run_case(folder, name, case, enabled[key][1], run)
         time, (outip, outin, outqp, outqn, source) = spicedata.read_wrdata(folder / f"{name}.txt", 5)
         if case.get("preset"):
             check_preset(name, (outip, outin, outqp, outqn), vdd, run)
         settle = measure.settling_time(time, [(outip + outin) / 2, (outqp + outqn) / 2], [outip - outin, outqp - outqn],
-                                       -source, case["edge"], vdd / 3, enabled[(case["range_name"], case["code"])])
+                                       -source, case["edge"], vdd / 3, enabled[key][0])
         figures[name] = settle
         print(f"startup {name}: " + ("no figure (never settles, or settles away from VDD/3 or the enabled current)"
                                      if settle is None else f"{1e6 * settle:.3f} us"), flush=True)

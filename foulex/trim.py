@@ -45,6 +45,7 @@ class Session:
         self.deck = Path(deck)
         self.folder = Path(folder)
         self.stepped = 0
+        self.nodeset = None
         self.log = open(self.folder / f"{self.deck.stem}.log", "w")
         env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, env=env, text=True,
@@ -132,7 +133,7 @@ def write_deck(path, lines):
     return path
 
 
-def settle(deck, folder, run):
+def settle(deck, folder, run, command=SETTLE):
     """Run a deck from power-on and write its last point as .nodeset lines; returns the file and the node count.
 
     A plain operating point of the whole filter needs gmin stepping at every
@@ -144,7 +145,7 @@ def settle(deck, folder, run):
     raw = folder / f"{Path(deck).stem}.raw"
     session = Session(deck, folder, run)
     try:
-        session.command(f"set filetype=ascii\n{SETTLE}\nwrite {raw.name}")
+        session.command(f"set filetype=ascii\n{command}\nwrite {raw.name}")
     finally:
         session.close()
     voltages = {}
@@ -165,7 +166,9 @@ def settled_session(folder, name, lines, params, run, report=print):
     body = [*lines, ".param " + " ".join(f"{key}={value}" for key, value in params.items())]
     nodeset, count = settle(write_deck(folder / f"{name}_settle.sp", body), folder, run)
     report(f"{run}: {name} settled from power-on, {count} nodes set")
-    return Session(write_deck(folder / f"{name}.sp", [*body, f".include {nodeset}"]), folder, run)
+    session = Session(write_deck(folder / f"{name}.sp", [*body, f".include {nodeset}"]), folder, run)
+    session.nodeset = nodeset
+    return session
 
 
 def code_bits(code):
@@ -258,7 +261,7 @@ def search(session, range_name, report=print):
 
     code, results = search_codes(evaluate)
     score = measure.trim_score(*results[code])
-    report(f"trim {range_name}: code {code} of {len(results)} evaluated, score {score:.3f}"
+    report(f"trim {range_name}: code {code}, {len(results)} codes evaluated, score {score:.3f}"
            + ("" if score <= 1 else " (no code meets both limits)"))
     session.set_code(code)
     return code, results

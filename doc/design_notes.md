@@ -51,3 +51,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Noise plot name in a long session.** The noise bench first selected its results with `setplot noise1`, but after many AC runs in one session the plot had another name and the bench failed. It now prints the current plot right after the noise analysis.
 
 **Supply current read as an expression.** The start-up bench first wrote `v(outqn) -i(vdd)` to wrdata, which ngspice read as one difference, so the file had one column too few and the reader refused it. The bench now writes `i(vdd)` and negates it in Python.
+
+**Transient operating points taken for real ones.** At ss_cold every operating point of the whole filter, and at tt some mismatch samples, failed gmin and source stepping, and ngspice fell back to a transient operating point with no error. Every session of the trim, noise, IM3, function, stability and start-up benches now first runs the deck for 10 us from power-on (uic) and writes its last point as .nodeset lines, and every operating point of the session then converges by Newton from that state. The benches read each ngspice log for the fallback notes, and the supply and amp decks do it in a post script, so a run that falls back fails and names itself. At tt the wide bench fell from 47 s to 17 s, because the operating points no longer step.
+
+**Nodesets without the decoder.** Leaving the decoder's nodes out of the .nodeset, so that a code change would not start from the wrong logic levels, made every operating point take 6 to 12 s of Newton iterations. The decoder's nodes stay in, and a code change starts from the settled code's levels. A code far from the settled one can still need one gmin stepping in the narrow range (one or two of five codes at ss_hot and ff_cold), and the trim benches print how many operating points stepped.
+
+**Preset case settled for minutes.** Settling from power-on with the four outputs held at VDD by sources took 7 minutes at tt, and the first-stage outputs of one amplifier flipped between 0.55 us and 1.9 us, because the cross-coupled pair latches once the outputs are held high. The preset seed now starts from the enabled state and pulls the outputs from VDD/3 to VDD in 0.3 us, and the state 0.3 us later seeds the preset operating point (24 s at ss_cold).
+
+**Unpowered operating point at ss_cold.** The ramp cases of the start-up bench begin with VDD at 0 V while the bench drives the control pins and IBIAS, and that operating point failed at ss_cold even from a settled unpowered state, since several nodes are held only by leakage. Starting with uic left out the sample at t = 0 and began with an inrush through the unset internal nodes of the devices. Every node is now held by .ic through the initial operating point at the state that 10 us unpowered reach, which converges at ss_cold. At tt this moves the enable-after-ramp figure from 1.307 us (a true operating point) to 1.288 us.
+
