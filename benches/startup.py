@@ -130,10 +130,10 @@ def run_case(folder, name, case, enabled, run):
 
 def check_preset(name, outputs, vdd, run):
     """Refuse a preset record that does not start with every output at VDD."""
-    start = [float(output[0]) for output in outputs]
-    low = [f"{node} {value:.3f} V" for node, value in zip(OUTPUTS, start) if abs(value - vdd) > PRESET_TOLERANCE]
-    if low:
-        raise SystemExit(f"{run}, case {name}: the record starts with {', '.join(low)}, not within "
+    misses = measure.preset_misses(outputs, vdd, PRESET_TOLERANCE)
+    if misses:
+        listed = ", ".join(f"{OUTPUTS[index]} at {value:.3f} V" for index, value in misses.items())
+        raise SystemExit(f"{run}, case {name}: the record starts with {listed}, not within "
                          f"{1e3 * PRESET_TOLERANCE:.0f} mV of VDD ({vdd} V)")
     print(f"startup {name}: the record starts with every output within {1e3 * PRESET_TOLERANCE:.0f} mV of VDD", flush=True)
 

@@ -257,6 +257,22 @@ def smallest_margin(margins):
     return name, float(items[name])
 
 
+def preset_misses(outputs, level, tolerance=0.050):
+    """Outputs whose record does not start within tolerance of level, as {index: first value}.
+
+    A preset case whose operating point failed starts where it should end, so
+    its record must be seen to start at the preset level.
+    """
+    if len(outputs) == 0:
+        raise ValueError("preset_misses: no outputs")
+    misses = {}
+    for index, output in enumerate(outputs):
+        (output,) = _finite(f"preset_misses: output {index}", output)
+        if abs(float(output[0]) - level) > tolerance:
+            misses[index] = float(output[0])
+    return misses
+
+
 def _time_mean(time, value, begin):
     grid = np.concatenate(([begin], time[time > begin]))
     samples = np.interp(grid, time, value)

@@ -422,3 +422,26 @@ def test_settling_truncated():
         measure.settling_time(time[time < 2.5e-6], [row[time < 2.5e-6] for row in common],
                               [differential[0][time < 2.5e-6]], current[time < 2.5e-6],
                               EDGE, VCM, ENABLED_CURRENT)
+
+
+# Preset start
+def test_preset_start_at_vdd():
+    time = np.linspace(0, 8e-6, 101)
+    falling = [1.08 * np.exp(-time / 0.5e-6) + 0.36 * (1 - np.exp(-time / 0.5e-6)) + offset
+               for offset in (0.0, -0.04, 0.03, 0.0)]
+    assert measure.preset_misses(falling, 1.08) == {}
+
+
+def test_preset_start_away_from_vdd():
+    # The first sign-off run's ss_cold case began with every output at 0.363 V.
+    settled = [np.full(50, 0.363) for _ in range(4)]
+    assert measure.preset_misses(settled, 1.08) == {index: pytest.approx(0.363) for index in range(4)}
+    one_low = [np.full(50, 1.08), np.full(50, 1.08 - 0.06), np.full(50, 1.08), np.full(50, 1.12)]
+    assert measure.preset_misses(one_low, 1.08) == {1: pytest.approx(1.02)}
+    assert measure.preset_misses(one_low[::-1], 1.08) == {2: pytest.approx(1.02)}
+
+
+@pytest.mark.parametrize("outputs", [[], [np.array([])], [np.array([np.nan, 1.08])]])
+def test_preset_start_refuses_bad_records(outputs):
+    with pytest.raises(ValueError):
+        measure.preset_misses(outputs, 1.08)
