@@ -68,7 +68,7 @@ def noise_contributions(text):
 def noise_bench(session):
     trim.search(session, "wide")
     out_i, _ = gain_at(session, 13e6, 1, "noise_gain")
-    output = session.command("noise v(outip,outin) vip1 lin 1 13meg 13meg 1\nprint all")
+    output = session.analysis("noise v(outip,outin) vip1 lin 1 13meg 13meg 1\nprint all")
     densities = noise_contributions(output)
     total = densities.pop("spectrum")
     say("vin_nv", 1e9 * measure.noise_per_channel(total, abs(out_i)))
@@ -108,7 +108,7 @@ def main():
     run = trim.run_name(bench)
     print(f"{bench}: corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
     params = dict(rng=trim.RANGES[range_name]["bit"], **trim.code_bits(trim.START_CODE))
-    session = trim.settled_session(folder, "filter", deck_lines(slice_file), params, run)
+    session = trim.SettledSession(folder, "filter", deck_lines(slice_file), params, run)
     try:
         {
             "wide": lambda: range_bench(session, "wide"),
@@ -121,7 +121,7 @@ def main():
         }[bench]()
     finally:
         session.close()
-    print(f"{bench}: {session.stepped} of the session's operating points needed gmin stepping", flush=True)
+    print(f"{bench}: settled {session.settles} times", flush=True)
 
 
 if __name__ == "__main__":

@@ -97,10 +97,10 @@ def main():
     run = trim.run_name("stability")
     print(f"stability: corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
     margins = {"diff": {}, "cm": {}}
-    stepped = 0
+    settles = 0
     for range_name, bit in (("wide", 0), ("narrow", 1)):
         params = dict(rng=bit, **trim.code_bits(CODES[0]))
-        session = trim.settled_session(folder, f"stability_{range_name}", deck_lines(folder), params, run)
+        session = trim.SettledSession(folder, f"stability_{range_name}", deck_lines(folder), params, run)
         try:
             for code in CODES:
                 session.set_code(code)
@@ -116,8 +116,8 @@ def main():
                             print(f"stability {tag}: {crossings[-1][1]:.1f} deg at the crossover; crossings {listed}", flush=True)
         finally:
             session.close()
-        stepped += session.stepped
-    print(f"stability: {stepped} of the sessions' operating points needed gmin stepping", flush=True)
+        settles += session.settles
+    print(f"stability: settled {settles} times", flush=True)
     for loop, figure in (("diff", "pm_diff_deg"), ("cm", "pm_cm_deg")):
         name, margin = measure.smallest_margin(margins[loop])
         print(f"stability: worst {loop} loop {name}")

@@ -62,9 +62,9 @@ def enabled_state(folder, case, run):
     """Supply current and .nodeset file of the enabled operating point at the case's range and code."""
     name = f"enabled_{case['range_name']}_{case['code']}"
     lines = deck_lines(name, (ROOT / "benches/fixture.sp").read_text())
-    session = trim.settled_session(folder, name, lines, settings(case), run)
+    session = trim.SettledSession(folder, name, lines, settings(case), run)
     try:
-        session.command("op")
+        session.analysis("op")
         return session.value("-i(vdd)"), session.nodeset
     finally:
         session.close()

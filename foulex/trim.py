@@ -29,6 +29,9 @@ STEPS_ABOVE = 90
 # Power-on transient whose last point seeds every operating point of a session
 SETTLE = "tran 100n 10u 9.9u 100n uic"
 
+# Newton alone: no gmin or source stepping and no transient operating point
+NEWTON_ONLY = "optran 1 0 0 0 0 0"
+
 
 def run_name(bench):
     """Bench, corner and mismatch sample of this run, for messages."""
@@ -37,21 +40,33 @@ def run_name(bench):
     return f"{name} sample {seed}" if seed else name
 
 
+class OperatingPointError(RuntimeError):
+    """Newton did not converge to an operating point."""
+
+
 class Session:
-    """One ngspice process in pipe mode, so that a mismatch sample keeps its draw across resets."""
+    """One ngspice process in pipe mode, so that a mismatch sample keeps its draw across resets.
+
+    Every operating point is found by Newton from the deck's .nodeset alone.
+    ngspice's gmin and source stepping start from zero, and its transient
+    fallback returns a state that need not be an operating point, so both are
+    switched off and a failure raises OperatingPointError.
+    """
 
     def __init__(self, deck, folder, run):
         self.run = run
-        self.deck = Path(deck)
         self.folder = Path(folder)
-        self.stepped = 0
         self.nodeset = None
+        self.start(deck)
+
+    def start(self, deck):
+        self.deck = Path(deck)
         self.log = open(self.folder / f"{self.deck.stem}.log", "w")
         env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, env=env, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
-        self.command("echo loaded")
+        self.command(f"echo loaded\n{NEWTON_ONLY}")
 
     def command(self, text):
         """Send commands and return what ngspice printed; raise on an error line or a transient operating point."""
@@ -67,15 +82,20 @@ class Session:
         output = "".join(lines)
         self.log.write(output)
         self.log.flush()
-        bad = [line for line in lines if _is_error(line)]
-        if bad:
-            raise RuntimeError(f"{self.run}: ngspice: {bad[0].strip()} (during: {text.splitlines()[0]})")
         fallback = spicedata.fallback_line(output)
         if fallback:
             raise RuntimeError(f"{self.run}: ngspice fell back to a transient operating point ({fallback}) "
                                f"in {self.deck.name} during: {text.splitlines()[0]}")
-        self.stepped += output.lower().count("starting dynamic gmin stepping")
+        if "operating point could not be simulated" in output.lower():
+            raise OperatingPointError(f"{self.run}: no operating point in {self.deck.name} during: {text.splitlines()[0]}")
+        bad = [line for line in lines if _is_error(line)]
+        if bad:
+            raise RuntimeError(f"{self.run}: ngspice: {bad[0].strip()} (during: {text.splitlines()[0]})")
         return output
+
+    def analysis(self, text):
+        """Send an analysis with the commands that read its results."""
+        return self.command(text)
 
     def value(self, expression):
         """One real value that ngspice prints for an expression."""
@@ -87,7 +107,9 @@ class Session:
 
     def set_params(self, **values):
         """Change deck parameters and re-read the circuit."""
-        self.command("\n".join(f"alterparam {name}={value}" for name, value in values.items()) + "\nreset")
+        # reset restores ngspice's stepping, so it is switched off again
+        self.command("\n".join(f"alterparam {name}={value}" for name, value in values.items())
+                     + f"\nreset\n{NEWTON_ONLY}")
 
     def set_code(self, code):
         """Drive the code pins without re-reading the circuit.
@@ -110,7 +132,7 @@ class Session:
         path = self.folder / f"{name}.txt"
         if path.exists():
             path.unlink()
-        self.command(f"{analysis}\nwrdata {path.name} {' '.join(vectors)}")
+        self.analysis(f"{analysis}\nwrdata {path.name} {' '.join(vectors)}")
         return spicedata.read_wrdata(path, len(vectors), complex_values=complex_values, rows=rows)
 
     def close(self):
@@ -119,6 +141,52 @@ class Session:
             self.process.stdin.flush()
             self.process.wait(timeout=60)
         self.log.close()
+
+
+class SettledSession(Session):
+    """A session whose operating points start from a state settled at its own parameters.
+
+    A code far from the settled one can leave Newton without a solution, most
+    often through a decoder node that floats once its gate switches. The
+    session then settles again at the present parameters, which keeps the
+    mismatch draw, and repeats the analysis once.
+    """
+
+    def __init__(self, folder, name, lines, params, run, report=print):
+        self.name = name
+        self.lines = list(lines)
+        self.params = dict(params)
+        self.report = report
+        self.settles = 0
+        self.run = run
+        self.folder = Path(folder)
+        super().__init__(self.settle(), folder, run)
+
+    def settle(self):
+        """Settle the deck at the present parameters and write the session deck around that state."""
+        self.settles += 1
+        tag = self.name if self.settles == 1 else f"{self.name}_{self.settles}"
+        body = [*self.lines, ".param " + " ".join(f"{key}={value}" for key, value in self.params.items())]
+        self.nodeset, count = settle(write_deck(self.folder / f"{tag}_settle.sp", body), self.folder, self.run)
+        self.report(f"{self.run}: {tag} settled from power-on, {count} nodes set")
+        return write_deck(self.folder / f"{tag}.sp", [*body, f".include {self.nodeset}"])
+
+    def analysis(self, text):
+        try:
+            return self.command(text)
+        except OperatingPointError as error:
+            self.report(f"{error}; settling again")
+        self.close()
+        self.start(self.settle())
+        return self.command(text)
+
+    def set_params(self, **values):
+        self.params.update(values)
+        super().set_params(**values)
+
+    def set_code(self, code):
+        self.params.update(code_bits(code))
+        super().set_code(code)
 
 
 def _is_error(line):
@@ -158,17 +226,6 @@ def settle(deck, folder, run, command=SETTLE):
     path = folder / f"{Path(deck).stem}_nodeset.sp"
     path.write_text("".join(f".nodeset v({node})={value:.10g}\n" for node, value in voltages.items()))
     return path, len(voltages)
-
-
-def settled_session(folder, name, lines, params, run, report=print):
-    """Settle a deck with the given parameters, then open a session that starts from that state."""
-    folder = Path(folder)
-    body = [*lines, ".param " + " ".join(f"{key}={value}" for key, value in params.items())]
-    nodeset, count = settle(write_deck(folder / f"{name}_settle.sp", body), folder, run)
-    report(f"{run}: {name} settled from power-on, {count} nodes set")
-    session = Session(write_deck(folder / f"{name}.sp", [*body, f".include {nodeset}"]), folder, run)
-    session.nodeset = nodeset
-    return session
 
 
 def code_bits(code):

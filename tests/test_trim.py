@@ -107,23 +107,57 @@ def test_refine_refuses_bad_sweeps(freq, gain):
 
 
 # Session log reading
-def test_session_fails_on_a_transient_operating_point(tmp_path):
-    deck = tmp_path / "op_fallback.sp"
-    deck.write_text((CASES / "op_fallback.sp").read_text().split(".control")[0] + ".end\n")
-    run = trim.Session(deck, tmp_path, "wide at ss_cold sample 3")
+def deck_without_control(tmp_path, name):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text((CASES / f"{name}.sp").read_text().split(".control")[0] + ".end\n")
+    return deck
+
+
+def test_session_refuses_a_transient_operating_point(tmp_path):
+    run = trim.Session(deck_without_control(tmp_path, "op_fallback"), tmp_path, "wide at ss_cold sample 3")
     try:
-        with pytest.raises(RuntimeError, match="wide at ss_cold sample 3: ngspice fell back"):
+        with pytest.raises(trim.OperatingPointError, match="wide at ss_cold sample 3: no operating point"):
             run.command("op")
+
+        # with ngspice's own fallback allowed, the session still refuses it
+        with pytest.raises(RuntimeError, match="wide at ss_cold sample 3: ngspice fell back"):
+            run.command("optran 1 1 1 100n 10u 0\nop")
     finally:
         run.close()
+    log = (tmp_path / "op_fallback.log").read_text()
+    assert "Transient op started" in log
 
 
 def test_session_passes_a_clean_operating_point(tmp_path):
-    deck = tmp_path / "op_clean.sp"
-    deck.write_text((CASES / "op_clean.sp").read_text().split(".control")[0] + ".end\n")
-    run = trim.Session(deck, tmp_path, "supply at tt")
+    run = trim.Session(deck_without_control(tmp_path, "op_clean"), tmp_path, "supply at tt")
     try:
         run.command("op")
         assert run.value("v(x)") == pytest.approx(0.346, abs=0.001)
     finally:
         run.close()
+
+
+class FailOnce(trim.SettledSession):
+    """A settled session whose first analysis finds no operating point."""
+
+    failed = False
+
+    def command(self, text):
+        if text.startswith("op") and not self.failed:
+            self.failed = True
+            raise trim.OperatingPointError(f"{self.run}: no operating point")
+        return super().command(text)
+
+
+def test_settled_session_settles_again(tmp_path):
+    lines = (CASES / "settle_rc.sp").read_text().replace(".end", "").splitlines()
+    messages = []
+    run = FailOnce(tmp_path, "rc", lines, dict(unused=1), "rc at tt", report=messages.append)
+    try:
+        run.analysis("op")
+        assert run.settles == 2
+        assert run.value("v(mid)") == pytest.approx(0.6, abs=1e-6)
+    finally:
+        run.close()
+    assert (tmp_path / "rc_2.sp").is_file() and (tmp_path / "rc_2_settle_nodeset.sp").is_file()
+    assert any("settling again" in message for message in messages)
