@@ -56,7 +56,6 @@ class Session:
     def __init__(self, deck, folder, run):
         self.run = run
         self.folder = Path(folder)
-        self.nodeset = None
         self.start(deck)
 
     def start(self, deck):

@@ -156,6 +156,7 @@ def test_settled_session_settles_again(tmp_path):
     try:
         run.analysis("op")
         assert run.settles == 2
+        assert run.nodeset == tmp_path / "rc_2_settle_nodeset.sp"
         assert run.value("v(mid)") == pytest.approx(0.6, abs=1e-6)
     finally:
         run.close()

@@ -52,9 +52,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Supply current read as an expression.** The start-up bench first wrote `v(outqn) -i(vdd)` to wrdata, which ngspice read as one difference, so the file had one column too few and the reader refused it. The bench now writes `i(vdd)` and negates it in Python.
 
-**Transient operating points taken for real ones.** At ss_cold every operating point of the whole filter, and at tt some mismatch samples, failed gmin and source stepping, and ngspice fell back to a transient operating point with no error. Every session of the trim, noise, IM3, function, stability and start-up benches now first runs the deck for 10 us from power-on (uic) and writes its last point as .nodeset lines, and every operating point of the session then converges by Newton from that state. The benches read each ngspice log for the fallback notes, and the supply and amp decks do it in a post script, so a run that falls back fails and names itself. At tt the wide bench fell from 47 s to 17 s, because the operating points no longer step.
+**Trim window refused the code that met both rows.** At ss_hot the band is about 5 % narrow, and the trim took CODE 2 at 1.86 dB of ripple because CODE 1, at 0.86 dB, had its lower edge 5.17 % high, outside the window of 5 %. The trim now takes the code with the least max(ripple / 1.5 dB, abs(edge low) / 8 %, abs(edge high) / 8 %), and the wide bench at ss_hot takes CODE 1 (0.86 dB, +5.17 % and -0.12 %). The search still finds the code that a sweep of all sixteen would, because both edge errors fall with the code and so bound the score of every code not yet simulated.
 
-**Nodesets without the decoder.** Leaving the decoder's nodes out of the .nodeset, so that a code change would not start from the wrong logic levels, made every operating point take 6 to 12 s of Newton iterations. The decoder's nodes stay in, and a code change starts from the settled code's levels. A code far from the settled one can still need one gmin stepping in the narrow range (one or two of five codes at ss_hot and ff_cold), and the trim benches print how many operating points stepped.
+**Transient operating points taken for real ones.** At ss_cold every operating point of the whole filter, and at tt some mismatch samples, failed gmin and source stepping, and ngspice fell back to a transient operating point with no error. Every session of the trim, noise, IM3, function, stability and start-up benches now first runs the deck for 10 us from power-on (uic) and writes its last point as .nodeset lines. Every operating point of the session is then found by Newton alone from that state (`optran 1 0 0 0 0 0`, so neither stepping nor the fallback runs), and the benches read each ngspice log for the fallback notes, as the supply and amp decks do in a post script. A run that falls back fails and names itself. At tt the wide bench fell from 47 s to 17 s, because the operating points no longer step.
+
+**Stale decoder nodes after a code change.** The .nodeset holds the decoder's nodes at the settled code's levels, so a code far from it starts Newton at the wrong levels. At tt, sample 29 of the image bench found no operating point at CODE 8 after settling at CODE 7 (all four bits change), most likely through an internal node of a decoder gate that floats once the gate switches. Leaving the decoder's nodes out of the .nodeset instead made every operating point take 6 to 12 s of Newton iterations. A session that finds no operating point now settles again at its present code and repeats the analysis, which keeps the mismatch draw, and the benches print how often they settled.
 
 **Preset case settled for minutes.** Settling from power-on with the four outputs held at VDD by sources took 7 minutes at tt, and the first-stage outputs of one amplifier flipped between 0.55 us and 1.9 us, because the cross-coupled pair latches once the outputs are held high. The preset seed now starts from the enabled state and pulls the outputs from VDD/3 to VDD in 0.3 us, and the state 0.3 us later seeds the preset operating point (24 s at ss_cold).
 
