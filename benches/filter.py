@@ -121,7 +121,7 @@ def main():
         }[bench]()
     finally:
         session.close()
-    print(f"{bench}: settled {session.settles} times", flush=True)
+    print(f"{bench}: {session.settles} settling runs", flush=True)
 
 
 if __name__ == "__main__":
