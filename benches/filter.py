@@ -121,7 +121,7 @@ def main():
         }[bench]()
     finally:
         session.close()
-    print(f"{bench}: {session.settles} settling runs", flush=True)
+    print(f"{bench}: settling runs {session.settles}", flush=True)
 
 
 if __name__ == "__main__":

@@ -117,7 +117,7 @@ def main():
         finally:
             session.close()
         settles += session.settles
-    print(f"stability: {settles} settling runs", flush=True)
+    print(f"stability: settling runs {settles}", flush=True)
     for loop, figure in (("diff", "pm_diff_deg"), ("cm", "pm_cm_deg")):
         name, margin = measure.smallest_margin(margins[loop])
         print(f"stability: worst {loop} loop {name}")
