@@ -5,8 +5,10 @@ from collections.abc import Mapping
 import numpy as np
 from scipy import interpolate
 
+# Limits of the ripple and band-edge rows, which the trim rule weighs
 RIPPLE_LIMIT_DB = 1.5
 EDGE_LIMIT_PCT = 8.0
+
 SUPPLY_TOLERANCE = 0.05
 
 

@@ -159,9 +159,9 @@ class SettledSession(Session):
         self.settles = 0
         self.run = run
         self.folder = Path(folder)
-        super().__init__(self.settle(), folder, run)
+        super().__init__(self.settled_deck(), folder, run)
 
-    def settle(self):
+    def settled_deck(self):
         """Settle the deck at the present parameters and write the session deck around that state."""
         self.settles += 1
         tag = self.name if self.settles == 1 else f"{self.name}_{self.settles}"
@@ -176,7 +176,7 @@ class SettledSession(Session):
         except OperatingPointError as error:
             self.report(f"{error}; settling again")
         self.close()
-        self.start(self.settle())
+        self.start(self.settled_deck())
         return self.command(text)
 
     def set_params(self, **values):
