@@ -86,7 +86,7 @@ def preset_nodeset(folder, name, body, case, enabled, run):
     return nodeset
 
 
-def off_state(folder, name, case, run):
+def off_state(folder, case, run):
     """The unpowered state at the case's range and code, as .ic lines.
 
     The ramp cases begin with VDD at 0 V while the bench drives the control
@@ -94,23 +94,24 @@ def off_state(folder, name, case, run):
     leakage and fails at ss_cold even from a settled state, so every node is
     held through it at the state that 10 us unpowered reach.
     """
+    name = f"off_{case['range_name']}_{case['code']}"
     off = dict(case, vdd="dc 0", en="dc 0")
     deck = trim.write_deck(Path(folder) / f"{name}_settle.sp", [*deck_lines(name, fixture(off)), params_line(case)])
     nodeset, count = trim.settle(deck, folder, run)
-    print(f"{run}: {name} settled unpowered, {count} nodes set", flush=True)
-    path = Path(folder) / f"{name}_off.sp"
+    print(f"{run}: settled unpowered, {case['range_name']} range, code {case['code']}, {count} nodes set", flush=True)
+    path = Path(folder) / f"{name}.sp"
     path.write_text(nodeset.read_text().replace(".nodeset ", ".ic "))
     return path
 
 
-def run_case(folder, name, case, enabled, run):
-    """Run one case's transient and return its log."""
+def run_case(folder, name, case, enabled, off, run):
+    """Run one case's transient from its starting state and return its log."""
     body = fixture(case)
     if case.get("preset"):
         start = [f".include {preset_nodeset(folder, name, body, case, enabled, run)}",
                  ".ic " + " ".join(f"v({node})={{vdd}}" for node in OUTPUTS)]
     else:
-        start = [f".include {off_state(folder, name, case, run)}"]
+        start = [f".include {off}"]
     control = [".control", f"tran 2n {STOP} 0 5n", f"wrdata {name}.txt {' '.join(f'v({node})' for node in OUTPUTS)} i(vdd)",
                ".endc"]
     path = trim.write_deck(Path(folder) / f"{name}.sp", [*deck_lines(name, body), params_line(case), *start, *control])
@@ -154,9 +155,12 @@ def main():
                   flush=True)
 
     figures = {}
+    off = {}
     for name, case in CASES.items():
         key = (case["range_name"], case["code"])
-        run_case(folder, name, case, enabled[key][1], run)
+        if not case.get("preset") and key not in off:
+            off[key] = off_state(folder, case, run)
+        run_case(folder, name, case, enabled[key][1], off.get(key), run)
         time, (outip, outin, outqp, outqn, source) = spicedata.read_wrdata(folder / f"{name}.txt", 5)
         if case.get("preset"):
             check_preset(name, (outip, outin, outqp, outqn), vdd, run)
