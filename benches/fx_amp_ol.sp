@@ -1,6 +1,8 @@
 fx_amp open loop and loop gain in place
 * Amplifier A runs open loop into its in-place load (DC servo only), B and C run closed
-* as lossy integrators of the narrow (14 pF) and wide (2 pF) range. fx_bias feeds all three.
+* as lossy integrators of the narrow (16 pF) and wide (3.9 pF) range. All three carry the
+* loads of the last slice at CODE 15, the worst position in place: the 1 pF ADC input on each
+* output, and the switch, C_p and C_a capacitance on each virtual ground. fx_bias feeds all three.
 
 .include $ROOT/spice/fx_bias.sp
 
@@ -30,16 +32,18 @@ rfa1 oan vga1 10k
 rfa2 oap vga2 10k
 rva1 vga1 vcm 2.5k
 rva2 vga2 vcm 2.5k
-cva1 vga1 vcm 0.6p
-cva2 vga2 vcm 0.6p
-r0a1 oap vcm 4.7k
-r0a2 oan vcm 4.7k
+cva1 vga1 vcm 1.4p
+cva2 vga2 vcm 1.4p
+r0a1 oap vcm 3.8k
+r0a2 oan vcm 3.8k
 rxa1 oap vcm 10k
 rxa2 oan vcm 10k
 caa1 oap vcm 0.15p
 caa2 oan vcm 0.15p
+cpa1 oap 0 1p
+cpa2 oan 0 1p
 
-* B: narrow range, 14 pF, 2.5 kOhm source side, Tian probes at the outputs and between CMS and CMR
+* B: narrow range, 16 pF, 2.5 kOhm source side, Tian probes at the outputs and between CMS and CMR
 xb vdd 0 inbp inbn bap ban vcm irefb cmsb cmrb fx_amp
 vpbp obp bap dc 0 ac 0
 vpbn obn ban dc 0 ac 0
@@ -49,8 +53,8 @@ vpbc cmrb cmsb dc 0 ac 0
 iibc 0 cmrb dc 0 ac 0
 rib1 inbp vcm 2.5k
 rib2 inbn vcm 2.5k
-cfb1 obn inbp 14p
-cfb2 obp inbn 14p
+cfb1 obn inbp 16p
+cfb2 obp inbn 16p
 rfb1 obn inbp 10k
 rfb2 obp inbn 10k
 r0b1 obp vcm 4.7k
@@ -59,8 +63,12 @@ rxb1 obp vcm 10k
 rxb2 obn vcm 10k
 cab1 obp vcm 0.15p
 cab2 obn vcm 0.15p
+cvb1 inbp vcm 1.5p
+cvb2 inbn vcm 1.5p
+cpb1 obp 0 1p
+cpb2 obn 0 1p
 
-* C: wide range, 2 pF, 1.3 kOhm source side, same probes
+* C: wide range, 3.9 pF, 1.3 kOhm source side, same probes
 xc vdd 0 incp incn cap can vcm irefc cmsc cmrc fx_amp
 vpcp ocp cap dc 0 ac 0
 vpcn ocn can dc 0 ac 0
@@ -70,8 +78,8 @@ vpcc cmrc cmsc dc 0 ac 0
 iicc 0 cmrc dc 0 ac 0
 ric1 incp vcm 1.3k
 ric2 incn vcm 1.3k
-cfc1 ocn incp 2p
-cfc2 ocp incn 2p
+cfc1 ocn incp 3.9p
+cfc2 ocp incn 3.9p
 rfc1 ocn incp 10k
 rfc2 ocp incn 10k
 r0c1 ocp vcm 4.7k
@@ -82,6 +90,8 @@ cac1 ocp vcm 0.15p
 cac2 ocn vcm 0.15p
 cpc1 ocp 0 1p
 cpc2 ocn 0 1p
+cvc1 incp vcm 1p
+cvc2 incn vcm 1p
 
 .control
 op
@@ -104,6 +114,14 @@ meas ac ft_hz when vdb(ad)=0
 let ft_mhz = ft_hz/1e6
 echo "a0_db = $&a0_db"
 echo "ft_mhz = $&ft_mhz"
+
+* gain-bandwidth and phase in the passband, as the filter sees them
+meas ac a20_db find vdb(ad) at=20e6
+meas ac p20_rad find vp(ad) at=20e6
+let gbw_mhz = 20*10^(a20_db/20)
+let phase20_deg = p20_rad*180/pi
+echo "gbw_mhz = $&gbw_mhz"
+echo "phase20_deg = $&phase20_deg"
 let tvb = -(v(bap)-v(ban))/(v(obp)-v(obn))
 let tvc = -(v(cap)-v(can))/(v(ocp)-v(ocn))
 alter @vpbp[acmag] = 0

@@ -5,10 +5,10 @@
 xmei ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmep ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* gm-defining pmos pair at the OTA input pair's density (L=0.35, 1.56 uA/um), 1:4, rppd about 3.4 kOhm
-xma PG PG VDD VDD sg13_lv_pmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-xmb NG PG RS RS sg13_lv_pmos w=64u l=0.35u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
-xrref VDD RS VSS rppd w=1.0u l=12.9u
+* gm-defining pmos pair at the OTA input pair's density (L=0.4, 0.58 uA/um), 1:4, rppd 2.6 kOhm
+xma PG PG VDD VDD sg13_lv_pmos w=43.5u l=0.4u ng=5 as=9.57p ad=9.57p ps=54.4u pd=54.4u
+xmb NG PG RS RS sg13_lv_pmos w=174u l=0.4u ng=20 as=35.67p ad=33.06p ps=199.6u pd=181.6u
+xrref VDD RS VSS rppd w=1.0u l=9.9u
 
 * core nmos mirror, cascoded like the outputs: L=2 at gm/ID 10 (2.6 uA/um), 25 uA at tt
 xmnb DB NG VSS VSS sg13_lv_nmos w=9.6u l=2u ng=2 as=3.26p ad=1.82p ps=20.6u pd=10.4u
@@ -25,8 +25,9 @@ xmpe PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xmne NG ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmse IBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cascode bias: half the core current into a narrow nmos diode, about 0.2 V above NG
-xmpc VNC PG VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* cascode bias: 49 kOhm rppd from the switched supply into a narrow nmos diode. Fed from the core
+* current, this diode made gmin stepping fail at ss_cold, because the core then had a second loop
+xrnc DT VNC VSS rppd w=0.5u l=96u
 xmnc VNC VNC VSS VSS sg13_lv_nmos w=1.1u l=2u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
 * cascoded distribution mirror, 25 uA sunk from each IREF pin

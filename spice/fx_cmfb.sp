@@ -18,9 +18,9 @@ xm7b D9 VCM CT CT sg13_lv_pmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.4u pd=
 xm9b D9 D9 VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 xm9a E D9 VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 
-* offset current into D9: pmos L=1 at gm/ID 12 (0.9 uA/um), 2.5 uA from the IREF diode. It is the
-* nominal E-side current, so the error pair balances at the injection that the first stage needs
-xm12 VC VBP VDD VDD sg13_lv_pmos w=2.75u l=1u ng=1 as=0.8p ad=0.8p ps=6.08u pd=6.08u
+* offset current into D9: pmos L=1, 4.9 uA from the IREF diode at tt. It is the nominal E-side current,
+* so the error pair balances at the injection that the first stage needs at tt
+xm12 VC VBP VDD VDD sg13_lv_pmos w=5.5u l=1u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
 
 * E level: xm14 stacks on D9 and gates the cascode xmc10, so E sits one matched VGS below VC, about
 * at D9. Keep both at the same size and current because the E to D9 difference sets the mirror and
@@ -28,16 +28,18 @@ xm12 VC VBP VDD VDD sg13_lv_pmos w=2.75u l=1u ng=1 as=0.8p ad=0.8p ps=6.08u pd=6
 xm14 VC VC D9 VSS sg13_lv_nmos w=3u l=0.35u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xmc10 G10 VC E VSS sg13_lv_nmos w=3u l=0.35u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
-* injection mirror 1:8 into the first-stage outputs: pmos L=0.35 at gm/ID 7.2 (7.9 uA/um),
-* 20 uA per side at tt
+* injection mirror into the first-stage outputs: pmos L=0.35, 21 uA per side at tt, 6 uA at ss_cold
+* and 45 uA at ff_hot. It is weaker than the 1:8 that a non-cascoded first stage needed, because
+* the cascoded first-stage outputs have about three times the common-mode impedance
 xm10 G10 G10 VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm6p X1P G10 VDD VDD sg13_lv_pmos w=2.8u l=0.35u ng=1 as=0.81p ad=0.81p ps=6.18u pd=6.18u
-xm6n X1N G10 VDD VDD sg13_lv_pmos w=2.8u l=0.35u ng=1 as=0.81p ad=0.81p ps=6.18u pd=6.18u
+xm6p X1P G10 VDD VDD sg13_lv_pmos w=2.1u l=0.35u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+xm6n X1N G10 VDD VDD sg13_lv_pmos w=2.1u l=0.35u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
-* lag network on G10: 13 kOhm rppd and 2 pF MIM. Above about 6 MHz it cuts the loop gain by about
-* four, so the 1:8 mirror gives DC accuracy without moving the common-mode crossover past 70 MHz
-xrl10 G10 L10 VSS rppd w=0.5u l=25u
-xcl10 L10 VDD cap_cmim w=36.5u l=36.5u
+* lag network on G10: 7.2 kOhm rppd and 3.8 pF MIM, a zero at 6 MHz. It keeps the DC gain of the
+* mirror and cuts the gain near the common-mode crossover. At ss_cold, where G10 carries only 1 uA,
+* a 2.4 pF capacitor put the zero too close to the 12 MHz crossover and left 58 degrees in place
+xrl10 G10 L10 VSS rppd w=0.5u l=14u
+xcl10 L10 VDD cap_cmim w=50u l=50u
 
 * wire estimates
 xcpcms CMS VSS cparasitic c=5f

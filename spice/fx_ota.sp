@@ -1,53 +1,61 @@
 * fx_ota two-stage Miller OTA
-.subckt fx_ota VDD VSS INP INN OUTP OUTN X1P X1N VBP VBN VBP2 VHALF
+.subckt fx_ota VDD VSS INP INN OUTP OUTN X1P X1N VBP VBN VBP2 VHALF VBC
 
-* tail: pmos L=1 at gm/ID 14 (0.59 uA/um), 36 fingers of the IREF diode, 450 uA at tt
-xm0 TAIL VBP VDD VDD sg13_lv_pmos w=763.2u l=1u ng=36 as=151p ad=145p ps=820u pd=777u
+* tail: 28 fingers of the IREF diode, 350 uA at tt
+xm0 TAIL VBP VDD VDD sg13_lv_pmos w=593.6u l=1u ng=28 as=119.1p ad=112.8p ps=647.2u pd=604.2u
 
-* input pair in its own n-well tied to TAIL: pmos L=0.35 at gm/ID 14 (1.6 uA/um), 212 uA each,
+* input pair in its own n-well tied to TAIL: pmos L=0.4 at gm/ID 18 (0.57 uA/um), 165 uA each,
 * the density of fx_bias's gm-defining device so that gm tracks 1/R
-xm1p X1P INP TAIL TAIL sg13_lv_pmos w=132u l=0.35u ng=16 as=27.6p ad=25.1p ps=155u pd=138u
-xm1n X1N INN TAIL TAIL sg13_lv_pmos w=132u l=0.35u ng=16 as=27.6p ad=25.1p ps=155u pd=138u
+xm1p X1P INP TAIL TAIL sg13_lv_pmos w=288u l=0.4u ng=36 as=57.12p ad=54.72p ps=318.3u pd=301.7u
+xm1n X1N INN TAIL TAIL sg13_lv_pmos w=288u l=0.4u ng=36 as=57.12p ad=54.72p ps=318.3u pd=301.7u
 
 * load-bias fingers: their summed current follows the tail and the input common mode into the VBN diode
-xm1pa VBN INP TAIL TAIL sg13_lv_pmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xm1na VBN INN TAIL TAIL sg13_lv_pmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xm1pa VBN INP TAIL TAIL sg13_lv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xm1na VBN INN TAIL TAIL sg13_lv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * rescue pair at 0.4 VDD: steers the tail current into both first-stage outputs when the inputs sit high,
 * which breaks the all-outputs-high state (inputs near VDD, pair off, second stage off). Keep it narrow:
 * its leakage at the normal input level rises fourfold from cold to hot, and the CMFB must make it up
-xm1pr X1P VHALF TAIL TAIL sg13_lv_pmos w=2u l=0.35u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xm1nr X1N VHALF TAIL TAIL sg13_lv_pmos w=2u l=0.35u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm1pr X1P VHALF TAIL TAIL sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm1nr X1N VHALF TAIL TAIL sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* first-stage loads: nmos L=1 at gm/ID 10 (5.0 uA/um), 9.1 times the VBN diode, 228 uA
-xm3p X1P VBN VSS VSS sg13_lv_nmos w=45.5u l=1u ng=10 as=10p ad=8.64p ps=59u pd=49.3u
-xm3n X1N VBN VSS VSS sg13_lv_nmos w=45.5u l=1u ng=10 as=10p ad=8.64p ps=59u pd=49.3u
+* first-stage loads: nmos L=1, 10.5 times the VBN diode, 185 uA at tt, under an nmos cascode.
+* X1 leaves only 0.38 V at ff_hot, where a lone load reaches a gm/gds of 15
+xm3p Y1P VBN VSS VSS sg13_lv_nmos w=105u l=1u ng=21 as=20.7p ad=20.7p ps=118.3u pd=118.3u
+xm3n Y1N VBN VSS VSS sg13_lv_nmos w=105u l=1u ng=21 as=20.7p ad=20.7p ps=118.3u pd=118.3u
+xm3cp X1P VBC Y1P VSS sg13_lv_nmos w=147u l=0.35u ng=21 as=28.98p ad=28.98p ps=162.3u pd=162.3u
+xm3cn X1N VBC Y1N VSS sg13_lv_nmos w=147u l=0.35u ng=21 as=28.98p ad=28.98p ps=162.3u pd=162.3u
 
-* cross-coupled pair cancels about half the first-stage output conductance. Keep it this small:
-* at ff_cold a 25 % wider pair already brings the net conductance close to zero
-xm5p X1P X1N VSS VSS sg13_lv_nmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xm5n X1N X1P VSS VSS sg13_lv_nmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* cross-coupled pair: cancels 50 to 80 % of the first-stage output conductance. Its gate sits at X1, the
+* second stage's VGS, so its gm follows the second-stage bias. Keep it this narrow: at ff_cold a wider
+* pair leaves the net conductance near zero
+xm5p X1P X1N VSS VSS sg13_lv_nmos w=0.5u l=0.18u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm5n X1N X1P VSS VSS sg13_lv_nmos w=0.5u l=0.18u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* second stage: nmos L=0.25 at gm/ID 15 (5.3 uA/um), 500 uA, V_DSAT 0.14 V at tt and 0.12 V at ss_cold
-xm2p OUTP X1P VSS VSS sg13_lv_nmos w=94u l=0.25u ng=10 as=20.7p ad=17.9p ps=117u pd=97.8u
-xm2n OUTN X1N VSS VSS sg13_lv_nmos w=94u l=0.25u ng=10 as=20.7p ad=17.9p ps=117u pd=97.8u
+* second stage: nmos L=0.18 at gm/ID 14, 580 uA at tt, V_DSAT 0.12 V at ss_cold. The short length
+* raises X1 so that the load cascode keeps its headroom at ff_hot
+xm2p OUTP X1P VSS VSS sg13_lv_nmos w=80u l=0.18u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xm2n OUTN X1N VSS VSS sg13_lv_nmos w=80u l=0.18u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
-* second-stage loads: pmos L=0.35 at gm/ID 8 (6.1 uA/um), 50 times the VBP2 diode
-xm4p OUTP VBP2 VDD VDD sg13_lv_pmos w=80u l=0.35u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-xm4n OUTN VBP2 VDD VDD sg13_lv_pmos w=80u l=0.35u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
+* second-stage loads: pmos L=0.35, 42 fingers of the VBP2 diode
+xm4p OUTP VBP2 VDD VDD sg13_lv_pmos w=210u l=0.35u ng=42 as=41.4p ad=39.9p ps=236.6u pd=226u
+xm4n OUTN VBP2 VDD VDD sg13_lv_pmos w=210u l=0.35u ng=42 as=41.4p ad=39.9p ps=236.6u pd=226u
 
-* Miller compensation: MIM 1.09 pF, bottom plate on the output, rppd nulling resistor of about 300 Ohm
-xrzp X1P ZP VSS rppd w=2.0u l=2.3u
-xrzn X1N ZN VSS rppd w=2.0u l=2.3u
-xccp ZP OUTP cap_cmim w=26.9u l=26.9u
-xccn ZN OUTN cap_cmim w=26.9u l=26.9u
+* Miller compensation: MIM 1.2 pF, bottom plate on the output, rppd nulling resistor of 540 Ohm.
+* Its zero sits on the output pole of the heaviest position in place (the last slice at CODE 15)
+xrzp X1P ZP VSS rppd w=2u l=3.9u
+xrzn X1N ZN VSS rppd w=2u l=3.9u
+xccp ZP OUTP cap_cmim w=28.3u l=28.3u
+xccn ZN OUTN cap_cmim w=28.3u l=28.3u
 
 * wire and MIM bottom-plate estimates
 xcpinp INP VSS cparasitic c=8f
 xcpinn INN VSS cparasitic c=8f
 xcptail TAIL VSS cparasitic c=12f
-xcpx1p X1P VSS cparasitic c=8f
-xcpx1n X1N VSS cparasitic c=8f
+xcpx1p X1P VSS cparasitic c=10f
+xcpx1n X1N VSS cparasitic c=10f
+xcpy1p Y1P VSS cparasitic c=4f
+xcpy1n Y1N VSS cparasitic c=4f
 xcpzp ZP VSS cparasitic c=2f
 xcpzn ZN VSS cparasitic c=2f
 xcpoutp OUTP VSS cparasitic c=26f
