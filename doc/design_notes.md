@@ -16,15 +16,27 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Reference mirror mismatch.** Unequal drain voltages in the core NMOS mirror of fx_bias gave about 10 % error between the reference and its copies. The core mirror is cascoded like the outputs.
 
-**DC gain short at the hot corners.** The cross-coupled pair that cancels part of the first-stage output conductance does not hold over temperature, and the load in place is about 2 kOhm per pin. DC gain is 47.8 dB at ss_hot and 46.3 dB at ff_hot against a 50 dB budget (block bench fx_amp_ol). A wider cross-coupled pair reached 50.4 dB at ss_hot but not at ff_hot, and drove ff_cold near zero net conductance. This is still open. Note that the filter rows hold the effect of finite gain, and 50 dB is a budget, not a limit.
+**DC gain short at the hot corners.** The cross-coupled pair that cancelled part of the first-stage output conductance lost its gm at the hot corners while the load conductance rose. The first-stage output sits at the second stage's V_GS, only 0.31 V at ff_hot, where a single NMOS load gives a gm/gds of 15. DC gain was 47.5 dB at ss_hot and 45.7 dB at ff_hot on the amp bench with its present loads. A wider cross-coupled pair reached 50.4 dB at ss_hot but not at ff_hot, and drove ff_cold near zero net conductance. The loads are now cascoded, and the second stage is at L = 0.18 um, which raises the first-stage output to 0.38 V at ff_hot. The cascode gate comes from a narrow copy of the second-stage device, so it follows that output over corners. The input pair's own conductance then dominates, so the pair runs at L = 0.4 um and a lower current density, and a 0.5 um cross-coupled pair cancels 50 to 80 % of what is left. Its gate sits at the second stage's V_GS, so its gm follows the second-stage bias. The second stage carries 580 uA. DC gain is 55.8 dB at ss_hot, 59.5 dB at ff_hot and 61.3 to 70.0 dB at the other corners.
 
-**Amplifier noise above budget.** The input-referred density is about 5.3 nV/rtHz at 12.6 MHz at tt and 6.4 at ss_hot, against 3.5 in the budget. It is white noise from the pair, the loads and the injection devices. The filter's noise row still has margin at tt, so the budget of 0.45 mA in the first stage has not been raised.
+**Amplifier noise above budget.** The input-referred density is about 4.9 nV/rtHz at 12.6 MHz at tt and 6.0 at ss_hot (5.3 and 6.4 before the loads were cascoded), against 3.5 in the budget. It is white noise from the pair, the loads and the injection devices. The filter's noise row still has margin at every corner (26.8 nV/rtHz at ss_hot against 30), so the first stage has not been given more current.
 
 **Output common mode 23 mV high in the filter.** The start-up bench found the final output common mode at 0.4227 V at tt, 22.7 mV above VDD/3 and still drifting, so the start-up figure did not exist. Two causes added up. The proportional CMFB left +13 mV at tt, +28 mV at ss_cold and -16 mV at ff_hot in place, and VCM was pulled up 13.8 mV by the capacitor banks (see below). The CMFB now has a diode (xm14) fed by an offset current from IREF that gates a matched cascode (xmc10), so its error-amplifier output follows the mirror's drain over corners, and the mirror is L = 2 um. The VBN-derived sink xm11, which went into triode at ss_cold, is gone. The final common mode is now within 4 mV of VDD/3 at every corner, with no drift (startup bench at each corner).
 
 **Rescue-pair leakage.** The rescue pair's gate sits 80 mV above the inputs, and its leakage grew fourfold from cold to hot, which the CMFB had to make up. It was narrowed from 8 um to 2 um and still steers the whole tail current when the inputs are high.
 
 **Common-mode margin traded for CMFB gain.** Raising the injection mirror to 1:4 pushed the common-mode crossover to 89 to 133 MHz and the margin down to 52 to 65 degrees. The mirror is 1:8 with a lag network on G10 (13 kOhm rppd and 2 pF MIM), which keeps the DC gain and cuts the gain above about 6 MHz by four. A first lag network with 100 kOhm made the margin worse (27 to 41 degrees), because the lag only lowers the gain at high frequency when R is well below 1/gm of xm10.
+
+**Margin in place 20 degrees below the amp bench.** The amp bench loaded its integrators with 14 pF and 2 pF and nothing else. The last slice at CODE 15 hangs the 1 pF ADC input on each output and about 1.5 pF of switch, C_p and C_a capacitance on each virtual ground, which the output sees through the integrating capacitor. The output pole then sat near the crossover, so the bench read 80 degrees where the filter gave 58 (ss_cold). The benches now carry those loads and read within 2.5 degrees of the worst differential loop in place, and the nulling resistor (540 Ohm, from about 300 Ohm) places its zero on that pole. The worst differential margin in place is 63.5 degrees (ff_cold) and the worst common-mode margin 65.0 degrees (ss_cold).
+
+**Mirror ratios off by up to 40 %.** The kit's current per micron depends on finger width. At a fixed bias an L = 0.18 um NMOS carries 4.5 uA/um in 0.6 um fingers and 12.3 uA/um in 25 um fingers, and an L = 1 um PMOS falls from 1.02 uA/um in 10 um fingers to 0.71 uA/um in the 21.2 um fingers of the IREF diode. A tail drawn in 16 um fingers from that diode carried 465 uA instead of 335 uA. Every mirror now repeats the finger width of its reference: 21.2 um for the IREF family, 5 um for the VBN and VBP2 families, and 8 um for the input pair and its load-bias fingers (8.7 um in the gm-defining pair of fx_bias).
+
+**Cascoded load-bias diode broke the operating point.** A cascoded VBN diode, which would have matched the V_DS of the cascoded loads, made every operating point of the amp bench fail gmin and source stepping and fall back to a transient one, at every corner and even with an ideal cascode bias. The diode is plain. The loads then sink 10 % less than their ratio at ss_cold and about their ratio at ff_hot, and the CMFB injection covers the difference (6 uA per side at ss_cold, 45 uA at ff_hot).
+
+**Operating points fell back to transient at ss_cold.** Every whole-filter operating point at ss_cold failed gmin and source stepping and fell back to a transient solution, and fx_bias alone failed gmin stepping there. The cascode bias VNC of fx_bias was fed from the core current, which made a second loop around the constant-gm core. VNC now comes from a 49 kOhm rppd off the switched supply. The whole-filter operating points of the stability decks (both ranges, CODE 0 and 15) converge without a transient fallback at all five corners.
+
+**Common-mode loop after the cascode.** The cascoded first stage has about three times the common-mode impedance at its outputs, so the 1:8 injection mirror left 44 to 46 degrees of common-mode margin on the amp bench. A 1:4 mirror restored the margin but left the output common mode up to 28 mV above VDD/3 at the hot corners, and at ss_cold, where the injection fell near zero, the loop crossed at 4 MHz. The mirror is now 1:6, xm12 is twice as wide so that the error pair balances at the tt injection, and the lag capacitor is 3.8 pF instead of 2.4 pF, which moved its zero from 9 to 6 MHz. That raised the worst common-mode margin in place from 57.9 degrees (wide range, CODE 0, xs1 at ss_cold) to 65.0. The output common mode on the amp bench is within -8.6 and +6.6 mV of VDD/3.
+
+**C_a set for the earlier amplifier.** With this amplifier and the C_a of 1.8 times the one-pole value, the wide-range trim found no code with both edges within 5 % at ss_cold and ss_hot, with 3.9 to 4.4 dB of ripple (noise bench logs). The input pair has 2.5 times the gate area of the earlier one, and the extra capacitance at each virtual ground adds excess phase. A run of the wide and narrow benches at all five corners with C_a at 2.05 times the one-pole value, on a copy of the project with only foulex.sp changed, gave 0.69 to 0.81 dB of wide-range ripple and at most 0.85 dB in the narrow range, with every edge within 4.2 %. At 2.3 times the wide range still passed, but the narrow range at ss_hot lost its upper edge (-23 %). At 1.3 times the passband peaked by 1.5 dB near 20 MHz.
 
 ## Filter
 

@@ -1,0 +1,87 @@
+# fx_amp amplifier
+
+fx_amp is the fully differential two-stage Miller OTA that every Foulex integrator uses, with its common-mode feedback and its bias branch. Its currents come from one IREF pin of fx_bias, whose constant-gm reference is built on rppd, and its Miller capacitors are MIM. The unity-gain frequency therefore follows 1/(R C) of the filter, so one C_a serves every corner.
+
+The first stage is a PMOS input pair at L = 0.4 um in its own n-well, tied to its tail. Its NMOS loads are cascoded, because the first-stage output sits at the second stage's V_GS (0.38 V at ff_hot), where a single load gives a gm/gds of about 15. A small cross-coupled NMOS pair at the first-stage outputs cancels 50 to 80 % of the remaining output conductance, which is mostly the input pair's own. The second stage is an NMOS common source at L = 0.18 um with PMOS current-source loads. Each side is compensated by a MIM capacitor in series with an rppd nulling resistor, and the resistor places its zero on the output pole of the heaviest load in place (the last slice at CODE 15).
+
+The CMFB senses the output common mode through two rppd resistors with MIM bypass capacitors. The sensed node leaves at CMS and returns at CMR, which fx_slice joins, so a probe can break the loop. A PMOS differential pair compares it with VCM and drives a PMOS mirror that injects current into both first-stage outputs. A small PMOS pair gated at 0.4 VDD steers the tail current into the first-stage outputs when the inputs sit near VDD, which breaks the all-outputs-high state.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | input | virtual grounds, common mode VCM |
+| OUTP, OUTN | output | differential output, common mode VCM |
+| VCM | input | common-mode reference, VDD/3 from fx_bias |
+| IREF | input | bias current sunk by fx_bias, 25 uA at tt |
+| CMS | output | sensed output common mode |
+| CMR | input | CMFB error-amplifier input, joined to CMS in fx_slice |
+
+## Operating point
+
+Currents at tt, 1.2 V, 27 C, from the amp bench.
+
+| Branch | Current |
+|---|---|
+| tail of the input pair | 350 uA |
+| each input device | 165 uA |
+| each first-stage load | 184 uA |
+| each second-stage side | 580 uA |
+| CMFB injection per side | 21 uA |
+| CMFB error amplifier | 50 uA |
+| whole amplifier from VDD | 1.68 mA |
+
+The injection that the CMFB must supply rises from 6 uA per side at ss_cold to 45 uA at ff_hot, because the loads follow a plain diode whose V_DS is higher than theirs. The output common mode stays within -8.6 and +6.6 mV of VDD/3 on the amp bench.
+
+## Figures on the amp bench
+
+The amp bench (benches/fx_amp_ol.sp) runs three amplifiers from one fx_bias. Amplifier A runs open loop into its in-place load with a slow DC servo. Amplifiers B and C run as lossy integrators of the narrow range (16 pF) and of the wide range (3.9 pF), with Tian probes at the outputs and between CMS and CMR. All three carry the loads of the last slice at CODE 15, the worst position in place: 1 pF on each output and the switch, C_p and C_a capacitance on each virtual ground. The DC load of A is 2.1 kOhm per output pin. omega_t is the frequency at which the open-loop gain of A crosses 0 dB. The passband gain-bandwidth is |A| times f at 20 MHz, the figure that sets the filter's frequency shift. The phase margins are the worst of the two ranges.
+
+| Corner | DC gain (dB) | omega_t (MHz) | omega_t x RC against tt | Gain-bandwidth at 20 MHz (MHz) | Gain-bandwidth x RC against tt | Differential margin (deg) | Common-mode margin (deg) | Supply current (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 63.5 | 452.6 | 0.0 % | 327.5 | 0.0 % | 67.6 | 70.5 | 1.68 |
+| ss_cold | 61.3 | 342.9 | -9.2 % | 259.4 | -5.1 % | 70.9 | 68.9 | 1.06 |
+| ss_hot | 55.8 | 362.6 | -1.0 % | 257.3 | -2.9 % | 73.0 | 74.6 | 1.84 |
+| ff_cold | 70.0 | 558.9 | -1.0 % | 423.7 | +3.8 % | 61.2 | 66.7 | 1.67 |
+| ff_hot | 59.5 | 542.0 | -1.0 % | 409.8 | +3.5 % | 62.1 | 64.6 | 2.67 |
+
+These figures come from the schematic with estimated wire loads, from `signoff sim signoff/fx_amp.toml amp -j 2` at the five corners on commit 5b0319d. No operating point fell back to a transient one.
+
+The nulling resistor's zero lifts omega_t above the gain-bandwidth that the passband sees. The gain-bandwidth at 20 MHz is within 1 % of that of the earlier amplifier on the same bench (330 MHz at tt), so the frequency shift that the banks were synthesised for still holds.
+
+## RC factor
+
+The RC factor of a corner is the product of the rppd and cap_cmim values at its process and temperature, relative to tt at 27 C. The kit gives rppd as 260 ohm/sq (234 at bcs, 286 at wcs) with TC1 = 170 ppm/K and TC2 = 0.4 ppm/K2, and cap_cmim as 1.5 fF/um2 (0.9 and 1.1 times that at bcs and wcs) with TC1 = 3.6 ppm/K. With dT = T - 27 C, each factor is its corner ratio times 1 + TC1 dT + TC2 dT^2.
+
+| Corner | rppd factor | cap_cmim factor | RC factor |
+|---|---|---|---|
+| tt | 1.0000 | 1.0000 | 1.0000 |
+| ss_cold | 1.0894 | 1.0997 | 1.1981 |
+| ss_hot | 1.1226 | 1.1004 | 1.2352 |
+| ff_cold | 0.8914 | 0.8998 | 0.8020 |
+| ff_hot | 0.9185 | 0.9003 | 0.8269 |
+
+omega_t times this factor must stay within 10 % of its tt value, so that one C_a holds at every corner.
+
+## In place
+
+The stability bench of the whole filter (`signoff sim signoff/foulex.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, schematic, commit 5b0319d) takes Tian's loop gain at every amplifier in both ranges at CODE 0 and 15. The margin is read at each amplifier's own crossover.
+
+| Corner | Differential margin (deg) | Worst differential loop | Common-mode margin (deg) | Worst common-mode loop |
+|---|---|---|---|---|
+| tt | 68.6 | narrow, CODE 15, xs3 | 70.9 | narrow, CODE 15, xs3 |
+| ss_cold | 70.8 | narrow, CODE 15, xs3 | 65.0 | wide, CODE 0, xs1 |
+| ss_hot | 72.7 | narrow, CODE 15, xs3 | 73.9 | narrow, CODE 15, xs3 |
+| ff_cold | 63.5 | narrow, CODE 15, xs3 | 67.9 | narrow, CODE 15, xs3 |
+| ff_hot | 64.0 | narrow, CODE 15, xs3 | 66.0 | narrow, CODE 15, xs3 |
+
+The amp bench reads within 2.5 degrees of these differential margins and within 4 degrees of the common-mode ones. It is the pessimistic side at the fast corners and reads 3.9 degrees high on the common-mode loop at ss_cold, where the worst loop is the first slice in the wide range.
+
+## Limits
+
+The input pair has 2.5 times the gate area of the earlier amplifier's, which adds capacitance at every virtual ground and with it excess phase. The C_a in foulex.sp, 1.8 times the one-pole value, was set for the earlier amplifier. With it, the wide-range trim at ss_cold and ss_hot finds no code with both band edges within 5 %. On a copy of the project with only C_a changed to 2.05 times the one-pole value, the wide and narrow benches at all five corners gave at most 0.81 dB of wide-range ripple and 0.85 dB of narrow-range ripple, with every band edge within 4.2 %. The same copy gave at least 30.9 dB of image rejection in the 26 of 30 mismatch samples at tt that ran before the run was stopped, and IM3 of -53.8 dBc or better at every corner. Set C_a from a sweep with this amplifier before you judge the filter rows.
+
+At ff_cold the cross-coupled pair cancels about 80 % of the first-stage output conductance. A wider pair leaves the first stage with almost no net conductance there. Corners other than the five locked ones were not simulated.
+
+The output common mode sits up to 8.6 mV below VDD/3 at ss_cold and 6.6 mV above it at ss_hot, because the injection that the CMFB supplies changes over corners.
