@@ -80,7 +80,7 @@ The amp bench reads within 2.5 degrees of these differential margins and within 
 
 ## Limits
 
-The input pair has 2.5 times the gate area of the earlier amplifier's, which adds capacitance at every virtual ground and with it excess phase. The C_a in foulex.sp, 1.8 times the one-pole value, was set for the earlier amplifier. With it, the wide-range trim at ss_cold and ss_hot finds no code with both band edges within 5 %. On a copy of the project with only C_a changed to 2.05 times the one-pole value, the wide and narrow benches at all five corners gave at most 0.81 dB of wide-range ripple and 0.85 dB of narrow-range ripple, with every band edge within 4.2 %. The same copy gave at least 30.9 dB of image rejection in the 26 of 30 mismatch samples at tt that ran before the run was stopped, and IM3 of -53.8 dBc or better at every corner. Set C_a from a sweep with this amplifier before you judge the filter rows.
+The input pair has 2.5 times the gate area of the earlier amplifier's, which adds capacitance at every virtual ground and with it excess phase. The C_a in foulex.sp, 1.8 times the one-pole value, was set for the earlier amplifier. With it, the wide-range trim at ss_cold and ss_hot finds no code with both band edges within 5 %. On a copy of the project with only C_a changed to 2.05 times the one-pole value, the wide and narrow benches at all five corners gave at most 0.81 dB of wide-range ripple and 0.85 dB of narrow-range ripple, with every band edge within 4.2 %. The same copy gave 30.9 to 31.8 dB of image rejection over the 30 mismatch samples at tt, and IM3 of -53.8 dBc or better at every corner. Set C_a from a sweep with this amplifier before you judge the filter rows.
 
 At ff_cold the cross-coupled pair cancels about 80 % of the first-stage output conductance. In 8 fixed-seed mismatch samples of the amp bench at ff_cold (seeds 1 to 8, mos_ff_mismatch), DC gain spread from 66.9 to 87.7 dB, so mismatch can bring the net first-stage conductance close to zero there. A sign change would turn the amplifier's DC feedback positive, so the pair must not be made wider, and a longer mismatch run at ff_cold is needed before the layout is frozen. In 8 samples at ss_hot the DC gain spread from 55.1 to 58.1 dB. Corners other than the five locked ones were not simulated.
 
