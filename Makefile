@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic variants tables synthesis test signoff crossed clean
+.PHONY: all logic variants tables synthesis test signoff crossed ca-sweep clean
 
 all: logic variants
 
@@ -38,6 +38,12 @@ crossed: all
 	mkdir -p build
 	signoff sim benches/crossed.toml amp bias wide -j 2 --out build/crossed > build/crossed.log 2>&1; \
 	status=$$?; cat build/crossed.log; exit $$status
+
+# C_a sweep at the five corners, outside CI, with every result kept in build/ca_sweep.log
+ca-sweep: all
+	mkdir -p build
+	signoff sim benches/sweeps.toml ca_sweep -j 5 --out build/ca_sweep > build/ca_sweep.log 2>&1; \
+	status=$$?; cat build/ca_sweep.log; exit $$status
 
 clean:
 	rm -rf build

@@ -14,8 +14,11 @@ from foulex import measure, trim  # noqa: E402
 
 OUTPUTS = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
 
+# C_a of every slice against its value in foulex.sp, for the sweep outside CI
+CA_FACTORS = (0.92, 0.96, 1.0, 1.04, 1.08)
 
-def deck_lines(slice_file):
+
+def deck_lines(slice_file, top_file=ROOT / "spice/foulex.sp"):
     """Bench deck around the corner's header and cells."""
     return [
         "Foulex filter bench",
@@ -23,7 +26,7 @@ def deck_lines(slice_file):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'build/spice/fx_ctrl.sp'}",
         f".include {slice_file}",
-        f".include {ROOT / 'spice/foulex.sp'}",
+        f".include {top_file}",
         f".include {ROOT / 'benches/fixture.sp'}",
     ]
 
@@ -100,9 +103,45 @@ def function_bench(session):
     say("gain_q_db", 20 * math.log10(measure.tone_amplitude(time, out_q, 13e6, start, 1.5e-6) / 0.1))
 
 
+def scaled_branch(text, factor):
+    """The top level with every slice's C_a multiplied by factor."""
+    scaled, count = re.subn(r"\bca=([0-9.]+)f", lambda match: f"ca={float(match.group(1)) * factor:.1f}f", text)
+    if count != 3:
+        raise RuntimeError(f"ca_sweep: found {count} slice C_a values in foulex.sp, not 3")
+    return scaled
+
+
+def ca_sweep(folder, run):
+    """Trimmed wide and narrow figures and image rejection against the C_a of every slice."""
+    text = (ROOT / "spice/foulex.sp").read_text()
+    for factor in CA_FACTORS:
+        tag = f"ca{round(100 * factor)}"
+        top = Path(folder) / f"foulex_{tag}.sp"
+        top.write_text(f"* foulex.sp with C_a times {factor:g}, written by benches/filter.py\n" + scaled_branch(text, factor))
+        for range_name in ("wide", "narrow"):
+            params = dict(rng=trim.RANGES[range_name]["bit"], **trim.code_bits(trim.START_CODE))
+            session = trim.SettledSession(folder, f"{tag}_{range_name}", deck_lines(ROOT / "spice/fx_slice.sp", top),
+                                          params, f"{run} {tag}")
+            try:
+                code, results = trim.search(session, range_name)
+                low, high, ripple = results[code]
+                say(f"{tag}_{range_name}_code", code)
+                say(f"{tag}_{range_name}_ripple_db", ripple)
+                say(f"{tag}_{range_name}_spread_pct", low - high)
+                if range_name == "wide":
+                    i_pos, q_pos = gain_at(session, 13e6, 1, f"{tag}_image_pos")
+                    i_neg, q_neg = gain_at(session, 13e6, -1, f"{tag}_image_neg")
+                    say(f"{tag}_irr_db", measure.image_rejection_db(abs(i_pos), abs(i_neg), abs(q_pos), abs(q_neg)))
+            finally:
+                session.close()
+
+
 def main():
     bench = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if bench == "ca_sweep":
+        ca_sweep(folder, trim.run_name(bench))
+        return
     slice_file = ROOT / ("build/spice/fx_slice_nobranch.sp" if bench == "no_branch" else "spice/fx_slice.sp")
     range_name = "narrow" if bench == "narrow" else "wide"
     run = trim.run_name(bench)

@@ -110,9 +110,12 @@ alter @vpcn[acmag] = -0.5
 ac dec 40 10 3g
 let ad = (v(oap)-v(oan))/(v(ina)-v(inb))
 meas ac a0_db find vdb(ad) at=1k
+meas ac a0_phase find vp(ad) at=1k
+let a0_phase_deg = a0_phase*180/pi
 meas ac ft_hz when vdb(ad)=0
 let ft_mhz = ft_hz/1e6
 echo "a0_db = $&a0_db"
+echo "a0_phase_deg = $&a0_phase_deg"
 echo "ft_mhz = $&ft_mhz"
 
 * gain-bandwidth and phase in the passband, as the filter sees them

@@ -14,6 +14,8 @@ RIPPLE_DB = 0.6
 F_CENTER = 13e6
 F_RIPPLE = 8.3e6
 F_LOW, F_HIGH = F_CENTER - F_RIPPLE, F_CENTER + F_RIPPLE
+# Ripple bandwidth of the built prototype, widened by the narrowing that the amplifiers cause in place
+WIDENING = 0.0125
 GAIN = 2.0
 
 # Impedance level
@@ -40,10 +42,17 @@ OFF_CAP_LIMIT = 0.05
 R_HOLD = 200e3
 
 OMEGA_T = 2 * math.pi * 300e6
-CA_SCALE = 1.8
+# omega_a / omega_0 and C_p / C_a of the first fit (one-pole amplifier of 50 dB). A free refit at the
+# in-place gain finds a flat optimum elsewhere, which the transistor-level filter does not share.
+BRANCH = (0.831, 1.364)
+CA_SCALE = 2.05
 # Passband gain lost on transistors at tt (function bench), made up at the input resistor
 GAIN_TRIM_DB = 0.44
-DC_GAIN_DB = 50.0
+# Codes at which the built filter's band was centred at tt before centring (wide, narrow), and the
+# code at which the nominal C sits
+TT_CENTRE_CODES = (6.15, 5.40)
+CODE_NOMINAL = (1 - 0.76) / 0.036
+DC_GAIN_DB = 60.0
 
 
 def chebyshev_prototype(order=ORDER, ripple_db=RIPPLE_DB):
@@ -70,18 +79,19 @@ class Design:
     ca: list = field(default_factory=lambda: [0.0] * ORDER)
     cp: list = field(default_factory=lambda: [0.0] * ORDER)
     omega_t: float = OMEGA_T
+    widening: float = 0.0
     omega_a: float = 0.0
     shift: list = field(default_factory=lambda: [0.0] * ORDER)
     narrow_extra: list = field(default_factory=lambda: [0.0] * ORDER)
     vg_cap: list = field(default_factory=lambda: [0.0] * ORDER)
 
 
-def ideal_design():
+def ideal_design(widening=0.0):
     g = chebyshev_prototype()
-    omega_p = 2 * math.pi * F_RIPPLE
+    omega_p = 2 * math.pi * F_RIPPLE * (1 + widening)
     c = [gk / (omega_p * R_INTERNAL) for gk in g]
     r0 = [1 / (2 * math.pi * F_CENTER * ck) for ck in c]
-    return Design(g=g, c=c, r0=r0, c_bank=list(c))
+    return Design(g=g, c=c, r0=r0, c_bank=list(c), widening=widening)
 
 
 def branches(design):
@@ -206,18 +216,19 @@ def apply_branch(design, fa, ratio):
     design.cp[0] *= (design.r_input / (design.r_input - R_SOURCE)) ** 2
 
 
-def compensate(design, omega_t, iterations=300, vg_cap=None):
+def compensate(design, omega_t, iterations=300, vg_cap=None, branch=None):
     """Bank values with the amplifiers in place and the C_a, C_p branch, for one omega_t.
 
     The bank value starts at C - G_total / omega_t. C_a = C omega_a / omega_t cancels the
     excess phase at omega_a and C_p = ratio C_a lifts the droop. A bounded Nelder-Mead run
-    then trims omega_a, the ratio and a common bank scale to the ideal response.
+    then trims omega_a, the ratio and a common bank scale to the ideal response. Given
+    branch = (omega_a / omega_0, ratio), only the bank scale is trimmed.
     """
     design.omega_t = omega_t
     design.vg_cap = list(vg_cap or [0.0] * ORDER)
     design.shift = amplifier_shift(design, omega_t)
     base = [c - d for c, d in zip(design.c, design.shift)]
-    reference = 20 * np.log10(np.abs(response(ideal_design(), BAND_CHECK, ideal=True)[:, 0]))
+    reference = 20 * np.log10(np.abs(response(ideal_design(design.widening), BAND_CHECK, ideal=True)[:, 0]))
 
     def error(x):
         fa, ratio, scale = x
@@ -226,10 +237,14 @@ def compensate(design, omega_t, iterations=300, vg_cap=None):
         gain = 20 * np.log10(np.abs(response(design, BAND_CHECK)[:, 0]))
         return float(np.max(np.abs(gain - reference)))
 
-    result = minimize(error, [1.0, 0.3, 1.0], method="Nelder-Mead",
-                      options=dict(maxiter=iterations, xatol=1e-4, fatol=1e-4))
-    worst = error(result.x)
-    return worst, result.x
+    if branch:
+        result = minimize(lambda x: error([*branch, x[0]]), [1.0], method="Nelder-Mead",
+                          options=dict(maxiter=iterations, xatol=1e-5, fatol=1e-5))
+        x = [*branch, result.x[0]]
+    else:
+        x = minimize(error, [1.0, 0.3, 1.0], method="Nelder-Mead",
+                     options=dict(maxiter=iterations, xatol=1e-4, fatol=1e-4)).x
+    return error(x), x
 
 
 BAND_CHECK = np.linspace(F_LOW, F_HIGH, 41)
@@ -297,6 +312,34 @@ def switch_check(c_nominal, unit, fn):
     return checks
 
 
+def built(design, ca_scale=CA_SCALE, gain_trim_db=GAIN_TRIM_DB, centre=TT_CENTRE_CODES):
+    """Slice instance values of the built filter, one dict per integrator.
+
+    The bank and the narrow extra are moved so that the band centres at the
+    nominal code at tt, in each range. The narrow total of every slice keeps the
+    value it had at the narrow range's centring code. The input resistor is
+    trimmed for the passband gain and the C_p of stage 1 keeps its lead
+    r_chip^2 C_p / R_in.
+    """
+    r_chip = design.r_input - R_SOURCE
+    r_input_built = design.r_input / 10 ** (gain_trim_db / 20)
+    r_chip_built = r_input_built - R_SOURCE
+    lead = r_chip ** 2 * design.cp[0] / design.r_input
+    values = []
+    for k in range(ORDER):
+        c_built = design.c_bank[k] * (1 - LSB * (CODE_NOMINAL - centre[0]))
+        narrow_total = NARROW_FACTOR * (CODE_0 + LSB * centre[1]) * design.c_bank[k] + design.narrow_extra[k]
+        values.append(dict(
+            c=c_built,
+            cextra=narrow_total - NARROW_FACTOR * c_built,
+            r_forward=r_chip_built if k == 0 else design.r_internal,
+            r0=design.r0[k],
+            ca=design.ca[k] * ca_scale,
+            cp=lead * r_input_built / r_chip_built ** 2 if k == 0 else design.cp[k],
+        ))
+    return values
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
@@ -316,6 +359,8 @@ def main(argv=None):
     parser.add_argument("--omega-t-mhz", type=float, default=OMEGA_T / (2 * math.pi * 1e6),
                         help="amplifier unity-gain frequency omega_t / 2 pi, in MHz")
     parser.add_argument("--dc-gain-db", type=float, default=DC_GAIN_DB)
+    parser.add_argument("--widening", type=float, default=WIDENING,
+                        help="relative widening of the built prototype's ripple bandwidth")
     parser.add_argument("--ca-scale", type=float, default=CA_SCALE,
                         help="factor on the model's C_a that the transistor-level filter needs")
     parser.add_argument("--vg-cap-ff", type=float, nargs=ORDER, default=[0.0] * ORDER,
@@ -327,12 +372,16 @@ def main(argv=None):
         print(text, file=sys.stderr, flush=True)
 
     log("prototype and ideal response")
-    design = ideal_design()
-    ideal = figures(design, ideal=True)
-    ideal_narrow = figures(design, ideal=True, narrow=True)
+    ideal = figures(ideal_design(), ideal=True)
+    ideal_narrow = figures(ideal_design(), ideal=True, narrow=True)
+    vg_cap = [c * 1e-15 for c in args.vg_cap_ff]
 
-    log(f"compensating for omega_t = 2 pi {args.omega_t_mhz:g} MHz")
-    error, (fa, ratio, scale) = compensate(design, omega_t, vg_cap=[c * 1e-15 for c in args.vg_cap_ff])
+    # Widen the prototype and fit the bank scale with the branch held
+    log(f"compensating for omega_t = 2 pi {args.omega_t_mhz:g} MHz, widened by {100 * args.widening:g} %")
+    design = ideal_design(args.widening)
+    error, (fa, ratio, scale) = compensate(design, omega_t, vg_cap=vg_cap, branch=BRANCH)
+    log("free fit of the branch, for comparison")
+    free_error, (free_fa, free_ratio, _) = compensate(ideal_design(args.widening), omega_t, vg_cap=vg_cap)
     design.narrow_extra = [3 * shift for shift in design.shift]
     log("one-pole checks")
     compensated = figures(design)
@@ -434,28 +483,27 @@ def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, 
                 pf(design.narrow_extra[k]), ff(design.ca[k]), f"{mim_side_um(design.ca[k]):.2f}",
                 ff(design.cp[k]), f"{mim_side_um(design.cp[k]):.2f}") for k in range(ORDER)]))
     add("")
-    add(f"The filter built from these values with the transistor amplifier at tt peaked by 2 dB near the "
-        f"upper edge. The one-pole model leaves out the capacitance at each virtual ground (the input "
-        f"pair's gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of "
-        f"C_a and C_p on the transistor-level filter at tt gave the least ripple with C_a scaled by "
-        f"{ca_scale:g} and C_p as modelled, so the slice instances take these values:")
+    add(f"The filter built from these values with the transistor amplifier at tt peaked near the upper "
+        f"edge. The one-pole model leaves out the capacitance at each virtual ground (the input pair's "
+        f"gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of C_a on "
+        f"the transistor-level filter at the five corners (`make ca-sweep`) sets C_a to {ca_scale:g} times "
+        f"the one-pole value, with C_p as modelled. Less C_a leaves the slow corners undercompensated, and "
+        f"more costs image rejection.")
     add("")
-    # Trim the input resistor and hold the lead r_chip^2 C_p / r_input of stage 1
-    r_input_built = design.r_input / 10 ** (GAIN_TRIM_DB / 20)
-    r_chip_built = r_input_built - R_SOURCE
-    lead = r_chip ** 2 * design.cp[0] / design.r_input
-    cp_built = [lead * r_input_built / r_chip_built ** 2] + design.cp[1:]
-    add(f"With these values the passband gain of the transistor-level filter at tt was {GAIN_TRIM_DB:g} dB "
-        f"below 6 dB, mostly from the larger C_a. The on-chip input resistor is therefore "
+    r_chip_built = built(design, ca_scale)[0]["r_forward"]
+    add(f"The built filter then centred its band at codes {TT_CENTRE_CODES[0]:g} (wide) and "
+        f"{TT_CENTRE_CODES[1]:g} (narrow) at tt, against {CODE_NOMINAL:.2f} for the nominal C. The bank is "
+        f"scaled so that the wide range centres there, and the narrow extra is reduced so that each "
+        f"slice's narrow total at the nominal code equals its old total at the narrow centring code. "
+        f"Its passband gain at tt was {GAIN_TRIM_DB:g} dB below 6 dB, so the on-chip input resistor is "
         f"{r_chip_built:.0f} ohm instead of {r_chip:.0f} ohm, and the C_p of xs1 keeps the same lead "
-        f"r_chip^2 C_p / R_in.")
+        f"r_chip^2 C_p / R_in. The slice instances take these values:")
     add("")
     rows = []
-    for k in range(ORDER):
-        forward = r_chip_built if k == 0 else design.r_internal
-        rows.append((f"xs{k + 1}", f"{design.c_bank[k] * 1e12:.3f}p", f"{design.narrow_extra[k] * 1e12:.3f}p",
-                     f"{rppd_length_um(forward):.2f}u", f"{rppd_length_um(design.r0[k]):.2f}u",
-                     f"{design.ca[k] * ca_scale * 1e15:.1f}f", f"{cp_built[k] * 1e15:.1f}f"))
+    for k, value in enumerate(built(design, ca_scale)):
+        rows.append((f"xs{k + 1}", f"{value['c'] * 1e12:.3f}p", f"{value['cextra'] * 1e12:.3f}p",
+                     f"{rppd_length_um(value['r_forward']):.2f}u", f"{rppd_length_um(value['r0']):.2f}u",
+                     f"{value['ca'] * 1e15:.1f}f", f"{value['cp'] * 1e15:.1f}f"))
     add(table(["Instance", "c", "cextra", "lfwd", "l0", "ca", "cp"], rows))
     add("")
     add("## Capacitor bank")

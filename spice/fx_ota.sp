@@ -26,11 +26,11 @@ xm3n Y1N VBN VSS VSS sg13_lv_nmos w=105u l=1u ng=21 as=20.7p ad=20.7p ps=118.3u 
 xm3cp X1P VBC Y1P VSS sg13_lv_nmos w=147u l=0.35u ng=21 as=28.98p ad=28.98p ps=162.3u pd=162.3u
 xm3cn X1N VBC Y1N VSS sg13_lv_nmos w=147u l=0.35u ng=21 as=28.98p ad=28.98p ps=162.3u pd=162.3u
 
-* cross-coupled pair: cancels 50 to 80 % of the first-stage output conductance. Its gate sits at X1, the
-* second stage's VGS, so its gm follows the second-stage bias. Keep it this narrow: at ff_cold a wider
-* pair leaves the net conductance near zero
-xm5p X1P X1N VSS VSS sg13_lv_nmos w=0.5u l=0.18u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm5n X1N X1P VSS VSS sg13_lv_nmos w=0.5u l=0.18u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cross-coupled pair: cancels 35 to 55 % of the first-stage output conductance. Its gate sits at X1, the
+* second stage's VGS, so its gm follows the second-stage bias. Keep it this narrow: its mismatch spreads
+* the cancellation by about 9 % (one sigma) at ff_cold, and at 0.5 um one sample in 40 inverted the stage
+xm5p X1P X1N VSS VSS sg13_lv_nmos w=0.35u l=0.18u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xm5n X1N X1P VSS VSS sg13_lv_nmos w=0.35u l=0.18u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 
 * second stage: nmos L=0.18 at gm/ID 14, 580 uA at tt, V_DSAT 0.12 V at ss_cold. The short length
 * raises X1 so that the load cascode keeps its headroom at ff_hot

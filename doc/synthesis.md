@@ -31,33 +31,33 @@ Every integrator is joined to its twin through R0_k = 1 / (2 pi 13 MHz C_k). The
 | R_in, total input resistance | 2.500 kOhm | 1 kOhm bench source and the on-chip resistor |
 | R_in, on chip | 1.500 kOhm | rppd w = 1 um, l = 5.54 um |
 | R, internal | 10.000 kOhm | rppd w = 1 um, l = 38.63 um |
-| R0_1 | 3.773 kOhm | rppd w = 1 um, l = 14.39 um |
-| R0_2 | 5.938 kOhm | rppd w = 1 um, l = 22.82 um |
-| R0_3 | 3.773 kOhm | rppd w = 1 um, l = 14.39 um |
+| R0_1 | 3.820 kOhm | rppd w = 1 um, l = 14.57 um |
+| R0_2 | 6.012 kOhm | rppd w = 1 um, l = 23.11 um |
+| R0_3 | 3.820 kOhm | rppd w = 1 um, l = 14.57 um |
 
 The rppd lengths use R = 256.9 ohm/um l + 76.6 ohm at w = 1 um, a fit to typical-corner ngspice runs of the kit's rppd at 1.5 and 10 kOhm.
 
 ## Amplifiers in place
 
-The amplifier is taken as a one-pole gain with omega_t = 2 pi 300 MHz and 50 dB of DC gain. Finite omega_t adds G_total / omega_t of capacitance at each virtual ground, where G_total is the sum of the branch conductances. The nominal bank value, which CODE 0 and CODE 15 scale by 0.76 and 1.30, is the ideal C_k less that shift. The narrow-range copy of the fixed part carries three times the shift as well, because the amplifier's share is not multiplied by four and the narrow band would otherwise sit high.
+The amplifier is taken as a one-pole gain with omega_t = 2 pi 300 MHz and 60 dB of DC gain. Finite omega_t adds G_total / omega_t of capacitance at each virtual ground, where G_total is the sum of the branch conductances. The nominal bank value, which CODE 0 and CODE 15 scale by 0.76 and 1.30, is the ideal C_k less that shift. The narrow-range copy of the fixed part carries three times the shift as well, because the amplifier's share is not multiplied by four and the narrow band would otherwise sit high.
 
-The cross-coupled compensation branch follows A Receiver Architecture for Dual-Antenna Systems, Section IV-B. C_a is placed beside each R0 and C_p across each forward input resistor. Finite omega_t leaves a real term omega (C_a - omega C / omega_t) in each complex integrator, so C_a = C_k omega_a / omega_t cancels the excess phase at omega_a. C_p lifts the droop that remains below omega_a. The script trims omega_a, C_p / C_a and a common bank scale to the ideal response with a bounded Nelder-Mead search. The result is omega_a = 0.831 x 2 pi 13 MHz, C_p / C_a = 1.364 and a bank scale of 1.0044, with at most 0.133 dB of deviation from the ideal response over the passband. Stage 1 sees the 1 kOhm bench source in series with its on-chip input resistor, so its C_p is enlarged by (2.5 / 1.5) squared to give the same lead.
+The cross-coupled compensation branch follows A Receiver Architecture for Dual-Antenna Systems, Section IV-B. C_a is placed beside each R0 and C_p across each forward input resistor. Finite omega_t leaves a real term omega (C_a - omega C / omega_t) in each complex integrator, so C_a = C_k omega_a / omega_t cancels the excess phase at omega_a. C_p lifts the droop that remains below omega_a. The script trims omega_a, C_p / C_a and a common bank scale to the ideal response with a bounded Nelder-Mead search. The result is omega_a = 0.831 x 2 pi 13 MHz, C_p / C_a = 1.364 and a bank scale of 1.0151, with at most 0.261 dB of deviation from the ideal response over the passband. Stage 1 sees the 1 kOhm bench source in series with its on-chip input resistor, so its C_p is enlarged by (2.5 / 1.5) squared to give the same lead.
 
 | Integrator | C_k ideal (pF) | Shift (pF) | Nominal bank C (pF) | Narrow extra (pF) | C_a (fF) | C_a side (um) | C_p (fF) | C_p side (um) |
 |---|---|---|---|---|---|---|---|---|
-| I1 | 3.245 | 0.459 | 2.798 | 1.377 | 116.8 | 8.77 | 442.4 | 17.12 |
-| I2 | 2.062 | 0.195 | 1.874 | 0.586 | 74.2 | 6.98 | 101.2 | 8.16 |
-| I3 | 3.245 | 0.247 | 3.012 | 0.740 | 116.8 | 8.77 | 159.3 | 10.25 |
+| I1 | 3.205 | 0.457 | 2.789 | 1.372 | 115.4 | 8.72 | 437.3 | 17.02 |
+| I2 | 2.036 | 0.194 | 1.870 | 0.583 | 73.3 | 6.94 | 100.0 | 8.11 |
+| I3 | 3.205 | 0.245 | 3.005 | 0.735 | 115.4 | 8.72 | 157.4 | 10.19 |
 
-The filter built from these values with the transistor amplifier at tt peaked by 2 dB near the upper edge. The one-pole model leaves out the capacitance at each virtual ground (the input pair's gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of C_a and C_p on the transistor-level filter at tt gave the least ripple with C_a scaled by 1.8 and C_p as modelled, so the slice instances take these values:
+The filter built from these values with the transistor amplifier at tt peaked near the upper edge. The one-pole model leaves out the capacitance at each virtual ground (the input pair's gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of C_a on the transistor-level filter at the five corners (`make ca-sweep`) sets C_a to 2.05 times the one-pole value, with C_p as modelled. Less C_a leaves the slow corners undercompensated, and more costs image rejection.
 
-With these values the passband gain of the transistor-level filter at tt was 0.44 dB below 6 dB, mostly from the larger C_a. The on-chip input resistor is therefore 1377 ohm instead of 1500 ohm, and the C_p of xs1 keeps the same lead r_chip^2 C_p / R_in.
+The built filter then centred its band at codes 6.15 (wide) and 5.4 (narrow) at tt, against 6.67 for the nominal C. The bank is scaled so that the wide range centres there, and the narrow extra is reduced so that each slice's narrow total at the nominal code equals its old total at the narrow centring code. Its passband gain at tt was 0.44 dB below 6 dB, so the on-chip input resistor is 1377 ohm instead of 1500 ohm, and the C_p of xs1 keeps the same lead r_chip^2 C_p / R_in. The slice instances take these values:
 
 | Instance | c | cextra | lfwd | l0 | ca | cp |
 |---|---|---|---|---|---|---|
-| xs1 | 2.798p | 1.377p | 5.06u | 14.39u | 210.2f | 499.4f |
-| xs2 | 1.874p | 0.586p | 38.63u | 22.82u | 133.6f | 101.2f |
-| xs3 | 3.012p | 0.740p | 38.63u | 14.39u | 210.2f | 159.3f |
+| xs1 | 2.738p | 1.070p | 5.06u | 14.57u | 236.6f | 493.6f |
+| xs2 | 1.835p | 0.381p | 38.63u | 23.11u | 150.3f | 100.0f |
+| xs3 | 2.949p | 0.410p | 38.63u | 14.57u | 236.6f | 157.4f |
 
 ## Capacitor bank
 
@@ -85,13 +85,13 @@ The nodal model solves the complex leapfrog for a quadrature source of 1 V diffe
 |---|---|---|---|---|---|---|
 | Ideal integrators, wide | 6.02 | -26.79 | 32.81 | 0.60 | 4.710 | 21.290 |
 | Ideal integrators, narrow | 6.02 | -26.79 | 32.81 | 0.60 | 1.177 | 5.322 |
-| One-pole amplifiers with C_a and C_p, wide | 6.05 | -26.68 | 32.73 | 0.77 | 4.850 | 21.160 |
-| One-pole amplifiers with C_a and C_p, narrow | 5.85 | -26.87 | 32.71 | 0.92 | 1.202 | 5.255 |
-| Same, narrow, without the narrow extra | 5.75 | -25.77 | 31.52 | 1.23 | 1.300 | 5.673 |
-| One-pole amplifiers without C_a and C_p, wide | 6.98 | -26.83 | 33.81 | 6.87 | 20.610 | 21.570 |
-| With C_a and C_p, omega_t x 0.9, wide | 6.18 | -26.83 | 33.01 | 0.98 | 5.100 | 21.150 |
-| With C_a and C_p, omega_t x 1.1, wide | 5.94 | -26.55 | 32.49 | 0.88 | 4.810 | 20.920 |
-| As built, C_a x 1.8, wide | 5.22 | -26.64 | 31.86 | 2.06 | 4.720 | 15.850 |
+| One-pole amplifiers with C_a and C_p, wide | 6.21 | -26.43 | 32.64 | 0.71 | 4.620 | 21.220 |
+| One-pole amplifiers with C_a and C_p, narrow | 6.00 | -26.62 | 32.62 | 0.88 | 1.145 | 5.268 |
+| Same, narrow, without the narrow extra | 5.92 | -25.52 | 31.44 | 0.90 | 1.238 | 5.688 |
+| One-pole amplifiers without C_a and C_p, wide | 7.14 | -26.59 | 33.73 | 6.88 | 20.590 | 21.510 |
+| With C_a and C_p, omega_t x 0.9, wide | 6.34 | -26.59 | 32.92 | 1.06 | 4.980 | 21.120 |
+| With C_a and C_p, omega_t x 1.1, wide | 6.10 | -26.31 | 32.40 | 0.86 | 4.620 | 20.980 |
+| As built, C_a x 2.05, wide | 5.14 | -26.38 | 31.52 | 2.48 | 4.540 | 14.970 |
 
 Narrow-range rows are evaluated over 1.175 to 5.325 MHz at +-3.25 MHz. Every row uses the nominal bank value, before any code is chosen.
 
