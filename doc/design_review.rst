@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed, and a second reading of the plan added cases S1 to S3. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The tests are in ``tests/`` and the runs are benches of ``signoff/foulex.toml``.
+The plan was reviewed before any circuit was designed, and a second reading of the plan added cases S1 to S3. The first working circuit was reviewed again before corners and layout, which gave C1 to C7. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The tests are in ``tests/`` and the runs are benches of ``signoff/foulex.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - R1
      - At ss_cold the code with the least edge error put 21.3 MHz outside the passband and cost 0.68 dB of ripple.
      - serious
-     - Trim picks the least ripple among codes with both edges within 5 %. Design ripple lowered to 0.6 dB.
-     - ``test_trim_prefers_least_ripple``, ``test_trim_both_orders``; wide bench at ss_cold
+     - Trim picks the least ripple among codes with both edges within 5 %. Design ripple lowered to 0.6 dB. The window rule was later replaced under C1.
+     - ``test_trim_refuses_the_r1_code``, ``test_trim_prefers_least_ripple``, ``test_trim_both_orders``; wide bench at ss_cold
    * - R2
      - A fixed C_a could not follow an amplifier bandwidth set by a constant bias current.
      - serious
@@ -72,3 +72,38 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - serious
      - The CMFB pulls the first-stage outputs up through a path that bypasses the input pair.
      - startup bench cases with enable high through the supply ramp and with the outputs preset to VDD
+   * - C1
+     - The band was narrow at every corner. At ss_hot the +-5 % window refused CODE 1 (0.86 dB, edges +5.17 % and -0.12 %) and took CODE 2 at 1.86 dB.
+     - serious
+     - In-place DC gain raised (cascoded first-stage loads), prototype ripple bandwidth widened 1.25 %, bank centred at tt, and the trim takes the least max(ripple / 1.5 dB, abs(edge) / 8 %).
+     - ``test_trim_takes_the_ss_hot_code``, ``test_search_takes_the_ss_hot_code``, ``test_trim_refuses_the_r1_code``, ``test_trim_score``; wide and narrow benches at every corner; ``make ca-sweep``
+   * - C2
+     - The differential margin on the schematic left 3 degrees for extraction, against 7 in the plan.
+     - serious
+     - The amp bench carries the last slice's loads, the nulling resistor sits on that output pole, and the CMFB injection mirror and lag were retuned. C_a was swept again for the new amplifier.
+     - stability bench at every corner, on the extraction of fx_amp; amp bench of ``signoff/fx_amp.toml``; ``make ca-sweep``
+   * - C3
+     - Image rejection sat 1.3 dB under the ideal prototype, with a worst of 30.81 dB over 30 samples.
+     - moderate
+     - The cause is the compensation branch (image rejection falls about 0.16 dB for each 1 % of C_a). C_a is set where the slow corners keep their ripple, and no lower.
+     - image bench, 30 samples at tt, on the extraction; ``make ca-sweep``
+   * - C4
+     - Failed operating points silently became transient ones, and the outputs-at-VDD start-up case began at VCM.
+     - serious
+     - Every session and deck fails on a transient operating point and names its run. Operating points start from a settled state as .nodeset and are solved by Newton alone. The preset case checks that its record starts within 50 mV of VDD.
+     - ``test_fallback_log_fails_and_names_the_run``, ``test_clean_log_passes``, ``test_session_refuses_a_transient_operating_point``, ``test_preset_start_at_vdd``, ``test_preset_start_away_from_vdd``; every bench at every corner and sample
+   * - C5
+     - Start-up was shown at one code in the wide range only.
+     - moderate
+     - An enable-after-ramp case in the narrow range at CODE 15 is added.
+     - startup bench at every corner
+   * - C6
+     - No bench shows a range or code change while the filter runs.
+     - moderate
+     - A modes bench through the synthesised decoder. Not built yet, listed in ``signoff/pending`` under modes.
+     - none yet
+   * - C7
+     - The bench without the compensation branch never ran in CI.
+     - moderate
+     - A stretch row of the project's configuration, ``ripple_no_branch``, prints it beside the wide bench at every corner.
+     - sign-off table of every CI run
