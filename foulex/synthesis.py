@@ -169,12 +169,13 @@ def response(design, freqs, ideal=False, dc_gain_db=DC_GAIN_DB, sign=+1, narrow=
     return out
 
 
-def figures(design, ideal=False, points=201, narrow=False):
+def figures(design, ideal=False, points=201, narrow=False, dc_gain_db=DC_GAIN_DB):
     """Gain at +-13 MHz, ripple over the passband and the ripple-level edges."""
     scale = 1 / NARROW_FACTOR if narrow else 1
 
     def gain(freqs, sign=+1):
-        return response(design, np.asarray(freqs) * scale, ideal, sign=sign, narrow=narrow)[:, 0]
+        return response(design, np.asarray(freqs) * scale, ideal, dc_gain_db=dc_gain_db, sign=sign,
+                        narrow=narrow)[:, 0]
 
     band = np.linspace(F_LOW, F_HIGH, points)
     gain_band = 20 * np.log10(np.abs(gain(band)))
@@ -248,6 +249,8 @@ def compensate(design, omega_t, iterations=300, vg_cap=None, branch=None):
 
 
 BAND_CHECK = np.linspace(F_LOW, F_HIGH, 41)
+NARROWING_GAINS = (46, 50, 55, 60, 70, 120)
+NARROWING_OMEGA_T = (0.9, 0.95, 1.05, 1.1)
 
 
 def rppd_length_um(resistance, width_um=RPPD_WIDTH_UM):
@@ -398,6 +401,11 @@ def main(argv=None):
         trial = Design(**{**design.__dict__, "omega_t": omega_t * factor})
         sensitivity.append((factor, figures(trial)))
 
+    log("band narrowing")
+    narrowing = [("DC gain", f"{gain:g} dB", figures(design, dc_gain_db=gain)) for gain in NARROWING_GAINS]
+    narrowing += [("omega_t", f"x {factor:g}", figures(Design(**{**design.__dict__, "omega_t": omega_t * factor})))
+                  for factor in NARROWING_OMEGA_T]
+
     log("as-built branch")
     built = Design(**{**design.__dict__, "ca": [ca * args.ca_scale for ca in design.ca]})
     sensitivity.append((None, figures(built)))
@@ -406,11 +414,13 @@ def main(argv=None):
     unit, fn = switch_widths_per_pf()
     print(render(design, dict(ideal=ideal, ideal_narrow=ideal_narrow, compensated=compensated,
                               narrow=narrow, uncompensated=uncompensated, narrow_plain=narrow_plain),
-                 sensitivity, omega_t, args.dc_gain_db, error, fa, ratio, scale, unit, fn, args.ca_scale))
+                 sensitivity, omega_t, args.dc_gain_db, error, fa, ratio, scale, unit, fn, args.ca_scale,
+                 narrowing))
     log("done")
 
 
-def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, scale, unit, fn, ca_scale):
+def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, scale, unit, fn, ca_scale,
+           narrowing):
     out = []
     add = out.append
     r_chip = design.r_input - R_SOURCE
@@ -528,6 +538,25 @@ def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, 
     for name, width, spread, off in switch_check(1e-12, unit, fn):
         rows.append((name, f"{width:.2f}", f"{spread * 1e3:.2f}", f"{off * 100:.2f}"))
     add(table(["Segment", "W per pF of C (um)", "Phase spread (mrad)", "Open-switch C (% of C)"], rows))
+    add("")
+    add("## Band narrowing")
+    add("")
+    add("Two amplifier errors narrow the band, so that no code centres both edges. Finite DC gain leaves a "
+        "loss of G_total / A0 at each virtual ground, which lowers the Q of every complex pole. An omega_t "
+        "below the one that C_a was sized for leaves excess phase uncancelled and tilts the passband. The "
+        "trim scales the whole band and cannot mend either. The rows below change one of them at a time in "
+        "the model of the built prototype, every other value held. The spread is the lower edge's error less "
+        "the upper edge's, in percent of each nominal edge, so a narrow band reads positive.")
+    add("")
+    rows = []
+    for kind, value, f in narrowing:
+        low = 100 * (f["edge_low"] / F_LOW - 1)
+        high = 100 * (f["edge_high"] / F_HIGH - 1)
+        rows.append((kind, value, f"{low:+.2f}", f"{high:+.2f}", f"{low - high:+.2f}", f"{f['ripple_db']:.2f}"))
+    add(table(["Varied", "Value", "Lower edge (%)", "Upper edge (%)", "Spread (%)", "Ripple (dB)"], rows))
+    add("")
+    add(f"The DC gain rows hold omega_t at 2 pi {omega_t / (2 * math.pi * 1e6):g} MHz, and the omega_t rows "
+        f"hold the DC gain at {dc_gain_db:g} dB.")
     add("")
     add("## Check")
     add("")

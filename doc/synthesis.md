@@ -77,6 +77,25 @@ NMOS switches of L = 0.2 um sit at the virtual-ground side with V_GS = 2 VDD/3. 
 | TN3 | 9.60 | 1.12 | 0.87 |
 | FN | 51.50 | 2.00 | 4.69 |
 
+## Band narrowing
+
+Two amplifier errors narrow the band, so that no code centres both edges. Finite DC gain leaves a loss of G_total / A0 at each virtual ground, which lowers the Q of every complex pole. An omega_t below the one that C_a was sized for leaves excess phase uncancelled and tilts the passband. The trim scales the whole band and cannot mend either. The rows below change one of them at a time in the model of the built prototype, every other value held. The spread is the lower edge's error less the upper edge's, in percent of each nominal edge, so a narrow band reads positive.
+
+| Varied | Value | Lower edge (%) | Upper edge (%) | Spread (%) | Ripple (dB) |
+|---|---|---|---|---|---|
+| DC gain | 46 dB | +1.91 | -1.64 | +3.56 | 0.98 |
+| DC gain | 50 dB | +0.21 | -1.08 | +1.29 | 0.85 |
+| DC gain | 55 dB | -1.06 | -0.61 | -0.45 | 0.74 |
+| DC gain | 60 dB | -1.70 | -0.38 | -1.33 | 0.71 |
+| DC gain | 70 dB | -2.34 | -0.19 | -2.15 | 0.72 |
+| DC gain | 120 dB | -2.55 | -0.05 | -2.51 | 0.72 |
+| omega_t | x 0.9 | +5.96 | -0.85 | +6.80 | 1.06 |
+| omega_t | x 0.95 | +0.64 | -0.47 | +1.11 | 0.85 |
+| omega_t | x 1.05 | -1.91 | -0.75 | -1.16 | 0.76 |
+| omega_t | x 1.1 | -1.70 | -1.50 | -0.20 | 0.86 |
+
+The DC gain rows hold omega_t at 2 pi 300 MHz, and the omega_t rows hold the DC gain at 60 dB.
+
 ## Check
 
 The nodal model solves the complex leapfrog for a quadrature source of 1 V differential per channel through 1 kOhm per pin, Q at -90 degrees for a positive frequency. Ripple is taken over 201 points of the nominal passband, and an edge is the outermost frequency at which the gain is within the design ripple of its maximum.
