@@ -16,7 +16,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Reference mirror mismatch.** Unequal drain voltages in the core NMOS mirror of fx_bias gave about 10 % error between the reference and its copies. The core mirror is cascoded like the outputs.
 
-**DC gain short at the hot corners.** The cross-coupled pair that cancelled part of the first-stage output conductance lost its gm at the hot corners while the load conductance rose. The first-stage output sits at the second stage's V_GS, only 0.31 V at ff_hot, where a single NMOS load gives a gm/gds of 15. DC gain was 47.5 dB at ss_hot and 45.7 dB at ff_hot on the amp bench with its present loads. A wider cross-coupled pair reached 50.4 dB at ss_hot but not at ff_hot, and drove ff_cold near zero net conductance. The loads are now cascoded, and the second stage is at L = 0.18 um, which raises the first-stage output to 0.38 V at ff_hot. The cascode gate comes from a narrow copy of the second-stage device, so it follows that output over corners. The input pair's own conductance then dominates, so the pair runs at L = 0.4 um and a lower current density, and a 0.5 um cross-coupled pair cancels 50 to 80 % of what is left. Its gate sits at the second stage's V_GS, so its gm follows the second-stage bias. The second stage carries 580 uA. DC gain is 55.8 dB at ss_hot, 59.5 dB at ff_hot and 61.3 to 70.0 dB at the other corners.
+**DC gain short at the hot corners.** The cross-coupled pair that cancelled part of the first-stage output conductance lost its gm at the hot corners while the load conductance rose. The first-stage output sits at the second stage's V_GS, only 0.31 V at ff_hot, where a single NMOS load gives a gm/gds of 15. DC gain was 47.5 dB at ss_hot and 45.7 dB at ff_hot on the amp bench with its present loads. A wider cross-coupled pair reached 50.4 dB at ss_hot but not at ff_hot, and drove ff_cold near zero net conductance. The loads are now cascoded, and the second stage is at L = 0.18 um, which raises the first-stage output to 0.38 V at ff_hot. The cascode gate comes from a narrow copy of the second-stage device, so it follows that output over corners. The input pair's own conductance then dominates, so the pair runs at L = 0.4 um and a lower current density, and a cross-coupled pair cancels part of what is left. Its gate sits at the second stage's V_GS, so its gm follows the second-stage bias. The second stage carries 580 uA. With a 0.5 um pair the DC gain was 55.8 dB at ss_hot, 59.5 dB at ff_hot and 61.3 to 70.0 dB at the other corners, but that pair could invert the stage (next note). With the 0.35 um pair it is 53.3 dB at ss_hot, 56.5 dB at ff_hot and 57.7 to 63.6 dB at the other corners, so ss_hot stays 1.7 dB under the 55 dB of the in-place budget.
+
+**Cross-coupled pair inverted the first stage under mismatch.** The amp bench printed only the magnitude of the DC gain, and 40 mismatch samples at ff_cold with the 0.5 um pair read 63.4 to 112.5 dB. The phase of the gain at 1 kHz showed that one of them was -178 degrees, so that sample's first stage had a net negative output conductance and would latch in the filter. The pair's own mismatch spreads its cancellation by about 9 % (one sigma), and it cancelled 79 % at ff_cold. Longer pairs of the same W/L (1 um by 0.36 um, 0.6 um by 0.25 um) inverted the stage at the nominal corners, because the longer device has the lower threshold. The pair is now 0.35 um by 0.18 um, which cancels 56 % at ff_cold and 34 % at ss_hot, and 60 samples at ff_cold read 60.4 to 69.4 dB with no inversion. The amp bench prints the phase of the DC gain (a0_phase_deg), and the row amp_gain_sign of the drawn amplifier holds it within 90 degrees. A longer injection mirror (L = 1 um), tried to win back gain at ss_hot, gave only 0.5 dB and cost 9 degrees of common-mode margin at ff_hot.
 
 **Amplifier noise above budget.** The input-referred density is about 4.9 nV/rtHz at 12.6 MHz at tt and 6.0 at ss_hot (5.3 and 6.4 before the loads were cascoded), against 3.5 in the budget. It is white noise from the pair, the loads and the injection devices. The filter's noise row still has margin at every corner (26.8 nV/rtHz at ss_hot against 30), so the first stage has not been given more current.
 
@@ -52,7 +54,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Passband gain 0.44 dB low.** With C_a raised and the holding resistors gone, the function bench read 5.56 dB at tt, 0.06 dB inside the 5.5 dB limit. The on-chip input resistor was trimmed from 1500 to 1377 ohm, and the C_p of the first slice keeps the same lead.
 
-**Wide-range ripple at ss_hot.** The first whole sign-off run read 1.86 dB of ripple at ss_hot against the 1.5 dB limit. The passband at ss_hot is about 5 % narrow after trim (CODE 1 puts the lower edge 5.17 % high and the upper edge 0.12 % low), so the trim rule takes CODE 2, whose edges are inside the 5 % window but whose ripple is 1.86 dB. The narrowing most likely comes from the amplifiers' DC gain, which falls to about 48 dB at the hot corners. This row stays open until the amplifier gain is raised.
+**Wide-range ripple at ss_hot.** The first whole sign-off run read 1.86 dB of ripple at ss_hot against the 1.5 dB limit. The passband at ss_hot is about 5 % narrow after trim (CODE 1 puts the lower edge 5.17 % high and the upper edge 0.12 % low), so the trim rule takes CODE 2, whose edges are inside the 5 % window but whose ripple is 1.86 dB. The narrowing came from the amplifiers' DC gain, which fell to about 48 dB at the hot corners, and from C_a (see the next notes). The trim rule changed as the Benches section gives, and the row is met again.
+
+**Band narrowing at every corner.** One code's lower edge error less its upper edge error was 2.7 % at tt, 3.4 % at ff_cold, 5.3 % at ss_hot and 7.0 % at ff_hot in the first sign-off run, so no code centred both edges. The synthesis model isolates the two causes (doc/synthesis.md, Band narrowing, from `make synthesis`). Finite DC gain alone moves this spread by 6 points between 46 dB and 120 dB, and an omega_t 10 % below the one that C_a was sized for adds 6.8 points by itself, while the trim can only move both edges together. On transistors the redesigned amplifier, with C_a retuned and nothing else changed, cut the spread at tt from 2.7 % to 0.56 %, but the narrow range kept 2.5 to 7 % at every corner (wide and narrow benches at the five corners, schematic). The built prototype's ripple bandwidth is therefore widened by 1.25 %, which moves the spread by about -2.7 points in both ranges, and the bank is centred on the nominal code at tt. The ss_cold and ss_hot spreads that remain follow the amplifier's gain-bandwidth, which is 5 % and 3 % under its tt value times the corner's RC factor.
+
+**Free refit of the branch raised the slow-corner ripple.** The synthesis first fitted omega_a, C_p / C_a and the bank scale to the ideal response with a one-pole amplifier of 50 dB. Refitted at the in-place 60 dB, the search found omega_a at 0.98 of 13 MHz and C_p / C_a of 0.97 instead of 0.83 and 1.36, with the same model deviation. On transistors that C_p gave 2.18 dB of wide-range ripple at ss_cold, with a spread of 15 % (`make ca-sweep` on that build, C_a at 2.05 times). The model's optimum is flat where the transistor filter's is not, so the branch keeps its first fit and only the bank scale is refitted.
+
+**Narrow range at the end of the array.** With the new trim rule the narrow range at ss_hot took CODE 0, because the narrow band sat about one code lower than the wide band at every corner (centring codes 6.15 wide and 5.40 narrow at tt). The narrow extra had been set at three times the one-pole shift, and the amplifier's gain-bandwidth is higher at the narrow range's frequencies than at 20 MHz, so it added too much. The bank is now scaled to centre the wide band on the nominal code at tt, and the narrow extra of every slice is cut so that its narrow total at the nominal code equals its old total at the narrow centring code. Both ranges then take CODE 7 at tt, CODE 1 at ss_hot and CODE 14 at ff_cold.
+
+**Image rejection under the ideal prototype.** The image figure sat 1.3 dB under the ideal 32.8 dB with a spread of only 0.29 dB over 30 samples, so mismatch was not the cause. The compensation branch is: C_a cancels the amplifiers' excess phase for positive frequencies and adds to it for negative ones, because its current comes from the twin channel in quadrature. In the one-pole model the image figure falls from 34.0 dB without C_a to 32.9 dB with the one-pole C_a and 32.0 dB at 1.8 times it. On transistors `make ca-sweep` at tt reads 32.04 dB at 0.92 times the built C_a, 31.87 dB at the built value and 31.21 dB at 1.08 times (no mismatch, schematic), and the slow corners need at least the built value for their ripple (1.75 dB at ss_cold at 0.96 times).
 
 ## Benches
 
