@@ -29,12 +29,4 @@ xmnc VBC VBC VSS VSS sg13_lv_nmos w=0.8u l=0.18u ng=1 as=0.272p ad=0.272p ps=2.2
 
 xota VDD VSS INP INN OUTP OUTN X1P X1N IREF VBN VBP2 VHALF VBC fx_ota
 xcmfb VDD VSS OUTP OUTN CMS CMR VCM X1P X1N IREF fx_cmfb
-
-* wire estimates
-xcpiref IREF VSS cparasitic c=12f
-xcpvbn VBN VSS cparasitic c=8f
-xcpvbp2 VBP2 VSS cparasitic c=8f
-xcpvhalf VHALF VSS cparasitic c=3f
-xcpvbc VBC VSS cparasitic c=8f
-xcpnb NB VSS cparasitic c=3f
 .ends fx_amp

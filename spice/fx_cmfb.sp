@@ -40,13 +40,4 @@ xm6n X1N G10 VDD VDD sg13_lv_pmos w=2.1u l=0.35u ng=1 as=0.714p ad=0.714p ps=4.8
 * a 2.4 pF capacitor put the zero too close to the 12 MHz crossover and left 58 degrees in place
 xrl10 G10 L10 VSS rppd w=0.5u l=14u
 xcl10 L10 VDD cap_cmim w=50u l=50u
-
-* wire estimates
-xcpcms CMS VSS cparasitic c=5f
-xcpct CT VSS cparasitic c=3f
-xcpe E VSS cparasitic c=3f
-xcpg10 G10 VSS cparasitic c=2f
-xcpd9 D9 VSS cparasitic c=2f
-xcpvc VC VSS cparasitic c=2f
-xcpl10 L10 VSS cparasitic c=2f
 .ends fx_cmfb

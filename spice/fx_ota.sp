@@ -47,17 +47,4 @@ xrzp X1P ZP VSS rppd w=2u l=3.9u
 xrzn X1N ZN VSS rppd w=2u l=3.9u
 xccp ZP OUTP cap_cmim w=28.3u l=28.3u
 xccn ZN OUTN cap_cmim w=28.3u l=28.3u
-
-* wire and MIM bottom-plate estimates
-xcpinp INP VSS cparasitic c=8f
-xcpinn INN VSS cparasitic c=8f
-xcptail TAIL VSS cparasitic c=12f
-xcpx1p X1P VSS cparasitic c=10f
-xcpx1n X1N VSS cparasitic c=10f
-xcpy1p Y1P VSS cparasitic c=4f
-xcpy1n Y1N VSS cparasitic c=4f
-xcpzp ZP VSS cparasitic c=2f
-xcpzn ZN VSS cparasitic c=2f
-xcpoutp OUTP VSS cparasitic c=26f
-xcpoutn OUTN VSS cparasitic c=26f
 .ends fx_ota

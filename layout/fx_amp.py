@@ -1,0 +1,892 @@
+# fx_amp layout
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/gds/fx_amp.gds"
+PCELLS = ROOT / "build/pcells"
+PNG = ROOT / "doc/fx_amp_layout.png"
+KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Via1": (19, 0),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Via2": (29, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Via3": (49, 0),
+    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Via4": (66, 0),
+    "Metal5": (67, 0), "Metal5.pin": (67, 2), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# Cut size, space, space in arrays past 3 by 3, enclosure by the metal below and above
+CUTS = {
+    "Cont": (0.16, 0.18, 0.20, 0.07, 0.07),
+    "Via1": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Via2": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Via3": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "Via4": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.42, 0.10, 0.42),
+}
+MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
+MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144, "TopMetal1": 0.0}
+GRID = 0.005
+
+LINE_PITCH = 0.75
+LINE_WIDTH = 0.4
+SPINE_WIDTH = 0.4
+SUPPLY_WIDTH = 0.8
+UNIT_GAP = 0.5
+GROUP_GAP = 2.5
+RING_WIDTH = 0.36
+CLEARANCE = 0.8
+BAND_GAP = 1.0
+
+# Metal4 spines of the nets that leave their band; X1, OUT and the supplies are set from the floor plan
+SPINES = {
+    "VHALF": [-8.4], "Y1N": [-7.2], "VC": [-6.0], "NB": [-4.8], "CT": [-3.6], "IREF": [-2.4], "TAIL": [-1.2],
+    "VBN": [0.0], "VBC": [1.2], "VBP2": [2.4], "D9": [4.8], "CMS": [6.0], "Y1P": [7.2], "G10": [8.4],
+}
+PASSIVE_GAP = 1.5
+RESISTOR_PITCH = 1.5
+
+
+# Schematic
+
+def si(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise SystemExit(f"layout: cannot read the value {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subckts(path, found=None):
+    found = {} if found is None else found
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    current = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            read_subckts(path.parent / words[1], found)
+        elif keyword == ".subckt":
+            current = {"ports": words[2:], "devices": []}
+            found[words[1]] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            current["devices"].append({"name": words[0], "model": plain[-1], "nets": plain[:-1], "params": params})
+    return found
+
+
+def schematic():
+    """fx_amp flattened one level: device name to model, nets and sizes in um."""
+    subckts = read_subckts(ROOT / "spice/fx_amp.sp")
+    devices = {}
+    for device in subckts["fx_amp"]["devices"]:
+        if device["model"] in subckts:
+            child = subckts[device["model"]]
+            mapping = dict(zip(child["ports"], device["nets"]))
+            for inner in child["devices"]:
+                devices[inner["name"]] = dict(inner, nets=[mapping.get(net, net) for net in inner["nets"]])
+        else:
+            devices[device["name"]] = device
+    for name, device in devices.items():
+        device["size"] = {key: si(value) * 1e6 for key, value in device["params"].items()
+                          if key in ("w", "l")}
+        device["ng"] = int(device["params"].get("ng", 1))
+    return devices
+
+
+# Geometry
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=number, datatype=datatype))
+
+
+def cut_fill(cell, cut, x0, y0, x1, y1):
+    size, space, array_space, _, _ = CUTS[cut]
+
+    def count(span, gap):
+        return max(1, int((span - size) / (size + gap) + 1e-6) + 1)
+
+    columns, rows = count(x1 - x0, space), count(y1 - y0, space)
+    if columns > 3 and rows > 3:
+        space = array_space
+        columns, rows = count(x1 - x0, space), count(y1 - y0, space)
+    start_x = (x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2
+    start_y = (y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = snap(start_x + i * (size + space)), snap(start_y + j * (size + space))
+            rect(cell, cut, x, y, x + size, y + size)
+
+
+def pad(cell, metal, x0, y0, x1, y1, grow_area=False, vertical=True):
+    """A metal rectangle grown about its centre to the layer's minimum width, and to its minimum area if asked."""
+    width, height = max(x1 - x0, MIN_WIDTH[metal]), max(y1 - y0, MIN_WIDTH[metal])
+    if grow_area and width * height < MIN_AREA[metal]:
+        if vertical:
+            height = MIN_AREA[metal] / width
+        else:
+            width = MIN_AREA[metal] / height
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    rect(cell, metal, cx - width / 2 - GRID, cy - height / 2 - GRID, cx + width / 2 + GRID, cy + height / 2 + GRID)
+
+
+def stack(cell, x0, y0, x1, y1, bottom, top, vertical=True):
+    """Cuts over a box from one metal up to another; only the metals between the two ends grow to minimum area."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for level in range(first, last):
+        cut = VIAS[level]
+        size, _, _, below, above = CUTS[cut]
+        cx0, cy0, cx1, cy1 = x0, y0, x1, y1
+        if cx1 - cx0 < size:
+            cx0, cx1 = (x0 + x1 - size) / 2, (x0 + x1 + size) / 2
+        if cy1 - cy0 < size:
+            cy0, cy1 = (y0 + y1 - size) / 2, (y0 + y1 + size) / 2
+        cut_fill(cell, cut, cx0, cy0, cx1, cy1)
+        for index, margin in ((level, below), (level + 1, above)):
+            inner = first < index < last
+            pad(cell, METALS[index], cx0 - margin, cy0 - margin, cx1 + margin, cy1 + margin, inner, vertical)
+
+
+def via(cell, x, y, bottom, top, width=0.19, height=0.19, vertical=True):
+    stack(cell, x - width / 2, y - height / 2, x + width / 2, y + height / 2, bottom, top, vertical)
+
+
+def boxes(cell, layer):
+    number, datatype = LAYERS[layer]
+    found = []
+    for polygon in cell.polygons:
+        if polygon.layer == number and polygon.datatype == datatype:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return sorted(set(found))
+
+
+def label(cell, text, metal, x, y):
+    size = MIN_WIDTH[metal]
+    rect(cell, metal + ".pin", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    number, datatype = LAYERS[metal + ".pin"]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
+# Kit PCells
+
+PCELL_SCRIPT = '''
+import json
+import pya
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+pcell = layout.create_cell(device, "SG13_dev", json.loads(params_json))
+if pcell is None:
+    raise SystemExit("no PCell " + device)
+top = layout.create_cell(cell_name)
+top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
+top.flatten(True)
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+options.add_cell(top.cell_index())
+layout.write(output, options)
+'''
+
+
+def pcell(library, device, **params):
+    """One kit PCell, run alone in KLayout and cached under build/pcells, as a flat gdstk cell."""
+    name = "fx_amp_" + device + "".join(f"_{key}{value}" for key, value in sorted(params.items()))
+    name = name.replace(".", "p")
+    for existing in library.cells:
+        if existing.name == name:
+            return existing
+    PCELLS.mkdir(parents=True, exist_ok=True)
+    gds, stamp = PCELLS / f"{name}.gds", PCELLS / f"{name}.json"
+    wanted = json.dumps({"device": device, "params": params}, sort_keys=True)
+
+    # Run the PCell only when its parameters changed
+    if not (gds.exists() and stamp.exists() and stamp.read_text() == wanted):
+        script = PCELLS / "pcell_klayout.py"
+        script.write_text(PCELL_SCRIPT)
+        print(f"layout: PCell {device} {params}", flush=True)
+        subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"device={device}",
+                        "-rd", f"params_json={json.dumps(params)}", "-rd", f"cell_name={name}",
+                        "-rd", f"output={gds}"],
+                       env=dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT)), check=True, stdout=subprocess.DEVNULL)
+        stamp.write_text(wanted)
+
+    # Drop the PCell's texts so that only the top cell's labels name nets
+    cell = [found for found in gdstk.read_gds(str(gds)).cells if found.name == name][0]
+    for text in list(cell.labels):
+        cell.remove(text)
+    library.add(cell)
+    return cell
+
+
+def um(value):
+    return f"{value:.4g}u"
+
+
+class Unit:
+    """A placed MOS PCell: its column nets from the left, its gate net (None ties a dummy's gate to its source)."""
+
+    def __init__(self, cell, columns, gate, device=None):
+        self.cell, self.columns, self.gate, self.device = cell, columns, gate, device
+        self.slot = None
+        activ = boxes(cell, "Activ")
+        self.activ = max(activ, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        self.column_boxes = [b for b in boxes(cell, "Metal1") if b[1] <= self.activ[1] + 1e-6]
+        self.gates = boxes(cell, "GatPoly")
+        if len(self.column_boxes) != len(columns):
+            raise SystemExit(f"layout: {cell.name} has {len(self.column_boxes)} columns, {len(columns)} nets given")
+
+    @property
+    def width(self):
+        return max(self.activ[2] - self.activ[0], self.slot or 0.0)
+
+    @property
+    def height(self):
+        return self.activ[3] - self.activ[1]
+
+
+# Floor plan
+
+class Floor:
+    def __init__(self, library, cell, devices):
+        self.library, self.cell, self.devices = library, cell, devices
+        self.points = {}
+        self.spines = {net: list(xs) for net, xs in SPINES.items()}
+        self.spine_ends = {}
+        self.drawn = {}
+        self.places = {}
+
+    def mos(self, kind, w, l, ng):
+        return pcell(self.library, kind, w=um(w), l=um(l), ng=str(ng))
+
+    def units(self, name, fingers, left=None, right=None):
+        """The device cut into units of a number of fingers; returns one Unit per copy, columns alternating source and drain."""
+        device = self.devices.get(name)
+        if device is None:
+            raise SystemExit(f"layout: {name} is not in the fx_amp schematic")
+        drain, gate, source, _ = device["nets"]
+        ng, w, l = device["ng"], device["size"]["w"], device["size"]["l"]
+        if ng % fingers:
+            raise SystemExit(f"layout: {name} has ng={ng}, which does not split into units of {fingers}")
+        kind = "pmos" if "pmos" in device["model"] else "nmos"
+        cell = self.mos(kind, w / ng * fingers, l, fingers)
+        columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        return [Unit(cell, columns, gate, name) for _ in range(ng // fingers)]
+
+    def dummy(self, like, net):
+        return Unit(like.cell, [net] * len(like.columns), None)
+
+    def finger_dummy(self, name, net):
+        """A one-finger dummy in the finger width and length of a device."""
+        device = self.devices[name]
+        kind = "pmos" if "pmos" in device["model"] else "nmos"
+        cell = self.mos(kind, device["size"]["w"] / device["ng"], device["size"]["l"], 1)
+        return Unit(cell, [net, net], None)
+
+    def point(self, y, net, x):
+        self.points.setdefault(round(y, 4), {}).setdefault(net, []).append(x)
+
+    def check(self, unit, ring_net):
+        device = self.devices[unit.device]
+        drain, gate, source, body = device["nets"]
+        if set(unit.columns) != {drain, source} or unit.gate != gate or body != ring_net:
+            raise SystemExit(f"layout: {unit.device} drawn on {unit.columns} {unit.gate} {ring_net}, "
+                             f"schematic has {device['nets']}")
+        l = round(unit.gates[0][2] - unit.gates[0][0], 4)
+        fingers = len(unit.columns) - 1
+        width = fingers * unit.height
+        self.drawn.setdefault(unit.device, []).append((width, l))
+
+    def band(self, y0, rows, groups, below=(), middle=(), above=()):
+        """Rows of units in guard rings, with Metal3 lines below, between and above them; returns the band's top."""
+        sides = {"below": list(below), "middle": list(middle), "above": list(above)}
+        heights = [max(max((unit.height for unit in group["rows"][r]), default=0) for group in groups)
+                   for r in range(len(rows))]
+
+        # Rings side by side, centred on the axis
+        widths = []
+        for group in groups:
+            spans = [sum(unit.width for unit in row) + UNIT_GAP * (len(row) - 1) for row in group["rows"]]
+            widths.append(max(spans) + 2 * CLEARANCE + 2 * RING_WIDTH)
+        x = -(sum(widths) + GROUP_GAP * (len(groups) - 1)) / 2
+        for group, width in zip(groups, widths):
+            group["ring"] = [x, None, x + width, None]
+            x += width + GROUP_GAP
+
+        # Vertical order: lines, ring, rows with their gate bars, lines, ring, lines
+        y = y0 + LINE_PITCH * len(sides["below"]) + 0.2
+        ring_bottom = y
+        y += RING_WIDTH + CLEARANCE
+        edges = []
+        line_y = {"below": [ring_bottom - 0.2 - LINE_PITCH * (k + 0.5) for k in range(len(sides["below"]))]}
+        for r, orientation in enumerate(rows):
+            if orientation == "up":
+                edges.append(y + heights[r])
+                y += heights[r] + 0.57
+            else:
+                edges.append(y + 0.57)
+                y += heights[r] + 0.57
+            if r == 0 and len(rows) == 2:
+                y += 0.3
+                line_y["middle"] = [y + LINE_PITCH * (k + 0.5) for k in range(len(sides["middle"]))]
+                y += LINE_PITCH * len(sides["middle"]) + 0.3
+        y += CLEARANCE
+        ring_top = y + RING_WIDTH
+        line_y["above"] = [ring_top + 0.2 + LINE_PITCH * (k + 0.5) for k in range(len(sides["above"]))]
+        top = ring_top + 0.2 + LINE_PITCH * len(sides["above"])
+        ring_lines = {"below": ring_bottom + RING_WIDTH / 2, "above": ring_top - RING_WIDTH / 2}
+
+        def line(side, net, ring_net):
+            if net == ring_net and side in ring_lines:
+                return ring_lines[side]
+            for k, nets in enumerate(sides[side]):
+                if net in nets:
+                    return line_y[side][k]
+            raise SystemExit(f"layout: no line for {net} {side} the band at y={y0:.2f}")
+
+        for group in groups:
+            group["ring"][1], group["ring"][3] = ring_bottom, ring_top
+            gx0, _, gx1, _ = group["ring"]
+            ring_net = group["net"]
+            for r, orientation in enumerate(rows):
+                lower = "below" if r == 0 else "middle"
+                upper = "above" if r == len(rows) - 1 else "middle"
+                diffusion, gate_side = (lower, upper) if orientation == "up" else (upper, lower)
+                offset = 0.0 if len(rows) == 1 else (-0.3 if r == 0 else 0.3)
+                row = group["rows"][r]
+                span = sum(unit.width for unit in row) + UNIT_GAP * (len(row) - 1)
+                x = (gx0 + gx1) / 2 - span / 2
+                # Join the pSD of neighbouring PMOS, whose gaps would be notches
+                if group["kind"] == "n":
+                    self.join_implant(row, x, edges[r], orientation)
+                for unit in row:
+                    self.place_unit(unit, x, edges[r], orientation, offset,
+                                    lambda net, side=diffusion: line(side, net, ring_net),
+                                    lambda net, side=gate_side: line(side, net, ring_net))
+                    if unit.device:
+                        self.check(unit, ring_net)
+                    x += unit.width + UNIT_GAP
+            self.ring(group["kind"], gx0 + RING_WIDTH, ring_bottom + RING_WIDTH, gx1 - RING_WIDTH, ring_top - RING_WIDTH)
+
+            # Ring to its net's lines at every corner
+            for y in ring_lines.values():
+                for x in (gx0 + RING_WIDTH / 2, gx1 - RING_WIDTH / 2):
+                    via(self.cell, x, y, "Metal1", "Metal3", vertical=False)
+                    self.point(y, ring_net, x)
+        return top + BAND_GAP
+
+    def join_implant(self, row, x, edge, orientation):
+        extents = []
+        for unit in row:
+            implant = boxes(unit.cell, "pSD")[0]
+            ax0, ay0, ax1, ay1 = unit.activ
+            ux = x - ax0 + (unit.width - (ax1 - ax0)) / 2
+            uy = edge - ay1 if orientation == "up" else edge - ay0
+            extents.append((ux + implant[0], uy + implant[1], ux + implant[2], uy + implant[3]))
+            x += unit.width + UNIT_GAP
+        for left, right in zip(extents, extents[1:]):
+            rect(self.cell, "pSD", left[2] - 0.01, max(left[1], right[1]), right[0] + 0.01, min(left[3], right[3]))
+
+    def place_unit(self, unit, x, edge, orientation, offset, diffusion_line, gate_line):
+        ax0, ay0, ax1, ay1 = unit.activ
+        ux = x - ax0 + (unit.width - (ax1 - ax0)) / 2
+        uy = edge - ay1 if orientation == "up" else edge - ay0
+        self.cell.add(gdstk.Reference(unit.cell, (snap(ux), snap(uy))))
+        if unit.device:
+            self.places.setdefault(unit.device, []).append((ux + ax0, uy + ay0, ux + ax1, uy + ay1))
+
+        # Gate bar past the gate-side edge, 0.1 clear of the Activ
+        gx0, gx1 = ux + unit.gates[0][0], ux + unit.gates[-1][2]
+        if gx1 - gx0 < 0.36:
+            gx0, gx1 = (gx0 + gx1) / 2 - 0.18, (gx0 + gx1) / 2 + 0.18
+        sign = 1 if orientation == "up" else -1
+        rect(self.cell, "GatPoly", gx0, edge + sign * 0.1, gx1, edge + sign * 0.57)
+        cut_y = edge + sign * 0.42
+        cut_fill(self.cell, "Cont", gx0 + 0.07, cut_y - 0.08, gx1 - 0.07, cut_y + 0.08)
+        rect(self.cell, "Metal1", gx0, cut_y - 0.15, gx1, cut_y + 0.15)
+
+        # Columns up to Metal2 and on to their lines
+        for index, net in enumerate(unit.columns):
+            cx0, cy0, cx1, cy1 = unit.column_boxes[index]
+            cx = ux + (cx0 + cx1) / 2
+            bottom, top = uy + cy0 + 0.1, uy + cy1 - 0.1
+            if top - bottom < 0.19:
+                bottom, top = (bottom + top) / 2 - 0.095, (bottom + top) / 2 + 0.095
+            via(self.cell, cx, (bottom + top) / 2, "Metal1", "Metal2", height=top - bottom)
+            y = diffusion_line(net)
+            rect(self.cell, "Metal2", cx - 0.145, min(y, bottom) - 0.145, cx + 0.145, max(y, top) + 0.145)
+            via(self.cell, cx, y, "Metal2", "Metal3")
+            self.point(y, net, cx)
+
+        # Gate up to its line, or a dummy's gate to its first column
+        if unit.gate is None:
+            cx0, cy0, cx1, cy1 = unit.column_boxes[0]
+            column_end = uy + (cy1 if orientation == "up" else cy0)
+            rect(self.cell, "Metal1", ux + cx0, column_end - sign * 0.2, ux + cx1, cut_y + sign * 0.15)
+            rect(self.cell, "Metal1", ux + cx0, cut_y - 0.15, gx1, cut_y + 0.15)
+            return
+        gx = (gx0 + gx1) / 2 + offset
+        rect(self.cell, "Metal1", min(gx0, gx - 0.15), cut_y - 0.15, max(gx1, gx + 0.15), cut_y + 0.15)
+        via(self.cell, gx, cut_y, "Metal1", "Metal2")
+        y = gate_line(unit.gate)
+        rect(self.cell, "Metal2", gx - 0.145, min(y, cut_y) - 0.145, gx + 0.145, max(y, cut_y) + 0.145)
+        via(self.cell, gx, y, "Metal2", "Metal3")
+        self.point(y, unit.gate, gx)
+
+    def ring(self, kind, x0, y0, x1, y1):
+        """A tap ring 0.36 wide around a box: p for the substrate, n with its own NWell over the inside."""
+        w = RING_WIDTH
+        sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w), (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
+        inset = (w - 0.16) / 2
+        for sx0, sy0, sx1, sy1 in sides:
+            rect(self.cell, "Activ", sx0, sy0, sx1, sy1)
+            rect(self.cell, "Metal1", sx0, sy0, sx1, sy1)
+            cut_fill(self.cell, "Cont", sx0 + inset, sy0 + inset, sx1 - inset, sy1 - inset)
+        if kind == "p":
+            for sx0, sy0, sx1, sy1 in sides:
+                rect(self.cell, "pSD", sx0 - 0.03, sy0 - 0.03, sx1 + 0.03, sy1 + 0.03)
+        else:
+            rect(self.cell, "NWell", x0 - w - 0.24, y0 - w - 0.24, x1 + w + 0.24, y1 + w + 0.24)
+
+    def wire(self):
+        """Metal3 lines out to the nearest spine of their net, and Metal4 spines over every line they meet."""
+        for y, nets in sorted(self.points.items()):
+            # Split a net into runs wherever another net's point lies between
+            ordered = sorted((x, net) for net, xs in nets.items() for x in xs)
+            runs = []
+            for x, net in ordered:
+                if runs and runs[-1][0] == net:
+                    runs[-1][1].append(x)
+                else:
+                    runs.append((net, [x]))
+            segments = []
+            for net, xs in runs:
+                spines = self.spines.get(net, [])
+                reach = list(xs)
+                if spines:
+                    low, high = min(xs), max(xs)
+                    inside = [x for x in spines if low <= x <= high]
+                    if net in ("VDD", "VSS") and low < 0 < high:
+                        inside = spines
+                    chosen = inside or [min(spines, key=lambda x: min(abs(x - low), abs(x - high)))]
+                    for x in chosen:
+                        width = SUPPLY_WIDTH if net in ("VDD", "VSS") else SPINE_WIDTH
+                        via(self.cell, x, y, "Metal3", "Metal4", width=width - 0.1, vertical=False)
+                        self.spine_ends.setdefault((net, x), []).append(y)
+                    reach += chosen
+                elif len(xs) < 2 and not any(net in key for key in self.spine_ends):
+                    print(f"layout: note, {net} meets the line at y={y} once")
+                segments.append((min(reach) - 0.2, max(reach) + 0.2, net))
+            segments.sort()
+            for (a0, a1, net_a), (b0, b1, net_b) in zip(segments, segments[1:]):
+                if b0 - a1 < 0.3:
+                    raise SystemExit(f"layout: {net_a} and {net_b} overlap on the line at y={y}")
+            for x0, x1, net in segments:
+                half = LINE_WIDTH / 2
+                rect(self.cell, "Metal3", x0, y - half, x1, y + half)
+        for (net, x), ys in self.spine_ends.items():
+            width = SUPPLY_WIDTH if net in ("VDD", "VSS") else SPINE_WIDTH
+            rect(self.cell, "Metal4", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
+
+    def spine_stop(self, net, y, bottom="Metal3"):
+        """A spine of the net ends on a terminal at height y, reached by a stack from the given metal."""
+        x = self.spines[net][0] if len(self.spines[net]) == 1 else None
+        if x is None:
+            raise SystemExit(f"layout: {net} has more than one spine")
+        if bottom != "Metal4":
+            via(self.cell, x, y, bottom, "Metal4")
+        self.spine_ends.setdefault((net, x), []).append(y)
+        return x
+
+    # Passives
+
+    def resistor(self, name, segments):
+        """The rppd of the schematic as straight segments of equal length; returns the segment cell and its heads."""
+        device = self.devices.get(name)
+        if device is None:
+            raise SystemExit(f"layout: {name} is not in the fx_amp schematic")
+        w, l = device["size"]["w"], device["size"]["l"]
+        cell = pcell(self.library, "rppd", w=um(w), l=um(l / segments))
+        heads = sorted(boxes(cell, "Metal1"), key=lambda b: b[1])
+        self.drawn.setdefault(name, []).append((w, l))
+        return cell, heads
+
+    def capacitor(self, name, x, y):
+        """The cap_cmim of the schematic with its bounding box's lower left corner at (x, y); returns the box."""
+        device = self.devices.get(name)
+        if device is None:
+            raise SystemExit(f"layout: {name} is not in the fx_amp schematic")
+        w, l = device["size"]["w"], device["size"]["l"]
+        cell = pcell(self.library, "cmim", w=um(w), l=um(l))
+        (bx0, by0), (bx1, by1) = cell.bounding_box()
+        self.cell.add(gdstk.Reference(cell, (snap(x - bx0), snap(y - by0))))
+        self.drawn.setdefault(name, []).append((w, l))
+        return (x, y, x + bx1 - bx0, y + by1 - by0)
+
+    def head_up(self, x, head, y_head, net, y_line):
+        """A resistor head up on Metal2 to a line above it."""
+        hx0, hy0, hx1, hy1 = head
+        cy = y_head + (hy0 + hy1) / 2
+        via(self.cell, x, cy, "Metal1", "Metal2")
+        rect(self.cell, "Metal2", x - 0.145, cy - 0.145, x + 0.145, y_line + 0.145)
+        via(self.cell, x, y_line, "Metal2", "Metal3")
+        self.point(y_line, net, x)
+
+    def top_plate(self, box, x, y_land, bottom="Metal3"):
+        """A TopMetal1 arm from a capacitor's top plate at x to a stack down to the given metal at y_land."""
+        x0, y0, x1, y1 = box
+        inside = y0 + 2.0 if y_land < y0 else y1 - 2.0
+        rect(self.cell, "TopMetal1", x - 1.0, min(inside, y_land), x + 1.0, max(inside, y_land))
+        via(self.cell, x, y_land, "Metal5", "TopMetal1", width=0.42, height=0.42)
+        via(self.cell, x, y_land, bottom, "Metal5")
+
+    def divider(self, x_right, y_top, lines):
+        """VDD to VHALF to VSS as a snake of equal segments, every tap at the top."""
+        upper, lower = self.devices["xrh1"], self.devices["xrh2"]
+        length = 45.0
+        counts = [round(device["size"]["l"] / length) for device in (upper, lower)]
+        if any(abs(count * length - device["size"]["l"]) > 1e-6 for count, device in zip(counts, (upper, lower))):
+            raise SystemExit("layout: the divider resistors are no multiple of the 45 um segment")
+        cell, heads = self.resistor("xrh1", counts[0])
+        if self.resistor("xrh2", counts[1])[0] is not cell:
+            raise SystemExit("layout: the divider resistors differ in width")
+        total = sum(counts)
+        (bx0, by0), (bx1, by1) = cell.bounding_box()
+        uy = y_top - by1
+        xs = [x_right - (total - 1 - index) * RESISTOR_PITCH for index in range(total)]
+        for x in xs:
+            self.cell.add(gdstk.Reference(cell, (snap(x - (heads[0][0] + heads[0][2]) / 2), snap(uy))))
+
+        # Series joins alternate bottom and top, so that the last segment ends at the top
+        for index in range(total - 1):
+            hx0, hy0, hx1, hy1 = heads[0] if index % 2 == 0 else heads[1]
+            rect(self.cell, "Metal1", xs[index] - 0.23, uy + hy0, xs[index + 1] + 0.23, uy + hy1)
+        self.head_up(xs[0], heads[1], uy, "VDD", lines["VDD"])
+        middle = counts[0] - 1
+        self.head_up((xs[middle] + xs[middle + 1]) / 2, heads[1], uy, "VHALF", lines["VHALF"])
+        self.head_up(xs[-1], heads[1], uy, "VSS", lines["VSS"])
+        return xs[0] - 1.0
+
+    def sense(self, x_left, y_top, lines):
+        """The CMFB sense resistors as P N N P segments, and the lag resistor to their left."""
+        lag, lag_heads = self.resistor("xrl10", 1)
+        (bx0, by0), (bx1, by1) = lag.bounding_box()
+        lag_x = x_left + 0.6
+        lag_y = y_top - by1
+        self.cell.add(gdstk.Reference(lag, (snap(lag_x - (lag_heads[0][0] + lag_heads[0][2]) / 2), snap(lag_y))))
+        self.head_up(lag_x, lag_heads[1], lag_y, "G10", lines["G10"])
+
+        cell_p, heads = self.resistor("xrsp", 2)
+        cell_n, _ = self.resistor("xrsn", 2)
+        if cell_p is not cell_n:
+            raise SystemExit("layout: the sense resistors differ")
+        (bx0, by0), (bx1, by1) = cell_p.bounding_box()
+        uy = y_top - by1
+        xs = [lag_x + RESISTOR_PITCH * (index + 1) for index in range(4)]
+        for x in xs:
+            self.cell.add(gdstk.Reference(cell_p, (snap(x - (heads[0][0] + heads[0][2]) / 2), snap(uy))))
+        hx0, hy0, hx1, hy1 = heads[0]
+
+        # N halves join on Metal1, P halves on Metal2 over them
+        rect(self.cell, "Metal1", xs[1] - 0.23, uy + hy0, xs[2] + 0.23, uy + hy1)
+        for x in (xs[0], xs[3]):
+            via(self.cell, x, uy + (hy0 + hy1) / 2, "Metal1", "Metal2")
+        rect(self.cell, "Metal2", xs[0] - 0.145, uy + (hy0 + hy1) / 2 - 0.145, xs[3] + 0.145,
+             uy + (hy0 + hy1) / 2 + 0.145)
+        for x, net in zip(xs, ("OUTP", "OUTN", "CMS", "CMS")):
+            self.head_up(x, heads[1], uy, net, lines[net])
+        hx0, hy0, hx1, hy1 = lag_heads[0]
+        return lag_x, lag_y + (hy0 + hy1) / 2, xs[-1] + 1.0
+
+
+def mirror(units):
+    """Units in reverse order with their columns reversed, the mirror image about a vertical line."""
+    flipped = []
+    for unit in reversed(units):
+        flipped.append(Unit(unit.cell, unit.columns[::-1], unit.gate, unit.device))
+        flipped[-1].slot = unit.slot
+    return flipped
+
+
+def centre(units, like):
+    """Units spread over exactly one slot of the units beside them, which keeps an uneven A B B A pattern centred."""
+    natural = sum(unit.width for unit in units) + UNIT_GAP * (len(units) - 1)
+    if natural > like.width + 1e-6:
+        raise SystemExit(f"layout: {[unit.device for unit in units]} do not fit one slot of {like.device}")
+    for unit in units:
+        unit.slot = (like.width - UNIT_GAP * (len(units) - 1)) / len(units)
+    return units
+
+
+def abba(first, second, count):
+    """count units taken alternately as A B B A from two lists."""
+    first, second = list(first), list(second)
+    return [(first if "ABBA"[index % 4] == "A" else second).pop() for index in range(count)]
+
+
+def build(devices):
+    library = gdstk.Library("fx_amp")
+    cell = library.new_cell("fx_amp")
+    floor = Floor(library, cell, devices)
+    units = floor.units
+
+    # C2: divider, lag capacitor, lag and sense resistors, under five lines
+    lag_box = floor.capacitor("xcl10", -25.6, 0.0)
+    cap_top = lag_box[3]
+    lines_c2 = {}
+    for k, nets in enumerate((("VHALF", "G10"), ("VSS", "CMS"), ("OUTP",), ("OUTN",), ("VDD",))):
+        for net in nets:
+            lines_c2[net] = cap_top + 0.6 + LINE_PITCH * (k + 0.5)
+    left = floor.divider(lag_box[0] - PASSIVE_GAP - 0.35, cap_top, lines_c2)
+    lag_x, lag_y, right = floor.sense(lag_box[2] + PASSIVE_GAP, cap_top, lines_c2)
+    via(cell, lag_x, lag_y, "Metal1", "Metal5")
+    via(cell, lag_x, lag_y, "Metal5", "TopMetal1", width=0.42, height=0.42)
+    rect(cell, "TopMetal1", lag_box[2] - 2.0, lag_y - 1.0, lag_x + 1.0, lag_y + 1.0)
+    tab_x = -20.0
+    rect(cell, "Metal5", tab_x - 0.6, cap_top - 1.0, tab_x + 0.6, lines_c2["VDD"] + 0.3)
+    via(cell, tab_x, lines_c2["VDD"], "Metal3", "Metal5", width=0.6)
+    floor.point(lines_c2["VDD"], "VDD", tab_x)
+    y = cap_top + 0.6 + LINE_PITCH * 5 + BAND_GAP
+
+    # C1: Miller capacitors and nulling resistors mirrored, sense bypass capacitors stacked on the axis
+    bypass = floor.devices["xcsp"]["size"]["w"] + 1.2
+    miller = floor.devices["xccp"]["size"]["w"] + 1.2
+    height = 2 * bypass + 2.0
+    bypass_p = floor.capacitor("xcsp", -bypass / 2, y)
+    bypass_n = floor.capacitor("xcsn", -bypass / 2, y + bypass + 2.0)
+    bridge_x = floor.spines["CMS"][0]
+    rect(cell, "Metal5", bridge_x - 0.6, bypass_p[3] - 0.3, bridge_x + 0.6, bypass_n[1] + 0.3)
+    via(cell, bridge_x, (bypass_p[3] + bypass_n[1]) / 2, "Metal4", "Metal5", width=0.6, height=0.6)
+    floor.spine_stop("CMS", (bypass_p[3] + bypass_n[1]) / 2, "Metal4")
+    floor.top_plate(bypass_p, -3.0, lines_c2["OUTP"])
+    floor.point(lines_c2["OUTP"], "OUTP", -3.0)
+    c1_line = y + height + 0.6 + LINE_PITCH / 2
+    floor.top_plate(bypass_n, -3.0, c1_line)
+    floor.point(c1_line, "OUTN", -3.0)
+    nulling, nulling_heads = floor.resistor("xrzp", 1)
+    if floor.resistor("xrzn", 1)[0] is not nulling:
+        raise SystemExit("layout: the nulling resistors differ")
+    (rx0, ry0), (rx1, ry1) = nulling.bounding_box()
+    rz_x = bypass / 2 + PASSIVE_GAP + (rx1 - rx0) / 2
+    rz_y = y + height - 0.5 - ry1
+    cc_x = rz_x + (rx1 - rx0) / 2 + PASSIVE_GAP
+    floor.spines.update({"X1P": [rz_x], "X1N": [-rz_x]})
+    for side, sign in (("p", 1), ("n", -1)):
+        head_x = sign * rz_x - (nulling_heads[0][0] + nulling_heads[0][2]) / 2
+        cell.add(gdstk.Reference(nulling, (snap(head_x), snap(rz_y))))
+        box = floor.capacitor("xcc" + side, cc_x if sign > 0 else -cc_x - miller, y + (height - miller) / 2)
+        bottom_head, top_head = nulling_heads
+        floor.spine_stop("X1P" if sign > 0 else "X1N", rz_y + (top_head[1] + top_head[3]) / 2, "Metal1")
+        zy = rz_y + (bottom_head[1] + bottom_head[3]) / 2
+        via(cell, sign * rz_x, zy, "Metal1", "Metal5")
+        via(cell, sign * rz_x, zy, "Metal5", "TopMetal1", width=0.42, height=0.42)
+        inner = box[0] + 2.0 if sign > 0 else box[2] - 2.0
+        rect(cell, "TopMetal1", sign * rz_x, zy - 1.0, inner, zy + 1.0)
+        floor.miller_boxes = getattr(floor, "miller_boxes", []) + [(side, box)]
+    y = c1_line + LINE_PITCH / 2 + BAND_GAP
+
+    # N3: CMFB error pair in its own well between the NMOS of the CMFB and the bias branch
+    a7, b7 = units("xm7a", 1), units("xm7b", 1)
+    error_dummy = floor.dummy(a7[0], "CT")
+    left_bias = units("xmnb", 1) + units("xm14", 1) + units("xm9b", 1)
+    right_bias = mirror(units("xmn2", 1) + units("xmc10", 1) + units("xm9a", 1))
+    error = [error_dummy, a7[0], b7[0]] + mirror([error_dummy, a7[1], b7[1]])
+    y = floor.band(y, ["down"], [
+        {"kind": "p", "net": "VSS", "rows": [left_bias]},
+        {"kind": "n", "net": "CT", "rows": [error]},
+        {"kind": "p", "net": "VSS", "rows": [right_bias]}],
+        below=[["NB"], ["VC"], ["D9"], ["CMR"], ["VCM"]],
+        above=[["NB", "VBP2"], ["VC", "G10"], ["D9"], ["E"]])
+
+    # N2: first-stage loads interdigitated about the VBN diode
+    loads_p, loads_n = units("xm3p", 3), units("xm3n", 3)
+    count = len(loads_p)
+    left_loads = abba(loads_p, loads_n, count)
+    used = {id(unit) for unit in left_loads}
+    right_loads = mirror(abba([u for u in loads_n if id(u) not in used], [u for u in loads_p if id(u) not in used],
+                              count))
+    load_dummy = floor.finger_dummy("xm3p", "VSS")
+    y = floor.band(y, ["down"], [{"kind": "p", "net": "VSS", "rows": [
+        [load_dummy] + left_loads + centre(units("xmdn", 2), loads_p[0]) + right_loads + [load_dummy]]}],
+        below=[["VBN"]], above=[["Y1P"], ["Y1N"], ["VBN"]])
+
+    # N1: cascodes interdigitated, the cross-coupled pair and the VBC diode between them, second stage at the ends
+    cascodes_p, cascodes_n = units("xm3cp", 3), units("xm3cn", 3)
+    left_cascodes = abba(cascodes_p, cascodes_n, count)
+    used = {id(unit) for unit in left_cascodes}
+    right_cascodes = mirror(abba([u for u in cascodes_n if id(u) not in used],
+                                 [u for u in cascodes_p if id(u) not in used], count))
+    cascode_dummy = floor.finger_dummy("xm3cp", "VSS")
+    cross = centre(units("xm5n", 1) + mirror(units("xm5p", 1)), cascodes_p[0])
+    diode = units("xmnc", 1)
+    y = floor.band(y, ["up"], [{"kind": "p", "net": "VSS", "rows": [
+        units("xm2n", floor.devices["xm2n"]["ng"]) + [floor.dummy(diode[0], "VSS"), cascode_dummy] + left_cascodes
+        + cross + right_cascodes + [cascode_dummy] + mirror(diode) + mirror(units("xm2p", floor.devices["xm2p"]["ng"]))]}],
+        below=[["X1P"], ["X1N"], ["Y1P"], ["Y1N"], ["OUTN", "VBC", "OUTP"]], above=[["VBC"], ["X1N"], ["X1P"]])
+
+    # P3: input pair as two complementary A B B A rows with dummies in the TAIL well
+    pair_p, pair_n = units("xm1p", 2), units("xm1n", 2)
+    if len(pair_p) % 4 != 2:
+        raise SystemExit("layout: the input pair needs 4k+2 units a side for two A B B A rows")
+    lower = abba(pair_p, pair_n, len(pair_p))
+    used = {id(unit) for unit in lower}
+    upper = abba([u for u in pair_n if id(u) not in used], [u for u in pair_p if id(u) not in used], len(pair_p))
+    bias_p, bias_n = units("xm1pa", 1), units("xm1na", 1)
+    rescue_p, rescue_n = units("xm1pr", 1)[0], units("xm1nr", 1)[0]
+    pair_dummy = floor.finger_dummy("xm1p", "TAIL")
+    rescue_dummy = floor.dummy(rescue_p, "TAIL")
+    rows = [[pair_dummy, rescue_n, bias_n[0]] + lower + mirror([rescue_p, bias_p[0]]) + [pair_dummy],
+            [pair_dummy, rescue_dummy, bias_p[1]] + upper + mirror([bias_n[1]]) + [rescue_dummy, pair_dummy]]
+    y = floor.band(y, ["up", "down"], [{"kind": "n", "net": "TAIL", "rows": rows}],
+                   below=[["X1P"], ["X1N"], ["VBN"]], middle=[["INP"], ["INN"], ["VHALF"]],
+                   above=[["X1P"], ["X1N"], ["VBN"]])
+
+    # P2: second-stage loads mirrored, the injection mirror and the VBP2 branch between them
+    left = units("xm4n", floor.devices["xm4n"]["ng"]) + units("xm6n", 1) + units("xmp2", 1)
+    right = mirror(units("xm4p", floor.devices["xm4p"]["ng"]) + units("xm6p", 1) + units("xmpc", 1))
+    y = floor.band(y, ["up"], [{"kind": "n", "net": "VDD", "rows": [left + units("xm10", 1) + right]}],
+                   below=[["OUTN", "OUTP"], ["X1N", "X1P"], ["VBP2"], ["G10"], ["VBC"]], above=[["VBP2"], ["G10"]])
+
+    # P1: the IREF family in 21.2 um fingers, the tail split about the diode
+    tail = units("xm0", 2)
+    half = len(tail) // 2
+    tail_mirror, diode, branch = units("xm8", 2), units("xmd", 1), units("xmpb", 1)
+    offset = units("xm12", 1)
+    mirror_dummy = floor.finger_dummy("xm0", "VDD")
+    row = (offset + [mirror_dummy] + tail[:half] + tail_mirror[:1] + diode[:1] + branch
+           + mirror([floor.dummy(offset[0], "VDD"), mirror_dummy] + tail[half:] + tail_mirror[1:] + diode[1:]))
+    top = floor.band(y, ["up"], [{"kind": "n", "net": "VDD", "rows": [row]}],
+                     below=[["TAIL"], ["IREF"], ["CT"], ["NB"], ["VC"]], above=[["IREF"]])
+    return library, floor, top
+
+
+def finish(library, floor, top):
+    cell = floor.cell
+
+    # Output spines through the second stage, down to the Miller capacitors' bottom plates
+    for side, sign in (("p", 1), ("n", -1)):
+        boxes_placed = floor.places["xm2" + side]
+        x_out = sum((b[0] + b[2]) / 2 for b in boxes_placed) / len(boxes_placed)
+        floor.spines["OUT" + side.upper()] = [x_out]
+    for side, box in floor.miller_boxes:
+        x = floor.spines["OUT" + side.upper()][0]
+        rect(cell, "Metal5", x - 0.6, box[3] - 0.3, x + 0.6, box[3] + 1.2)
+        via(cell, x, box[3] + 0.75, "Metal4", "Metal5", width=0.6)
+        floor.spine_stop("OUT" + side.upper(), box[3] + 0.75, "Metal4")
+
+    # Supply spines at both edges
+    (x0, _), (x1, _) = cell.bounding_box()
+    half = max(-x0, x1)
+    floor.spines["VDD"] = [-(half + 1.0), half + 1.0]
+    floor.spines["VSS"] = [-(half + 2.2), half + 2.2]
+    floor.wire()
+
+    # Ports on the top cell's metal
+    for net in ("VDD", "VSS", "OUTP", "OUTN", "CMS"):
+        x = floor.spines[net][0]
+        ys = floor.spine_ends[(net, x)]
+        label(cell, net, "Metal4", x, (min(ys) + max(ys)) / 2)
+    for net in ("INP", "INN", "IREF", "VCM", "CMR"):
+        y, nets = max((y, nets) for y, nets in floor.points.items() if net in nets)
+        label(cell, net, "Metal3", nets[net][0], y)
+
+
+def verify(floor):
+    """Every device of the schematic drawn once at its size, and the matched sets on a common centroid."""
+    for name, device in floor.devices.items():
+        if device["model"] == "cparasitic":
+            continue
+        drawn = floor.drawn.get(name)
+        if not drawn:
+            raise SystemExit(f"layout: {name} of the schematic is not drawn")
+        if device["model"] in ("rppd", "cap_cmim"):
+            if len(drawn) != 1 or drawn[0] != (device["size"]["w"], device["size"]["l"]):
+                raise SystemExit(f"layout: {name} drawn as {drawn}, schematic {device['size']}")
+            continue
+        width = sum(w for w, _ in drawn)
+        lengths = {round(l, 3) for _, l in drawn}
+        if abs(width - device["size"]["w"]) > 1e-3 * device["size"]["w"] or lengths != {round(device["size"]["l"], 3)}:
+            raise SystemExit(f"layout: {name} drawn as w={width:.3f} l={lengths}, schematic {device['size']}")
+    for first, second in (("xm1p", "xm1n"), ("xm1pa", "xm1na"), ("xm3p", "xm3n"), ("xm3cp", "xm3cn"),
+                          ("xm7a", "xm7b"), ("xm1p", "xm1pa")):
+        centres = []
+        for name in (first, second):
+            placed = floor.places[name]
+            centres.append((sum((b[0] + b[2]) / 2 for b in placed) / len(placed),
+                            sum((b[1] + b[3]) / 2 for b in placed) / len(placed)))
+        if abs(centres[0][0] - centres[1][0]) > 0.01 or abs(centres[0][1] - centres[1][1]) > 0.01:
+            raise SystemExit(f"layout: {first} and {second} are off a common centroid: {centres}")
+    print("layout: every schematic device drawn at its size, matched sets on a common centroid")
+
+
+RENDER = '''
+import pya
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, int(width), int(height))
+'''
+
+
+def render(top_height, width_um):
+    """A small picture of the layout, with the command that made it in its text."""
+    from PIL import Image, PngImagePlugin
+
+    script = PCELLS / "render_klayout.py"
+    script.write_text(RENDER)
+    raw = PCELLS / "fx_amp_raw.png"
+    height = 900
+    width = max(200, int(height * width_um / top_height))
+    subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={GDS}", "-rd", f"png={raw}",
+                    "-rd", f"lyp={KIT_KLAYOUT / 'tech/sg13g2.lyp'}", "-rd", f"width={width}", "-rd", f"height={height}"],
+                   check=True, stdout=subprocess.DEVNULL)
+    image = Image.open(raw).convert("RGB").quantize(colors=64)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Comment", "fx_amp layout, drawn by make layout (python3 layout/fx_amp.py)")
+    image.save(PNG, pnginfo=info, optimize=True)
+    print(f"layout: wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size // 1024} kB)")
+
+
+def main():
+    devices = schematic()
+    print(f"layout: {len(devices)} devices read from spice/fx_amp.sp")
+    library, floor, top = build(devices)
+    finish(library, floor, top)
+    verify(floor)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(GDS))
+    (x0, y0), (x1, y1) = floor.cell.bounding_box()
+    print(f"layout: wrote {GDS.relative_to(ROOT)}, {x1 - x0:.1f} by {y1 - y0:.1f} um")
+    if "--no-picture" not in sys.argv:
+        render(y1 - y0, x1 - x0)
+
+
+if __name__ == "__main__":
+    main()
