@@ -3,9 +3,9 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic variants tables synthesis test signoff crossed clean
+.PHONY: all logic variants layout tables synthesis test signoff crossed clean
 
-all: logic variants
+all: logic variants layout
 
 logic: build/spice/fx_ctrl.sp
 
@@ -20,6 +20,12 @@ variants: build/spice/fx_slice_nobranch.sp
 
 build/spice/fx_slice_nobranch.sp: spice/fx_slice.sp foulex/variants.py
 	$(PYTHON) -m foulex.variants $< $@
+
+layout: build/gds/fx_amp.gds
+
+# The script also redraws doc/fx_amp_layout.png
+build/gds/fx_amp.gds: layout/fx_amp.py spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
+	$(PYTHON) layout/fx_amp.py
 
 tables:
 	$(PYTHON) -m foulex.tables build/tables

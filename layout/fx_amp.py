@@ -48,6 +48,7 @@ GROUP_GAP = 2.5
 RING_WIDTH = 0.36
 CLEARANCE = 0.8
 BAND_GAP = 1.0
+VIA_RUN = 0.6
 
 # Metal4 spines of the nets that leave their band; X1, OUT and the supplies are set from the floor plan
 SPINES = {
@@ -323,7 +324,9 @@ class Floor:
         self.drawn.setdefault(unit.device, []).append((width, l))
 
     def band(self, y0, rows, groups, below=(), middle=(), above=()):
-        """Rows of units in guard rings, with Metal3 lines below, between and above them; returns the band's top."""
+        """Rows of units in guard rings, with Metal3 lines below, between and above them; returns the band's top.
+
+        Each line lists the nets that share it side by side; an empty line only keeps two lines apart."""
         sides = {"below": list(below), "middle": list(middle), "above": list(above)}
         heights = [max(max((unit.height for unit in group["rows"][r]), default=0) for group in groups)
                    for r in range(len(rows))]
@@ -430,13 +433,17 @@ class Floor:
         cut_fill(self.cell, "Cont", gx0 + 0.07, cut_y - 0.08, gx1 - 0.07, cut_y + 0.08)
         rect(self.cell, "Metal1", gx0, cut_y - 0.15, gx1, cut_y + 0.15)
 
-        # Columns up to Metal2 and on to their lines
+        # Columns up to Metal2 at their line's end only, since Metal2 along a whole finger couples drain to source
         for index, net in enumerate(unit.columns):
             cx0, cy0, cx1, cy1 = unit.column_boxes[index]
             cx = ux + (cx0 + cx1) / 2
             bottom, top = uy + cy0 + 0.1, uy + cy1 - 0.1
             if top - bottom < 0.19:
                 bottom, top = (bottom + top) / 2 - 0.095, (bottom + top) / 2 + 0.095
+            elif orientation == "up":
+                top = min(top, bottom + VIA_RUN)
+            else:
+                bottom = max(bottom, top - VIA_RUN)
             via(self.cell, cx, (bottom + top) / 2, "Metal1", "Metal2", height=top - bottom)
             y = diffusion_line(net)
             rect(self.cell, "Metal2", cx - 0.145, min(y, bottom) - 0.145, cx + 0.145, max(y, top) + 0.145)
@@ -747,7 +754,7 @@ def build(devices):
     y = floor.band(y, ["up"], [{"kind": "p", "net": "VSS", "rows": [
         units("xm2n", floor.devices["xm2n"]["ng"]) + [floor.dummy(diode[0], "VSS"), cascode_dummy] + left_cascodes
         + cross + right_cascodes + [cascode_dummy] + mirror(diode) + mirror(units("xm2p", floor.devices["xm2p"]["ng"]))]}],
-        below=[["X1P"], ["X1N"], ["Y1P"], ["Y1N"], ["OUTN", "VBC", "OUTP"]], above=[["VBC"], ["X1N"], ["X1P"]])
+        below=[["Y1P"], ["X1P"], ["OUTN", "VBC", "OUTP"], ["X1N"], ["Y1N"]], above=[["X1N"], ["VBC"], ["X1P"]])
 
     # P3: input pair as two complementary A B B A rows with dummies in the TAIL well
     pair_p, pair_n = units("xm1p", 2), units("xm1n", 2)
@@ -763,8 +770,8 @@ def build(devices):
     rows = [[pair_dummy, rescue_n, bias_n[0]] + lower + mirror([rescue_p, bias_p[0]]) + [pair_dummy],
             [pair_dummy, rescue_dummy, bias_p[1]] + upper + mirror([bias_n[1]]) + [rescue_dummy, pair_dummy]]
     y = floor.band(y, ["up", "down"], [{"kind": "n", "net": "TAIL", "rows": rows}],
-                   below=[["X1P"], ["X1N"], ["VBN"]], middle=[["INP"], ["INN"], ["VHALF"]],
-                   above=[["X1P"], ["X1N"], ["VBN"]])
+                   below=[["VBN"], ["X1P"], [], ["X1N"]], middle=[["INP"], ["VHALF"], ["INN"]],
+                   above=[["VBN"], ["X1N"], [], ["X1P"]])
 
     # P2: second-stage loads mirrored, the injection mirror and the VBP2 branch between them
     left = units("xm4n", floor.devices["xm4n"]["ng"]) + units("xm6n", 1) + units("xmp2", 1)
