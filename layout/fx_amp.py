@@ -281,6 +281,7 @@ class Floor:
         self.spine_ends = {}
         self.drawn = {}
         self.places = {}
+        self.miller_boxes = []
 
     def mos(self, kind, w, l, ng):
         return pcell(self.library, kind, w=um(w), l=um(l), ng=str(ng))
@@ -506,8 +507,8 @@ class Floor:
                         via(self.cell, x, y, "Metal3", "Metal4", width=width - 0.1, vertical=False)
                         self.spine_ends.setdefault((net, x), []).append(y)
                     reach += chosen
-                elif len(xs) < 2 and not any(net in key for key in self.spine_ends):
-                    print(f"layout: note, {net} meets the line at y={y} once")
+                elif len(xs) < 2:
+                    raise SystemExit(f"layout: {net} meets the line at y={y} once and has no spine")
                 segments.append((min(reach) - 0.2, max(reach) + 0.2, net))
             segments.sort()
             for (a0, a1, net_a), (b0, b1, net_b) in zip(segments, segments[1:]):
@@ -597,7 +598,6 @@ class Floor:
         middle = counts[0] - 1
         self.head_up((xs[middle] + xs[middle + 1]) / 2, heads[1], uy, "VHALF", lines["VHALF"])
         self.head_up(xs[-1], heads[1], uy, "VSS", lines["VSS"])
-        return xs[0] - 1.0
 
     def sense(self, x_left, y_top, lines):
         """The CMFB sense resistors as P N N P segments, and the lag resistor to their left."""
@@ -628,7 +628,7 @@ class Floor:
         for x, net in zip(xs, ("OUTP", "OUTN", "CMS", "CMS")):
             self.head_up(x, heads[1], uy, net, lines[net])
         hx0, hy0, hx1, hy1 = lag_heads[0]
-        return lag_x, lag_y + (hy0 + hy1) / 2, xs[-1] + 1.0
+        return lag_x, lag_y + (hy0 + hy1) / 2
 
 
 def mirror(units):
@@ -656,6 +656,16 @@ def abba(first, second, count):
     return [(first if "ABBA"[index % 4] == "A" else second).pop() for index in range(count)]
 
 
+def complementary(first, second):
+    """Two A B B A sequences of all the units, the second with the devices swapped at every position."""
+    count = len(first)
+    one = abba(first, second, count)
+    used = {id(unit) for unit in one}
+    other = abba([unit for unit in second if id(unit) not in used], [unit for unit in first if id(unit) not in used],
+                 count)
+    return one, other
+
+
 def build(devices):
     library = gdstk.Library("fx_amp")
     cell = library.new_cell("fx_amp")
@@ -663,18 +673,21 @@ def build(devices):
     units = floor.units
 
     # C2: divider, lag capacitor, lag and sense resistors, under five lines
-    lag_box = floor.capacitor("xcl10", -25.6, 0.0)
+    lag_size = floor.devices["xcl10"]["size"]["w"] + 1.2
+    lag_box = floor.capacitor("xcl10", -lag_size / 2, 0.0)
     cap_top = lag_box[3]
     lines_c2 = {}
     for k, nets in enumerate((("VHALF", "G10"), ("VSS", "CMS"), ("OUTP",), ("OUTN",), ("VDD",))):
         for net in nets:
             lines_c2[net] = cap_top + 0.6 + LINE_PITCH * (k + 0.5)
-    left = floor.divider(lag_box[0] - PASSIVE_GAP - 0.35, cap_top, lines_c2)
-    lag_x, lag_y, right = floor.sense(lag_box[2] + PASSIVE_GAP, cap_top, lines_c2)
+    floor.divider(lag_box[0] - PASSIVE_GAP - 0.35, cap_top, lines_c2)
+    lag_x, lag_y = floor.sense(lag_box[2] + PASSIVE_GAP, cap_top, lines_c2)
+
+    # Join the lag resistor's lower head to the top plate on TopMetal1, and the bottom plate to VDD
     via(cell, lag_x, lag_y, "Metal1", "Metal5")
     via(cell, lag_x, lag_y, "Metal5", "TopMetal1", width=0.42, height=0.42)
     rect(cell, "TopMetal1", lag_box[2] - 2.0, lag_y - 1.0, lag_x + 1.0, lag_y + 1.0)
-    tab_x = -20.0
+    tab_x = lag_box[0] + 0.2 * lag_size
     rect(cell, "Metal5", tab_x - 0.6, cap_top - 1.0, tab_x + 0.6, lines_c2["VDD"] + 0.3)
     via(cell, tab_x, lines_c2["VDD"], "Metal3", "Metal5", width=0.6)
     floor.point(lines_c2["VDD"], "VDD", tab_x)
@@ -703,6 +716,7 @@ def build(devices):
     rz_y = y + height - 0.5 - ry1
     cc_x = rz_x + (rx1 - rx0) / 2 + PASSIVE_GAP
     floor.spines.update({"X1P": [rz_x], "X1N": [-rz_x]})
+    # Nulling resistors from their X1 spine to the Miller capacitors' top plates on TopMetal1
     for side, sign in (("p", 1), ("n", -1)):
         head_x = sign * rz_x - (nulling_heads[0][0] + nulling_heads[0][2]) / 2
         cell.add(gdstk.Reference(nulling, (snap(head_x), snap(rz_y))))
@@ -714,7 +728,7 @@ def build(devices):
         via(cell, sign * rz_x, zy, "Metal5", "TopMetal1", width=0.42, height=0.42)
         inner = box[0] + 2.0 if sign > 0 else box[2] - 2.0
         rect(cell, "TopMetal1", sign * rz_x, zy - 1.0, inner, zy + 1.0)
-        floor.miller_boxes = getattr(floor, "miller_boxes", []) + [(side, box)]
+        floor.miller_boxes.append((side, box))
     y = c1_line + LINE_PITCH / 2 + BAND_GAP
 
     # N3: CMFB error pair in its own well between the NMOS of the CMFB and the bias branch
@@ -732,37 +746,28 @@ def build(devices):
 
     # N2: first-stage loads interdigitated about the VBN diode
     loads_p, loads_n = units("xm3p", 3), units("xm3n", 3)
-    count = len(loads_p)
-    left_loads = abba(loads_p, loads_n, count)
-    used = {id(unit) for unit in left_loads}
-    right_loads = mirror(abba([u for u in loads_n if id(u) not in used], [u for u in loads_p if id(u) not in used],
-                              count))
+    left_loads, right_loads = complementary(loads_p, loads_n)
     load_dummy = floor.finger_dummy("xm3p", "VSS")
     y = floor.band(y, ["down"], [{"kind": "p", "net": "VSS", "rows": [
-        [load_dummy] + left_loads + centre(units("xmdn", 2), loads_p[0]) + right_loads + [load_dummy]]}],
+        [load_dummy] + left_loads + centre(units("xmdn", 2), loads_p[0]) + mirror(right_loads) + [load_dummy]]}],
         below=[["VBN"]], above=[["Y1P"], ["Y1N"], ["VBN"]])
 
     # N1: cascodes interdigitated, the cross-coupled pair and the VBC diode between them, second stage at the ends
     cascodes_p, cascodes_n = units("xm3cp", 3), units("xm3cn", 3)
-    left_cascodes = abba(cascodes_p, cascodes_n, count)
-    used = {id(unit) for unit in left_cascodes}
-    right_cascodes = mirror(abba([u for u in cascodes_n if id(u) not in used],
-                                 [u for u in cascodes_p if id(u) not in used], count))
+    left_cascodes, right_cascodes = complementary(cascodes_p, cascodes_n)
     cascode_dummy = floor.finger_dummy("xm3cp", "VSS")
     cross = centre(units("xm5n", 1) + mirror(units("xm5p", 1)), cascodes_p[0])
     diode = units("xmnc", 1)
     y = floor.band(y, ["up"], [{"kind": "p", "net": "VSS", "rows": [
         units("xm2n", floor.devices["xm2n"]["ng"]) + [floor.dummy(diode[0], "VSS"), cascode_dummy] + left_cascodes
-        + cross + right_cascodes + [cascode_dummy] + mirror(diode) + mirror(units("xm2p", floor.devices["xm2p"]["ng"]))]}],
+        + cross + mirror(right_cascodes) + [cascode_dummy] + mirror(diode) + mirror(units("xm2p", floor.devices["xm2p"]["ng"]))]}],
         below=[["Y1P"], ["X1P"], ["OUTN", "VBC", "OUTP"], ["X1N"], ["Y1N"]], above=[["X1N"], ["VBC"], ["X1P"]])
 
     # P3: input pair as two complementary A B B A rows with dummies in the TAIL well
     pair_p, pair_n = units("xm1p", 2), units("xm1n", 2)
     if len(pair_p) % 4 != 2:
         raise SystemExit("layout: the input pair needs 4k+2 units a side for two A B B A rows")
-    lower = abba(pair_p, pair_n, len(pair_p))
-    used = {id(unit) for unit in lower}
-    upper = abba([u for u in pair_n if id(u) not in used], [u for u in pair_p if id(u) not in used], len(pair_p))
+    lower, upper = complementary(pair_p, pair_n)
     bias_p, bias_n = units("xm1pa", 1), units("xm1na", 1)
     rescue_p, rescue_n = units("xm1pr", 1)[0], units("xm1nr", 1)[0]
     pair_dummy = floor.finger_dummy("xm1p", "TAIL")
@@ -787,12 +792,12 @@ def build(devices):
     mirror_dummy = floor.finger_dummy("xm0", "VDD")
     row = (offset + [mirror_dummy] + tail[:half] + tail_mirror[:1] + diode[:1] + branch
            + mirror([floor.dummy(offset[0], "VDD"), mirror_dummy] + tail[half:] + tail_mirror[1:] + diode[1:]))
-    top = floor.band(y, ["up"], [{"kind": "n", "net": "VDD", "rows": [row]}],
+    floor.band(y, ["up"], [{"kind": "n", "net": "VDD", "rows": [row]}],
                      below=[["TAIL"], ["IREF"], ["CT"], ["NB"], ["VC"]], above=[["IREF"]])
-    return library, floor, top
+    return library, floor
 
 
-def finish(library, floor, top):
+def finish(floor):
     cell = floor.cell
 
     # Output spines through the second stage, down to the Miller capacitors' bottom plates
@@ -884,8 +889,8 @@ def render(top_height, width_um):
 def main():
     devices = schematic()
     print(f"layout: {len(devices)} devices read from spice/fx_amp.sp")
-    library, floor, top = build(devices)
-    finish(library, floor, top)
+    library, floor = build(devices)
+    finish(floor)
     verify(floor)
     GDS.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(GDS))

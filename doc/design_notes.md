@@ -38,6 +38,20 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **C_a set for the earlier amplifier.** With this amplifier and the C_a of 1.8 times the one-pole value, the wide-range trim found no code with both edges within 5 % at ss_cold and ss_hot, with 3.9 to 4.4 dB of ripple (noise bench logs). The input pair has 2.5 times the gate area of the earlier one, and the extra capacitance at each virtual ground adds excess phase. A run of the wide and narrow benches at all five corners with C_a at 2.05 times the one-pole value, on a copy of the project with only foulex.sp changed, gave 0.69 to 0.81 dB of wide-range ripple and at most 0.85 dB in the narrow range, with every edge within 4.2 %. At 2.3 times the wide range still passed, but the narrow range at ss_hot lost its upper edge (-23 %). At 1.3 times the passband peaked by 1.5 dB near 20 MHz.
 
+## fx_amp layout
+
+These entries come from drc, lvs and extraction runs of signoff/fx_amp.toml on the drawn cell (layout/fx_amp.py), made while drawing it. The margins are those of the amp bench on the extracted netlist at ff_cold, the corner with the least margin.
+
+**Gate stripes of the two pair rows shorted INP and INN.** The input pair's rows face each other across shared INP, INN and VHALF lines, and a unit of the lower row sits exactly below the same unit position of the upper row. The two-finger pair units had their gate stripes offset, but the one-finger load-bias units did not, so the INP stripe of one row ran over the INN stripe of the other and lvs reported the two ports shorted. Every gate stripe of the lower row now leaves its bar 0.3 um left of centre and every stripe of the upper row 0.3 um right, with the Metal1 bar extended under the via where the poly is narrower.
+
+**pSD notches between PMOS units (pSD.b).** Each PMOS PCell brings its own pSD 0.18 um past its Activ, so units placed 0.5 um apart left gaps of 0.14 um against the 0.31 um rule. The script fills pSD across the gap between every two neighbouring PMOS units.
+
+**Resistor segments too close (EXTB.b, Sal.b).** rppd segments at a 1.2 um pitch broke the EXTBlock (0.31 um) and SalBlock (0.42 um) spacings. The pitch is 1.5 um.
+
+**Centroid of the loads 0.1 um off.** With seven units of each first-stage load, each half of the row holds three of one device and four of the other. The two centroids then coincide only if the element on the axis takes exactly one unit's width, and the VBN diode is narrower. The script's own centroid check stopped the build. The diode and the cross-coupled pair between the cascodes are now spread over one unit slot, and the VBC diode moved beside the second stage.
+
+**Wiring on the first-stage outputs.** The first drawing ran Metal2 with Via1 along the whole length of every source and drain column. That put drain and source Metal2 side by side over every finger. Extraction gave 165 fF of wiring on each of X1P and X1N (65 fF of it to TAIL and 35 fF to Y1P), against the 10 fF estimate, and omega_t fell from 565 MHz on the schematic to 496 MHz. The differential margin was 57.2 degrees. Via1 now sits only on the last 0.6 um of each column at its line's end, and the fingers stay on Metal1, which brought X1P down to 114 fF and the margin to 58.5 degrees. X1P and X1N then still ran on neighbouring lines in the pair and cascode bands, which counts twice for the differential mode. An empty line or a quiet net (Y1, VBC) now keeps them apart, and the margin is 59.1 degrees. Most of what remains on X1 is the coupling between the Metal1 columns of the pair and of the cascodes.
+
 ## Filter
 
 **Narrow band 9 % high.** The extra capacitance that finite omega_t adds at each virtual ground is not multiplied by four in the narrow range. The narrow copy of the fixed capacitor now also carries three times that extra, through the fx_capbank parameter cextra.
