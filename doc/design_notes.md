@@ -40,7 +40,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## fx_amp layout
 
-These entries come from drc, lvs and extraction runs of signoff/fx_amp.toml on the drawn cell (layout/fx_amp.py), made while drawing it. The margins are those of the amp bench on the extracted netlist at ff_cold, the corner with the least margin.
+These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` and from `signoff sim signoff/fx_amp.toml amp --corner ff_cold -j 2` on the extracted netlist, made while drawing the cell (layout/fx_amp.py). ff_cold is the corner with the least differential margin. The first drawing is commit f2860e8, and the margin of 59.1 degrees is that of commit 904c851. The schematic without wire estimates gives 61.6 degrees at ff_cold (`--schematic`, same bench).
 
 **Gate stripes of the two pair rows shorted INP and INN.** The input pair's rows face each other across shared INP, INN and VHALF lines, and a unit of the lower row sits exactly below the same unit position of the upper row. The two-finger pair units had their gate stripes offset, but the one-finger load-bias units did not, so the INP stripe of one row ran over the INN stripe of the other and lvs reported the two ports shorted. Every gate stripe of the lower row now leaves its bar 0.3 um left of centre and every stripe of the upper row 0.3 um right, with the Metal1 bar extended under the via where the poly is narrower.
 
