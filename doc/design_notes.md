@@ -50,7 +50,7 @@ These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` an
 
 **Centroid of the loads 0.1 um off.** With seven units of each first-stage load, each half of the row holds three of one device and four of the other. The two centroids then coincide only if the element on the axis takes exactly one unit's width, and the VBN diode is narrower. The script's own centroid check stopped the build. The diode and the cross-coupled pair between the cascodes are now spread over one unit slot, and the VBC diode moved beside the second stage.
 
-**Wiring on the first-stage outputs.** The first drawing ran Metal2 with Via1 along the whole length of every source and drain column. That put drain and source Metal2 side by side over every finger. Extraction gave 165 fF of wiring on each of X1P and X1N (65 fF of it to TAIL and 35 fF to Y1P), against the 10 fF estimate, and omega_t fell from 565 MHz on the schematic to 496 MHz. The differential margin was 57.2 degrees. Via1 now sits only on the last 0.6 um of each column at its line's end, and the fingers stay on Metal1, which brought X1P down to 114 fF and the margin to 58.5 degrees. X1P and X1N then still ran on neighbouring lines in the pair and cascode bands, which counts twice for the differential mode. An empty line or a quiet net (Y1, VBC) now keeps them apart, and the margin is 59.1 degrees. Most of what remains on X1 is the coupling between the Metal1 columns of the pair and of the cascodes.
+**Wiring on the first-stage outputs.** The first drawing ran Metal2 with Via1 along the whole length of every source and drain column. That put drain and source Metal2 side by side over every finger. Extraction gave 165 fF of wiring on X1P and 170 fF on X1N (on X1P, 65 fF to TAIL and 35 fF to Y1P), against the 10 fF estimate, and omega_t fell from 565 MHz on the schematic to 496 MHz. The differential margin was 57.2 degrees. Via1 now sits only on the last 0.6 um of each column at its line's end, and the fingers stay on Metal1, which brought X1P down to 114 fF and the margin to 58.5 degrees. X1P and X1N then still ran on neighbouring lines in the pair and cascode bands, which counts twice for the differential mode. An empty line or a quiet net (Y1, VBC) now keeps them apart, and the margin is 59.1 degrees. Most of what remains on X1 is the coupling between the Metal1 columns of the pair and of the cascodes.
 
 ## Filter
 
