@@ -439,8 +439,16 @@ class Floor:
             cx0, cy0, cx1, cy1 = unit.column_boxes[index]
             cx = ux + (cx0 + cx1) / 2
             bottom, top = uy + cy0 + 0.1, uy + cy1 - 0.1
-            if top - bottom < 0.19:
-                bottom, top = (bottom + top) / 2 - 0.095, (bottom + top) / 2 + 0.095
+
+            # Keep the column's Metal2 0.21 clear of the gate's via beyond the gate-side edge
+            if orientation == "up":
+                top = min(top, edge - 0.09)
+            else:
+                bottom = max(bottom, edge + 0.09)
+            if top - bottom < 0.19 and orientation == "up":
+                bottom = top - 0.19
+            elif top - bottom < 0.19:
+                top = bottom + 0.19
             elif orientation == "up":
                 top = min(top, bottom + VIA_RUN)
             else:
