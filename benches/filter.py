@@ -80,7 +80,8 @@ def noise_bench(session):
 
 
 def transient(session, stop, name):
-    time, (out_i, out_q) = session.analyse(f"tran 0.1n {stop} 0 0.25n", ["v(outip,outin)", "v(outqp,outqn)"], name)
+    # A 1 ns step reads the 13 MHz gain within 0.01 dB of a 0.25 ns step, at a quarter of the time (tt, extraction)
+    time, (out_i, out_q) = session.analyse(f"tran 1n {stop} 0 1n", ["v(outip,outin)", "v(outqp,outqn)"], name)
     return time, out_i, out_q
 
 

@@ -14,6 +14,8 @@ from foulex import measure, spicedata, trim  # noqa: E402
 CODE = 7
 EDGE = 2e-6
 STOP = "8u"
+# The settling figure is interpolated at the band entry, so a 20 ns ceiling on the step costs no accuracy
+MAX_STEP = "20n"
 PRESET_TOLERANCE = 0.050
 OUTPUTS = ("outip", "outin", "outqp", "outqn")
 RAMP = "pwl(0 0 1u {vdd})"
@@ -112,7 +114,7 @@ def run_case(folder, name, case, enabled, off, run):
                  ".ic " + " ".join(f"v({node})={{vdd}}" for node in OUTPUTS)]
     else:
         start = [f".include {off}"]
-    control = [".control", f"tran 2n {STOP} 0 5n", f"wrdata {name}.txt {' '.join(f'v({node})' for node in OUTPUTS)} i(vdd)",
+    control = [".control", f"tran 5n {STOP} 0 {MAX_STEP}", f"wrdata {name}.txt {' '.join(f'v({node})' for node in OUTPUTS)} i(vdd)",
                ".endc"]
     path = trim.write_deck(Path(folder) / f"{name}.sp", [*deck_lines(name, body), params_line(case), *start, *control])
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1")

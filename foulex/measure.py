@@ -161,10 +161,12 @@ def _uniform_window(name, time, value, start, stop, frequencies):
         if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
             raise ValueError(f"{name}: window holds {cycles:.4f} periods of {frequency:g} Hz")
 
-    # Resample onto a uniform grid
+    # Resample onto a uniform grid with a cubic spline, whose error at a 1 ns step is
+    # far under linear interpolation's 0.1 % of a 14 MHz tone; a repeated time keeps its last value
     count = max(4096, 4 * int(np.count_nonzero((time >= start) & (time <= stop))))
     grid = start + (stop - start) * np.arange(count) / count
-    return grid, np.interp(grid, time, value)
+    keep = np.append(np.diff(time) > 0, True)
+    return grid, interpolate.make_interp_spline(time[keep], value[keep], k=3)(grid)
 
 
 def _dft_amplitude(grid, samples, frequency):

@@ -29,6 +29,10 @@ STEPS_ABOVE = 90
 # Power-on transient whose last point seeds every operating point of a session
 SETTLE = "tran 100n 10u 9.9u 100n uic"
 
+# The same seed from one operating point with gmin and source stepping but no transient
+# fallback, tried first because it takes about a third of the power-on run on the extraction
+STEPPED_OP = "optran 1 1 1 0 0 0\nop"
+
 # Newton alone: no gmin or source stepping and no transient operating point
 NEWTON_ONLY = "optran 1 0 0 0 0 0"
 
@@ -148,10 +152,13 @@ class SettledSession(Session):
     A code far from the settled one can leave Newton without a solution, most
     often through a decoder node that floats once its gate switches. The
     session then settles again at the present parameters, which keeps the
-    mismatch draw, and repeats the analysis once.
+    mismatch draw, and repeats the analysis once. Source alters sent since the
+    session began (an AC drive, a code pin) are sent again after the restart,
+    so that the repeated analysis sees the same excitation.
     """
 
     def __init__(self, folder, name, lines, params, run, report=print):
+        self.alters = {}
         self.name = name
         self.lines = list(lines)
         self.params = dict(params)
@@ -166,9 +173,17 @@ class SettledSession(Session):
         self.settles += 1
         tag = self.name if self.settles == 1 else f"{self.name}_{self.settles}"
         body = [*self.lines, ".param " + " ".join(f"{key}={value}" for key, value in self.params.items())]
-        self.nodeset, count = settle(write_deck(self.folder / f"{tag}_settle.sp", body), self.folder, self.run)
-        self.report(f"{self.run}: {tag} settled from power-on, {count} nodes set")
+        self.nodeset, count, how = seed(write_deck(self.folder / f"{tag}_settle.sp", body), self.folder, self.run,
+                                        self.report)
+        self.report(f"{self.run}: {tag} {how}, {count} nodes set")
         return write_deck(self.folder / f"{tag}.sp", [*body, f".include {self.nodeset}"])
+
+    def command(self, text):
+        for line in text.splitlines():
+            words = line.split(None, 1)
+            if words and words[0].lower() == "alter" and "=" in line:
+                self.alters[line.split("=", 1)[0].split(None, 1)[1].strip().lower()] = line.strip()
+        return super().command(text)
 
     def analysis(self, text):
         try:
@@ -177,6 +192,8 @@ class SettledSession(Session):
             self.report(f"{error}; settling again")
         self.close()
         self.start(self.settled_deck())
+        if self.alters:
+            super().command("\n".join(self.alters.values()))
         return self.command(text)
 
     def set_params(self, **values):
@@ -218,13 +235,33 @@ def settle(deck, folder, run, command=SETTLE):
     voltages = {}
     for name, value in spicedata.read_raw_last(raw).items():
         node = re.fullmatch(r"v\(([\w.]+)\)", name)
-        if node:
+        # The kit's cap_cmim ties its plate to an inner node "1" through 55 mOhm. Those nodes are half
+        # of the filter's, and ngspice scans every node for each .nodeset in each early Newton
+        # iteration, so setting them doubled the time of every operating point without saving one.
+        if node and not node.group(1).endswith(".1"):
             voltages[node.group(1)] = value
     if not voltages:
         raise RuntimeError(f"{run}: the settling run of {Path(deck).name} wrote no node voltage")
     path = folder / f"{Path(deck).stem}_nodeset.sp"
     path.write_text("".join(f".nodeset v({node})={value:.10g}\n" for node, value in voltages.items()))
     return path, len(voltages)
+
+
+def seed(deck, folder, run, report=print):
+    """The state that seeds a session: the stepped operating point, or where it fails the power-on run.
+
+    Returns the .nodeset file, its node count and how the state was found.
+    The stepped operating point lands on the state that the power-on run
+    reaches (within 0.1 mV on every output and bank node at tt); nodes that
+    only capacitors hold read zero there.
+    """
+    try:
+        path, count = settle(deck, folder, run, STEPPED_OP)
+        return path, count, "solved with gmin and source stepping"
+    except RuntimeError as error:
+        report(f"{error}; settling from power-on instead")
+    path, count = settle(deck, folder, run)
+    return path, count, "settled from power-on"
 
 
 def code_bits(code):

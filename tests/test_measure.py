@@ -445,3 +445,13 @@ def test_preset_start_away_from_vdd():
 def test_preset_start_refuses_bad_records(outputs):
     with pytest.raises(ValueError):
         measure.preset_misses(outputs, 1.08)
+
+
+def test_tone_and_im3_from_a_coarse_uneven_step():
+    """A transient at up to 1 ns steps, uneven and with a repeated breakpoint, resamples cleanly."""
+    steps = np.resize([1.0e-9, 0.7e-9, 0.4e-9], 2400)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.insert(time, 500, time[500])
+    value = 0.2 * np.sin(2 * np.pi * 12e6 * time) + 0.2 * np.sin(2 * np.pi * 14e6 * time + 1.0)
+    assert measure.tone_amplitude(time, value, 12e6, 0.6e-6, 1.6e-6) == pytest.approx(0.2, rel=1e-5)
+    assert measure.im3_dbc(time, value, 12e6, 14e6, 0.6e-6, 1.6e-6) < -100

@@ -162,3 +162,40 @@ def test_settled_session_settles_again(tmp_path):
         run.close()
     assert (tmp_path / "rc_2.sp").is_file() and (tmp_path / "rc_2_settle_nodeset.sp").is_file()
     assert any("settling again" in message for message in messages)
+
+
+def test_settled_session_keeps_its_alters(tmp_path):
+    """An analysis repeated after settling again sees the sources as they were altered before it."""
+    lines = (CASES / "settle_rc.sp").read_text().replace(".end", "").splitlines()
+    run = FailOnce(tmp_path, "rc", lines, dict(unused=1), "rc at tt", report=lambda message: None)
+    try:
+        run.command("alter vdd dc=1.0")
+        run.analysis("op")
+        assert run.settles == 2
+        assert run.value("v(mid)") == pytest.approx(0.5, abs=1e-6)
+    finally:
+        run.close()
+
+
+def test_seed_takes_the_stepped_operating_point(tmp_path):
+    deck = trim.write_deck(tmp_path / "rc_settle.sp", (CASES / "settle_rc.sp").read_text().replace(".end", "").splitlines())
+    path, count, how = trim.seed(deck, tmp_path, "rc at tt", report=lambda message: None)
+    assert how == "solved with gmin and source stepping"
+    lines = dict(line.split("=") for line in path.read_text().splitlines())
+    assert float(lines[".nodeset v(mid)"]) == pytest.approx(0.6, abs=1e-6)
+    # the operating point charges the RC node fully, where the 10 us power-on run leaves it short of 1.2 V
+    assert float(lines[".nodeset v(slow)"]) == pytest.approx(1.2, abs=1e-6)
+
+
+def test_seed_settles_from_power_on_when_stepping_fails(tmp_path):
+    """The coupling node of the fallback case has no DC path, so only the power-on run gives it a state."""
+    text = (CASES / "op_fallback.sp").read_text()
+    text = text[:text.index(".control")]
+    deck = trim.write_deck(tmp_path / "coupling_settle.sp", text.splitlines())
+    messages = []
+    path, count, how = trim.seed(deck, tmp_path, "coupling at tt", report=messages.append)
+    assert how == "settled from power-on"
+    assert any("settling from power-on instead" in message for message in messages)
+    lines = dict(line.split("=") for line in path.read_text().splitlines())
+    # the capacitor starts uncharged, so x follows the 0.4 V input and then gains 1 nA into 1 pF for 10 us
+    assert float(lines[".nodeset v(x)"]) == pytest.approx(0.41, abs=0.001)
