@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - C4
      - Failed operating points silently became transient ones, and the outputs-at-VDD start-up case began at VCM.
      - serious
-     - Every session and deck fails on a transient operating point and names its run. Operating points start from a settled state as .nodeset and are solved by Newton alone. The preset case checks that its record starts within 50 mV of VDD.
-     - ``test_fallback_log_fails_and_names_the_run``, ``test_clean_log_passes``, ``test_session_refuses_a_transient_operating_point``, ``test_preset_start_at_vdd``, ``test_preset_start_away_from_vdd``; every bench at every corner and sample
+     - Every session and deck fails on a transient operating point and names its run. Operating points start from a solved state as .nodeset (one operating point with gmin and source stepping, or 10 us from power-on where stepping fails) and are solved by Newton alone. A session that settles again repeats its source alters before it repeats the run. The preset case checks that its record starts within 50 mV of VDD.
+     - ``test_fallback_log_fails_and_names_the_run``, ``test_clean_log_passes``, ``test_session_refuses_a_transient_operating_point``, ``test_preset_start_at_vdd``, ``test_preset_start_away_from_vdd``, ``test_seed_takes_the_stepped_operating_point``, ``test_seed_settles_from_power_on_when_stepping_fails``, ``test_settled_session_keeps_its_alters``; every bench at every corner and sample
    * - C5
      - Start-up was shown at one code in the wide range only.
      - moderate

@@ -45,12 +45,15 @@ Every figure below comes from the schematic: the transistor-level netlists with 
 
 ## Running it
 
-You need the `signoff` command on the PATH, together with ngspice, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at the five locked corners, holds each figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+You need the `signoff` command on the PATH, together with ngspice, Yosys, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at the five locked corners, holds each figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-Set up and run the whole sign-off on a fresh machine:
+There are two configurations. `signoff/fx_amp.toml` signs off the drawn amplifier: DRC in the kit's deck, LVS against `spice/fx_amp.sp`, the extraction, the amp bench at the five corners on that extraction, and its two planted faults. `signoff/foulex.toml` signs off the filter, with the extraction of fx_amp in all six amplifier positions.
+
+Set up and run both sign-offs on a fresh machine:
 
 ```
-python3 -m pip install -r requirements.txt && make all && signoff run signoff/foulex.toml
+python3 -m pip install -r requirements.txt && make all
+signoff run signoff/fx_amp.toml && signoff run signoff/foulex.toml
 ```
 
 Run the tests:
@@ -59,7 +62,7 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` does both, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN. The CI run above took 28 minutes on 8 cores, 21.5 of them in the specification check. While you work on one block, `signoff sim signoff/foulex.toml BENCH --corner tt` runs one bench at one corner.
+`bash .ci/run` does all of this, running the two sign-offs side by side, and fails unless both verdicts are SIGNOFF PASS or SIGNOFF OPEN. While you work on one block, `signoff sim signoff/foulex.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the schematic of fx_amp instead of its extraction.
 
 ## Pins
 
@@ -78,18 +81,19 @@ make test
 | Path | Contents |
 |---|---|
 | `spice/` | the hand-written circuits: fx_ota, fx_cmfb and fx_amp, fx_bias, fx_capbank, fx_slice and the top level foulex |
+| `layout/` | fx_amp.py, the gdstk script that draws fx_amp from the kit's PCells |
 | `rtl/` | fx_ctrl, the capacitor-switch decoder, and its Yosys script |
 | `foulex/` | sizing tables, filter synthesis, gate netlist writer, trim search and measurement code |
 | `benches/` | the filter benches that `signoff` runs, and the amplifier and bias block benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement, synthesis and netlist code, with their inputs in `tests/cases/` |
-| `doc/` | filter synthesis, design notes, the design review table and the sizing plots |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement, trim, synthesis and netlist code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | filter synthesis, the amplifier, the crossed corners, design notes, the design review table, the sizing plots and the layout plot |
 
-`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses.
+`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, and `make layout` (part of `make all`) draws fx_amp into build/gds/fx_amp.gds and redraws doc/fx_amp_layout.png. Two long runs stay outside CI: `make crossed` runs the amp, bias and wide benches at the crossed corners of doc/corners.md, and `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners.
 
 ## Benches
 
-Every filter bench drives the inputs with a quadrature source through 1 kOhm per pin at VDD/3 and loads each output with 1 pF. The trimmed benches choose the code in one ngspice session per corner or mismatch sample. Among the codes whose two band edges are within 5 % of nominal, the one with the least ripple over the nominal passband is chosen.
+Every filter bench drives the inputs with a quadrature source through 1 kOhm per pin at VDD/3 and loads each output with 1 pF. The trimmed benches choose the code in one ngspice session per corner or mismatch sample. The trim takes the code with the least max(ripple / 1.5 dB, abs(lower edge error) / 8 %, abs(upper edge error) / 8 %). It evaluates CODE 7, then the code that CODE 7's mean edge error points to, and then further codes only while an unevaluated code could still score better: both edge errors fall as the code rises, so the evaluated neighbours bound every other code's score. Each session starts from a solved state: one operating point with gmin and source stepping, or 10 us from power-on where that fails, written as .nodeset lines, from which Newton alone finds every later operating point. A run whose operating point falls back to a transient one fails.
 
 | Bench | What it measures |
 |---|---|
@@ -100,5 +104,17 @@ Every filter bench drives the inputs with a quadrature source through 1 kOhm per
 | noise | per-channel input-referred density at 13 MHz with the source resistors noiseless, and the largest contributors |
 | im3 | two tones at 12 and 14 MHz of 400 mVppd each at the output |
 | stability | Tian's loop gain at each amplifier's output and at its sensed common mode, both ranges, CODE 0 and 15, with the phase margin taken at each amplifier's own crossover (the highest-frequency unity crossing) |
-| startup | enable after the supply ramp, enable high through the ramp, and outputs preset to VDD |
+| startup | enable after the supply ramp in both ranges (the narrow one at CODE 15), enable high through the ramp, and outputs preset to VDD |
 | supply | supply current from the enabled operating point |
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Configuration | What it plants | Caught by |
+|---|---|---|---|
+| sense_jumper_layer | signoff/fx_amp.toml | the layout script draws the jumper of the P halves of the CMFB sense resistors on Metal1, across the N halves | lvs |
+| nulling_resistor_short | signoff/fx_amp.toml | the Miller nulling resistors of fx_ota at 1.9 um instead of 3.9 um (about 280 instead of 540 Ohm) | the row pm_amp_differential on the extraction |
+
+The second circuit fault and the logic fault come with the model and the logic bench, and are on the pending list.
+

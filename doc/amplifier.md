@@ -2,7 +2,7 @@
 
 fx_amp is the fully differential two-stage Miller OTA that every Foulex integrator uses, with its common-mode feedback and its bias branch. Its currents come from one IREF pin of fx_bias, whose constant-gm reference is built on rppd, and its Miller capacitors are MIM. The unity-gain frequency therefore follows 1/(R C) of the filter, so one C_a serves every corner.
 
-The first stage is a PMOS input pair at L = 0.4 um in its own n-well, tied to its tail. Its NMOS loads are cascoded, because the first-stage output sits at the second stage's V_GS (0.38 V at ff_hot), where a single load gives a gm/gds of about 15. A small cross-coupled NMOS pair at the first-stage outputs cancels 50 to 80 % of the remaining output conductance, which is mostly the input pair's own. The second stage is an NMOS common source at L = 0.18 um with PMOS current-source loads. Each side is compensated by a MIM capacitor in series with an rppd nulling resistor, and the resistor places its zero on the output pole of the heaviest load in place (the last slice at CODE 15).
+The first stage is a PMOS input pair at L = 0.4 um in its own n-well, tied to its tail. Its NMOS loads are cascoded, because the first-stage output sits at the second stage's V_GS (0.38 V at ff_hot), where a single load gives a gm/gds of about 15. A small cross-coupled NMOS pair at the first-stage outputs cancels 34 % (ss_hot) to 56 % (ff_cold) of the remaining output conductance, which is mostly the input pair's own. The second stage is an NMOS common source at L = 0.18 um with PMOS current-source loads. Each side is compensated by a MIM capacitor in series with an rppd nulling resistor, and the resistor places its zero on the output pole of the heaviest load in place (the last slice at CODE 15).
 
 The CMFB senses the output common mode through two rppd resistors with MIM bypass capacitors. The sensed node leaves at CMS and returns at CMR, which fx_slice joins, so a probe can break the loop. A PMOS differential pair compares it with VCM and drives a PMOS mirror that injects current into both first-stage outputs. A small PMOS pair gated at 0.4 VDD steers the tail current into the first-stage outputs when the inputs sit near VDD, which breaks the all-outputs-high state.
 
@@ -38,17 +38,33 @@ The injection that the CMFB must supply rises from 6 uA per side at ss_cold to 4
 
 The amp bench (benches/fx_amp_ol.sp) runs three amplifiers from one fx_bias. Amplifier A runs open loop into its in-place load with a slow DC servo. Amplifiers B and C run as lossy integrators of the narrow range (16 pF) and of the wide range (3.9 pF), with Tian probes at the outputs and between CMS and CMR. All three carry the loads of the last slice at CODE 15, the worst position in place: 1 pF on each output and the switch, C_p and C_a capacitance on each virtual ground. The DC load of A is 2.1 kOhm per output pin. omega_t is the frequency at which the open-loop gain of A crosses 0 dB. The passband gain-bandwidth is |A| times f at 20 MHz, the figure that sets the filter's frequency shift. The phase margins are the worst of the two ranges.
 
+Schematic, with no wire estimates (`signoff sim signoff/fx_amp.toml amp --corner CORNER --schematic`, one corner at a time, on commit ee254df):
+
 | Corner | DC gain (dB) | omega_t (MHz) | omega_t x RC against tt | Gain-bandwidth at 20 MHz (MHz) | Gain-bandwidth x RC against tt | Differential margin (deg) | Common-mode margin (deg) | Supply current (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 63.5 | 452.6 | 0.0 % | 327.5 | 0.0 % | 67.6 | 70.5 | 1.68 |
-| ss_cold | 61.3 | 342.9 | -9.2 % | 259.4 | -5.1 % | 70.9 | 68.9 | 1.06 |
-| ss_hot | 55.8 | 362.6 | -1.0 % | 257.3 | -2.9 % | 73.0 | 74.6 | 1.84 |
-| ff_cold | 70.0 | 558.9 | -1.0 % | 423.7 | +3.8 % | 61.2 | 66.7 | 1.67 |
-| ff_hot | 59.5 | 542.0 | -1.0 % | 409.8 | +3.5 % | 62.1 | 64.6 | 2.67 |
+| tt | 59.1 | 456.1 | +0.0 % | 326.7 | +0.0 % | 68.3 | 70.5 | 1.68 |
+| ss_cold | 57.7 | 345.0 | -9.4 % | 258.8 | -5.1 % | 71.6 | 68.1 | 1.06 |
+| ss_hot | 53.3 | 365.0 | -1.1 % | 256.7 | -2.9 % | 73.7 | 74.3 | 1.84 |
+| ff_cold | 63.6 | 563.5 | -0.9 % | 422.6 | +3.7 % | 61.8 | 66.7 | 1.67 |
+| ff_hot | 56.5 | 546.5 | -0.9 % | 408.6 | +3.4 % | 62.8 | 64.6 | 2.67 |
 
-These figures come from the schematic with estimated wire loads, from `signoff sim signoff/fx_amp.toml amp -j 2` at the five corners on commit 5b0319d. No operating point fell back to a transient one.
+Extracted layout (the same command without `--schematic`, so that fx_amp is the netlist extracted from build/gds/fx_amp.gds, same commit):
 
-The nulling resistor's zero lifts omega_t above the gain-bandwidth that the passband sees. The gain-bandwidth at 20 MHz is within 1 % of that of the earlier amplifier on the same bench (330 MHz at tt), so the frequency shift that the banks were synthesised for still holds.
+| Corner | DC gain (dB) | omega_t (MHz) | omega_t x RC against tt | Gain-bandwidth at 20 MHz (MHz) | Gain-bandwidth x RC against tt | Differential margin (deg) | Common-mode margin (deg) | Supply current (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 59.1 | 419.7 | +0.0 % | 321.3 | +0.0 % | 65.6 | 63.7 | 1.68 |
+| ss_cold | 57.7 | 322.7 | -7.9 % | 254.8 | -5.0 % | 69.0 | 66.4 | 1.06 |
+| ss_hot | 53.3 | 338.3 | -0.4 % | 252.3 | -3.0 % | 70.9 | 67.9 | 1.84 |
+| ff_cold | 63.6 | 515.4 | -1.5 % | 415.8 | +3.8 % | 59.4 | 59.7 | 1.67 |
+| ff_hot | 56.5 | 498.2 | -1.8 % | 401.3 | +3.3 % | 60.3 | 58.1 | 2.67 |
+
+No operating point fell back to a transient one. The phase of the DC gain (a0_phase_deg) is within 0.21 degrees of zero at every corner in both tables.
+
+The wiring of the drawn cell takes 8 % off omega_t and 2 % off the gain-bandwidth at 20 MHz, and 2 to 3 degrees off the differential margin. The common-mode margin loses up to 7 degrees, most of it on the CMFB lag node G10 and the sensed node. The row of the drawn block, pm_amp_differential, holds the differential margin on the extraction at 55 degrees or more, and its worst is 59.4 degrees at ff_cold.
+
+The DC gain at ss_hot, 53.3 dB, is 1.7 dB under the 55 dB of the in-place budget. The cross-coupled pair that would raise it could invert the first stage under mismatch at ff_cold (doc/design_notes.md), so it was narrowed instead, and the filter rows hold at ss_hot with this gain.
+
+The nulling resistor's zero lifts omega_t above the gain-bandwidth that the passband sees. The gain-bandwidth at 20 MHz sets the frequency shift that the banks were synthesised for.
 
 ## RC factor
 

@@ -98,3 +98,11 @@ These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` an
 
 **Unpowered operating point at ss_cold.** The ramp cases of the start-up bench begin with VDD at 0 V while the bench drives the control pins and IBIAS, and that operating point failed at ss_cold even from a settled unpowered state, since several nodes are held only by leakage. Starting with uic left out the sample at t = 0 and began with an inrush through the unset internal nodes of the devices. Every node is now held by .ic through the initial operating point at the state that 10 us unpowered reach, which converges at ss_cold. At tt this moves the enable-after-ramp figure from 1.307 us (a true operating point) to 1.288 us.
 
+**Negative margin after a second settling run.** The CI run of commit 6304d8c failed with a differential margin of -60.0 degrees at ff_cold (schematic), and `signoff sim signoff/foulex.toml stability --corner ff_cold` on the extraction read -62.5 degrees, for xs1's I amplifier at CODE 15 in both ranges, with a single unity crossing at 747 MHz. In both ranges the first AC run after the change to CODE 15 found no operating point, so the session settled again and repeated the run. The new ngspice process read the deck afresh, so the probe source that the bench had driven before the failed run had no AC drive, and the loop gain came from a run with no excitation. The settled session now records every source alter and sends them again after it settles, and a pytest holds that. The same bench then read 61.6 degrees at ff_cold (extraction), with the same loops listed.
+
+**Every operating point took seconds on the extraction.** With the extracted amplifier the whole filter has 9,494 equations, and an operating point from the settled .nodeset took 4.4 s although Newton needed only 9 iterations: ngspice clears the row of each .nodeset node by looking up every node of the circuit, in each iteration that holds the nodesets, and 1,566 nodes were set. Half of them are the inner node that the kit's cap_cmim puts behind its 55 mOhm series resistor, which follows its plate anyway. Without them (743 nodes) Newton still takes 9 iterations and the operating point 2.6 s. Leaving out the rppd thermal nodes as well raised it to 13 iterations, so those stay. The seed itself now comes from one operating point with gmin and source stepping (21 s at tt) instead of 10 us from power-on (50 s), and falls back to the power-on run where stepping fails. At tt the stepped operating point lands within 3 uV of the power-on state on every output; the nodes that only capacitors hold read zero there, and the bank nodes, still settling after 10 us, 30 uV apart. The wide bench at tt took 96 s before these two changes and 78 s after, with the same figures.
+
+**Transients at 0.25 ns.** The function and IM3 transients ran at a step of at most 0.25 ns, about 6,000 points, which took 12.5 minutes per corner on the extraction. At 1 ns the 13 MHz gain at tt read 6.045 dB against 6.053 dB, from 1,513 points in 3.3 minutes (scratch runs of the function transient on the extraction, from the wide bench's settled state). Most of that 0.008 dB came from the linear interpolation onto the DFT grid, which loses 0.06 % of a 13 MHz tone at 1 ns. A cubic spline loses 0.003 % there, and the numerical floor at 10 and 16 MHz stays 102 dB under the tone in both runs. The transients now step at most 1 ns and the DFT resamples with the spline. The start-up transients step at most 20 ns instead of 5 ns, since the settling figure is interpolated at the band entry.
+
+**Power-on run latched at ss_hot with bcs passives.** A run of `make crossed` made while the sessions still seeded from power-on (its log was not kept) found no wide-range figure at ss_hot_rc_bcs (ss transistors, bcs rppd and MIM, 1.08 V, 125 C): the 10 us power-on run from zero, with VDD and EN already high at t = 0, ended with every output at 1.024 V and VCM at 0.54 V, and Newton found no operating point from there. That start, every node at zero under a full supply, is not one that the chip sees. The stepped operating point at that corner is the normal one (CODE 13, 0.68 dB of ripple), and the start-up bench, whose cases ramp the supply, was run there as well (doc/corners.md).
+
