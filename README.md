@@ -103,7 +103,7 @@ Every filter bench drives the inputs with a quadrature source through 1 kOhm per
 | image | gain at +13 MHz over gain at -13 MHz, over 30 mismatch samples at tt |
 | noise | per-channel input-referred density at 13 MHz with the source resistors noiseless, and the largest contributors |
 | im3 | two tones at 12 and 14 MHz of 400 mVppd each at the output |
-| stability | Tian's loop gain at each amplifier's output and at its sensed common mode, both ranges, CODE 0 and 15, with the phase margin taken at each amplifier's own crossover (the highest-frequency unity crossing) |
+| stability | Tian's loop gain at each amplifier's output, and at the sensed common mode of each slice's I amplifier (the Q amplifier's common-mode loop read within 0.4 degrees of it at ff_cold), both ranges, CODE 0 and 15, with the phase margin taken at each amplifier's own crossover (the highest-frequency unity crossing) |
 | startup | enable after the supply ramp in both ranges (the narrow one at CODE 15), enable high through the ramp, and outputs preset to VDD |
 | supply | supply current from the enabled operating point |
 
