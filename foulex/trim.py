@@ -247,14 +247,21 @@ def settle(deck, folder, run, command=SETTLE):
     return path, len(voltages)
 
 
-def seed(deck, folder, run, report=print):
+def seed(deck, folder, run, report=print, stepped=None):
     """The state that seeds a session: the stepped operating point, or where it fails the power-on run.
 
     Returns the .nodeset file, its node count and how the state was found.
     The stepped operating point lands on the state that the power-on run
     reaches (within 0.1 mV on every output and bank node at tt); nodes that
-    only capacitors hold read zero there.
+    only capacitors hold read zero there. A mismatch sample goes straight to
+    the power-on run: there both kinds of gmin stepping failed and source
+    stepping took five minutes, against about one for the power-on run.
     """
+    if stepped is None:
+        stepped = not os.environ.get("SIGNOFF_SEED")
+    if not stepped:
+        path, count = settle(deck, folder, run)
+        return path, count, "settled from power-on"
     try:
         path, count = settle(deck, folder, run, STEPPED_OP)
         return path, count, "solved with gmin and source stepping"

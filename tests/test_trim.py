@@ -199,3 +199,12 @@ def test_seed_settles_from_power_on_when_stepping_fails(tmp_path):
     lines = dict(line.split("=") for line in path.read_text().splitlines())
     # the capacitor starts uncharged, so x follows the 0.4 V input and then gains 1 nA into 1 pF for 10 us
     assert float(lines[".nodeset v(x)"]) == pytest.approx(0.41, abs=0.001)
+
+
+def test_seed_of_a_mismatch_sample_settles_from_power_on(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    deck = trim.write_deck(tmp_path / "rc_settle.sp", (CASES / "settle_rc.sp").read_text().replace(".end", "").splitlines())
+    path, count, how = trim.seed(deck, tmp_path, "rc at tt sample 3", report=lambda message: None)
+    assert how == "settled from power-on"
+    lines = dict(line.split("=") for line in path.read_text().splitlines())
+    assert float(lines[".nodeset v(slow)"]) < 1.2 - 0.005

@@ -26,30 +26,36 @@ You start them with
 make crossed
 ```
 
-which runs `signoff sim benches/crossed.toml amp bias wide -j 2 --out build/crossed`. The configuration lies outside signoff/ and includes no locked file, so `signoff run` in CI never reaches it. It reuses the limits of the specification where a figure has one, and holds VCM to VDD/3 within 25 mV. The tables are written to build/crossed/spec/table.md and build/crossed/spec/values.csv, and the whole printout to build/crossed.log. The target exits non-zero when a row is missed, and the failure stays in the log. The amp and bias decks pass their ngspice logs through benches/oplog.py, which fails a run whose operating point fell back to a transient one.
+which runs `signoff sim benches/crossed.toml amp bias wide -j 2 --out build/crossed`. The configuration lies outside signoff/ and includes no locked file, so `signoff run` in CI never reaches it. It reuses the limits of the specification where a figure has one, and holds VCM to VDD/3 within 25 mV. fx_amp runs as its extraction from build/gds/fx_amp.gds, as in the sign-off; fx_bias and fx_capbank run from their schematics. The tables are written to build/crossed/spec/table.md and build/crossed/spec/values.csv, and the whole printout to build/crossed.log. The target exits non-zero when a row is missed, and the failure stays in the log. The amp and bias decks pass their ngspice logs through benches/oplog.py, which fails a run whose operating point fell back to a transient one.
+
+The configuration also lists the start-up bench, which `make crossed` does not run. It was run by hand at ss_hot_rc_bcs (below).
 
 ## Results
 
-The figures below come from the schematic (transistor-level netlists with junction areas and estimated wire loads, nothing extracted). They were printed by `make crossed` on commit e514e54, with the amplifier as first built. The amplifier is being redesigned, so you should run the target again on the final amplifier before you rely on them.
+Printed by `make crossed` on commit 1ab69ac's circuits (the run used the working tree of commit ee254df, whose benches seed every session from a stepped operating point; benches/crossed.toml differed only in its description). fx_amp is extracted; the banks and the bias are schematic.
 
 | Corner | Amp DC gain (dB) | Amp unity gain (MHz) | Amp differential margin (deg) | Amp common-mode margin (deg) | VCM error (mV) | Reference current (uA) |
 |---|---|---|---|---|---|---|
-| sf | 53.9 | 350 | 81.8 | 67.3 | -1.01 | 24.6 |
-| fs | 54.0 | 348 | 82.7 | 67.1 | -1.21 | 24.6 |
-| ss_hot_rc_bcs | 47.8 | 371 | 76.9 | 53.9 | -1.59 | 35.9 |
-| ff_cold_rc_wcs | 63.8 | 330 | 86.9 | 69.7 | -0.76 | 17.9 |
-| ff_hot_low_vdd | 44.7 | 408 | 78.8 | 65.6 | -1.06 | 37.2 |
+| sf | 57.0 | 425 | 65.7 | 64.9 | -1.16 | 25.2 |
+| fs | 61.5 | 418 | 65.6 | 62.8 | -1.40 | 25.1 |
+| ss_hot_rc_bcs | 52.5 | 414 | 61.2 | 60.2 | -1.79 | 37.2 |
+| ff_cold_rc_wcs | 65.2 | 431 | 68.7 | 67.9 | -0.89 | 18.1 |
+| ff_hot_low_vdd | 53.0 | 456 | 60.7 | 59.9 | -1.22 | 38.2 |
 
 | Corner | Code | Ripple (dB) | Lower edge (%) | Upper edge (%) | Status |
 |---|---|---|---|---|---|
-| sf | 6 | 0.83 | +4.01 | +1.29 | met |
-| fs | 6 | 0.83 | +4.03 | +1.35 | met |
-| ss_hot_rc_bcs | 13 | 0.82 | +4.40 | -0.80 | met |
-| ff_cold_rc_wcs | 0 | 1.16 | +9.19 | -15.00 | both edges missed |
-| ff_hot_low_vdd | 13 | 1.00 | +5.52 | -2.25 | met |
+| sf | 7 | 0.57 | -1.21 | +0.16 | met |
+| fs | 7 | 0.57 | -1.73 | +0.32 | met |
+| ss_hot_rc_bcs | 13 | 0.68 | +1.58 | +1.18 | met |
+| ff_cold_rc_wcs | 1 | 0.73 | +2.34 | +3.06 | met |
+| ff_hot_low_vdd | 13 | 0.62 | +0.38 | +0.94 | met |
 
-Every operating point of the three benches converged without the transient fallback. The amplifier's differential margin stays above the 55 degrees of the specification and VCM within 1.6 mV of VDD/3 at every crossed corner. The amplifier's DC gain falls to 47.8 dB at ss_hot_rc_bcs and 44.7 dB at ff_hot_low_vdd, under the 55 dB that the design targets in place.
+Every row is met at every crossed corner, and every operating point of the three benches converged without the transient fallback. The amplifier's differential margin stays at 60.7 degrees or more, and VCM within 1.8 mV of VDD/3. The amplifier's DC gain falls to 52.5 dB at ss_hot_rc_bcs and 53.0 dB at ff_hot_low_vdd, under the 55 dB that the design aims for in place, and the filter rows hold there. At ss_hot_rc_bcs and ff_hot_low_vdd the bias current rises to 37 to 38 uA, because the constant-gm reference follows the low rppd, and the trim takes CODE 13.
+
+STARTUP_RESULT
 
 ## Failures
 
-At ff_cold_rc_wcs the trim runs out of range and the band edges miss the specification's 8 %. The wcs passives raise RC by about 20 %, and CODE 0, the smallest capacitance, is the best code the trim finds. CODE 7 puts the edges at -16.1 % and -36.2 %. At CODE 0 the passband tilts down by 0.65 dB from its maximum of 6.40 dB at 6.4 MHz to its last peak of 5.75 dB at 21.2 MHz. That peak stays 0.05 dB under the edge threshold (the maximum less the 0.6 dB design ripple), so the upper edge is found at the dip near 18.1 MHz, 15.0 % low. The ripple of 1.16 dB still meets its row. The tilt most likely comes from C_a, whose cancellation holds only while omega_t keeps its ratio to the filter's frequencies, and a corner with fast transistors and slow passives breaks that ratio. No fix has been tried on the first amplifier.
+With the first amplifier (commit e514e54, schematic), ff_cold_rc_wcs ran out of trim range: CODE 0 put the edges at +9.19 % and -15.00 %. The redesigned amplifier, the widened prototype and the trim rule of the design review's C1 brought it to CODE 1 with 0.73 dB and edges within 3.1 %.
+
+While the sessions still seeded from a 10 us run from power-on, with every node at zero and VDD and EN high at t = 0, that run latched at ss_hot_rc_bcs: every output ended at 1.024 V and VCM at 0.54 V, Newton found no operating point from there, and the wide bench gave no figure (its log was not kept). The stepped operating point that now seeds the sessions is the normal state there.

@@ -106,3 +106,6 @@ These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` an
 
 **Power-on run latched at ss_hot with bcs passives.** A run of `make crossed` made while the sessions still seeded from power-on (its log was not kept) found no wide-range figure at ss_hot_rc_bcs (ss transistors, bcs rppd and MIM, 1.08 V, 125 C): the 10 us power-on run from zero, with VDD and EN already high at t = 0, ended with every output at 1.024 V and VCM at 0.54 V, and Newton found no operating point from there. That start, every node at zero under a full supply, is not one that the chip sees. The stepped operating point at that corner is the normal one (CODE 13, 0.68 dB of ripple), and the start-up bench, whose cases ramp the supply, was run there as well (doc/corners.md).
 
+**Stepped seeds at mismatch samples.** The CI run of commit 6ab044d (stopped before it ended, see below) spent 5 to 6 minutes seeding each sample of the image bench: dynamic and true gmin stepping both failed at the mismatch draws, and source stepping then found the operating point. The corners took 33 to 79 s there. A mismatch sample now settles from power-on at once, as before.
+
+**CI time on the extraction.** The same run took 117 to 275 s for each wide and narrow run and 459 to 534 s for each function run, about 1.7 times their time alone, because eight ngspice processes of 600 MB shared the machine's memory. At that pace the filter's sign-off would have taken about 45 minutes, so the run was stopped before im3, stability and start-up. Most of the cost is the extraction's 350 transistors per amplifier, one per drawn finger, against 45 devices in the schematic. Merging the parallel fingers of Magic's netlist into one device of ng fingers each, with their summed geometry, ran about eight times fewer devices but raised omega_t at tt from 419.7 to 444.7 MHz and the differential margin from 65.6 to 69.3 degrees (amp bench, tt), because the kit's model gives a lone finger more gate capacitance than one finger of a multi-finger device. That would have judged the layout on a kinder netlist than Magic's, so it was not used. The benches now start longest first.
