@@ -28,7 +28,7 @@ make crossed
 
 which runs `signoff sim benches/crossed.toml amp bias wide -j 2 --out build/crossed`. The configuration lies outside signoff/ and includes no locked file, so `signoff run` in CI never reaches it. It reuses the limits of the specification where a figure has one, and holds VCM to VDD/3 within 25 mV. fx_amp runs as its extraction from build/gds/fx_amp.gds, as in the sign-off; fx_bias and fx_capbank run from their schematics. The tables are written to build/crossed/spec/table.md and build/crossed/spec/values.csv, and the whole printout to build/crossed.log. The target exits non-zero when a row is missed, and the failure stays in the log. The amp and bias decks pass their ngspice logs through benches/oplog.py, which fails a run whose operating point fell back to a transient one.
 
-The configuration also lists the start-up bench, which `make crossed` does not run. It was run by hand at ss_hot_rc_bcs (below).
+The configuration also lists the start-up and stability benches, which `make crossed` does not run. They were run by hand at ss_hot_rc_bcs (below).
 
 ## Results
 
@@ -50,9 +50,15 @@ Printed by `make crossed` on commit 1ab69ac's circuits (the run used the working
 | ff_cold_rc_wcs | 1 | 0.73 | +2.34 | +3.06 | met |
 | ff_hot_low_vdd | 13 | 0.62 | +0.38 | +0.94 | met |
 
-Every row is met at every crossed corner, and every operating point of the three benches converged without the transient fallback. The amplifier's differential margin stays at 60.7 degrees or more, and VCM within 1.8 mV of VDD/3. The amplifier's DC gain falls to 52.5 dB at ss_hot_rc_bcs and 53.0 dB at ff_hot_low_vdd, under the 55 dB that the design aims for in place, and the filter rows hold there. At ss_hot_rc_bcs and ff_hot_low_vdd the bias current rises to 37 to 38 uA, because the constant-gm reference follows the low rppd, and the trim takes CODE 13.
+Every row of these three benches is met at every crossed corner, and every operating point converged without the transient fallback. The start-up case below is not. The amplifier's differential margin stays at 60.7 degrees or more, and VCM within 1.8 mV of VDD/3. The amplifier's DC gain falls to 52.5 dB at ss_hot_rc_bcs and 53.0 dB at ff_hot_low_vdd, under the 55 dB that the design aims for in place, and the filter rows hold there. At ss_hot_rc_bcs and ff_hot_low_vdd the bias current rises to 37 to 38 uA, because the constant-gm reference follows the low rppd, and the trim takes CODE 13.
 
-STARTUP_RESULT
+### By hand at ss_hot_rc_bcs
+
+`signoff sim benches/crossed.toml stability --corner ss_hot_rc_bcs --out build/crossed_stability` (commit 0795649's benches, extraction) read a worst differential margin of 62.8 degrees (narrow range, CODE 15, xs3's Q amplifier) and a worst common-mode margin of 60.5 degrees (narrow range, CODE 15, xs3's I amplifier). The filter is stable there in small signal.
+
+`signoff sim benches/crossed.toml startup --corner ss_hot_rc_bcs --out build/crossed_startup` (commit ee254df's benches, extraction) gave no figure. Both enabled operating points converged (14.0 mA of supply current in either range, against 10.2 mA at tt), but the first case, enable after the supply ramp in the wide range at CODE 7, was still running its 8 us transient after 28 minutes, where it takes under 2 minutes at tt, and signoff stopped the bench at its 30-minute limit.
+
+That case's deck, run by hand to 2.3 us (scratch copy of build/crossed_startup/spec/startup/ss_hot_rc_bcs/enable_after_ramp.sp), shows why. Until EN rises at 2 us the outputs sit at 0.39 V with VCM at 0.02 V. Within 50 ns of EN the output common mode of every amplifier falls to 0.02 V and then swings between about 0.08 V and 1.08 V with a period of about 50 ns, VCM follows it between 0.25 V and 0.62 V (its target is 0.36 V), and the supply current swings between 2 and 20 mA. The run to 4 us was stopped at 2.7 us with the time steps still repeating every 50 ns. The filter does not start at this corner: a large-signal common-mode oscillation in which VCM, the CMFB reference of all six amplifiers, moves with the outputs. The stability bench breaks each amplifier's own CMFB loop at CMS and CMR, but not this path through the shared VCM node, and its small-signal margins above are those of the normal operating point. It is not mended, and it is listed in signoff/pending as crossed_startup.
 
 ## Failures
 
