@@ -16,32 +16,68 @@ Each integrator carries a cross-coupled compensation branch. C_a, from the twin'
 
 ## Results
 
-Every figure below comes from the schematic: the transistor-level netlists with junction areas and estimated wire loads, since nothing is drawn yet. They are the worst case over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection), from the `.ci/run` sign-off run on a fresh clone of commit a9d127a, which ended SIGNOFF OPEN. Rows that are not measured yet, and the missed wide-range ripple at ss_hot, are listed in `signoff/pending`.
+The figures below come from the `.ci/run` on a fresh clone of commit 0795649, which took 58 minutes on 8 cores and ended with SIGNOFF PASS for fx_amp and SIGNOFF OPEN for the filter. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas; signoff therefore labels the rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The rows of the next issue are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Gain at +13 MHz, whole circuit in transient, typical | at least 5.5, at most 6.5 | 6.0265 | dB | tt | met on the schematic |
-| Gain at +13 MHz, whole circuit in transient, every corner | at least 5, at most 7 | 6.5965 | dB | ss_cold | met on the schematic |
-| Wide-range ripple, 4.7 to 21.3 MHz | at most 1.5 | 1.8611 | dB | ss_hot | missed on the schematic (pending) |
-| Wide-range lower band edge, error against 4.7 MHz | at least -8, at most 8 | 4.025 | % | tt | met on the schematic |
-| Wide-range upper band edge, error against 21.3 MHz | at least -8, at most 8 | -4.3968 | % | ss_hot | met on the schematic |
-| Narrow-range lower band edge, error against 1.175 MHz | at least -8, at most 8 | 3.55 | % | ff_hot | met on the schematic |
-| Narrow-range upper band edge, error against 5.325 MHz | at least -8, at most 8 | -5.0109 | % | ss_hot | met on the schematic |
-| Gain at +13 MHz over gain at -13 MHz, 30 mismatch samples | at least 30 | 30.813 | dB | tt sample 19 | met on the schematic |
-| Image rejection, stretch | at least 34 | 30.813 | dB | tt sample 19 | missed on the schematic (stretch) |
-| Input-referred noise at 13 MHz, source resistance excluded | at most 30 | 27.386 | nV/rtHz | ss_hot | met on the schematic |
-| Input-referred noise at 13 MHz, stretch | at most 20 | 27.386 | nV/rtHz | ss_hot | missed on the schematic (stretch) |
-| Two-tone IM3, 12 and 14 MHz, each 400 mVppd at the output | at most -40 | -54.776 | dBc | ss_cold | met on the schematic |
-| Worst differential-loop phase margin, every amplifier in place, both ranges | at least 55 | 58.247 | deg | ss_cold | met on the schematic |
-| Worst common-mode-loop phase margin, every amplifier in place, both ranges | at least 50 | 59.555 | deg | ff_cold | met on the schematic |
-| Enable to settled output common mode and offset, within 20 mV | at most 5 | 2.5666 | us | ss_cold | met on the schematic |
-| Supply current, enabled, no signal | at most 12 | 8.7612 | mA | tt | met on the schematic |
+| Gain at +13 MHz, whole circuit in transient, typical | at least 5.5, at most 6.5 | 6.0502 | dB | tt | met, fx_amp extracted |
+| Gain at +13 MHz, whole circuit in transient, every corner | at least 5, at most 7 | 5.6038 to 6.4573 | dB | ff_cold, ss_hot | met, fx_amp extracted |
+| Wide-range ripple, 4.7 to 21.3 MHz | at most 1.5 | 0.85832 | dB | ss_cold | met, fx_amp extracted |
+| Wide-range lower band edge, error against 4.7 MHz | at least -8, at most 8 | 6.153 | % | ss_cold | met, fx_amp extracted |
+| Wide-range upper band edge, error against 21.3 MHz | at least -8, at most 8 | 1.2739 | % | ss_hot | met, fx_amp extracted |
+| Narrow-range lower band edge, error against 1.175 MHz | at least -8, at most 8 | 1.2946 | % | ss_hot | met, fx_amp extracted |
+| Narrow-range upper band edge, error against 5.325 MHz | at least -8, at most 8 | -1.991 | % | ss_hot | met, fx_amp extracted |
+| Gain at +13 MHz over gain at -13 MHz, 30 mismatch samples | at least 30 | 31.037 | dB | tt sample 8 | met, fx_amp extracted |
+| Image rejection, stretch | at least 34 | 31.037 | dB | tt sample 8 | missed (stretch) |
+| Input-referred noise at 13 MHz, source resistance excluded | at most 30 | 26.774 | nV/rtHz | ss_hot | met, fx_amp extracted |
+| Input-referred noise at 13 MHz, stretch | at most 20 | 26.774 | nV/rtHz | ss_hot | missed (stretch) |
+| Two-tone IM3, 12 and 14 MHz, each 400 mVppd at the output | at most -40 | -53.396 | dBc | ss_hot | met, fx_amp extracted |
+| Worst differential-loop phase margin, every amplifier in place, both ranges | at least 55 | 61.596 | deg | ff_cold | met, fx_amp extracted |
+| Worst common-mode-loop phase margin, every amplifier in place, both ranges | at least 50 | 59.836 | deg | ff_hot | met, fx_amp extracted |
+| Enable to settled output common mode and offset, within 20 mV | at most 5 | 2.6429 | us | ss_cold | met, fx_amp extracted |
+| Supply current, enabled, no signal | at most 12 | 10.233 | mA | tt | met, fx_amp extracted |
+| Wide-range ripple without C_a and C_p (project's stretch row) | at most 1.5 | 31.821 | dB | ss_hot | missed (stretch), as expected without the branch |
 | Model minus transistors, gain at +13 MHz | at least -0.5, at most 0.5 |  | dB |  | not built yet (pending) |
 | Logic bench mismatches against its reference model | at most 0 |  |  |  | not built yet (pending) |
 | Outputs unknown after the enable-low start, in Icarus | at most 0 |  |  |  | not built yet (pending) |
 | Routing and DRC violations of the control logic | at most 0 |  |  |  | not built yet (pending) |
 | Worst setup or hold slack of the control logic, slow corner | at least 0 |  | ns |  | not built yet (pending) |
 | Worst setup or hold slack of the control logic, fast corner | at least 0 |  | ns |  | not built yet (pending) |
+
+The image figure over the 30 samples has a mean of 31.51 dB and a standard deviation of 0.25 dB. The trimmed codes are 7 at tt, 2 at ss_cold, 1 at ss_hot, 14 at ff_cold and 13 at ff_hot in both ranges.
+
+The drawn amplifier, from the same run (`signoff/fx_amp.toml`, SIGNOFF PASS):
+
+| Check or row | Result |
+|---|---|
+| drc, the kit's KLayout deck | no errors |
+| lvs against spec/fx_amp.sp | match |
+| area | 19,262 um2 (90.3 um by 213.3 um) |
+| wiring capacitance of the extraction | 1,097 fF |
+| pm_amp_differential, amp bench on the extraction | 59.38 deg worst (ff_cold), at least 55 |
+| amp_gain_sign (project's row) | -0.21 to -0.10 deg |
+| faults | both caught (see Planted faults) |
+
+doc/amplifier.md gives the amp bench's figures at every corner on the schematic and on the extraction.
+
+### Time of the run
+
+The whole `.ci/run` took 58 minutes on 8 cores, against the aim of 30: the filter's sign-off took 55 of them, with the drawn amplifier's beside it. The extraction has one transistor per drawn finger, about 350 per amplifier against 45 devices in the schematic, and every filter bench runs six of them. The share of each bench in the filter's sign-off, from its run folders' start and end times (401 bench-minutes in all, with eight runs at a time):
+
+| Bench | Runs | Minutes in all | Share | Longest run (minutes) |
+|---|---|---|---|---|
+| image | 30 | 107.9 | 27 % | 5.6 |
+| startup | 5 | 70.6 | 18 % | 16.1 |
+| stability | 5 | 65.7 | 16 % | 14.1 |
+| noise | 5 | 50.1 | 12 % | 11.0 |
+| im3 | 5 | 38.2 | 10 % | 8.6 |
+| function | 5 | 32.3 | 8 % | 7.4 |
+| narrow | 5 | 15.1 | 4 % | 4.3 |
+| no_branch | 5 | 9.7 | 2 % | 2.9 |
+| wide | 5 | 8.9 | 2 % | 2.4 |
+| supply | 1 | 2.9 | 1 % | 2.9 |
+
+For about 25 minutes of this run, three single-thread runs of this issue's crossed-corner checks (the stability bench at ss_hot_rc_bcs and two scratch runs of its start-up case) shared the machine with it.
 
 ## Running it
 

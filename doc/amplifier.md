@@ -82,22 +82,24 @@ omega_t times this factor must stay within 10 % of its tt value, so that one C_a
 
 ## In place
 
-The stability bench of the whole filter (`signoff sim signoff/foulex.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, schematic, commit 5b0319d) takes Tian's loop gain at every amplifier in both ranges at CODE 0 and 15. The margin is read at each amplifier's own crossover.
+The stability bench of the whole filter takes Tian's loop gain at every amplifier's output, and at the sensed common mode of each slice's I amplifier, in both ranges at CODE 0 and 15. The margin is read at each amplifier's own crossover. These figures come from the `.ci/run` on a fresh clone of commit 0795649, with the extraction of fx_amp in all six positions.
 
 | Corner | Differential margin (deg) | Worst differential loop | Common-mode margin (deg) | Worst common-mode loop |
 |---|---|---|---|---|
-| tt | 68.6 | narrow, CODE 15, xs3 | 70.9 | narrow, CODE 15, xs3 |
-| ss_cold | 70.8 | narrow, CODE 15, xs3 | 65.0 | wide, CODE 0, xs1 |
-| ss_hot | 72.7 | narrow, CODE 15, xs3 | 73.9 | narrow, CODE 15, xs3 |
-| ff_cold | 63.5 | narrow, CODE 15, xs3 | 67.9 | narrow, CODE 15, xs3 |
-| ff_hot | 64.0 | narrow, CODE 15, xs3 | 66.0 | narrow, CODE 15, xs3 |
+| tt | 66.5 | narrow, CODE 15, xs3 Q | 64.6 | narrow, CODE 15, xs3 I |
+| ss_cold | 68.7 | narrow, CODE 15, xs3 Q | 62.3 | wide, CODE 0, xs1 I |
+| ss_hot | 70.3 | narrow, CODE 15, xs3 Q | 67.4 | narrow, CODE 15, xs3 I |
+| ff_cold | 61.6 | narrow, CODE 15, xs3 Q | 61.7 | narrow, CODE 15, xs3 I |
+| ff_hot | 62.1 | narrow, CODE 15, xs3 Q | 59.8 | narrow, CODE 15, xs3 I |
 
-The amp bench reads within 2.5 degrees of these differential margins and within 4 degrees of the common-mode ones. It is the pessimistic side at the fast corners and reads 3.9 degrees high on the common-mode loop at ss_cold, where the worst loop is the first slice in the wide range.
+The amp bench on the extraction reads within 2.2 degrees of these differential margins, on the pessimistic side at the fast corners, and within 4.1 degrees of the common-mode ones (it reads 4.1 degrees high at ss_cold, where the worst common-mode loop is the first slice in the wide range). The in-place stability bench breaks each amplifier's own CMFB loop, but not a path through the VCM node that all six amplifiers share; doc/corners.md records a common-mode oscillation through that node at the crossed corner ss_hot_rc_bcs.
 
 ## Limits
 
-The input pair has 2.5 times the gate area of the earlier amplifier's, which adds capacitance at every virtual ground and with it excess phase. The C_a in foulex.sp, 1.8 times the one-pole value, was set for the earlier amplifier. With it, the wide-range trim at ss_cold and ss_hot finds no code with both band edges within 5 %. On a copy of the project with only C_a changed to 2.05 times the one-pole value, the wide and narrow benches at all five corners gave at most 0.81 dB of wide-range ripple and 0.85 dB of narrow-range ripple, with every band edge within 4.2 %. The same copy gave 30.9 to 31.8 dB of image rejection over the 30 mismatch samples at tt, and IM3 of -53.8 dBc or better at every corner. Set C_a from a sweep with this amplifier before you judge the filter rows.
+The DC gain at ss_hot is 53.3 dB, 1.7 dB under the 55 dB of the in-place budget, and at the crossed corners ss_hot_rc_bcs and ff_hot_low_vdd it is 52.5 and 53.0 dB. The filter rows hold at all of them.
 
-At ff_cold the cross-coupled pair cancels about 80 % of the first-stage output conductance. In 8 fixed-seed mismatch samples of the amp bench at ff_cold (seeds 1 to 8, mos_ff_mismatch), DC gain spread from 66.9 to 87.7 dB, so mismatch can bring the net first-stage conductance close to zero there. A sign change would turn the amplifier's DC feedback positive, so the pair must not be made wider, and a longer mismatch run at ff_cold is needed before the layout is frozen. In 8 samples at ss_hot the DC gain spread from 55.1 to 58.1 dB. Corners other than the five locked ones were not simulated.
+The cross-coupled pair is 0.35 um by 0.18 um. 60 fixed-seed mismatch samples of the amp bench at ff_cold (schematic) read 60.4 to 69.4 dB with no sign change of the gain (doc/design_notes.md), and the row amp_gain_sign holds the phase of the DC gain within 90 degrees at every corner on the extraction.
 
-The output common mode sits up to 8.6 mV below VDD/3 at ss_cold and 6.6 mV above it at ss_hot, because the injection that the CMFB supplies changes over corners.
+The input-referred noise density on the amp bench (schematic) is about 4.9 nV/rtHz at 12.6 MHz at tt and 6.0 at ss_hot, above the 3.5 of the budget; the filter's noise row holds with 26.8 nV/rtHz at ss_hot against 30 (fx_amp extracted).
+
+The output common mode sits 8.6 mV below VDD/3 at ss_cold and up to 6.6 mV above it at ss_hot on the amp bench, because the injection that the CMFB supplies changes over corners.

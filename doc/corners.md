@@ -32,7 +32,7 @@ The configuration also lists the start-up and stability benches, which `make cro
 
 ## Results
 
-Printed by `make crossed` on commit 1ab69ac's circuits (the run used the working tree of commit ee254df, whose benches seed every session from a stepped operating point; benches/crossed.toml differed only in its description). fx_amp is extracted; the banks and the bias are schematic.
+Printed by `make crossed` on the working tree of commit ee254df, whose benches seed every session from a stepped operating point (benches/crossed.toml differed only in its description). fx_amp is extracted; the banks and the bias are schematic.
 
 | Corner | Amp DC gain (dB) | Amp unity gain (MHz) | Amp differential margin (deg) | Amp common-mode margin (deg) | VCM error (mV) | Reference current (uA) |
 |---|---|---|---|---|---|---|
