@@ -64,8 +64,10 @@ def noise_contributions(text):
     found = {name: float(value) for name, value in re.findall(r"(?m)^onoise_(\S+) = (\S+)$", text)}
     if "spectrum" not in found:
         raise RuntimeError("the noise run printed no onoise_spectrum")
+    # a name is a part of a device when a shorter name, up to one of its underscores, is printed too;
+    # looking those prefixes up keeps this linear in the 40,000 names of the extracted filter
     return {name: value for name, value in found.items()
-            if not any(name.startswith(other + "_") for other in found if other != name)}
+            if not any(name[:index] in found for index, char in enumerate(name) if char == "_")}
 
 
 def noise_bench(session):
