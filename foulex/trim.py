@@ -30,7 +30,7 @@ STEPS_ABOVE = 90
 SETTLE = "tran 100n 10u 9.9u 100n uic"
 
 # The same seed from one operating point with gmin and source stepping but no transient
-# fallback, tried first because it takes about a third of the power-on run on the extraction
+# fallback, tried first because it takes less than half the time of the power-on run on the extraction
 STEPPED_OP = "optran 1 1 1 0 0 0\nop"
 
 # Newton alone: no gmin or source stepping and no transient operating point
@@ -255,7 +255,8 @@ def seed(deck, folder, run, report=print, stepped=None):
     reaches (within 0.1 mV on every output and bank node at tt); nodes that
     only capacitors hold read zero there. A mismatch sample goes straight to
     the power-on run: there both kinds of gmin stepping failed and source
-    stepping took five minutes, against about one for the power-on run.
+    stepping took five minutes in a CI run, against about one and a half for
+    the power-on run.
     """
     if stepped is None:
         stepped = not os.environ.get("SIGNOFF_SEED")

@@ -108,7 +108,7 @@ These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` an
 
 **Stepped seeds at mismatch samples.** The CI run of commit 6ab044d (stopped before it ended, see below) spent 5 to 6 minutes seeding each sample of the image bench: dynamic and true gmin stepping both failed at the mismatch draws, and source stepping then found the operating point. The corners took 33 to 79 s there. A mismatch sample now settles from power-on at once, as before.
 
-**CI time on the extraction.** The same run took 117 to 275 s for each wide and narrow run and 459 to 534 s for each function run, about 1.7 times their time alone, because eight ngspice processes of 600 MB shared the machine's memory. At that pace the filter's sign-off would have taken about 45 minutes, so the run was stopped before im3, stability and start-up. Most of the cost is the extraction's 350 transistors per amplifier, one per drawn finger, against 45 devices in the schematic. Merging the parallel fingers of Magic's netlist into one device of ng fingers each, with their summed geometry, ran about eight times fewer devices but raised omega_t at tt from 419.7 to 444.7 MHz and the differential margin from 65.6 to 69.3 degrees (amp bench, tt), because the kit's model gives a lone finger more gate capacitance than one finger of a multi-finger device. That would have judged the layout on a kinder netlist than Magic's, so it was not used. The benches now start longest first.
+**CI time on the extraction.** The same run took 117 to 275 s for each wide and narrow run and 459 to 534 s for each function run, about 1.7 times their time alone, because eight ngspice processes of 600 MB shared the machine's memory. At that pace the filter's sign-off would have taken about 45 minutes, so the run was stopped before im3, stability and start-up. Most of the cost is the extraction's 350 transistors per amplifier, one per drawn finger, against 45 devices in the schematic. Merging the parallel fingers of Magic's netlist into one device of ng fingers each, with their summed geometry, ran about eight times fewer devices but raised omega_t at tt from 419.7 to 444.7 MHz and the differential margin from 65.6 to 69.3 degrees (amp bench, tt), because the kit's model gives a lone finger more gate capacitance than one finger of a multi-finger device. That would have judged the layout on a kinder netlist than Magic's, so it was not used. The benches are listed longest first, but signoff starts them in its own order (the next run began with function, im3, image, narrow and noise).
 
 **No start-up at ss_hot with bcs passives.** At the crossed corner ss_hot_rc_bcs the start-up bench timed out, and its first case run by hand showed a common-mode oscillation of every output between 0.08 and 1.08 V with a period of about 50 ns, from 50 ns after EN to at least 2.7 us, with VCM swinging between 0.25 and 0.62 V (doc/corners.md). At this corner the bias currents are 1.5 times those at tt (37 uA of reference current) while the transistors are slow. The likely path is the shared VCM node: the open bank segments hang about 90 pF on VCM, so a common-mode step of the outputs moves VCM, which is the CMFB reference of all six amplifiers, through a 3.3 kOhm source. The per-amplifier common-mode probe does not break that path. No fix was tried in this issue; a buffered or stiffer VCM, or holds that return the open segments elsewhere, are the candidates.
 
