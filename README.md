@@ -16,7 +16,7 @@ Each integrator carries a cross-coupled compensation branch. C_a, from the twin'
 
 ## Results
 
-The figures below come from the `.ci/run` on a fresh clone of commit 0795649, which took 58 minutes on 8 cores and ended with SIGNOFF PASS for fx_amp and SIGNOFF OPEN for the filter. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas; signoff therefore labels the rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The rows of the next issue are not built yet and are listed in `signoff/pending`.
+The figures below come from the `.ci/run` on a fresh clone of commit 8cb16b4, which took 44.5 minutes on 8 cores and ended with SIGNOFF PASS for fx_amp and SIGNOFF OPEN for the filter. The run on commit 0795649 before it printed the same figures. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas; signoff therefore labels the rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The rows of the next issue are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -62,22 +62,22 @@ doc/amplifier.md gives the amp bench's figures at every corner on the schematic 
 
 ### Time of the run
 
-The whole `.ci/run` took 58 minutes on 8 cores, against the aim of 30: the filter's sign-off took 55 of them, with the drawn amplifier's beside it. The extraction has one transistor per drawn finger, about 350 per amplifier against 45 devices in the schematic, and every filter bench runs six of them. The share of each bench in the filter's sign-off, from its run folders' start and end times (401 bench-minutes in all, with eight runs at a time):
+The whole `.ci/run` took 44.5 minutes on 8 cores, against the aim of 30: the filter's sign-off took 41.5 of them, with the drawn amplifier's beside it. The extraction has one transistor per drawn finger, about 350 per amplifier against 45 devices in the schematic, and every filter bench runs six of them. The share of each bench in the filter's sign-off, from its run folders' start and end times (311 bench-minutes in all, with eight runs at a time):
 
 | Bench | Runs | Minutes in all | Share | Longest run (minutes) |
 |---|---|---|---|---|
-| image | 30 | 107.9 | 27 % | 5.6 |
-| startup | 5 | 70.6 | 18 % | 16.1 |
-| stability | 5 | 65.7 | 16 % | 14.1 |
-| noise | 5 | 50.1 | 12 % | 11.0 |
-| im3 | 5 | 38.2 | 10 % | 8.6 |
-| function | 5 | 32.3 | 8 % | 7.4 |
-| narrow | 5 | 15.1 | 4 % | 4.3 |
-| no_branch | 5 | 9.7 | 2 % | 2.9 |
-| wide | 5 | 8.9 | 2 % | 2.4 |
-| supply | 1 | 2.9 | 1 % | 2.9 |
+| image | 30 | 93.4 | 30 % | 4.8 |
+| startup | 5 | 58.6 | 19 % | 13.3 |
+| stability | 5 | 48.5 | 16 % | 11.2 |
+| function | 5 | 35.6 | 11 % | 7.8 |
+| im3 | 5 | 30.4 | 10 % | 6.8 |
+| narrow | 5 | 14.9 | 5 % | 4.3 |
+| wide | 5 | 10.8 | 3 % | 3.0 |
+| noise | 5 | 9.8 | 3 % | 2.6 |
+| no_branch | 5 | 6.8 | 2 % | 2.0 |
+| supply | 1 | 2.2 | 1 % | 2.2 |
 
-For about 25 minutes of this run, three single-thread runs of this issue's crossed-corner checks (the stability bench at ss_hot_rc_bcs and two scratch runs of its start-up case) shared the machine with it.
+Nothing else ran on the machine during this run. The run on 0795649 took 58 minutes; up to 7.5 minutes of each noise run went into the bench's own parsing of its contributors there (doc/design_notes.md).
 
 ## Running it
 

@@ -82,7 +82,7 @@ omega_t times this factor must stay within 10 % of its tt value, so that one C_a
 
 ## In place
 
-The stability bench of the whole filter takes Tian's loop gain at every amplifier's output, and at the sensed common mode of each slice's I amplifier, in both ranges at CODE 0 and 15. The margin is read at each amplifier's own crossover. These figures come from the `.ci/run` on a fresh clone of commit 0795649, with the extraction of fx_amp in all six positions.
+The stability bench of the whole filter takes Tian's loop gain at every amplifier's output, and at the sensed common mode of each slice's I amplifier, in both ranges at CODE 0 and 15. The margin is read at each amplifier's own crossover. These figures come from the `.ci/run` on a fresh clone of commit 0795649, with the extraction of fx_amp in all six positions; the run on 8cb16b4 printed the same.
 
 | Corner | Differential margin (deg) | Worst differential loop | Common-mode margin (deg) | Worst common-mode loop |
 |---|---|---|---|---|
