@@ -51,7 +51,7 @@ The drawn amplifier, from the same run (`signoff/fx_amp.toml`, SIGNOFF PASS):
 | Check or row | Result |
 |---|---|
 | drc, the kit's KLayout deck | no errors |
-| lvs against spec/fx_amp.sp | match |
+| lvs against spice/fx_amp.sp | match |
 | area | 19,262 um2 (90.3 um by 213.3 um) |
 | wiring capacitance of the extraction | 1,097 fF |
 | pm_amp_differential, amp bench on the extraction | 59.38 deg worst (ff_cold), at least 55 |
