@@ -100,7 +100,7 @@ These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` an
 
 **Negative margin after a second settling run.** The CI run of commit 6304d8c failed with a differential margin of -60.0 degrees at ff_cold (schematic), and `signoff sim signoff/foulex.toml stability --corner ff_cold` on the extraction read -62.5 degrees, for xs1's I amplifier at CODE 15 in both ranges, with a single unity crossing at 747 MHz. In both ranges the first AC run after the change to CODE 15 found no operating point, so the session settled again and repeated the run. The new ngspice process read the deck afresh, so the probe source that the bench had driven before the failed run had no AC drive, and the loop gain came from a run with no excitation. The settled session now records every source alter and sends them again after it settles, and a pytest holds that. The same bench then read 61.6 degrees at ff_cold (extraction), with the same loops listed.
 
-**Every operating point took seconds on the extraction.** With the extracted amplifier the whole filter has 9,494 equations, and an operating point from the settled .nodeset took 4.4 s although Newton needed only 9 iterations: ngspice clears the row of each .nodeset node by looking up every node of the circuit, in each iteration that holds the nodesets, and 1,566 nodes were set. Half of them are the inner node that the kit's cap_cmim puts behind its 55 mOhm series resistor, which follows its plate anyway. Without them (743 nodes) Newton still takes 9 iterations and the operating point 2.6 s. Leaving out the rppd thermal nodes as well raised it to 13 iterations, so those stay. The seed itself now comes from one operating point with gmin and source stepping (21 s at tt) instead of 10 us from power-on (50 s), and falls back to the power-on run where stepping fails. At tt the stepped operating point lands within 3 uV of the power-on state on every output; the nodes that only capacitors hold read zero there, and the bank nodes, still settling after 10 us, 30 uV apart. The wide bench at tt took 96 s before these two changes and 78 s after, with the same figures.
+**Every operating point took seconds on the extraction.** With the extracted amplifier the whole filter has 9,494 equations, and an operating point from the settled .nodeset took 4.4 s although Newton needed only 9 iterations (scratch runs of the stability bench's ff_cold deck, extraction, with ngspice's rusage): ngspice clears the row of each .nodeset node by looking up every node of the circuit, in each iteration that holds the nodesets, and 1,566 nodes were set. Half of them are the inner node that the kit's cap_cmim puts behind its 55 mOhm series resistor, which follows its plate anyway. Without them (743 nodes) Newton still takes 9 iterations and the operating point 2.6 s. Leaving out the rppd thermal nodes as well raised it to 13 iterations, so those stay. The seed itself now comes from one operating point with gmin and source stepping (21 s at tt) instead of 10 us from power-on (50 s), and falls back to the power-on run where stepping fails. At tt the stepped operating point lands within 3 uV of the power-on state on every output; the nodes that only capacitors hold read zero there, and the bank nodes, still settling after 10 us, 30 uV apart. The wide bench at tt took 96 s before these two changes and 78 s after, with the same figures.
 
 **Transients at 0.25 ns.** The function and IM3 transients ran at a step of at most 0.25 ns, about 6,000 points, which took 12.5 minutes per corner on the extraction. At 1 ns the 13 MHz gain at tt read 6.045 dB against 6.053 dB, from 1,513 points in 3.3 minutes (scratch runs of the function transient on the extraction, from the wide bench's settled state). Most of that 0.008 dB came from the linear interpolation onto the DFT grid, which loses 0.06 % of a 13 MHz tone at 1 ns. A cubic spline loses 0.003 % there, and the numerical floor at 10 and 16 MHz stays 102 dB under the tone in both runs. The transients now step at most 1 ns and the DFT resamples with the spline. The start-up transients step at most 20 ns instead of 5 ns, since the settling figure is interpolated at the band entry.
 
@@ -108,8 +108,8 @@ These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` an
 
 **Stepped seeds at mismatch samples.** The CI run of commit 6ab044d (stopped before it ended, see below) spent 5 to 6 minutes seeding each sample of the image bench: dynamic and true gmin stepping both failed at the mismatch draws, and source stepping then found the operating point. The corners took 33 to 79 s there. A mismatch sample now settles from power-on at once, as before.
 
-**CI time on the extraction.** The same run took 117 to 275 s for each wide and narrow run and 459 to 534 s for each function run, about 1.7 times their time alone, because eight ngspice processes of 600 MB shared the machine's memory. At that pace the filter's sign-off would have taken about 45 minutes, so the run was stopped before im3, stability and start-up. Most of the cost is the extraction's 350 transistors per amplifier, one per drawn finger, against 45 devices in the schematic. Merging the parallel fingers of Magic's netlist into one device of ng fingers each, with their summed geometry, ran about eight times fewer devices but raised omega_t at tt from 419.7 to 444.7 MHz and the differential margin from 65.6 to 69.3 degrees (amp bench, tt), because the kit's model gives a lone finger more gate capacitance than one finger of a multi-finger device. That would have judged the layout on a kinder netlist than Magic's, so it was not used. The benches are listed longest first, but signoff starts them in its own order (the next run began with function, im3, image, narrow and noise).
+**CI time on the extraction.** The same run took 117 to 275 s for each wide and narrow run and 459 to 534 s for each function run, about 1.7 times their time alone, because eight ngspice processes of 600 MB shared the machine's memory. At that pace the filter's sign-off would have taken about 45 minutes, so the run was stopped before im3, stability and start-up. Most of the cost is the extraction's 350 transistors per amplifier, one per drawn finger, against 45 devices in the schematic. Merging the parallel fingers of Magic's netlist into one device of ng fingers each, with their summed geometry, ran about eight times fewer devices but raised omega_t at tt from 419.7 to 444.7 MHz and the differential margin from 65.6 to 69.3 degrees (`signoff sim` of the amp bench at tt on Magic's netlist and on the merged one, a scratch configuration that was not kept), because the kit's model gives a lone finger more gate capacitance than one finger of a multi-finger device. That would have judged the layout on a kinder netlist than Magic's, so it was not used. The benches are listed longest first, but signoff starts them in its own order (the next run began with function, im3, image, narrow and noise).
 
 **No start-up at ss_hot with bcs passives.** At the crossed corner ss_hot_rc_bcs the start-up bench timed out, and its first case run by hand showed a common-mode oscillation of every output between 0.08 and 1.08 V with a period of about 50 ns, from 50 ns after EN to at least 2.7 us, with VCM swinging between 0.25 and 0.62 V (doc/corners.md). At this corner the bias currents are 1.5 times those at tt (37 uA of reference current) while the transistors are slow. The likely path is the shared VCM node: the open bank segments hang about 90 pF on VCM, so a common-mode step of the outputs moves VCM, which is the CMFB reference of all six amplifiers, through a 3.3 kOhm source. The per-amplifier common-mode probe does not break that path. No fix was tried in this issue; a buffered or stiffer VCM, or holds that return the open segments elsewhere, are the candidates.
 
-**Noise bench minutes in its own parser.** The noise bench at ss_hot took 7.5 minutes after its .noise run, which itself takes about 4 s on the extraction: ngspice prints 43,630 noise vectors for the extracted filter, and the bench kept a name as a whole device by comparing it with every other name, about 2 x 10^9 comparisons. It now looks up the name's own prefixes at each underscore, which keeps the same names (tests/test_benches.py) in under a second.
+**Noise bench minutes in its own parser.** In the CI run of commit 0795649 the noise bench at ss_hot took 7.5 minutes after its .noise run, which itself takes about 4 s on the extraction (a scratch run of the wide bench's tt deck): ngspice prints 43,630 noise vectors for the extracted filter, and the bench kept a name as a whole device by comparing it with every other name, about 2 x 10^9 comparisons. It now looks up the name's own prefixes at each underscore, which keeps the same names (tests/test_benches.py) in under a second.
