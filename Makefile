@@ -3,9 +3,9 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic variants layout tables synthesis test signoff crossed ca-sweep clean
+.PHONY: all logic variants layout extract tables synthesis test signoff crossed ca-sweep clean
 
-all: logic variants layout
+all: logic variants layout extract
 
 logic: build/spice/fx_ctrl.sp
 
@@ -27,6 +27,15 @@ layout: build/gds/fx_amp.gds
 build/gds/fx_amp.gds: layout/fx_amp.py spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
 	$(PYTHON) layout/fx_amp.py
 
+# The filter's benches simulate fx_amp's extraction with its identical parallel fingers merged (foulex/fingers.py)
+extract: build/extracted/fx_amp_fingers.spice
+
+build/extracted/fx_amp.spice: build/gds/fx_amp.gds spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
+	signoff extract signoff/fx_amp.toml fx_amp
+
+build/extracted/fx_amp_fingers.spice: build/extracted/fx_amp.spice foulex/fingers.py
+	$(PYTHON) -m foulex.fingers $< $@
+
 tables:
 	$(PYTHON) -m foulex.tables build/tables
 
@@ -42,7 +51,7 @@ signoff: all
 # Crossed corners, outside CI, with every result and failure kept in build/crossed.log
 crossed: all
 	mkdir -p build
-	signoff sim benches/crossed.toml amp bias wide -j 2 --out build/crossed > build/crossed.log 2>&1; \
+	signoff sim benches/crossed.toml amp bias wide startup -j 4 --out build/crossed > build/crossed.log 2>&1; \
 	status=$$?; cat build/crossed.log; exit $$status
 
 # C_a sweep at the five corners, outside CI, with every result kept in build/ca_sweep.log
