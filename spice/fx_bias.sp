@@ -44,14 +44,16 @@ xmc5 IREF5 VNC DO5 VSS sg13_lv_nmos w=9.6u l=0.5u ng=2 as=3.26p ad=1.82p ps=20.6
 xmo6 DO6 NG VSS VSS sg13_lv_nmos w=9.6u l=2u ng=2 as=3.26p ad=1.82p ps=20.6u pd=10.4u
 xmc6 IREF6 VNC DO6 VSS sg13_lv_nmos w=9.6u l=0.5u ng=2 as=3.26p ad=1.82p ps=20.6u pd=10.4u
 
-* VCM = VDD/3: rppd divider (5 kOhm units, 3.3 kOhm source) with 5 pF MIM decoupling. Every open
-* bank segment hangs on VCM through its 200 kOhm hold, so a softer divider let the start-up kick of
-* those segments pull the output common mode for microseconds. It is switched by EN so that
-* power-down draws only leakage.
-xmdiv DT ENB VDD VDD sg13_lv_pmos w=48u l=0.13u ng=8 as=14.6p ad=13.9p ps=102u pd=96.3u ; about 1 % of the divider when on
-xrd1 DT DM VSS rppd w=0.5u l=9.6u
-xrd2 DM VCM VSS rppd w=0.5u l=9.6u
-xrd3 VCM VSS VSS rppd w=0.5u l=9.6u
+* VCM = VDD/3: rppd divider (2.5 kOhm units, 1.7 kOhm source, 160 uA at tt) with 5 pF MIM decoupling.
+* Every bank segment hangs on VCM through its 200 kOhm hold, so a softer divider let the start-up kick of
+* those segments pull the output common mode for microseconds. With all narrow segments closed at
+* CODE 15 the holds also join VCM to the virtual grounds, which sit at the outputs' common mode: with
+* 5 kOhm units that pulled VCM 11 mV under VDD/3 at ss_cold and the outputs 20 mV under it. It is
+* switched by EN so that power-down draws only leakage.
+xmdiv DT ENB VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16 as=29.2p ad=27.8p ps=204u pd=192.6u ; about 1 % of the divider when on
+xrd1 DT DM VSS rppd w=0.5u l=4.8u
+xrd2 DM VCM VSS rppd w=0.5u l=4.8u
+xrd3 VCM VSS VSS rppd w=0.5u l=4.8u
 xcvcm VCM VSS cap_cmim w=57.7u l=57.7u
 
 * wire and MIM bottom-plate estimates

@@ -83,7 +83,7 @@ Nothing else ran on the machine during this run. The run on 0795649 took 58 minu
 
 You need the `signoff` command on the PATH, together with ngspice, Yosys, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at the five locked corners, holds each figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-There are two configurations. `signoff/fx_amp.toml` signs off the drawn amplifier: DRC in the kit's deck, LVS against `spice/fx_amp.sp`, the extraction, the amp bench at the five corners on that extraction, and its two planted faults. `signoff/foulex.toml` signs off the filter, with the extraction of fx_amp in all six amplifier positions.
+There are two configurations. `signoff/fx_amp.toml` signs off the drawn amplifier: DRC in the kit's deck, LVS against `spice/fx_amp.sp`, the extraction, the amp bench at the five corners on that extraction, and its two planted faults. `signoff/foulex.toml` signs off the filter, with the extraction of fx_amp in all six amplifier positions. There fx_amp is Magic's extraction as `signoff extract` writes it, with each set of identical parallel fingers (same nets, width, length and junction areas) written as one device with m by `foulex/fingers.py`; signoff compares that netlist with the schematic and with Magic's wiring before it simulates it (doc/design_notes.md has the comparison with Magic's own netlist).
 
 Set up and run both sign-offs on a fresh machine:
 
@@ -119,13 +119,13 @@ make test
 | `spice/` | the hand-written circuits: fx_ota, fx_cmfb and fx_amp, fx_bias, fx_capbank, fx_slice and the top level foulex |
 | `layout/` | fx_amp.py, the gdstk script that draws fx_amp from the kit's PCells |
 | `rtl/` | fx_ctrl, the capacitor-switch decoder, and its Yosys script |
-| `foulex/` | sizing tables, filter synthesis, gate netlist writer, trim search and measurement code |
+| `foulex/` | sizing tables, filter synthesis, gate netlist writer, the merging of the extraction's parallel fingers, trim search and measurement code |
 | `benches/` | the filter benches that `signoff` runs, and the amplifier and bias block benches |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement, trim, synthesis and netlist code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | filter synthesis, the amplifier, the crossed corners, design notes, the design review table, the sizing plots and the layout plot |
 
-`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, and `make layout` (part of `make all`) draws fx_amp into build/gds/fx_amp.gds and redraws doc/fx_amp_layout.png. Two long runs stay outside CI: `make crossed` runs the amp, bias and wide benches at the crossed corners of doc/corners.md, and `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners.
+`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp into build/gds/fx_amp.gds and redraws doc/fx_amp_layout.png, and `make extract` (part of `make all`) writes its extraction to build/extracted/fx_amp.spice and the merged netlist that the filter's benches simulate to build/extracted/fx_amp_fingers.spice. Two long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, and `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners.
 
 ## Benches
 

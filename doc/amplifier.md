@@ -4,7 +4,7 @@ fx_amp is the fully differential two-stage Miller OTA that every Foulex integrat
 
 The first stage is a PMOS input pair at L = 0.4 um in its own n-well, tied to its tail. Its NMOS loads are cascoded, because the first-stage output sits at the second stage's V_GS (0.38 V at ff_hot), where a single load gives a gm/gds of about 15. A small cross-coupled NMOS pair at the first-stage outputs cancels 34 % (ss_hot) to 56 % (ff_cold) of the remaining output conductance, which is mostly the input pair's own. The second stage is an NMOS common source at L = 0.18 um with PMOS current-source loads. Each side is compensated by a MIM capacitor in series with an rppd nulling resistor, and the resistor places its zero on the output pole of the heaviest load in place (the last slice at CODE 15).
 
-The CMFB senses the output common mode through two rppd resistors with MIM bypass capacitors. The sensed node leaves at CMS and returns at CMR, which fx_slice joins, so a probe can break the loop. A PMOS differential pair compares it with VCM and drives a PMOS mirror that injects current into both first-stage outputs. A small PMOS pair gated at 0.4 VDD steers the tail current into the first-stage outputs when the inputs sit near VDD, which breaks the all-outputs-high state.
+The CMFB senses the output common mode through two rppd resistors with MIM bypass capacitors. The sensed node leaves at CMS and returns at CMR, which fx_slice joins, so a probe can break the loop. A PMOS differential pair compares it with VCM and drives a PMOS mirror that injects current into both first-stage outputs. A PMOS rescue pair gated at 0.4 VDD, four 8 um fingers a side, steers the tail current into the first-stage outputs when the inputs sit high, which breaks the all-outputs-high state and the common-mode cycle that the whole filter kept without it at a crossed corner (doc/corners.md).
 
 ## Ports
 
@@ -20,7 +20,7 @@ The CMFB senses the output common mode through two rppd resistors with MIM bypas
 
 ## Operating point
 
-Currents at tt, 1.2 V, 27 C, from the amp bench.
+Currents at tt, 1.2 V, 27 C, from the amp bench on the schematic, as read when this page was first written (commit 7513a30), before the rescue pair was widened; the whole amplifier now draws 1.67 mA there (commit 1275f3d).
 
 | Branch | Current |
 |---|---|
@@ -32,21 +32,21 @@ Currents at tt, 1.2 V, 27 C, from the amp bench.
 | CMFB error amplifier | 50 uA |
 | whole amplifier from VDD | 1.68 mA |
 
-The injection that the CMFB must supply rises from 6 uA per side at ss_cold to 45 uA at ff_hot, because the loads follow a plain diode whose V_DS is higher than theirs. The output common mode stays within -8.6 and +6.6 mV of VDD/3 on the amp bench.
+The injection that the CMFB must supply rose from 6 uA per side at ss_cold to 45 uA at ff_hot in that run, because the loads follow a plain diode whose V_DS is higher than theirs. The rescue pair's leakage at the normal input level now adds to it, most at the hot corners. On the schematic amp bench of commit 1275f3d the output common mode sits between 9.8 mV below VDD/3 (ss_cold) and 0.9 mV above it (ff_hot).
 
 ## Figures on the amp bench
 
 The amp bench (benches/fx_amp_ol.sp) runs three amplifiers from one fx_bias. Amplifier A runs open loop into its in-place load with a slow DC servo. Amplifiers B and C run as lossy integrators of the narrow range (16 pF) and of the wide range (3.9 pF), with Tian probes at the outputs and between CMS and CMR. All three carry the loads of the last slice at CODE 15, the worst position in place: 1 pF on each output and the switch, C_p and C_a capacitance on each virtual ground. The DC load of A is 2.1 kOhm per output pin. omega_t is the frequency at which the open-loop gain of A crosses 0 dB. The passband gain-bandwidth is |A| times f at 20 MHz, the figure that sets the filter's frequency shift. The phase margins are the worst of the two ranges.
 
-Schematic, with no wire estimates (`signoff sim signoff/fx_amp.toml amp --corner CORNER --schematic`, one corner at a time, on commit ee254df):
+Schematic, with no wire estimates (`signoff sim signoff/fx_amp.toml amp --corner CORNER --schematic`, one corner at a time, on commit 1275f3d, with the rescue pair of four 8 um fingers a side):
 
 | Corner | DC gain (dB) | omega_t (MHz) | omega_t x RC against tt | Gain-bandwidth at 20 MHz (MHz) | Gain-bandwidth x RC against tt | Differential margin (deg) | Common-mode margin (deg) | Supply current (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59.1 | 456.1 | +0.0 % | 326.7 | +0.0 % | 68.3 | 70.5 | 1.68 |
-| ss_cold | 57.7 | 345.0 | -9.4 % | 258.8 | -5.1 % | 71.6 | 68.1 | 1.06 |
-| ss_hot | 53.3 | 365.0 | -1.1 % | 256.7 | -2.9 % | 73.7 | 74.3 | 1.84 |
-| ff_cold | 63.6 | 563.5 | -0.9 % | 422.6 | +3.7 % | 61.8 | 66.7 | 1.67 |
-| ff_hot | 56.5 | 546.5 | -0.9 % | 408.6 | +3.4 % | 62.8 | 64.6 | 2.67 |
+| tt | 59.2 | 445.7 | +0.0 % | 322.5 | +0.0 % | 67.8 | 73.3 | 1.67 |
+| ss_cold | 57.8 | 339.4 | -8.8 % | 256.6 | -4.7 % | 71.1 | 69.3 | 1.06 |
+| ss_hot | 53.4 | 352.7 | -2.3 % | 250.8 | -3.9 % | 73.6 | 78.0 | 1.83 |
+| ff_cold | 63.6 | 554.1 | -0.3 % | 419.9 | +4.4 % | 61.3 | 67.8 | 1.67 |
+| ff_hot | 56.6 | 531.0 | -1.5 % | 401.1 | +2.8 % | 62.5 | 64.6 | 2.65 |
 
 Extracted layout (the same command without `--schematic`, so that fx_amp is the netlist extracted from build/gds/fx_amp.gds, same commit):
 
@@ -102,4 +102,4 @@ The cross-coupled pair is 0.35 um by 0.18 um. 60 fixed-seed mismatch samples of 
 
 The input-referred noise density on the amp bench (schematic) is about 4.9 nV/rtHz at 12.6 MHz at tt and 6.0 at ss_hot, above the 3.5 of the budget; the filter's noise row holds with 26.8 nV/rtHz at ss_hot against 30 (fx_amp extracted).
 
-The output common mode sits 8.6 mV below VDD/3 at ss_cold and up to 6.6 mV above it at ss_hot on the amp bench, because the injection that the CMFB supplies changes over corners.
+The output common mode sits 9.8 mV below VDD/3 at ss_cold and up to 0.9 mV above it at ff_hot on the schematic amp bench (commit 1275f3d), because the injection that the CMFB supplies changes over corners.
