@@ -777,15 +777,11 @@ def build(devices):
         raise SystemExit("layout: the input pair needs 4k+2 units a side for two A B B A rows")
     lower, upper = complementary(pair_p, pair_n)
     bias_p, bias_n = units("xm1pa", 1), units("xm1na", 1)
-    rescue_p, rescue_n = units("xm1pr", 1), units("xm1nr", 1)
-    if len(rescue_p) != 4 or len(rescue_n) != 4:
-        raise SystemExit("layout: the rescue pair needs four fingers a side, two at each end of each row")
+    rescue_p, rescue_n = units("xm1pr", 1)[0], units("xm1nr", 1)[0]
     pair_dummy = floor.finger_dummy("xm1p", "TAIL")
-    # the rescue fingers sit at both ends of both rows, each end mirroring the other, so both sides share a centre
-    rows = [[pair_dummy, rescue_n[0], rescue_p[0], bias_n[0]] + lower
-            + mirror([rescue_n[1], rescue_p[1], bias_p[0]]) + [pair_dummy],
-            [pair_dummy, rescue_p[2], rescue_n[2], bias_p[1]] + upper
-            + mirror([rescue_p[3], rescue_n[3], bias_n[1]]) + [pair_dummy]]
+    rescue_dummy = floor.dummy(rescue_p, "TAIL")
+    rows = [[pair_dummy, rescue_n, bias_n[0]] + lower + mirror([rescue_p, bias_p[0]]) + [pair_dummy],
+            [pair_dummy, rescue_dummy, bias_p[1]] + upper + mirror([bias_n[1]]) + [rescue_dummy, pair_dummy]]
     y = floor.band(y, ["up", "down"], [{"kind": "n", "net": "TAIL", "rows": rows}],
                    below=[["VBN"], ["X1P"], [], ["X1N"]], middle=[["INP"], ["VHALF"], ["INN"]],
                    above=[["VBN"], ["X1N"], [], ["X1P"]])

@@ -14,12 +14,12 @@ xm1pa VBN INP TAIL TAIL sg13_lv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.3
 xm1na VBN INN TAIL TAIL sg13_lv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * rescue pair at 0.4 VDD: steers the tail current into both first-stage outputs when the inputs sit high,
-* which breaks the all-outputs-high state (inputs near VDD, pair off, second stage off). Four 8 um fingers
-* a side, the pair's own finger: with one finger of 2, 4 or 8 um (two of 8 um in the narrow range) the whole
-* filter kept that state as a common-mode cycle of 35 to 50 ns after EN at ss, 125 C, 1.08 V with bcs
-* passives. Its leakage at the normal input level rises fourfold from cold to hot, and the CMFB makes it up
-xm1pr X1P VHALF TAIL TAIL sg13_lv_pmos w=32u l=0.4u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u
-xm1nr X1N VHALF TAIL TAIL sg13_lv_pmos w=32u l=0.4u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u
+* which breaks the all-outputs-high state (inputs near VDD, pair off, second stage off). Keep it narrow:
+* its leakage at the normal input level rises fourfold from cold to hot, and the CMFB must make it up.
+* Four 8 um fingers also ended the start-up cycle at ss, 125 C, 1.08 V with bcs passives, but their leakage
+* at ss_hot raised the lower band edge by 4 % at the trimmed code; a wider injection mirror (fx_cmfb) does that
+xm1pr X1P VHALF TAIL TAIL sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm1nr X1N VHALF TAIL TAIL sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * first-stage loads: nmos L=1, 10.5 times the VBN diode, 185 uA at tt, under an nmos cascode.
 * X1 leaves only 0.38 V at ff_hot, where a lone load reaches a gm/gds of 15
