@@ -70,8 +70,8 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - S3
      - With all outputs at VDD the input pairs and second stages are off, a second stable state.
      - serious
-     - The CMFB pulls the first-stage outputs up through a path that bypasses the input pair.
-     - startup bench cases with enable high through the supply ramp and with the outputs preset to VDD
+     - The CMFB pulls the first-stage outputs up through a path that bypasses the input pair. At the crossed corner ss_hot_rc_bcs the whole filter kept a common-mode cycle after EN with the input pairs cut off, so that injection mirror is three times its first size at the same ratio (doc/design_notes.md).
+     - startup bench cases with enable high through the supply ramp and with the outputs preset to VDD; the start-up bench at the crossed corners, run by ``make crossed`` outside CI (doc/corners.md)
    * - C1
      - The band was narrow at every corner. At ss_hot the +-5 % window refused CODE 1 (0.86 dB, edges +5.17 % and -0.12 %) and took CODE 2 at 1.86 dB.
      - serious

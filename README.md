@@ -16,27 +16,27 @@ Each integrator carries a cross-coupled compensation branch. C_a, from the twin'
 
 ## Results
 
-The figures below come from the `.ci/run` on a fresh clone of commit 8cb16b4, which took 44.5 minutes on 8 cores and ended with SIGNOFF PASS for fx_amp and SIGNOFF OPEN for the filter. The run on commit 0795649 before it printed the same figures. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas; signoff therefore labels the rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The rows of the next issue are not built yet and are listed in `signoff/pending`.
+The figures below come from the `.ci/run` on a fresh clone of commit 1234a0e, which took 14.8 minutes on 8 cores and ended with SIGNOFF PASS for fx_amp and SIGNOFF OPEN for the filter. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), with its identical parallel fingers merged (see Running it), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas; signoff therefore labels the rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The rows of the next issue are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Gain at +13 MHz, whole circuit in transient, typical | at least 5.5, at most 6.5 | 6.0502 | dB | tt | met, fx_amp extracted |
-| Gain at +13 MHz, whole circuit in transient, every corner | at least 5, at most 7 | 5.6038 to 6.4573 | dB | ff_cold, ss_hot | met, fx_amp extracted |
-| Wide-range ripple, 4.7 to 21.3 MHz | at most 1.5 | 0.85832 | dB | ss_cold | met, fx_amp extracted |
-| Wide-range lower band edge, error against 4.7 MHz | at least -8, at most 8 | 6.153 | % | ss_cold | met, fx_amp extracted |
-| Wide-range upper band edge, error against 21.3 MHz | at least -8, at most 8 | 1.2739 | % | ss_hot | met, fx_amp extracted |
-| Narrow-range lower band edge, error against 1.175 MHz | at least -8, at most 8 | 1.2946 | % | ss_hot | met, fx_amp extracted |
-| Narrow-range upper band edge, error against 5.325 MHz | at least -8, at most 8 | -1.991 | % | ss_hot | met, fx_amp extracted |
-| Gain at +13 MHz over gain at -13 MHz, 30 mismatch samples | at least 30 | 31.037 | dB | tt sample 8 | met, fx_amp extracted |
-| Image rejection, stretch | at least 34 | 31.037 | dB | tt sample 8 | missed (stretch) |
-| Input-referred noise at 13 MHz, source resistance excluded | at most 30 | 26.774 | nV/rtHz | ss_hot | met, fx_amp extracted |
-| Input-referred noise at 13 MHz, stretch | at most 20 | 26.774 | nV/rtHz | ss_hot | missed (stretch) |
-| Two-tone IM3, 12 and 14 MHz, each 400 mVppd at the output | at most -40 | -53.396 | dBc | ss_hot | met, fx_amp extracted |
-| Worst differential-loop phase margin, every amplifier in place, both ranges | at least 55 | 61.596 | deg | ff_cold | met, fx_amp extracted |
-| Worst common-mode-loop phase margin, every amplifier in place, both ranges | at least 50 | 59.836 | deg | ff_hot | met, fx_amp extracted |
-| Enable to settled output common mode and offset, within 20 mV | at most 5 | 2.6429 | us | ss_cold | met, fx_amp extracted |
-| Supply current, enabled, no signal | at most 12 | 10.233 | mA | tt | met, fx_amp extracted |
-| Wide-range ripple without C_a and C_p (project's stretch row) | at most 1.5 | 31.821 | dB | ss_hot | missed (stretch), as expected without the branch |
+| Gain at +13 MHz, whole circuit in transient, typical | at least 5.5, at most 6.5 | 6.05 | dB | tt | met, fx_amp extracted |
+| Gain at +13 MHz, whole circuit in transient, every corner | at least 5, at most 7 | 5.6034 to 6.4572 | dB | ff_cold, ss_hot | met, fx_amp extracted |
+| Wide-range ripple, 4.7 to 21.3 MHz | at most 1.5 | 0.862 | dB | ss_cold | met, fx_amp extracted |
+| Wide-range lower band edge, error against 4.7 MHz | at least -8, at most 8 | 6.2851 | % | ss_cold | met, fx_amp extracted |
+| Wide-range upper band edge, error against 21.3 MHz | at least -8, at most 8 | 1.2585 | % | ss_hot | met, fx_amp extracted |
+| Narrow-range lower band edge, error against 1.175 MHz | at least -8, at most 8 | 1.3034 | % | ss_hot | met, fx_amp extracted |
+| Narrow-range upper band edge, error against 5.325 MHz | at least -8, at most 8 | -1.8212 | % | ss_hot | met, fx_amp extracted |
+| Gain at +13 MHz over gain at -13 MHz, 30 mismatch samples | at least 30 | 30.849 | dB | tt sample 29 | met, fx_amp extracted |
+| Image rejection, stretch | at least 34 | 30.849 | dB | tt sample 29 | missed (stretch) |
+| Input-referred noise at 13 MHz, source resistance excluded | at most 30 | 26.829 | nV/rtHz | ss_hot | met, fx_amp extracted |
+| Input-referred noise at 13 MHz, stretch | at most 20 | 26.829 | nV/rtHz | ss_hot | missed (stretch) |
+| Two-tone IM3, 12 and 14 MHz, each 400 mVppd at the output | at most -40 | -52.466 | dBc | ss_hot | met, fx_amp extracted |
+| Worst differential-loop phase margin, every amplifier in place, both ranges | at least 55 | 61.505 | deg | ff_cold | met, fx_amp extracted |
+| Worst common-mode-loop phase margin, every amplifier in place, both ranges | at least 50 | 55.051 | deg | ff_hot | met, fx_amp extracted |
+| Enable to settled output common mode and offset, within 20 mV | at most 5 | 1.9088 | us | ss_cold | met, fx_amp extracted |
+| Supply current, enabled, no signal | at most 12 | 10.308 | mA | tt | met, fx_amp extracted |
+| Wide-range ripple without C_a and C_p (project's stretch row) | at most 1.5 | 31.85 | dB | ss_hot | missed (stretch), as expected without the branch |
 | Model minus transistors, gain at +13 MHz | at least -0.5, at most 0.5 |  | dB |  | not built yet (pending) |
 | Logic bench mismatches against its reference model | at most 0 |  |  |  | not built yet (pending) |
 | Outputs unknown after the enable-low start, in Icarus | at most 0 |  |  |  | not built yet (pending) |
@@ -44,7 +44,7 @@ The figures below come from the `.ci/run` on a fresh clone of commit 8cb16b4, wh
 | Worst setup or hold slack of the control logic, slow corner | at least 0 |  | ns |  | not built yet (pending) |
 | Worst setup or hold slack of the control logic, fast corner | at least 0 |  | ns |  | not built yet (pending) |
 
-The image figure over the 30 samples has a mean of 31.51 dB and a standard deviation of 0.25 dB. The trimmed codes are 7 at tt, 2 at ss_cold, 1 at ss_hot, 14 at ff_cold and 13 at ff_hot in both ranges.
+The image figure over the 30 samples has a mean of 31.53 dB and a standard deviation of 0.29 dB. The trimmed codes are 7 at tt, 2 at ss_cold, 1 at ss_hot, 14 at ff_cold and 13 at ff_hot in both ranges.
 
 The drawn amplifier, from the same run (`signoff/fx_amp.toml`, SIGNOFF PASS):
 
@@ -52,38 +52,38 @@ The drawn amplifier, from the same run (`signoff/fx_amp.toml`, SIGNOFF PASS):
 |---|---|
 | drc, the kit's KLayout deck | no errors |
 | lvs against spice/fx_amp.sp | match |
-| area | 19,262 um2 (90.3 um by 213.3 um) |
-| wiring capacitance of the extraction | 1,097 fF |
-| pm_amp_differential, amp bench on the extraction | 59.38 deg worst (ff_cold), at least 55 |
-| amp_gain_sign (project's row) | -0.21 to -0.10 deg |
+| area | 19,379 um2 |
+| wiring capacitance of the extraction | 1,112 fF |
+| pm_amp_differential, amp bench on Magic's extraction | 59.30 deg worst (ff_cold), at least 55 |
+| amp_gain_sign (project's row) | -0.20 to -0.09 deg |
 | faults | both caught (see Planted faults) |
 
 doc/amplifier.md gives the amp bench's figures at every corner on the schematic and on the extraction.
 
 ### Time of the run
 
-The whole `.ci/run` took 44.5 minutes on 8 cores, against the aim of 30: the filter's sign-off took 41.5 of them, with the drawn amplifier's beside it. The extraction has one transistor per drawn finger, about 350 per amplifier against 45 devices in the schematic, and every filter bench runs six of them. The share of each bench in the filter's sign-off, from its run folders' start and end times (311 bench-minutes in all, with eight runs at a time):
+The whole `.ci/run` took 14.8 minutes on 8 cores: 2.7 minutes to install, build and test, then 12.1 minutes for the two sign-offs side by side. The filter's took 11.5 minutes and the drawn amplifier's, with its two faults, 12.1 (from the run's file times). The share of each bench in the filter's sign-off, from its run folders' start and end times (84 bench-minutes in all, with eight runs at a time):
 
 | Bench | Runs | Minutes in all | Share | Longest run (minutes) |
 |---|---|---|---|---|
-| image | 30 | 93.4 | 30 % | 4.8 |
-| startup | 5 | 58.6 | 19 % | 13.3 |
-| stability | 5 | 48.5 | 16 % | 11.2 |
-| function | 5 | 35.6 | 11 % | 7.8 |
-| im3 | 5 | 30.4 | 10 % | 6.8 |
-| narrow | 5 | 14.9 | 5 % | 4.3 |
-| wide | 5 | 10.8 | 3 % | 3.0 |
-| noise | 5 | 9.8 | 3 % | 2.6 |
-| no_branch | 5 | 6.8 | 2 % | 2.0 |
-| supply | 1 | 2.2 | 1 % | 2.2 |
+| image | 30 | 23.3 | 28 % | 1.1 |
+| startup | 5 | 15.0 | 18 % | 3.1 |
+| stability | 5 | 14.5 | 17 % | 3.1 |
+| function | 5 | 9.3 | 11 % | 2.0 |
+| im3 | 5 | 9.1 | 11 % | 1.9 |
+| narrow | 5 | 4.2 | 5 % | 1.4 |
+| noise | 5 | 2.9 | 3 % | 0.8 |
+| wide | 5 | 2.7 | 3 % | 0.7 |
+| no_branch | 5 | 2.5 | 3 % | 0.7 |
+| supply | 1 | 0.8 | 1 % | 0.8 |
 
-Nothing else ran on the machine during this run. The run on 0795649 took 58 minutes; up to 7.5 minutes of each noise run went into the bench's own parsing of its contributors there (doc/design_notes.md).
+Nothing else ran on the machine during this run. The run on commit 8cb16b4 took 44.5 minutes on Magic's netlist as it stands, with one transistor per drawn finger (311 bench-minutes); the merged netlist printed the same wide-range figures at tt to five digits (doc/design_notes.md).
 
 ## Running it
 
 You need the `signoff` command on the PATH, together with ngspice, Yosys, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at the five locked corners, holds each figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-There are two configurations. `signoff/fx_amp.toml` signs off the drawn amplifier: DRC in the kit's deck, LVS against `spice/fx_amp.sp`, the extraction, the amp bench at the five corners on that extraction, and its two planted faults. `signoff/foulex.toml` signs off the filter, with the extraction of fx_amp in all six amplifier positions. There fx_amp is Magic's extraction as `signoff extract` writes it, with each set of identical parallel fingers (same nets, width, length and junction areas) written as one device with m by `foulex/fingers.py`; signoff compares that netlist with the schematic and with Magic's wiring before it simulates it (doc/design_notes.md has the comparison with Magic's own netlist).
+There are two configurations. `signoff/fx_amp.toml` signs off the drawn amplifier: DRC in the kit's deck, LVS against `spice/fx_amp.sp`, the extraction, the amp bench at the five corners on that extraction, and its two planted faults. `signoff/foulex.toml` signs off the filter, with the extraction of fx_amp in all six amplifier positions. There fx_amp is Magic's extraction as `signoff extract` writes it, with each set of identical parallel fingers (same nets, width, length and junction areas) written as one device with m by `foulex/fingers.py`; signoff compares that netlist with the schematic and with Magic's wiring before it simulates it (doc/design_notes.md has the comparison with Magic's own netlist). In a mismatch sample each merged device draws one width and length offset for all its fingers, so that part of the mismatch reads larger than it would on the separate fingers; threshold and mobility draws scale with the merged size as the kit writes them.
 
 Set up and run both sign-offs on a fresh machine:
 
@@ -123,9 +123,9 @@ make test
 | `benches/` | the filter benches that `signoff` runs, and the amplifier and bias block benches |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement, trim, synthesis and netlist code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | filter synthesis, the amplifier, the crossed corners, design notes, the design review table, the sizing plots and the layout plot |
+| `doc/` | filter synthesis, the amplifier, the crossed corners, the C_a sweep, design notes, the design review table, the sizing plots and the layout plot |
 
-`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp into build/gds/fx_amp.gds and redraws doc/fx_amp_layout.png, and `make extract` (part of `make all`) writes its extraction to build/extracted/fx_amp.spice and the merged netlist that the filter's benches simulate to build/extracted/fx_amp_fingers.spice. Two long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, and `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners.
+`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp into build/gds/fx_amp.gds and redraws doc/fx_amp_layout.png, and `make extract` (part of `make all`) writes its extraction to build/extracted/fx_amp.spice and the merged netlist that the filter's benches simulate to build/extracted/fx_amp_fingers.spice. Two long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, and `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners (doc/ca_sweep.md).
 
 ## Benches
 

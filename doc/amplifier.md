@@ -4,7 +4,7 @@ fx_amp is the fully differential two-stage Miller OTA that every Foulex integrat
 
 The first stage is a PMOS input pair at L = 0.4 um in its own n-well, tied to its tail. Its NMOS loads are cascoded, because the first-stage output sits at the second stage's V_GS (0.38 V at ff_hot), where a single load gives a gm/gds of about 15. A small cross-coupled NMOS pair at the first-stage outputs cancels 34 % (ss_hot) to 56 % (ff_cold) of the remaining output conductance, which is mostly the input pair's own. The second stage is an NMOS common source at L = 0.18 um with PMOS current-source loads. Each side is compensated by a MIM capacitor in series with an rppd nulling resistor, and the resistor places its zero on the output pole of the heaviest load in place (the last slice at CODE 15).
 
-The CMFB senses the output common mode through two rppd resistors with MIM bypass capacitors. The sensed node leaves at CMS and returns at CMR, which fx_slice joins, so a probe can break the loop. A PMOS differential pair compares it with VCM and drives a PMOS mirror that injects current into both first-stage outputs. A PMOS rescue pair gated at 0.4 VDD, four 8 um fingers a side, steers the tail current into the first-stage outputs when the inputs sit high, which breaks the all-outputs-high state and the common-mode cycle that the whole filter kept without it at a crossed corner (doc/corners.md).
+The CMFB senses the output common mode through two rppd resistors with MIM bypass capacitors. The sensed node leaves at CMS and returns at CMR, which fx_slice joins, so a probe can break the loop. A PMOS differential pair compares it with VCM and drives a PMOS mirror that injects current into both first-stage outputs. A small PMOS pair gated at 0.4 VDD steers the tail current into the first-stage outputs when the inputs sit near VDD, which breaks the all-outputs-high state. The injection mirror, a 1.05 um diode into a 6.3 um device on each side, is three times its first drawing at the same ratio, so that it is strong enough in large signal to end the common-mode cycle that the whole filter kept after EN at a crossed corner (doc/corners.md).
 
 ## Ports
 
@@ -20,7 +20,7 @@ The CMFB senses the output common mode through two rppd resistors with MIM bypas
 
 ## Operating point
 
-Currents at tt, 1.2 V, 27 C, from the amp bench on the schematic, as read when this page was first written (commit 7513a30), before the rescue pair was widened; the whole amplifier now draws 1.67 mA there (commit 1275f3d).
+Currents at tt, 1.2 V, 27 C, from the amp bench on the schematic, as read when this page was first written (commit 7513a30), before the injection mirror was widened; the whole amplifier draws 1.68 mA there on the schematic of the design as signed off.
 
 | Branch | Current |
 |---|---|
@@ -32,35 +32,35 @@ Currents at tt, 1.2 V, 27 C, from the amp bench on the schematic, as read when t
 | CMFB error amplifier | 50 uA |
 | whole amplifier from VDD | 1.68 mA |
 
-The injection that the CMFB must supply rose from 6 uA per side at ss_cold to 45 uA at ff_hot in that run, because the loads follow a plain diode whose V_DS is higher than theirs. The rescue pair's leakage at the normal input level now adds to it, most at the hot corners. On the schematic amp bench of commit 1275f3d the output common mode sits between 9.8 mV below VDD/3 (ss_cold) and 0.9 mV above it (ff_hot).
+The injection that the CMFB must supply rose from 6 uA per side at ss_cold to 45 uA at ff_hot in that run, because the loads follow a plain diode whose V_DS is higher than theirs. On the schematic amp bench of the design as signed off the output common mode sits between 8.9 mV below VDD/3 (ss_cold) and 2.7 mV above it (ff_hot).
 
 ## Figures on the amp bench
 
 The amp bench (benches/fx_amp_ol.sp) runs three amplifiers from one fx_bias. Amplifier A runs open loop into its in-place load with a slow DC servo. Amplifiers B and C run as lossy integrators of the narrow range (16 pF) and of the wide range (3.9 pF), with Tian probes at the outputs and between CMS and CMR. All three carry the loads of the last slice at CODE 15, the worst position in place: 1 pF on each output and the switch, C_p and C_a capacitance on each virtual ground. The DC load of A is 2.1 kOhm per output pin. omega_t is the frequency at which the open-loop gain of A crosses 0 dB. The passband gain-bandwidth is |A| times f at 20 MHz, the figure that sets the filter's frequency shift. The phase margins are the worst of the two ranges.
 
-Schematic, with no wire estimates (`signoff sim signoff/fx_amp.toml amp --corner CORNER --schematic`, one corner at a time, on commit 1275f3d, with the rescue pair of four 8 um fingers a side):
+Schematic, with no wire estimates (`signoff sim signoff/fx_amp.toml amp --corner CORNER --schematic`, one corner at a time, on commit 1234a0e, the design as signed off):
 
 | Corner | DC gain (dB) | omega_t (MHz) | omega_t x RC against tt | Gain-bandwidth at 20 MHz (MHz) | Gain-bandwidth x RC against tt | Differential margin (deg) | Common-mode margin (deg) | Supply current (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59.2 | 445.7 | +0.0 % | 322.5 | +0.0 % | 67.8 | 73.3 | 1.67 |
-| ss_cold | 57.8 | 339.4 | -8.8 % | 256.6 | -4.7 % | 71.1 | 69.3 | 1.06 |
-| ss_hot | 53.4 | 352.7 | -2.3 % | 250.8 | -3.9 % | 73.6 | 78.0 | 1.83 |
-| ff_cold | 63.6 | 554.1 | -0.3 % | 419.9 | +4.4 % | 61.3 | 67.8 | 1.67 |
-| ff_hot | 56.6 | 531.0 | -1.5 % | 401.1 | +2.8 % | 62.5 | 64.6 | 2.65 |
+| tt | 59.0 | 455.4 | +0.0 % | 326.5 | +0.0 % | 68.2 | 64.4 | 1.68 |
+| ss_cold | 57.6 | 344.5 | -9.4 % | 258.7 | -5.1 % | 71.5 | 71.3 | 1.06 |
+| ss_hot | 53.3 | 365.5 | -0.9 % | 256.5 | -3.0 % | 73.7 | 66.7 | 1.84 |
+| ff_cold | 63.3 | 562.7 | -0.9 % | 422.4 | +3.7 % | 61.8 | 60.8 | 1.67 |
+| ff_hot | 56.4 | 546.0 | -0.9 % | 408.4 | +3.4 % | 62.7 | 59.4 | 2.67 |
 
-Extracted layout (the same command without `--schematic`, so that fx_amp is the netlist extracted from build/gds/fx_amp.gds, same commit):
+Extracted layout (the amp bench of `signoff/fx_amp.toml`, on Magic's netlist extracted from build/gds/fx_amp.gds, from the `.ci/run` on a fresh clone of commit 1234a0e):
 
 | Corner | DC gain (dB) | omega_t (MHz) | omega_t x RC against tt | Gain-bandwidth at 20 MHz (MHz) | Gain-bandwidth x RC against tt | Differential margin (deg) | Common-mode margin (deg) | Supply current (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59.1 | 419.7 | +0.0 % | 321.3 | +0.0 % | 65.6 | 63.7 | 1.68 |
-| ss_cold | 57.7 | 322.7 | -7.9 % | 254.8 | -5.0 % | 69.0 | 66.4 | 1.06 |
-| ss_hot | 53.3 | 338.3 | -0.4 % | 252.3 | -3.0 % | 70.9 | 67.9 | 1.84 |
-| ff_cold | 63.6 | 515.4 | -1.5 % | 415.8 | +3.8 % | 59.4 | 59.7 | 1.67 |
-| ff_hot | 56.5 | 498.2 | -1.8 % | 401.3 | +3.3 % | 60.3 | 58.1 | 2.67 |
+| tt | 59.0 | 418.6 | +0.0 % | 321.2 | +0.0 % | 65.5 | 58.0 | 1.68 |
+| ss_cold | 57.6 | 321.8 | -7.9 % | 254.7 | -5.0 % | 68.9 | 66.4 | 1.06 |
+| ss_hot | 53.3 | 338.3 | -0.2 % | 252.1 | -3.0 % | 70.9 | 60.6 | 1.84 |
+| ff_cold | 63.3 | 514.0 | -1.5 % | 415.6 | +3.8 % | 59.3 | 54.4 | 1.67 |
+| ff_hot | 56.4 | 497.2 | -1.8 % | 401.0 | +3.3 % | 60.2 | 53.7 | 2.67 |
 
 No operating point fell back to a transient one. The phase of the DC gain (a0_phase_deg) is within 0.21 degrees of zero at every corner in both tables.
 
-The wiring of the drawn cell takes 8 % off omega_t and 2 % off the gain-bandwidth at 20 MHz, and 2 to 3 degrees off the differential margin. The common-mode margin loses up to 7 degrees, most of it on the CMFB lag node G10 and the sensed node. The row of the drawn block, pm_amp_differential, holds the differential margin on the extraction at 55 degrees or more, and its worst is 59.4 degrees at ff_cold.
+The wiring of the drawn cell takes 8 % off omega_t and 2 % off the gain-bandwidth at 20 MHz, and 2 to 3 degrees off the differential margin. The common-mode margin loses 5 to 6.5 degrees, most of it on the CMFB lag node G10 and the sensed node. The row of the drawn block, pm_amp_differential, holds the differential margin on the extraction at 55 degrees or more, and its worst is 59.3 degrees at ff_cold. The injection mirror, three times its first drawing since commit 1234a0e (doc/design_notes.md), took 5 to 7.5 degrees of common-mode margin at every corner but ss_cold on the extraction (tt 63.7 to 58.0, ss_hot 67.9 to 60.6, ff_cold 59.7 to 54.4, ff_hot 58.1 to 53.7 degrees, against the table of commit ee254df; ss_cold 66.4 in both).
 
 The DC gain at ss_hot, 53.3 dB, is 1.7 dB under the 55 dB of the in-place budget. The cross-coupled pair that would raise it could invert the first stage under mismatch at ff_cold (doc/design_notes.md), so it was narrowed instead, and the filter rows hold at ss_hot with this gain.
 
@@ -82,17 +82,17 @@ omega_t times this factor must stay within 10 % of its tt value, so that one C_a
 
 ## In place
 
-The stability bench of the whole filter takes Tian's loop gain at every amplifier's output, and at the sensed common mode of each slice's I amplifier, in both ranges at CODE 0 and 15. The margin is read at each amplifier's own crossover. These figures come from the `.ci/run` on a fresh clone of commit 0795649, with the extraction of fx_amp in all six positions; the run on 8cb16b4 printed the same.
+The stability bench of the whole filter takes Tian's loop gain at every amplifier's output, and at the sensed common mode of each slice's I amplifier, in both ranges at CODE 0 and 15. The margin is read at each amplifier's own crossover. These figures come from the `.ci/run` on a fresh clone of commit 1234a0e, with the extraction of fx_amp in all six positions (its identical fingers merged, see the README).
 
 | Corner | Differential margin (deg) | Worst differential loop | Common-mode margin (deg) | Worst common-mode loop |
 |---|---|---|---|---|
-| tt | 66.5 | narrow, CODE 15, xs3 Q | 64.6 | narrow, CODE 15, xs3 I |
-| ss_cold | 68.7 | narrow, CODE 15, xs3 Q | 62.3 | wide, CODE 0, xs1 I |
-| ss_hot | 70.3 | narrow, CODE 15, xs3 Q | 67.4 | narrow, CODE 15, xs3 I |
-| ff_cold | 61.6 | narrow, CODE 15, xs3 Q | 61.7 | narrow, CODE 15, xs3 I |
-| ff_hot | 62.1 | narrow, CODE 15, xs3 Q | 59.8 | narrow, CODE 15, xs3 I |
+| tt | 66.4 | narrow, CODE 15, xs3 Q | 58.8 | narrow, CODE 15, xs3 I |
+| ss_cold | 68.6 | narrow, CODE 15, xs3 Q | 65.3 | narrow, CODE 15, xs3 I |
+| ss_hot | 70.3 | narrow, CODE 15, xs3 Q | 60.5 | narrow, CODE 15, xs3 I |
+| ff_cold | 61.5 | narrow, CODE 15, xs3 Q | 56.0 | narrow, CODE 15, xs3 I |
+| ff_hot | 62.1 | narrow, CODE 15, xs3 Q | 55.1 | narrow, CODE 15, xs3 I |
 
-The amp bench on the extraction reads within 2.2 degrees of these differential margins, on the pessimistic side at the fast corners, and within 4.1 degrees of the common-mode ones (it reads 4.1 degrees high at ss_cold, where the worst common-mode loop is the first slice in the wide range). The in-place stability bench breaks each amplifier's own CMFB loop, but not a path through the VCM node that all six amplifiers share; doc/corners.md records a common-mode oscillation through that node at the crossed corner ss_hot_rc_bcs.
+The amp bench on the extraction reads within 2.2 degrees of these differential margins, on the pessimistic side at the fast corners, and within 1.6 degrees of the common-mode ones (low at the fast corners, 1.2 degrees high at ss_cold). The in-place stability bench breaks each amplifier's own CMFB loop, but not the large-signal path through the feedback resistors and the shared VCM node; doc/corners.md records a common-mode cycle after EN at the crossed corner ss_hot_rc_bcs, which the wider injection mirror ended.
 
 ## Limits
 
@@ -102,4 +102,4 @@ The cross-coupled pair is 0.35 um by 0.18 um. 60 fixed-seed mismatch samples of 
 
 The input-referred noise density on the amp bench (schematic) is about 4.9 nV/rtHz at 12.6 MHz at tt and 6.0 at ss_hot, above the 3.5 of the budget; the filter's noise row holds with 26.8 nV/rtHz at ss_hot against 30 (fx_amp extracted).
 
-The output common mode sits 9.8 mV below VDD/3 at ss_cold and up to 0.9 mV above it at ff_hot on the schematic amp bench (commit 1275f3d), because the injection that the CMFB supplies changes over corners.
+The output common mode sits 8.9 mV below VDD/3 at ss_cold and up to 2.7 mV above it at ff_hot on the schematic amp bench (the design as signed off), because the injection that the CMFB supplies changes over corners.

@@ -108,13 +108,13 @@ These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` an
 
 **Stepped seeds at mismatch samples.** The CI run of commit 6ab044d (stopped before it ended, see below) spent 5 to 6 minutes seeding each sample of the image bench: dynamic and true gmin stepping both failed at the mismatch draws, and source stepping then found the operating point. The corners took 33 to 79 s there. A mismatch sample now settles from power-on at once, as before.
 
-**CI time on the extraction.** The same run took 117 to 275 s for each wide and narrow run and 459 to 534 s for each function run, about 1.7 times their time alone, because eight ngspice processes of 600 MB shared the machine's memory. At that pace the filter's sign-off would have taken about 45 minutes, so the run was stopped before im3, stability and start-up. Most of the cost is the extraction's 350 transistors per amplifier, one per drawn finger, against 45 devices in the schematic. Merging the parallel fingers of Magic's netlist into one device of ng fingers each, with their summed geometry, ran about eight times fewer devices but raised omega_t at tt from 419.7 to 444.7 MHz and the differential margin from 65.6 to 69.3 degrees (`signoff sim` of the amp bench at tt on Magic's netlist and on the merged one, a scratch configuration that was not kept), because the kit's model gives a lone finger more gate capacitance than one finger of a multi-finger device. That would have judged the layout on a kinder netlist than Magic's, so it was not used. The benches are listed longest first, but signoff starts them in its own order (the next run began with function, im3, image, narrow and noise).
+**CI time on the extraction.** The same run took 117 to 275 s for each wide and narrow run and 459 to 534 s for each function run, about 1.7 times their time alone, because eight ngspice processes of 600 MB shared the machine's memory. At that pace the filter's sign-off would have taken about 45 minutes, so the run was stopped before im3, stability and start-up. Most of the cost is the extraction's 350 transistors per amplifier, one per drawn finger, against 45 devices in the schematic. Merging the parallel fingers of Magic's netlist into one device of ng fingers each, with their summed geometry, ran about eight times fewer devices but raised omega_t at tt from 419.7 to 444.7 MHz and the differential margin from 65.6 to 69.3 degrees (`signoff sim` of the amp bench at tt on Magic's netlist and on the merged one, a scratch configuration that was not kept), because the kit's model gives a lone finger more gate capacitance than one finger of a multi-finger device. That would have judged the layout on a kinder netlist than Magic's, so it was not used; the merge into devices with m of the note Identical fingers merged, below, keeps every finger's own geometry and reads the same figures. The benches are listed longest first, but signoff starts them in its own order (the next run began with function, im3, image, narrow and noise).
 
 **No start-up at ss_hot with bcs passives.** At the crossed corner ss_hot_rc_bcs the start-up bench timed out, and its first case run by hand showed a common-mode oscillation of every output between 0.08 and 1.08 V with a period of about 50 ns, from 50 ns after EN to at least 2.7 us, with VCM swinging between 0.25 and 0.62 V (doc/corners.md). At this corner the bias currents are 1.5 times those at tt (37 uA of reference current) while the transistors are slow. The first guess was the shared VCM node, which the open bank segments load with about 90 pF through a 3.3 kOhm source.
 
-Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extracted, with its identical fingers merged, see below) found the cause elsewhere. With the VCM divider replaced by 100 Ohm ideal resistors, VCM stayed within 0.27 to 0.31 V, yet the outputs reached 1.0 V 80 ns after EN and kept cycling between 0.09 and 1.05 V to the end of that run at 3 us. In each cycle the outputs overshoot to the rail, the feedback resistors carry that common mode to the virtual grounds (0.87 to 1.08 V while the outputs are above 1.0 V), and the input pairs turn off with their tail at 1.073 to 1.081 V. The rescue pair, whose gate at 0.4 VDD should then steer the tail current into the first-stage outputs, was one 2 um finger, and X1 stayed between 0.06 and 0.41 V through that phase, too low for the second stage to pull the outputs down at once. VCM only followed. Widening the rescue pair to one 8 um finger, the width of the input pair's own fingers, ended the cycle in the wide range: from 2.4 us the outputs followed VCM as it settled (0.366 V against 0.355 V at 4 us), and doubling the injection mirror instead did the same from 2.2 us. At 4 um the case still cycled, between 0.07 and 1.07 V, to the end of its run at 4 us. The narrow-range case at CODE 15 (the start-up bench's fourth) still cycled with the 8 um finger and with two of them, between about 0.09 and 1.07 V every 34 to 40 ns to the end of the runs at 3.5 us; three fingers settled by 2.5 us after a few cycles, and four by 2.25 us. Commit 1275f3d drew four 8 um fingers a side. The start-up bench then passed at ss_hot_rc_bcs, but the CI run of commit 6da1879 (fresh clone, 20.6 minutes, green) read 1.4975 dB of wide-range ripple at ss_hot and a lower band edge of +7.98 % at ss_cold, against 1.5 dB and 8 %, because the trimmed codes' lower edges had risen: at ss_hot CODE 1 read +8.56 % and +1.18 % against +4.23 % and +1.27 % before. Scratch runs of the wide bench at ss_hot on the merged extraction separated the causes: with the four fingers' gates tied to VDD, so that only their capacitance stayed, CODE 1 read +4.67 %, and with the VCM divider change of the note below (Output common mode 20 mV low at ss_cold) undone nothing moved, so the rescue pair's leakage at the normal input level, from sixteen times the width, did it. The rescue pair is back at one 2 um finger. Instead the injection mirror of the CMFB is three times as wide on both sides, 1.05 um and 6.3 um, at the same 1:6, to make the mirror stronger in large signal without raising its ratio. Scratch runs at ss_hot_rc_bcs settled the wide case by 2.2 us and the narrow case by 2.3 us (doubling only the 2.1 um side, to 1:12, also worked), the wide bench at ss_hot read CODE 1 at +4.52 % and +1.26 % with 0.80 dB, and at ss_cold CODE 2 at +6.29 % with 0.86 dB (`signoff sim signoff/foulex.toml wide --corner ss_hot` and `--corner ss_cold`). It costs common-mode margin, most likely because the wider diode lowers the impedance of G10 against the lag network: the amp bench on the extraction read 58.1 degrees at tt and 53.7 degrees at ff_hot against 63.7 and 58.1 before, and the stability bench in place 55.1 degrees at ff_hot against 59.8 (`signoff sim signoff/foulex.toml stability --corner ff_hot`), above the 50 of the specification. The cell grew from 19,262 to 19,379 um2. `signoff sim benches/crossed.toml startup --corner ss_hot_rc_bcs` then gave the figures in doc/corners.md. The start-up case at that corner is kept as the startup row of benches/crossed.toml, which `make crossed` runs.
+Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extracted, with its identical fingers merged, see below) found the cause elsewhere. With the VCM divider replaced by 100 Ohm ideal resistors, VCM stayed within 0.27 to 0.31 V, yet the outputs reached 1.0 V 80 ns after EN and kept cycling between 0.09 and 1.05 V to the end of that run at 3 us. In each cycle the outputs overshoot to the rail, the feedback resistors carry that common mode to the virtual grounds (0.87 to 1.08 V while the outputs are above 1.0 V), and the input pairs turn off with their tail at 1.073 to 1.081 V. The rescue pair, whose gate at 0.4 VDD should then steer the tail current into the first-stage outputs, was one 2 um finger, and X1 stayed between 0.06 and 0.41 V through that phase, too low for the second stage to pull the outputs down at once. VCM only followed. Widening the rescue pair to one 8 um finger, the width of the input pair's own fingers, ended the cycle in the wide range: from 2.4 us the outputs followed VCM as it settled (0.366 V against 0.355 V at 4 us), and doubling the injection mirror instead did the same from 2.2 us. At 4 um the case still cycled, between 0.07 and 1.07 V, to the end of its run at 4 us. The narrow-range case at CODE 15 (the start-up bench's fourth) still cycled with the 8 um finger and with two of them, between about 0.09 and 1.07 V every 34 to 40 ns to the end of the runs at 3.5 us; three fingers settled by 2.5 us after a few cycles, and four by 2.25 us. Commit 1275f3d drew four 8 um fingers a side. The start-up bench then passed at ss_hot_rc_bcs, but the CI run of commit 6da1879 (fresh clone, 20.6 minutes, green) read 1.4975 dB of wide-range ripple at ss_hot and a lower band edge of +7.98 % at ss_cold, against 1.5 dB and 8 %, because the trimmed codes' lower edges had risen: at ss_hot CODE 1 read +8.56 % and +1.18 % against +4.23 % and +1.27 % before. Scratch runs of the wide bench at ss_hot on the merged extraction separated the causes: with the four fingers' gates tied to VDD, so that only their capacitance stayed, CODE 1 read +4.67 %, and with the VCM divider change of the note below (Output common mode 20 mV low at ss_cold) undone nothing moved, so the rescue pair's leakage at the normal input level, from sixteen times the width, did it. The rescue pair is back at one 2 um finger. Instead the injection mirror of the CMFB is three times as wide on both sides, 1.05 um and 6.3 um, at the same 1:6, to make the mirror stronger in large signal without raising its ratio. Scratch runs at ss_hot_rc_bcs settled the wide case by 2.2 us and the narrow case by 2.3 us (doubling only the 2.1 um side, to 1:12, also worked), the wide bench at ss_hot read CODE 1 at +4.52 % and +1.26 % with 0.80 dB, and at ss_cold CODE 2 at +6.29 % with 0.86 dB (`signoff sim signoff/foulex.toml wide --corner ss_hot` and `--corner ss_cold`). It costs common-mode margin, most likely because the wider diode lowers the impedance of G10 against the lag network: the amp bench on the extraction read 58.0 degrees at tt and 53.7 degrees at ff_hot against 63.7 and 58.1 before, and the stability bench in place 55.1 degrees at ff_hot against 59.8 (`signoff sim signoff/foulex.toml stability --corner ff_hot`), above the 50 of the specification. The cell grew from 19,262 to 19,379 um2. `signoff sim benches/crossed.toml startup --corner ss_hot_rc_bcs` then gave the figures in doc/corners.md. The start-up case at that corner is kept as the startup row of benches/crossed.toml, which `make crossed` runs.
 
-**Identical fingers merged for the filter's benches.** The extraction holds one transistor per drawn finger, 350 per amplifier, and every filter bench runs six. Of those 350, the fingers that share all four nets, width, length and the same drain and source areas are one device drawn many times, and there are 59 such groups (58 with the 8 um rescue pair). foulex/fingers.py writes Magic's netlist, as `signoff extract` gives it, with each group as one device with m, which the kit's MOS subcircuit passes to PSP as mult; edge fingers keep their own lines, and every wire, capacitor and resistor stays as Magic wrote it. signoff/foulex.toml names the result as fx_amp's extracted netlist, so signoff compares it with the schematic and with Magic's wiring before it simulates it. On the same layout the wide bench at tt read code 7, 0.569051 dB, -1.46969 % and 0.274326 % on it against 0.569051 dB, -1.46969 % and 0.274325 % on Magic's netlist (`signoff sim signoff/foulex.toml wide --corner tt` against the CI run of 8cb16b4), and the amp bench at tt printed every figure to the same digits on both (scratch configuration, not kept). The wide bench took 25 s on it against 68 s on Magic's netlist, two scratch runs side by side, and one image sample 50 s alone. In a mismatch sample the kit divides the threshold and mobility sigma of a device by sqrt(m w l), which is the spread of m separate fingers' mean, but its 4 nm width and 2 nm length draws are not divided by m, so the merged netlist gives each group one length draw where the drawn fingers would average theirs. That part of the mismatch reads larger than on Magic's netlist, on the pessimistic side. The amplifier's own sign-off, signoff/fx_amp.toml, still simulates Magic's netlist as it stands.
+**Identical fingers merged for the filter's benches.** The extraction holds one transistor per drawn finger, 350 per amplifier, and every filter bench runs six. Of those 350, the fingers that share all four nets, width, length and the same drain and source areas are one device drawn many times, and there are 59 such groups (60 in the design as signed off, whose injection mirror is wider). foulex/fingers.py writes Magic's netlist, as `signoff extract` gives it, with each group as one device with m, which the kit's MOS subcircuit passes to PSP as mult; edge fingers keep their own lines, and every wire, capacitor and resistor stays as Magic wrote it. signoff/foulex.toml names the result as fx_amp's extracted netlist, so signoff compares it with the schematic and with Magic's wiring before it simulates it. On the same layout the wide bench at tt read code 7, 0.569051 dB, -1.46969 % and 0.274326 % on it against 0.569051 dB, -1.46969 % and 0.274325 % on Magic's netlist (`signoff sim signoff/foulex.toml wide --corner tt` against the CI run of 8cb16b4), and the amp bench at tt printed every figure to the same digits on both (scratch configuration, not kept). The wide bench took 25 s on it against 68 s on Magic's netlist, two scratch runs side by side, and one image sample 50 s alone. In a mismatch sample the kit divides the threshold and mobility sigma of a device by sqrt(m w l), which is the spread of m separate fingers' mean, but its 4 nm width and 2 nm length draws are not divided by m, so the merged netlist gives each group one length draw where the drawn fingers would average theirs. That part of the mismatch reads larger than on Magic's netlist, on the pessimistic side. The amplifier's own sign-off, signoff/fx_amp.toml, still simulates Magic's netlist as it stands.
 
 **Output common mode 20 mV low at ss_cold in the narrow range.** The CI run of commit 1275f3d (fresh clone, 18.5 minutes) failed only on the start-up row at ss_cold: its narrow-range case settled, but at 20.2 mV under VDD/3, just past the 20 mV within which the bench accepts a final common mode as a started filter (the other cases there sat 15.1 to 16.8 mV under it). An operating point of that case's deck (scratch run) showed two halves: VCM itself sat 11.1 mV under VDD/3 (5.4 mV in the wide range at CODE 7), and the outputs 9.2 mV under VCM, the CMFB's offset at ss_cold (9.8 mV on the schematic amp bench). The bank holds cause the first half: at CODE 15 in the narrow range every segment is closed, so each segment's 200 kOhm hold joins VCM to a virtual ground, and those sit at the outputs' common mode. The VCM divider's units are now 2.5 kOhm instead of 5 kOhm (1.7 kOhm source, 80 uA more at tt) with its enable switch doubled. The same operating point then read VCM 6.9 mV and the outputs 16.2 mV under VDD/3, and `signoff sim signoff/foulex.toml startup --corner ss_cold` gave 1.907 us with final common modes 13.0 to 16.2 mV under VDD/3 (2.620 us and no narrow figure in the failed run). The CMFB's own offset, balanced for the injection at tt, is left as it is.
 
