@@ -31,9 +31,10 @@ xmc10 G10 VC E VSS sg13_lv_nmos w=3u l=0.35u ng=1 as=0.87p ad=0.87p ps=6.58u pd=
 * injection mirror into the first-stage outputs: pmos L=0.35, 21 uA per side at tt, 6 uA at ss_cold
 * and 45 uA at ff_hot. Its 1:6 is weaker than the 1:8 that a non-cascoded first stage needed, because
 * the cascoded first-stage outputs have about three times the common-mode impedance. Both sides are three
-* times the first drawing at the same ratio, which keeps the small-signal loop and lifts the most the
-* mirror can inject in large signal: at ss, 125 C, 1.08 V with bcs passives the whole filter otherwise
-* kept a common-mode cycle of 35 to 50 ns after EN, with the input pairs cut off in each high phase
+* times the first drawing at the same ratio, which makes the mirror stronger in large signal: at ss, 125 C,
+* 1.08 V with bcs passives the whole filter otherwise kept a common-mode cycle of 35 to 50 ns after EN,
+* with the input pairs cut off in each high phase. It cost about 5 degrees of common-mode margin, most
+* likely through the lower impedance of the wider diode at G10 against the lag network
 xm10 G10 G10 VDD VDD sg13_lv_pmos w=1.05u l=0.35u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u
 xm6p X1P G10 VDD VDD sg13_lv_pmos w=6.3u l=0.35u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
 xm6n X1N G10 VDD VDD sg13_lv_pmos w=6.3u l=0.35u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
