@@ -16,7 +16,7 @@ Each integrator carries a cross-coupled compensation branch. C_a, from the twin'
 
 ## Results
 
-The figures below come from the `.ci/run` on a fresh clone of commit 1234a0e, which took 14.8 minutes on 8 cores and ended with SIGNOFF PASS for fx_amp and SIGNOFF OPEN for the filter. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), with its identical parallel fingers merged (see Running it), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas; signoff therefore labels the rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The rows of the next issue are not built yet and are listed in `signoff/pending`.
+The figures below come from the `.ci/run` on a fresh clone of commit 1234a0e, which took 14.8 minutes on 8 cores and ended with SIGNOFF PASS for fx_amp and SIGNOFF OPEN for the filter. The run on commit 4c89c98, which changed only comments and docs since, took 15.9 minutes and printed the same figures. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), with its identical parallel fingers merged (see Running it), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas; signoff therefore labels the rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The rows of the next issue are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
