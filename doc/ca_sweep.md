@@ -32,6 +32,6 @@ Printed by `make ca-sweep` on commit 1234a0e, with fx_amp extracted (Magic's net
 | ff_hot | 1.04 | 13 | 0.63 | -0.42 | 13 | 0.65 | +0.94 | 31.61 |
 | ff_hot | 1.08 | 12 | 0.71 | +0.32 | 13 | 0.66 | +1.25 | 31.13 |
 
-At the built value (1.00) every row holds at every corner, with 0.86 dB of wide-range ripple at ss_cold as the largest. Raising C_a by 4 % would centre the slow corners' wide-range edges (spread 1.80 % at ss_cold and -0.03 % at ss_hot, against 5.81 % and 3.26 %) and lower their ripple to 0.71 and 0.65 dB, but it widens the narrow-range spread at ss_hot from 3.12 % to 4.00 % and takes 0.09 dB of image rejection at tt, where the worst of 30 mismatch samples is 30.85 dB against the 30 dB row (README). Below the built value the slow corners' wide-range ripple rises to 1.39 to 1.76 dB. C_a stays at its built value, where the slow corners keep their ripple and image rejection keeps the most of its margin.
+At the built value (1.00) the wide-range ripple stays under the 1.5 dB of its row at every corner, 0.86 dB at ss_cold the largest, and the narrow-range ripple under 0.8 dB. Raising C_a by 4 % would centre the slow corners' wide-range edges (spread 1.80 % at ss_cold and -0.03 % at ss_hot, against 5.81 % and 3.26 %) and lower their ripple to 0.71 and 0.65 dB, but it widens the narrow-range spread at ss_hot from 3.12 % to 4.00 % and takes 0.09 dB of image rejection at tt, where the worst of 30 mismatch samples is 30.85 dB against the 30 dB row (README). Below the built value the slow corners' wide-range ripple rises to 1.39 to 1.76 dB. C_a stays at its built value, where the slow corners keep their ripple and image rejection keeps the most of its margin.
 
 Some narrow-range sessions found no operating point after a code change and settled again (for example at tt with C_a at 1.08, twice); every operating point converged without the transient fallback.
