@@ -1,12 +1,12 @@
 """Write an extracted netlist with each set of identical parallel fingers as one device with m.
 
 Magic extracts one transistor for every drawn finger, about 350 in fx_amp
-against the 45 instances of its schematic. Fingers that share all four nets,
+against the 48 devices of its schematic. Fingers that share all four nets,
 their width and length, and the same drain and source areas and perimeters are
 the same device drawn several times; the kit's MOS subcircuit passes m to the
 PSP model as mult, which scales its currents, charges and noise by m. So the
-merged netlist simulates as the fingers do, with a fifth as many devices to
-evaluate. Everything else in the netlist (wiring capacitors, resistors, MIM
+merged netlist simulates as the fingers do, with about a sixth as many devices
+to evaluate. Everything else in the netlist (wiring capacitors, resistors, MIM
 capacitors, the ties that signoff writes) is copied as it stands.
 
 A finger whose drain and source areas differ from its neighbours' (an edge
@@ -84,6 +84,9 @@ def merge_lines(lines):
     for line in lines:
         words = line.split()
         head = words[0].lower() if words else ""
+        if head.startswith("+") and inside:
+            # a continued card could belong to a merged device, whose line is written elsewhere
+            raise NetlistError(f"a continuation line inside a subcircuit: {line.strip()}")
         if head == ".subckt":
             inside = True
         elif head == ".ends":

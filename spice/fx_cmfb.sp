@@ -29,7 +29,7 @@ xm14 VC VC D9 VSS sg13_lv_nmos w=3u l=0.35u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6
 xmc10 G10 VC E VSS sg13_lv_nmos w=3u l=0.35u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * injection mirror into the first-stage outputs: pmos L=0.35, 21 uA per side at tt, 6 uA at ss_cold
-* and 45 uA at ff_hot. Its 1:6 is weaker than the 1:8 that a non-cascoded first stage needed, because
+* and 45 uA at ff_hot (read before it was widened). Its 1:6 is weaker than the 1:8 that a non-cascoded first stage needed, because
 * the cascoded first-stage outputs have about three times the common-mode impedance. Both sides are three
 * times the first drawing at the same ratio, which makes the mirror stronger in large signal: at ss, 125 C,
 * 1.08 V with bcs passives the whole filter otherwise kept a common-mode cycle of 35 to 50 ns after EN,

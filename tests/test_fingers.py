@@ -54,6 +54,13 @@ def test_an_unreadable_device_line_fails(bad):
         fingers.merge_lines(lines)
 
 
+def test_a_continued_card_fails():
+    lines = CASE.read_text().splitlines(keepends=True)
+    lines.insert(3, "+ nf=1\n")
+    with pytest.raises(fingers.NetlistError):
+        fingers.merge_lines(lines)
+
+
 def test_a_netlist_cut_inside_its_subcircuit_fails():
     lines = CASE.read_text().splitlines(keepends=True)[:-1]
     with pytest.raises(fingers.NetlistError):

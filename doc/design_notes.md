@@ -116,6 +116,6 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 
 **Identical fingers merged for the filter's benches.** The extraction holds one transistor per drawn finger, 350 per amplifier, and every filter bench runs six. Of those 350, the fingers that share all four nets, width, length and the same drain and source areas are one device drawn many times, and there are 59 such groups (60 in the design as signed off, whose injection mirror is wider). foulex/fingers.py writes Magic's netlist, as `signoff extract` gives it, with each group as one device with m, which the kit's MOS subcircuit passes to PSP as mult; edge fingers keep their own lines, and every wire, capacitor and resistor stays as Magic wrote it. signoff/foulex.toml names the result as fx_amp's extracted netlist, so signoff compares it with the schematic and with Magic's wiring before it simulates it. On the same layout the wide bench at tt read code 7, 0.569051 dB, -1.46969 % and 0.274326 % on it against 0.569051 dB, -1.46969 % and 0.274325 % on Magic's netlist (`signoff sim signoff/foulex.toml wide --corner tt` against the CI run of 8cb16b4), and the amp bench at tt printed every figure to the same digits on both (scratch configuration, not kept). The wide bench took 25 s on it against 68 s on Magic's netlist, two scratch runs side by side, and one image sample 50 s alone. In a mismatch sample the kit divides the threshold and mobility sigma of a device by sqrt(m w l), which is the spread of m separate fingers' mean, but its 4 nm width and 2 nm length draws are not divided by m, so the merged netlist gives each group one length draw where the drawn fingers would average theirs. That part of the mismatch reads larger than on Magic's netlist, on the pessimistic side. The amplifier's own sign-off, signoff/fx_amp.toml, still simulates Magic's netlist as it stands.
 
-**Output common mode 20 mV low at ss_cold in the narrow range.** The CI run of commit 1275f3d (fresh clone, 18.5 minutes) failed only on the start-up row at ss_cold: its narrow-range case settled, but at 20.2 mV under VDD/3, just past the 20 mV within which the bench accepts a final common mode as a started filter (the other cases there sat 15.1 to 16.8 mV under it). An operating point of that case's deck (scratch run) showed two halves: VCM itself sat 11.1 mV under VDD/3 (5.4 mV in the wide range at CODE 7), and the outputs 9.2 mV under VCM, the CMFB's offset at ss_cold (9.8 mV on the schematic amp bench). The bank holds cause the first half: at CODE 15 in the narrow range every segment is closed, so each segment's 200 kOhm hold joins VCM to a virtual ground, and those sit at the outputs' common mode. The VCM divider's units are now 2.5 kOhm instead of 5 kOhm (1.7 kOhm source, 80 uA more at tt) with its enable switch doubled. The same operating point then read VCM 6.9 mV and the outputs 16.2 mV under VDD/3, and `signoff sim signoff/foulex.toml startup --corner ss_cold` gave 1.907 us with final common modes 13.0 to 16.2 mV under VDD/3 (2.620 us and no narrow figure in the failed run). The CMFB's own offset, balanced for the injection at tt, is left as it is.
+**Output common mode 20 mV low at ss_cold in the narrow range.** The CI run of commit 1275f3d (fresh clone, 18.5 minutes) failed only on the start-up row at ss_cold: its narrow-range case settled, but at 20.2 mV under VDD/3, just past the 20 mV within which the bench accepts a final common mode as a started filter (the other cases there sat 15.1 to 16.8 mV under it). An operating point of that case's deck from the CI run (scratch run, fx_amp extracted) showed two halves: VCM itself sat 11.1 mV under VDD/3 (5.4 mV in the wide range at CODE 7), and the outputs 9.2 mV under VCM, the CMFB's offset at ss_cold (9.8 mV on the schematic amp bench of commit 1275f3d). The bank holds cause the first half: at CODE 15 in the narrow range every segment is closed, so each segment's 200 kOhm hold joins VCM to a virtual ground, and those sit at the outputs' common mode. The VCM divider's units are now 2.5 kOhm instead of 5 kOhm (1.7 kOhm source, 80 uA more at tt) with its enable switch doubled. The same operating point then read VCM 6.9 mV and the outputs 16.2 mV under VDD/3, and `signoff sim signoff/foulex.toml startup --corner ss_cold` gave 1.907 us with final common modes 13.0 to 16.2 mV under VDD/3 (2.620 us and no narrow figure in the failed run). The CMFB's own offset, balanced for the injection at tt, is left as it is.
 
 **Noise bench minutes in its own parser.** In the CI run of commit 0795649 the noise bench at ss_hot took 7.5 minutes after its .noise run, which itself takes about 4 s on the extraction (a scratch run of the wide bench's tt deck): ngspice prints 43,630 noise vectors for the extracted filter, and the bench kept a name as a whole device by comparing it with every other name, about 2 x 10^9 comparisons. It now looks up the name's own prefixes at each underscore, which keeps the same names (tests/test_benches.py) in under a second.
