@@ -90,10 +90,10 @@ def segment(time, rows, start, stop):
 
 
 def time_mean(time, value, start, stop):
-    if time[0] > start + SLACK or time[-1] < stop - SLACK:
-        raise SystemExit(f"modes: the record does not cover {start:g} to {stop:g} s")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+    try:
+        return measure.window_mean(time, value, start, stop)
+    except ValueError as error:
+        raise SystemExit(f"modes: {error}") from None
 
 
 def check_start(time, outputs, start, run):

@@ -342,3 +342,21 @@ def settling_time(time, outputs_cm, outputs_diff, supply_current, edge_time, vcm
             fraction = (row[last] - tolerance) / (row[last] - row[last + 1])
             entry = max(entry, time[last] + fraction * (time[last + 1] - time[last]))
     return float(max(entry, edge_time) - edge_time)
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of a non-uniform record over [start, stop], interpolated at both ends.
+
+    A record that does not cover the whole window raises ValueError, so a
+    transient that stopped early gives no figure.
+    """
+    time, value = _finite("window_mean", time, value)
+    if time.shape != value.shape:
+        raise ValueError(f"window_mean: {time.size} times for {value.size} values")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("window_mean: time runs backward")
+    slack = 1e-9 * max(abs(start), abs(stop))
+    if not stop > start or time[0] > start + slack or time[-1] < stop - slack:
+        raise ValueError(f"window_mean: record {time[0]:g} to {time[-1]:g} s misses window {start:g} to {stop:g} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))

@@ -455,3 +455,29 @@ def test_tone_and_im3_from_a_coarse_uneven_step():
     value = 0.2 * np.sin(2 * np.pi * 12e6 * time) + 0.2 * np.sin(2 * np.pi * 14e6 * time + 1.0)
     assert measure.tone_amplitude(time, value, 12e6, 0.6e-6, 1.6e-6) == pytest.approx(0.2, rel=1e-5)
     assert measure.im3_dbc(time, value, 12e6, 14e6, 0.6e-6, 1.6e-6) < -100
+
+
+# Window mean
+def test_window_mean_of_exponential():
+    time = np.concatenate((np.linspace(0, 1e-6, 37), np.linspace(1e-6, 4e-6, 1201)[1:]))
+    value = 2.0 + np.exp(-time / 0.5e-6)
+    start, stop = 0.3e-6, 2.7e-6
+    expected = 2.0 + 0.5e-6 * (np.exp(-start / 0.5e-6) - np.exp(-stop / 0.5e-6)) / (stop - start)
+    assert measure.window_mean(time, value, start, stop) == pytest.approx(expected, rel=1e-4)
+
+
+def test_window_mean_weights_by_time():
+    time = np.array([0.0, 1e-9, 2e-9, 10e-9])
+    value = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.window_mean(time, value, 0.0, 10e-9) == pytest.approx(0.85, rel=1e-9)
+
+
+def test_window_mean_truncated():
+    time = np.linspace(0, 5e-6, 501)
+    value = np.ones(time.size)
+    with pytest.raises(ValueError):
+        measure.window_mean(time, value, 4.5e-6, 5.5e-6)
+    with pytest.raises(ValueError):
+        measure.window_mean(time[100:], value[100:], 0.5e-6, 1.5e-6)
+    with pytest.raises(ValueError):
+        measure.window_mean(time, value[:-1], 1e-6, 2e-6)
