@@ -10,9 +10,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from foulex import measure, trim  # noqa: E402
+from foulex import measure, spicedata, trim  # noqa: E402
 
 OUTPUTS = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+
+# Points a decade, start and stop of the noise sweep kept for the datasheet
+NOISE_SWEEP = "10 1meg 50meg"
 
 # C_a of every slice against its value in foulex.sp, for the sweep outside CI
 CA_FACTORS = (0.92, 0.96, 1.0, 1.04, 1.08)
@@ -43,6 +46,17 @@ def gain_at(session, frequency, sign, name):
     return out_i[0], out_q[0]
 
 
+def write_response(session, range_name, code):
+    """Keep the trimmed code's I response from its trim sweep, for the datasheet."""
+    sweep = session.folder / f"trim_{range_name}_{code}.txt"
+    freq, vectors = spicedata.read_wrdata(sweep, len(OUTPUTS), complex_values=True, rows=trim.sweep(range_name)[2])
+    out_i, _ = trim.differential(vectors)
+    lines = [f"# {range_name} range, code {code}, differential I output for a 1 V quadrature source",
+             "# frequency_hz gain_i_db"]
+    lines += [f"{frequency:.6e} {gain:.5f}" for frequency, gain in zip(freq, measure.gain_db(out_i))]
+    (session.folder / "response.txt").write_text("\n".join(lines) + "\n")
+
+
 def range_bench(session, range_name):
     code, results = trim.search(session, range_name)
     low, high, ripple = results[code]
@@ -50,6 +64,7 @@ def range_bench(session, range_name):
     say("ripple_db", ripple)
     say("edge_low_pct", low)
     say("edge_high_pct", high)
+    write_response(session, range_name, code)
 
 
 def image_bench(session):
@@ -79,6 +94,13 @@ def noise_bench(session):
     say("vin_nv", 1e9 * measure.noise_per_channel(total, abs(out_i)))
     for name, value in sorted(densities.items(), key=lambda item: -item[1])[:8]:
         print(f"contributor {name}: {1e9 * value:.3g} nV/rtHz at the output")
+
+    # Sweep the output density coarsely for the datasheet, without device contributions to keep it short.
+    # A sweep leaves the integrated noise as the current plot, so the density curves are one plot back.
+    freq, (density,) = session.analyse(f"noise v(outip,outin) vip1 dec {NOISE_SWEEP}\nsetplot previous",
+                                       ["onoise_spectrum"], "noise_sweep")
+    print(f"noise sweep: {freq.size} points, {freq[0]:.3g} to {freq[-1]:.3g} Hz, "
+          f"{1e9 * density.min():.3g} to {1e9 * density.max():.3g} nV/rtHz at the output", flush=True)
 
 
 def transient(session, stop, name):
