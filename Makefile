@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic variants layout extract tables synthesis test signoff crossed ca-sweep clean
+.PHONY: all logic variants layout extract tables synthesis test signoff crossed ca-sweep plots clean
 
 all: logic variants layout extract
 
@@ -59,6 +59,11 @@ ca-sweep: all
 	mkdir -p build
 	signoff sim benches/sweeps.toml ca_sweep -j 5 --out build/ca_sweep > build/ca_sweep.log 2>&1; \
 	status=$$?; cat build/ca_sweep.log; exit $$status
+
+# Datasheet plots in doc/ from a whole sign-off run (RUN) and the model's yield set of make yield
+RUN ?= build/signoff/foulex
+plots:
+	$(PYTHON) -m foulex.plots $(RUN) build/model/yield_tt.csv
 
 clean:
 	rm -rf build
