@@ -22,12 +22,13 @@ ENABLE_STEP = 12.5e-6
 EDGE = 1e-9
 FINAL_WINDOW = 1e-6
 
-# With EN low the outputs and bank nodes drift down for tens of microseconds, and the supply current
-# with them (73 uA 3 us after EN falls at tt, 39 uA at 11 us, 36 uA at 20 us), so the power-down
-# current is read 19 to 20 us after EN falls.
+# With EN low the outputs and bank nodes drift for tens of microseconds, and the supply current with
+# them (73 uA 2 us after EN falls at tt, 39 uA at 11 us, 36 uA at 19 us, 33 uA at 59 us), so the
+# power-down current is read 19 to 20 us after EN falls.
 STOP = 32.5e-6
 
-# A 50 ns ceiling on the step gave the same record as 20 ns within 4 uV at tt, in half the time
+# A 50 ns ceiling on the step gave the same excursions within 4 uV and the same power-down current
+# within 0.01 % as 20 ns at tt, in half the time
 TRANSIENT = f"tran 5n {STOP:g} 0 50n"
 
 # Decoder outputs expected at the end of each segment
@@ -51,7 +52,7 @@ def fixture():
 
     IBIAS gets a supply of its own so that i(vdd) is the filter's VDD pin
     alone. With EN low the power-down switch of fx_bias sinks the 10 uA of
-    IBIAS, which would otherwise swamp the leakage.
+    IBIAS to VSS, which would otherwise count as power-down current.
     """
     text = (ROOT / "benches/fixture.sp").read_text()
     sources = {

@@ -119,3 +119,25 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 **Output common mode 20 mV low at ss_cold in the narrow range.** The CI run of commit 1275f3d (fresh clone, 18.5 minutes) failed only on the start-up row at ss_cold: its narrow-range case settled, but at 20.2 mV under VDD/3, just past the 20 mV within which the bench accepts a final common mode as a started filter (the other cases there sat 15.1 to 16.8 mV under it). An operating point of that case's deck from the CI run (scratch run, fx_amp extracted) showed two halves: VCM itself sat 11.1 mV under VDD/3 (5.4 mV in the wide range at CODE 7), and the outputs 9.2 mV under VCM, the CMFB's offset at ss_cold (9.8 mV on the schematic amp bench of commit 1275f3d). The bank holds cause the first half: at CODE 15 in the narrow range every segment is closed, so each segment's 200 kOhm hold joins VCM to a virtual ground, and those sit at the outputs' common mode. The VCM divider's units are now 2.5 kOhm instead of 5 kOhm (1.7 kOhm source, 80 uA more at tt) with its enable switch doubled. The same operating point then read VCM 6.9 mV and the outputs 16.2 mV under VDD/3, and `signoff sim signoff/foulex.toml startup --corner ss_cold` gave 1.907 us with final common modes 13.0 to 16.2 mV under VDD/3 (2.620 us and no narrow figure in the failed run). The CMFB's own offset, balanced for the injection at tt, is left as it is.
 
 **Noise bench minutes in its own parser.** In the CI run of commit 0795649 the noise bench at ss_hot took 7.5 minutes after its .noise run, which itself takes about 4 s on the extraction (a scratch run of the wide bench's tt deck): ngspice prints 43,630 noise vectors for the extracted filter, and the bench kept a name as a whole device by comparing it with every other name, about 2 x 10^9 comparisons. It now looks up the name's own prefixes at each underscore, which keeps the same names (tests/test_benches.py) in under a second.
+
+## Mode changes
+
+The modes bench (benches/modes.py) shows that CODE and RANGE can be changed while the filter runs. It starts from the enabled operating point at CODE 0 in the wide range, found by Newton from a settled .nodeset, and then steps the four CODE pins together from 0 to 15 at 0.5 us, RANGE from 0 to 1 at 6.5 us and EN low at 12.5 us, each pin through its 1 kOhm with a 1 ns edge, in one 32.5 us transient through the synthesised decoder. Each step's figure is the time until both output common modes are within 20 mV of their means over the last 1 us before the next step and both differential outputs within 20 mV of zero, and stay there. The power-down current is the mean VDD pin current from 19 to 20 us after EN falls, with IBIAS fed from its own source. The bench refuses a record that does not start within 1 mV of the operating point, and one in which the decoder outputs do not follow the pins.
+
+The figures below come from `signoff sim signoff/foulex.toml modes --corner tt -j 2` on commit 7e7b844 and `--corner ss_cold,ss_hot,ff_cold,ff_hot` on commit 8c0c65e, which differ only in how the window means are computed and give the same figures on the tt and ff_hot records. fx_amp is the extraction with its fingers merged, and fx_capbank, fx_bias and the decoder's cells are schematics. No mismatch sample was run.
+
+| Corner | CODE step (us) | RANGE step (us) | Largest common-mode excursion, CODE and RANGE (mV) | Enabled supply (mA) | Power-down current (uA) | Run time (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 7.5, 10.1 | 10.30 | 35.9 | 69 |
+| ss_cold | 0 | 0 | 7.5, 9.3 | 6.52 | 28.5 | 57 |
+| ss_hot | 0 | 0 | 4.3, 6.1 | 11.25 | 43.9 | 53 |
+| ff_cold | 0 | 0 | 10.3, 14.1 | 10.26 | 42.1 | 65 |
+| ff_hot | 0 | 0 | 7.4, 11.0 | 16.28 | 184.7 | 55 |
+
+**Both steps stay inside the band.** Every bank switch that closes injects its charge into both halves of an integrator alike, so each step moves the output common mode by 4 to 14 mV for about 0.2 us and the differential outputs by less than 30 uV. No output leaves the 20 mV band, and both figures are 0 at every corner. With the band narrowed to 1 mV, the same tt record settles 13 ns after the CODE step and 104 ns after the RANGE step (the record evaluated again, not a new run). The common mode ends 1 to 3 mV lower after each step, because the closed segments' 200 kOhm holds join VCM to the virtual grounds.
+
+**Window means missed a sample at the window start.** The first run failed because the bench asked for a sample within 10 ns of each final window's start, while the transient steps 20 ns apart in the quiet parts of the record. The window mean now interpolates at both ends of the window (`measure.window_mean`).
+
+**Power-down current still falling after 3 us.** The first transient ended 3 us after EN fell, and the supply current over its last two microseconds fell from 92 to 65 uA at tt. A scratch run of the same deck to 60 us at tt read 73 uA 2 us after EN fell, 39 uA at 11 us, 36 uA at 19 us and 33.4 uA at 59 us, as the outputs and bank nodes drift with every bias off. The EN-low segment is therefore 20 us long, so the figure reads about 8 % above that floor at tt, and the bench prints the mean of the microsecond before it as a check of the drift (36.0 uA at tt). Most of the floor is the 0.4 VDD divider of the rescue pair in each fx_amp (xrh1 and xrh2, 900 squares of rppd, about 5 uA per amplifier at tt), which EN does not switch. At ff_hot leakage adds the rest of its 185 uA.
+
+**Noise sweep read the integrated plot.** The noise bench's coarse sweep (1 to 40 MHz, 10 points a decade, kept for the datasheet) first failed with no onoise_spectrum vector, because a swept .noise leaves the integrated noise as the current plot. The bench now steps back one plot before it writes the densities. The sweep adds under a second at tt, and the 13 MHz figure is measured as before.
