@@ -124,11 +124,11 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 
 The modes bench (benches/modes.py) shows that CODE and RANGE can be changed while the filter runs. It starts from the enabled operating point at CODE 0 in the wide range, found by Newton from a settled .nodeset, and then steps the four CODE pins together from 0 to 15 at 0.5 us, RANGE from 0 to 1 at 6.5 us and EN low at 12.5 us, each pin through its 1 kOhm with a 1 ns edge, in one 32.5 us transient through the synthesised decoder. Each step's figure is the time until both output common modes are within 20 mV of their means over the last 1 us before the next step and both differential outputs within 20 mV of zero, and stay there. The power-down current is the mean VDD pin current from 19 to 20 us after EN falls, with IBIAS fed from its own source. The bench refuses a record that does not start within 1 mV of the operating point, and one in which the decoder outputs do not follow the pins.
 
-The figures below come from `signoff sim signoff/foulex.toml modes --corner tt -j 2` on commit 7e7b844 and `--corner ss_cold,ss_hot,ff_cold,ff_hot` on commit 8c0c65e, which differ only in how the window means are computed and give the same figures on the tt and ff_hot records. fx_amp is the extraction with its fingers merged, and fx_capbank, fx_bias and the decoder's cells are schematics. No mismatch sample was run.
+The figures below come from `signoff sim signoff/foulex.toml modes --corner tt -j 2` on commit 7e7b844 and `--corner ss_cold,ss_hot,ff_cold,ff_hot` on commit 8c0c65e, which differ only in how the window means are computed and give the same figures on the tt and ff_hot records. fx_amp is the extraction with its fingers merged, and fx_capbank, fx_bias and the decoder's cells are schematics. No mismatch sample was run. Run times are wall-clock seconds from each run folder's file times on a shared machine, so they vary with its load.
 
 | Corner | CODE step (us) | RANGE step (us) | Largest common-mode excursion, CODE and RANGE (mV) | Enabled supply (mA) | Power-down current (uA) | Run time (s) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0 | 7.5, 10.1 | 10.30 | 35.9 | 69 |
+| tt | 0 | 0 | 7.5, 10.1 | 10.30 | 35.9 | 47 |
 | ss_cold | 0 | 0 | 7.5, 9.3 | 6.52 | 28.5 | 57 |
 | ss_hot | 0 | 0 | 4.3, 6.1 | 11.25 | 43.9 | 53 |
 | ff_cold | 0 | 0 | 10.3, 14.1 | 10.26 | 42.1 | 65 |
@@ -138,6 +138,6 @@ The figures below come from `signoff sim signoff/foulex.toml modes --corner tt -
 
 **Window means missed a sample at the window start.** The first run failed because the bench asked for a sample within 10 ns of each final window's start, while the transient steps 20 ns apart in the quiet parts of the record. The window mean now interpolates at both ends of the window (`measure.window_mean`).
 
-**Power-down current still falling after 3 us.** The first transient ended 3 us after EN fell, and the supply current over its last two microseconds fell from 92 to 65 uA at tt. A scratch run of the same deck to 60 us at tt read 73 uA 2 us after EN fell, 39 uA at 11 us, 36 uA at 19 us and 33.4 uA at 59 us, as the outputs and bank nodes drift with every bias off. The EN-low segment is therefore 20 us long, so the figure reads about 8 % above that floor at tt, and the bench prints the mean of the microsecond before it as a check of the drift (36.0 uA at tt). Most of the floor is the 0.4 VDD divider of the rescue pair in each fx_amp (xrh1 and xrh2, 900 squares of rppd, about 5 uA per amplifier at tt), which EN does not switch. At ff_hot leakage adds the rest of its 185 uA.
+**Power-down current still falling after 3 us.** The first transient ended 3 us after EN fell, and the supply current over its last two microseconds fell from 92 to 65 uA at tt. A scratch run of the same deck to 60 us at tt read 73 uA 2 us after EN fell, 39 uA at 11 us, 36 uA at 19 us and 33.4 uA at 59 us, as the outputs and bank nodes drift with every bias off. The EN-low segment is therefore 20 us long, so the figure at tt reads about 8 % above the value at 59 us, and the bench prints the mean of the microsecond before it as a check of the drift (36.0 uA at tt). Most of the floor is the 0.4 VDD divider of the rescue pair in each fx_amp (xrh1 and xrh2, 900 squares of rppd, about 5 uA per amplifier at tt), which EN does not switch. At ff_hot leakage adds the rest of its 185 uA.
 
 **Noise sweep read the integrated plot.** The noise bench's coarse sweep (1 to 40 MHz, 10 points a decade, kept for the datasheet) first failed with no onoise_spectrum vector, because a swept .noise leaves the integrated noise as the current plot. The bench now steps back one plot before it writes the densities. The sweep adds under a second at tt, and the 13 MHz figure is measured as before.
