@@ -60,5 +60,14 @@ ca-sweep: all
 	signoff sim benches/sweeps.toml ca_sweep -j 5 --out build/ca_sweep > build/ca_sweep.log 2>&1; \
 	status=$$?; cat build/ca_sweep.log; exit $$status
 
+# Control logic: the Icarus bench, and the OpenROAD flow in build/flow
+.PHONY: logic-bench flow
+
+logic-bench: build/logic/fx_ctrl.json
+	$(PYTHON) benches/logic.py
+
+flow: build/logic/fx_ctrl.json
+	$(PYTHON) benches/flow.py
+
 clean:
 	rm -rf build

@@ -1,0 +1,127 @@
+"""Readers of the logic bench and the flow reports"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / f"benches/{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def logic():
+    return load("logic")
+
+
+@pytest.fixture(scope="module")
+def flow():
+    return load("flow")
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# Logic bench runs
+
+def test_clean_run(logic):
+    assert logic.parse_run(case("logic_function_rtl.log"), "function", "rtl") == (0, 0)
+
+
+def test_faulty_run_counts(logic):
+    assert logic.parse_run(case("logic_unknown_fault.log"), "unknown", "gates") == (767, 2056)
+
+
+def test_run_for_another_test_fails(logic):
+    with pytest.raises(logic.BenchError, match="summary is for"):
+        logic.parse_run(case("logic_function_rtl.log"), "unknown", "rtl")
+    with pytest.raises(logic.BenchError, match="summary is for"):
+        logic.parse_run(case("logic_function_rtl.log"), "function", "gates")
+
+
+def test_cut_run_fails(logic):
+    with pytest.raises(logic.BenchError, match="one summary line"):
+        logic.parse_run(case("logic_cut.log"), "function", "rtl")
+
+
+def test_garbled_summary_fails(logic):
+    with pytest.raises(logic.BenchError, match="unreadable"):
+        logic.parse_run(case("logic_garbled.log"), "function", "rtl")
+
+
+def test_short_run_fails(logic):
+    with pytest.raises(logic.BenchError, match="1104 checks"):
+        logic.parse_run(case("logic_short.log"), "function", "rtl")
+
+
+def test_simulator_error_fails(logic):
+    with pytest.raises(logic.BenchError, match="simulator reported"):
+        logic.parse_run(case("logic_vvp_error.log"), "function", "rtl")
+
+
+# Flow reports
+
+def test_known_reports(flow):
+    slow = flow.parse_report(case("flow_report_slow.log"), "slow")
+    fast = flow.parse_report(case("flow_report_fast.log"), "fast")
+    assert slow["setup_slack_ns"] == pytest.approx(6.1818)
+    assert slow["hold_slack_ns"] == pytest.approx(12.5158)
+    assert slow["antenna_nets"] == 0
+    assert slow["electrical_violations"] == 0
+    assert fast["setup_slack_ns"] == pytest.approx(7.2511)
+    assert fast["hold_slack_ns"] == pytest.approx(12.2186)
+
+
+def test_report_of_another_corner_fails(flow):
+    with pytest.raises(flow.FlowError, match="for corner slow"):
+        flow.parse_report(case("flow_report_slow.log"), "fast")
+
+
+def test_fast_report_lacks_the_layout_checks(flow):
+    with pytest.raises(flow.FlowError, match="antenna_nets"):
+        flow.parse_report(case("flow_report_fast.log"), "slow")
+
+
+def test_missing_line_fails(flow):
+    with pytest.raises(flow.FlowError, match="hold_slack_ns"):
+        flow.parse_report(case("flow_report_missing.log"), "slow")
+
+
+def test_garbled_line_fails(flow):
+    with pytest.raises(flow.FlowError, match="setup_slack_ns is not a number"):
+        flow.parse_report(case("flow_report_garbled.log"), "slow")
+
+
+def test_untimed_outputs_fail(flow):
+    text = case("flow_report_slow.log").replace("setup_endpoints = 9", "setup_endpoints = 0")
+    with pytest.raises(flow.FlowError, match="0 setup endpoints"):
+        flow.parse_report(text, "slow")
+    text = case("flow_report_slow.log").replace("hold_slack_ns = 12.5158", "hold_slack_ns = 1e+30")
+    with pytest.raises(flow.FlowError, match="no path"):
+        flow.parse_report(text, "slow")
+
+
+def test_worst_slack_in_both_orders(flow):
+    assert flow.worst_slack(dict(setup_slack_ns=-0.2, hold_slack_ns=0.3)) == -0.2
+    assert flow.worst_slack(dict(setup_slack_ns=0.3, hold_slack_ns=-0.2)) == -0.2
+
+
+def test_drc_counts(flow):
+    assert flow.count_drc("", "empty") == 0
+    assert flow.count_drc(case("flow_drc_one.rpt"), "one") == 1
+    assert flow.count_drc(case("flow_drc_one.rpt") * 2, "two") == 2
+
+
+def test_garbled_drc_report_fails(flow):
+    with pytest.raises(flow.FlowError, match="unreadable"):
+        flow.count_drc(case("flow_drc_garbled.rpt"), "garbled")
+    with pytest.raises(flow.FlowError, match="no violation entries"):
+        flow.count_drc("\tsrcs: net:VSS net:net24\n", "headless")
