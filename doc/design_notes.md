@@ -119,3 +119,9 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 **Output common mode 20 mV low at ss_cold in the narrow range.** The CI run of commit 1275f3d (fresh clone, 18.5 minutes) failed only on the start-up row at ss_cold: its narrow-range case settled, but at 20.2 mV under VDD/3, just past the 20 mV within which the bench accepts a final common mode as a started filter (the other cases there sat 15.1 to 16.8 mV under it). An operating point of that case's deck from the CI run (scratch run, fx_amp extracted) showed two halves: VCM itself sat 11.1 mV under VDD/3 (5.4 mV in the wide range at CODE 7), and the outputs 9.2 mV under VCM, the CMFB's offset at ss_cold (9.8 mV on the schematic amp bench of commit 1275f3d). The bank holds cause the first half: at CODE 15 in the narrow range every segment is closed, so each segment's 200 kOhm hold joins VCM to a virtual ground, and those sit at the outputs' common mode. The VCM divider's units are now 2.5 kOhm instead of 5 kOhm (1.7 kOhm source, 80 uA more at tt) with its enable switch doubled. The same operating point then read VCM 6.9 mV and the outputs 16.2 mV under VDD/3, and `signoff sim signoff/foulex.toml startup --corner ss_cold` gave 1.907 us with final common modes 13.0 to 16.2 mV under VDD/3 (2.620 us and no narrow figure in the failed run). The CMFB's own offset, balanced for the injection at tt, is left as it is.
 
 **Noise bench minutes in its own parser.** In the CI run of commit 0795649 the noise bench at ss_hot took 7.5 minutes after its .noise run, which itself takes about 4 s on the extraction (a scratch run of the wide bench's tt deck): ngspice prints 43,630 noise vectors for the extracted filter, and the bench kept a name as a whole device by comparing it with every other name, about 2 x 10^9 comparisons. It now looks up the name's own prefixes at each underscore, which keeps the same names (tests/test_benches.py) in under a second.
+
+## Control logic
+
+**Unknown test ran the function test.** The testbench first chose its test with a `case` on the string from `+test=`, and Icarus 13 took the first branch for every name, so `+test=unknown` ran the function test and passed. The testbench now compares the name with `if`, and benches/logic.py refuses a summary line whose test or design is not the one it asked for, or whose count of checks is short.
+
+**OpenSTA's fanout count crashed.** `sta::max_fanout_violation_count` stopped openroad with signal 11 on the routed fx_ctrl (as did the slew and capacitance counts called after it in one first script). flow/report.tcl now captures `report_check_types -max_slew -max_capacitance -max_fanout` and counts its VIOLATED lines, and it fails if a section is missing.
