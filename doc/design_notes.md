@@ -122,6 +122,6 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 
 ## Control logic
 
-**Unknown test ran the function test.** The testbench first chose its test with a `case` on the string from `+test=`, and Icarus 13 took the first branch for every name, so `+test=unknown` ran the function test and passed. The testbench now compares the name with `if`, and benches/logic.py refuses a summary line whose test or design is not the one it asked for, or whose count of checks is short.
+**Unknown test ran the function test.** The testbench first chose its test with a `case` on the string from `+test=`, and Icarus 13 took the first branch for `+test=unknown` as well, so that run repeated the function test and passed. The testbench now compares the name with `if`, and benches/logic.py refuses a summary line whose test or design is not the one it asked for, or whose count of checks is short.
 
 **OpenSTA's fanout count crashed.** `sta::max_fanout_violation_count` stopped openroad with signal 11 in OpenSTA's fanout check on the routed fx_ctrl. flow/report.tcl now captures `report_check_types -max_slew -max_capacitance -max_fanout` and counts its VIOLATED lines, and it fails if a section is missing.
