@@ -118,11 +118,10 @@ def route_metrics(logs):
 
 def write_loads(path):
     """SDC loads on the outputs, from the banks' switch sizes."""
-    lines = []
-    for output, entry in loads.output_loads().items():
+    found = loads.output_loads()
+    for output, entry in found.items():
         print(f"flow: load on {output}: {entry['total'] * 1e15:.1f} fF", flush=True)
-        lines.append(f"set_load {entry['total'] * 1e12:.5f} [get_ports {{{loads.sdc_port(output)}}}]")
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(loads.sdc_text(found))
 
 
 def run_flow(folder, environment):

@@ -214,10 +214,8 @@ def main(argv=None):
               f"gate {entry['gate'] * 1e15:.1f} fF, wire {entry['wire'] * 1e15:.1f} fF, "
               f"total {entry['total'] * 1e15:.1f} fF")
     if args.sdc:
-        lines = [f"set_load {entry['total'] * 1e12:.5f} [get_ports {{{sdc_port(output)}}}]"
-                 for output, entry in loads.items()]
         Path(args.sdc).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.sdc).write_text("\n".join(lines) + "\n")
+        Path(args.sdc).write_text(sdc_text(loads))
         print(f"loads: wrote {args.sdc}")
 
 
@@ -225,6 +223,12 @@ def sdc_port(output):
     """Port name of the RTL bus bit, e.g. TW3 becomes TW[3]."""
     match = re.fullmatch(r"([A-Z]+)(\d+)", output)
     return f"{match.group(1)}[{match.group(2)}]" if match else output
+
+
+def sdc_text(loads):
+    """set_load lines in pF, the Liberty unit of the kit's cells."""
+    return "".join(f"set_load {entry['total'] * 1e12:.5f} [get_ports {{{sdc_port(output)}}}]\n"
+                   for output, entry in loads.items())
 
 
 if __name__ == "__main__":

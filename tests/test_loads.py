@@ -105,3 +105,8 @@ def test_port_names():
     assert loads.sdc_port("TW3") == "TW[3]"
     assert loads.sdc_port("TN0") == "TN[0]"
     assert loads.sdc_port("FN") == "FN"
+
+
+def test_sdc_lines_in_picofarads():
+    found = {"TW0": dict(total=237.3e-15), "FN": dict(total=2.933e-12)}
+    assert loads.sdc_text(found) == "set_load 0.23730 [get_ports {TW[0]}]\nset_load 2.93300 [get_ports {FN}]\n"
