@@ -37,7 +37,7 @@ These come from logic simulation in Icarus, not from transistors, by `signoff si
 
 ### Planted fault
 
-tests/faults/narrow_switches_ungated.patch gates TN[3:0] with RANGE instead of FN, as a designer could write when the narrow bits are refactored. The [[fault]] entry rebuilds the gate netlist (`make logic`) and must fail logic_bench. On a patched copy of commit 3cfdcef, `signoff sim signoff/foulex.toml logic --corner tt -j 2` printed 1,624 failures and 4,112 unknowns, with the RTL and the gate netlist each giving 45 failures in the function test and 767 failures and 2,056 unknowns in the unknown test. `signoff run --only faults` was not used, because its clean reference run simulates every row of the configuration at every corner.
+tests/faults/narrow_switches_ungated.patch gates TN[3:0] with RANGE instead of FN, as a designer could write when the narrow bits are refactored. The [[fault]] entry rebuilds the gate netlist (`make logic`) and must fail logic_bench. On a patched copy of commit 452a0f9, `signoff sim signoff/foulex.toml logic --corner tt -j 2` printed 1,624 failures and 4,112 unknowns, with the RTL and the gate netlist each giving 45 failures in the function test and 767 failures and 2,056 unknowns in the unknown test. `signoff run --only faults` was not used, because its clean reference run simulates every row of the configuration at every corner.
 
 ## Timing constraints
 
