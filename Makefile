@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic variants layout extract tables synthesis test signoff crossed ca-sweep plots clean
+.PHONY: all logic variants layout extract tables synthesis test signoff crossed ca-sweep plots logic-bench flow clean
 
 all: logic variants layout extract
 
@@ -64,6 +64,13 @@ ca-sweep: all
 RUN ?= build/signoff/foulex
 plots:
 	$(PYTHON) -m foulex.plots $(RUN) build/model/yield_tt.csv
+
+# Control logic: the Icarus bench, and the OpenROAD flow in build/flow
+logic-bench: build/logic/fx_ctrl.json
+	$(PYTHON) benches/logic.py
+
+flow: build/logic/fx_ctrl.json
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build

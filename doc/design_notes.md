@@ -141,3 +141,9 @@ The figures below come from `signoff sim signoff/foulex.toml modes --corner tt -
 **Power-down current still falling after 3 us.** The first transient ended 3 us after EN fell, and the supply current over its last two microseconds fell from 92 to 65 uA at tt. A scratch run of the same deck to 60 us at tt read 73 uA 2 us after EN fell, 39 uA at 11 us, 36 uA at 19 us and 33.4 uA at 59 us, as the outputs and bank nodes drift with every bias off. The EN-low segment is therefore 20 us long, so the figure at tt reads about 8 % above the value at 59 us, and the bench prints the mean of the microsecond before it as a check of the drift (36.0 uA at tt). Most of the floor is the 0.4 VDD divider of the rescue pair in each fx_amp (xrh1 and xrh2, 900 squares of rppd, about 5 uA per amplifier at tt), which EN does not switch. At ff_hot leakage adds the rest of its 185 uA.
 
 **Noise sweep read the integrated plot.** The noise bench's coarse sweep (1 to 40 MHz, 10 points a decade, kept for the datasheet) first failed with no onoise_spectrum vector, because a swept .noise leaves the integrated noise as the current plot. The bench now steps back one plot before it writes the densities. The sweep adds under a second at tt, and the 13 MHz figure is measured as before.
+
+## Control logic
+
+**Unknown test ran the function test.** The testbench first chose its test with a `case` on the string from `+test=`, and Icarus 13 took the first branch for `+test=unknown` as well, so that run repeated the function test and passed. The testbench now compares the name with `if`, and benches/logic.py refuses a summary line whose test or design is not the one it asked for, or whose count of checks is short.
+
+**OpenSTA's fanout count crashed.** `sta::max_fanout_violation_count` stopped openroad with signal 11 in OpenSTA's fanout check on the routed fx_ctrl. flow/report.tcl now captures `report_check_types -max_slew -max_capacitance -max_fanout` and counts its VIOLATED lines, and it fails if a section is missing.
