@@ -100,8 +100,8 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - C6
      - No bench shows a range or code change while the filter runs.
      - moderate
-     - A modes bench through the synthesised decoder. Not built yet, listed in ``signoff/pending`` under modes.
-     - none yet
+     - The modes bench steps CODE from 0 to 15 and then RANGE from 0 to 1 in one transient while the filter is enabled, through the synthesised decoder's gate netlist, and prints the time until every output common mode and differential output is back within 20 mV. The project's row ``modes_settle`` holds it to the start-up row's 5 us. Each switch closes on both halves of an integrator alike, so the steps move the output common mode by 4 to 14 mV and no output leaves the band (doc/design_notes.md, Mode changes).
+     - modes bench at every corner, row ``modes_settle``; ``test_window_mean_of_exponential``, ``test_window_mean_weights_by_time``, ``test_window_mean_truncated``
    * - C7
      - The bench without the compensation branch never ran in CI.
      - moderate

@@ -119,13 +119,14 @@ make test
 | `spice/` | the hand-written circuits: fx_ota, fx_cmfb and fx_amp, fx_bias, fx_capbank, fx_slice and the top level foulex |
 | `layout/` | fx_amp.py, the gdstk script that draws fx_amp from the kit's PCells |
 | `rtl/` | fx_ctrl, the capacitor-switch decoder, and its Yosys script |
-| `foulex/` | sizing tables, filter synthesis, gate netlist writer, the merging of the extraction's parallel fingers, trim search and measurement code |
-| `benches/` | the filter benches that `signoff` runs, and the amplifier and bias block benches |
+| `flow/` | the OpenROAD flow settings and timing constraints of fx_ctrl |
+| `foulex/` | sizing tables, filter synthesis, the filter model, gate netlist writer, decoder loads, the merging of the extraction's parallel fingers, trim search, measurement code and the datasheet plots |
+| `benches/` | the filter, model, logic and flow benches that `signoff` runs, the logic testbench, and the amplifier and bias block benches |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement, trim, synthesis and netlist code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | filter synthesis, the amplifier, the crossed corners, the C_a sweep, design notes, the design review table, the sizing plots and the layout plot |
+| `doc/` | the datasheet, filter synthesis, the amplifier, the model, the control logic, the crossed corners, the C_a sweep, design notes, the design review table and the plots |
 
-`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp into build/gds/fx_amp.gds and redraws doc/fx_amp_layout.png, and `make extract` (part of `make all`) writes its extraction to build/extracted/fx_amp.spice and the merged netlist that the filter's benches simulate to build/extracted/fx_amp_fingers.spice. Two long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, and `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners (doc/ca_sweep.md).
+`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp into build/gds/fx_amp.gds and redraws doc/fx_amp_layout.png, and `make extract` (part of `make all`) writes its extraction to build/extracted/fx_amp.spice and the merged netlist that the filter's benches simulate to build/extracted/fx_amp_fingers.spice. Four long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners (doc/ca_sweep.md), `make codes` runs the model over all 32 codes at the five corners, and `make yield` runs it over 10,000 mismatch samples at tt (doc/model.md). `make logic-bench` and `make flow` run the logic testbench and the OpenROAD flow of fx_ctrl alone (doc/logic.md). `make plots` draws the datasheet's plots into doc/ from a whole sign-off run and the set that `make yield` leaves (`make plots RUN=FOLDER` reads another run's folder).
 
 ## Benches
 
@@ -142,6 +143,10 @@ Every filter bench drives the inputs with a quadrature source through 1 kOhm per
 | stability | Tian's loop gain at each amplifier's output, and at the sensed common mode of each slice's I amplifier (the Q amplifier's common-mode loop read within 0.4 degrees of it at ff_cold), both ranges, CODE 0 and 15, with the phase margin taken at each amplifier's own crossover (the highest-frequency unity crossing) |
 | startup | enable after the supply ramp in both ranges (the narrow one at CODE 15), enable high through the ramp, and outputs preset to VDD |
 | supply | supply current from the enabled operating point |
+| modes | CODE stepped from 0 to 15 and then RANGE from 0 to 1 in one transient while enabled, through the decoder's gate netlist, to settled outputs within 20 mV, and the power-down current with EN low |
+| model | the amplifier's gain, bandwidth, input admittance and noise from a block deck, the netlist's element values from ngspice, and the trimmed filter's gain at +13 MHz on transistors, against the model at the same code (doc/model.md) |
+| logic | the self-checking Icarus testbench of fx_ctrl on the RTL and on the gate netlist, with an enable-low start from unknown inputs (doc/logic.md) |
+| flow | fx_ctrl through the stock OpenROAD flow, timed at the slow and fast corners with a 5 % derate (doc/logic.md) |
 
 ## Planted faults
 
@@ -151,6 +156,6 @@ Each fault is a patch that `signoff run` applies to a copy of the project. Its f
 |---|---|---|---|
 | sense_jumper_layer | signoff/fx_amp.toml | the layout script draws the jumper of the P halves of the CMFB sense resistors on Metal1, across the N halves | lvs |
 | nulling_resistor_short | signoff/fx_amp.toml | the Miller nulling resistors of fx_ota at 1.9 um instead of 3.9 um (about 280 instead of 540 Ohm) | the row pm_amp_differential on the extraction |
-
-The second circuit fault and the logic fault come with the model and the logic bench, and are on the pending list.
+| narrow_extra_decade | signoff/foulex.toml | the narrow-range extra capacitance of the last slice written as 4.10p instead of 0.410p, which moves the model's narrow edges as well (doc/model.md) | the row edge_high_narrow |
+| narrow_switches_ungated | signoff/foulex.toml | the narrow tuning bits of fx_ctrl gated by RANGE instead of EN and RANGE | the row logic_bench |
 
