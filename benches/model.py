@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Filter model benches"""
+
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import filter as filter_bench  # noqa: E402
+from foulex import measure, model, spicedata, trim  # noqa: E402
+
+OUTPUT = ROOT / "build/model"
+YIELD_SAMPLES = 10000
+YIELD_SEED = 20261219
+YIELD_CHUNK = 50
+IMAGE_LIMITS_DB = (30.0, 34.0)
+
+# Switch states at which the netlist values are read: every segment closed, then every one open
+CLOSED = dict(rng=1, **trim.code_bits(15))
+OPEN = dict(rng=0, **trim.code_bits(0))
+
+# Expressions sent to ngspice at a time; one print line each
+QUERY_BATCH = 200
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def amplifier_figures(folder, run):
+    """Run the amplifier's block deck at the corner and return its figures."""
+    body = (ROOT / "benches/model_amp.sp").read_text().splitlines()
+    deck = folder / "model_amp.sp"
+    deck.write_text("\n".join([body[0], f".include {os.environ['SIGNOFF_HEADER']}",
+                               f".include {os.environ['SIGNOFF_NETLIST']}", *body[1:], ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True, capture_output=True,
+                            env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / "model_amp.log").write_text(log)
+
+    # Refuse a failed run, a transient operating point or an error line
+    if result.returncode != 0:
+        raise RuntimeError(f"{run}: ngspice ended with status {result.returncode} on model_amp.sp")
+    spicedata.check_log(log, f"{run} model_amp.sp")
+    errors = [line for line in log.splitlines() if trim._is_error(line)]
+    if errors:
+        raise RuntimeError(f"{run}: model_amp.sp: {errors[0].strip()}")
+    return model.read_figures(log, model.AMP_FIGURES, f"{run} model_amp.sp")
+
+
+def query(session, expressions):
+    """Values of many ngspice expressions, by expression; every one must print exactly once."""
+    values = {}
+    items = list(expressions)
+    for start in range(0, len(items), QUERY_BATCH):
+        batch = items[start:start + QUERY_BATCH]
+        output = session.command("\n".join(f"print {item}" for item in batch))
+        found = dict(re.findall(r"(?m)^(@\S+) = (\S+)$", output))
+        for item in batch:
+            if item.lower() not in found:
+                raise RuntimeError(f"{session.run}: ngspice printed no value for {item}")
+            values[item] = float(found[item.lower()])
+    return values
+
+
+def netlist_values(session):
+    """Every value that the model reads, from the session's flattened netlist in both switch states.
+
+    Capacitors and resistors come from the closed state, each switch's on-conductance from the closed
+    state and its drain capacitance from the open one.
+    """
+    queries = model.netlist_queries()
+    values = {}
+    for state, keep in ((CLOSED, lambda name: not name.endswith(".cdd")), (OPEN, lambda name: name.endswith(".cdd"))):
+        session.set_params(**state)
+        session.analysis("op")
+        chosen = {name: expression for name, expression in queries.items() if keep(name)}
+        printed = query(session, chosen.values())
+        values.update({name: printed[expression] for name, expression in chosen.items()})
+    return values
+
+
+def open_session(folder, run, range_name="wide"):
+    params = dict(rng=trim.RANGES[range_name]["bit"], **trim.code_bits(trim.START_CODE))
+    return trim.SettledSession(folder, "filter", filter_bench.deck_lines(ROOT / "spice/fx_slice.sp"), params, run)
+
+
+def corner_model(folder, run, session):
+    """The model at the session's corner from the amplifier bench and the netlist."""
+    figures = amplifier_figures(folder, run)
+    amplifier = model.Amplifier.from_figures(figures)
+    for name in model.AMP_FIGURES:
+        say(name, figures[name])
+    say("amp_omega_t_mhz", amplifier.omega_t / (2 * math.pi * 1e6))
+    say("amp_second_pole_mhz", amplifier.omega_2 / (2 * math.pi * 1e6))
+    say("amp_noise_nv", 1e9 * amplifier.noise)
+    values = netlist_values(session)
+    print(f"{run}: {len(values)} netlist values read", flush=True)
+    filt, spread = model.from_netlist(values, amplifier, float(os.environ["SIGNOFF_TEMP"]))
+    return filt, spread
+
+
+def agreement(folder, run):
+    """Gain at +13 MHz of the trimmed transistor filter against the model at the same code."""
+    session = open_session(folder, run)
+    try:
+        code, _ = trim.search(session, "wide")
+        out_i, _ = filter_bench.gain_at(session, 13e6, 1, "model_gain")
+        transistors = float(measure.gain_db(out_i))
+        filt, _ = corner_model(folder, run, session)
+    finally:
+        session.close()
+
+    rows = model.code_figures(filt, "wide", [code])[code]
+    say("code", code)
+    say("transistor_gain_db", transistors)
+    say("model_gain_db", rows["gain_db"])
+    say("gain_error_db", rows["gain_db"] - transistors)
+    say("model_ripple_db", rows["ripple_db"])
+    say("model_edge_low_pct", rows["edge_low_pct"])
+    say("model_edge_high_pct", rows["edge_high_pct"])
+    say("model_irr_db", rows["irr_db"])
+    say("model_noise_nv", rows["noise_nv"])
+
+
+CODE_COLUMNS = ["corner", "range", "code", "ripple_db", "edge_low_pct", "edge_high_pct", "irr_db", "gain_db",
+                "noise_nv", "trimmed"]
+
+
+def codes(folder, run):
+    """Model figures of all 32 codes at the corner, with the code that the trim rule takes in each range."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    session = open_session(folder, run)
+    try:
+        filt, _ = corner_model(folder, run, session)
+    finally:
+        session.close()
+
+    lines = []
+    for range_name in ("wide", "narrow"):
+        rows = model.code_figures(filt, range_name)
+        results = {code: (row["edge_low_pct"], row["edge_high_pct"], row["ripple_db"]) for code, row in rows.items()}
+        chosen = measure.choose_code(results)
+        for code, row in rows.items():
+            print(f"{range_name} code {code:2d}: edges {row['edge_low_pct']:+6.2f} % {row['edge_high_pct']:+6.2f} %, "
+                  f"ripple {row['ripple_db']:5.2f} dB, image {row['irr_db']:6.2f} dB, gain {row['gain_db']:5.2f} dB, "
+                  f"noise {row['noise_nv']:5.2f} nV/rtHz" + ("  (trim)" if code == chosen else ""), flush=True)
+            lines.append([corner, range_name, code] + [f"{row[key]:.6g}" for key in CODE_COLUMNS[3:-1]]
+                         + [int(code == chosen)])
+        say(f"{range_name}_code", chosen)
+        for key in ("ripple_db", "edge_low_pct", "edge_high_pct", "irr_db", "noise_nv"):
+            say(f"{range_name}_{key}", rows[chosen][key])
+
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    with open(OUTPUT / f"codes_{corner}.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CODE_COLUMNS)
+        writer.writerows(lines)
+
+
+YIELD_COLUMNS = ["sample", "code", "irr_db", "ripple_db", "edge_low_pct", "edge_high_pct"]
+
+
+def mismatch_yield(folder, run):
+    """Trimmed image rejection, ripple and edges over fixed-seed capacitor and resistor mismatch."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    session = open_session(folder, run)
+    try:
+        filt, spread = corner_model(folder, run, session)
+    finally:
+        session.close()
+
+    # Draw every sample up front with one seed, then trim and measure in chunks
+    drawn = model.draw(filt, spread, YIELD_SAMPLES, YIELD_SEED)
+    rows = []
+    start = time.monotonic()
+    for first in range(0, YIELD_SAMPLES, YIELD_CHUNK):
+        chunk = model.Filter(**{name: (value[first:first + YIELD_CHUNK] if isinstance(value, np.ndarray) else value)
+                                for name, value in drawn.__dict__.items()})
+        for index, figures in enumerate(model.sample_figures(chunk)):
+            rows.append((first + index, *figures))
+        if (first // YIELD_CHUNK) % 20 == 19:
+            print(f"{run}: {len(rows)} samples, {time.monotonic() - start:.0f} s", flush=True)
+
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    with open(OUTPUT / f"yield_{corner}.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(YIELD_COLUMNS)
+        for sample, code, image, ripple, low, high in rows:
+            writer.writerow([sample, code, f"{image:.6g}", f"{ripple:.6g}", f"{low:.6g}", f"{high:.6g}"])
+
+    image = np.array([row[2] for row in rows])
+    ripple = np.array([row[3] for row in rows])
+    edges = np.array([[row[4], row[5]] for row in rows])
+    say("samples", len(rows))
+    for limit in IMAGE_LIMITS_DB:
+        say(f"yield_{limit:.0f}db_pct", 100 * np.mean(image >= limit))
+    say("irr_worst_db", image.min())
+    say("irr_mean_db", image.mean())
+    say("irr_sigma_db", image.std())
+    say("ripple_mean_db", ripple.mean())
+    say("ripple_sigma_db", ripple.std())
+    say("ripple_p99_db", np.percentile(ripple, 99))
+    say("ripple_worst_db", ripple.max())
+    say("edge_low_worst_pct", edges[:, 0][np.argmax(np.abs(edges[:, 0]))])
+    say("edge_high_worst_pct", edges[:, 1][np.argmax(np.abs(edges[:, 1]))])
+    codes_taken, counts = np.unique([row[1] for row in rows], return_counts=True)
+    print("codes taken: " + ", ".join(f"{code} x {count}" for code, count in zip(codes_taken, counts)), flush=True)
+
+
+def main():
+    bench = sys.argv[1] if len(sys.argv) > 1 else "model"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    run = trim.run_name(bench)
+    print(f"{bench}: corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
+    {"model": agreement, "codes": codes, "yield": mismatch_yield}[bench](folder, run)
+
+
+if __name__ == "__main__":
+    main()

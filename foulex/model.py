@@ -1,0 +1,461 @@
+"""Filter model"""
+
+import math
+import re
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from foulex import measure, synthesis, trim
+
+ORDER = synthesis.ORDER
+CHANNELS = ("i", "q")
+PINS = ("p", "n")
+BOLTZMANN = 1.380649e-23
+R_SOURCE = synthesis.R_SOURCE
+CENTRE = {"wide": synthesis.F_CENTER, "narrow": synthesis.F_CENTER / synthesis.NARROW_FACTOR}
+
+# Bank segments with their switch and unit capacitors, in the order of fx_capbank
+SEGMENTS = ("TW0", "TW1", "TW2", "TW3", "TN0", "TN1", "TN2", "TN3", "FN")
+SWITCHES = dict(TW0="xmw0", TW1="xmw1", TW2="xmw2", TW3="xmw3", TN0="xmn0", TN1="xmn1", TN2="xmn2", TN3="xmn3",
+                FN="xmfn")
+UNITS = {**{f"TW{bit}": [f"xcw{bit}_{unit}" for unit in range(2 ** bit)] for bit in range(4)},
+         **{f"TN{bit}": [f"xcn{bit}_{unit}" for unit in range(3 * 2 ** bit)] for bit in range(4)},
+         "FN": [f"xcn_fix_{unit}" for unit in range(3)]}
+
+# Resistors of the top level per stage: loss from the stage's own output, and the next stage's output back
+LOSS = {0: "xrl1", 2: "xrl3"}
+BACK = {0: "xrb21", 1: "xrb32"}
+
+# Block figures that the model takes from the amplifier bench
+AMP_FIGURES = ("a0_db", "a0_phase_deg", "ft_mhz", "gain13_db", "phase13_deg", "gain20_db", "phase20_deg",
+               "gbw_mhz", "cin_ff", "gin_us", "onoise_spectrum")
+
+# Local variation of the kit's passives. cap_cmim: agauss sigma 0.01 of cap_carea_mm over sqrt(area in um2)
+# (capacitors_mod_mismatch.lib, subckt cap_cmim). rppd: smm_rsh 1.5 % um, smm_w and smm_l 0.01 um^1.5
+# (resistors_mod_mismatch.lib, subckt rppd, model res_rppd), scaled as r3_cmc does with sqrt(l w), sqrt(l) and sqrt(w).
+CMIM_SIGMA_UM = 0.01
+RPPD_SIGMA_RSH = 0.015
+RPPD_SIGMA_W_UM = 0.01
+RPPD_SIGMA_L_UM = 0.01
+
+# cap_cmim at tt: 1.5 fF/um2 and 40 aF/um of edge, for the area of a square plate
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 40e-18
+
+
+def read_figures(text, names, run="block bench"):
+    """The named figures that a bench printed as 'name = number'; anything missing or garbled raises."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (.*?)\s*", line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise ValueError(f"{run}: {match.group(1)} printed twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"{run}: {match.group(1)} reads '{match.group(2)}', not a number") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{run}: {match.group(1)} is {value}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{run}: no figure for {', '.join(missing)}")
+    return found
+
+
+def two_pole_fit(a0_db, gain_db, phase_deg, frequency):
+    """omega_t (A0 times the first pole) and the second pole of A0 / ((1 + s/p1)(1 + s/p2)) through one point."""
+    a0 = 10 ** (a0_db / 20)
+    omega = 2 * math.pi * frequency
+    ratio = a0 / (10 ** (gain_db / 20) * np.exp(1j * math.radians(phase_deg)))
+
+    # (1 + j omega u)(1 + j omega v) = ratio, with u = 1/p1 and v = 1/p2
+    total = ratio.imag / omega
+    product = (1 - ratio.real) / omega ** 2
+    discriminant = total ** 2 - 4 * product
+    if total <= 0 or discriminant < 0:
+        raise ValueError(f"two_pole_fit: {gain_db:.3f} dB at {phase_deg:.2f} deg has no two real poles")
+    slow = (total + math.sqrt(discriminant)) / 2
+    fast = total - slow
+    return a0 / slow, (1 / fast if fast > 0 else math.inf)
+
+
+@dataclass
+class Amplifier:
+    """Two-pole gain of fx_amp in place, its input admittance and its input noise."""
+    dc_gain: float
+    omega_t: float
+    omega_2: float = math.inf
+    input_capacitance: float = 0.0
+    input_conductance: float = 0.0
+    noise: float = 0.0
+    ideal: bool = False
+
+    def inverse_gain(self, s):
+        if self.ideal:
+            return np.zeros_like(s)
+        return (1 + s * self.dc_gain / self.omega_t) * (1 + s / self.omega_2) / self.dc_gain
+
+    @classmethod
+    def from_figures(cls, figures):
+        omega_t, omega_2 = two_pole_fit(figures["a0_db"], figures["gain20_db"], figures["phase20_deg"], 20e6)
+        gain13 = 10 ** (figures["gain13_db"] / 20)
+        return cls(dc_gain=10 ** (figures["a0_db"] / 20), omega_t=omega_t, omega_2=omega_2,
+                   input_capacitance=figures["cin_ff"] * 1e-15, input_conductance=figures["gin_us"] * 1e-6,
+                   noise=figures["onoise_spectrum"] / gain13)
+
+
+IDEAL = Amplifier(dc_gain=math.inf, omega_t=math.inf, ideal=True)
+
+
+@dataclass
+class Filter:
+    """Element values per channel, pin and stage, shape (..., 2, 2, 3); bank segments add an axis of 9.
+
+    Differential admittances are the mean of the P and N pins. g_loss and g_back are conductances, zero where
+    a stage has no such resistor. c_node is the virtual-ground capacitance besides the amplifier's input and the
+    open switches.
+    """
+    r_forward: np.ndarray
+    c_forward: np.ndarray
+    r_cross: np.ndarray
+    c_cross: np.ndarray
+    g_loss: np.ndarray
+    g_back: np.ndarray
+    c_fixed: np.ndarray
+    c_segment: np.ndarray
+    r_switch: np.ndarray
+    c_switch_open: np.ndarray
+    c_node: np.ndarray
+    amplifier: Amplifier
+    temperature: float = 300.15
+
+
+def segments_on(range_bit, code):
+    """Which of the nine segments a range and code close (fx_ctrl's decoding with EN high)."""
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    return np.array(bits + [bit & range_bit for bit in bits] + [range_bit], dtype=bool)
+
+
+def _pins(array, axis=-2):
+    return np.asarray(array).mean(axis=axis)
+
+
+def _stage_rows(values):
+    """Per-row values (..., 6) from per-channel and stage values (..., 2, 3), row = 2 stage + channel."""
+    return np.swapaxes(values, -1, -2).reshape(*values.shape[:-2], 2 * ORDER)
+
+
+def _admittances(filt, s, on):
+    """Branch admittances for s of shape (F,) and segment states on of shape (K, 9), shaped (..., K, F, 2, 3)."""
+    s = s[:, None, None]
+    pin = {name: _pins(getattr(filt, name))[..., None, None, :, :]
+           for name in ("r_forward", "c_forward", "r_cross", "c_cross", "g_loss", "g_back", "c_fixed", "c_node")}
+    c_segment, r_switch, c_open = (_pins(values, -3)[..., None, None, :, :, :]
+                                   for values in (filt.c_segment, filt.r_switch, filt.c_switch_open))
+    closed = on[:, None, None, None, :]
+
+    # Forward branch: the first stage has the source in series with R || C_p
+    r_forward, c_forward = pin["r_forward"], pin["c_forward"]
+    parallel = 1 / r_forward + s * c_forward
+    chip = 1 / parallel
+    first = 1 / (R_SOURCE + chip)
+    forward = np.where(np.arange(ORDER) == 0, first, parallel)
+
+    # Bank: closed segments through their switch, open ones leave their switch's capacitance at the virtual ground
+    segment = s[..., None] * c_segment / (1 + s[..., None] * r_switch * c_segment)
+    bank = s * pin["c_fixed"] + np.sum(np.where(closed, segment, 0), axis=-1)
+    open_cap = np.sum(np.where(closed, 0, c_open), axis=-1)
+
+    cross = 1 / pin["r_cross"] + s * pin["c_cross"]
+    amp = filt.amplifier
+    node = s * (pin["c_node"] + open_cap + amp.input_capacitance) + amp.input_conductance
+    total = forward + pin["g_loss"] + pin["g_back"] + cross + bank + node
+    return dict(forward=forward, chip=chip, bank=bank, cross=cross, total=total,
+                g_loss=pin["g_loss"] + 0 * s, g_back=pin["g_back"] + 0 * s, r_forward=r_forward + 0 * s)
+
+
+def system(filt, freqs, range_bit, codes):
+    """Nodal matrix of the six integrator outputs and the branch admittances, for every code and frequency.
+
+    Row 2 k + c is the virtual ground of stage k in channel c (0 is I), with e = y / A:
+        Y_fwd x_in + Y_back (-y_next) + g_loss (-y_own) +- Y_cross y_twin - Y_bank y - Y_total y / A = 0
+    Q enters I crossed and I enters Q straight, so s C becomes (s - j omega_0) C for y_I + j y_Q.
+    """
+    omega = 2 * np.pi * np.asarray(freqs, dtype=float)
+    s = 1j * omega
+    on = np.array([segments_on(range_bit, code) for code in codes])
+    branch = _admittances(filt, s, on)
+    inverse = filt.amplifier.inverse_gain(s)[:, None, None]
+
+    shape = branch["total"].shape[:-2]
+    matrix = np.zeros(shape + (2 * ORDER, 2 * ORDER), dtype=complex)
+    for k in range(ORDER):
+        for c in range(2):
+            row = 2 * k + c
+            matrix[..., row, row] = -branch["bank"][..., c, k] - branch["total"][..., c, k] * inverse[..., 0, 0] \
+                - branch["g_loss"][..., c, k]
+            if k > 0:
+                matrix[..., row, row - 2] += branch["forward"][..., c, k]
+            if k < ORDER - 1:
+                matrix[..., row, row + 2] -= branch["g_back"][..., c, k]
+            matrix[..., row, 2 * k + 1 - c] += branch["cross"][..., c, k] * (-1 if c == 0 else 1)
+    return matrix, branch
+
+
+def response(filt, freqs, range_bit=0, codes=(7,), sign=+1, swapped=False):
+    """Differential I and Q outputs, shape (..., K, F, 2), for a quadrature source of 1 V per channel.
+
+    The source drives I at 0 degrees and Q at -90 degrees (sign +1, a positive frequency) or +90 degrees.
+    With swapped, the source's I and Q go to the Q and I inputs and the outputs are read crossed back.
+    """
+    matrix, branch = system(filt, freqs, range_bit, codes)
+    source = np.array([1.0, -1j * sign])
+    if swapped:
+        source = source[::-1]
+    rhs = np.zeros(matrix.shape[:-1], dtype=complex)
+    rhs[..., 0] = -branch["forward"][..., 0, 0] * source[0]
+    rhs[..., 1] = -branch["forward"][..., 1, 0] * source[1]
+    solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
+    out = solution[..., 2 * ORDER - 2:]
+    return out[..., ::-1] if swapped else out
+
+
+def noise_density(filt, frequency, range_bit=0, codes=(7,)):
+    """Output noise density of the differential I output, V/rtHz, shape (..., K).
+
+    Each resistor's current noise reaches its virtual ground from both pins, so a differential row sees
+    twice 4kT/R. The amplifier's differential input noise v_n enters as Y_total v_n, from e = y / A - v_n.
+    """
+    matrix, branch = system(filt, [frequency], range_bit, codes)
+    matrix = matrix[..., 0, :, :]
+    four_kt = 4 * BOLTZMANN * filt.temperature
+
+    # Stage 1's on-chip resistor sits behind the source, so its noise voltage drives the forward admittance
+    chip = branch["chip"][..., 0, :, :]
+    forward = np.where(np.arange(ORDER) == 0, np.real(chip) * np.abs(branch["forward"][..., 0, :, :]) ** 2,
+                       1 / branch["r_forward"][..., 0, :, :])
+    cross = 1 / _pins(filt.r_cross)[..., None, :, :]
+    resistors = 2 * four_kt * (forward + cross + branch["g_loss"][..., 0, :, :] + branch["g_back"][..., 0, :, :])
+    amplifier = filt.amplifier.noise ** 2 * np.abs(branch["total"][..., 0, :, :]) ** 2
+    power = _stage_rows(np.real(resistors) + amplifier)
+
+    # Row of the inverse that reaches the I output
+    pick = np.zeros(2 * ORDER)
+    pick[2 * ORDER - 2] = 1
+    transfer = np.linalg.solve(np.swapaxes(matrix, -1, -2), np.broadcast_to(pick, matrix.shape[:-1])[..., None])[..., 0]
+    return np.sqrt(np.sum(np.abs(transfer) ** 2 * power, axis=-1))
+
+
+def image_db(filt, range_name="wide", codes=(7,), swapped=False):
+    """Image rejection at the range's centre for each code, shape (..., K)."""
+    centre = CENTRE[range_name]
+    bit = trim.RANGES[range_name]["bit"]
+    plus = np.abs(response(filt, [centre], bit, codes, +1, swapped)[..., 0, :])
+    minus = np.abs(response(filt, [centre], bit, codes, -1, swapped)[..., 0, :])
+    figure_i = 20 * np.log10(plus[..., 0] / minus[..., 0])
+    figure_q = 20 * np.log10(plus[..., 1] / minus[..., 1])
+    return np.where(np.abs(figure_q) < np.abs(figure_i), figure_q, figure_i)
+
+
+def code_figures(filt, range_name, codes=trim.CODES):
+    """Edges, ripple, image, gain and input noise at the centre for each code of one unmismatched filter."""
+    bit = trim.RANGES[range_name]["bit"]
+    codes = list(codes)
+    freq = np.linspace(*trim.sweep(range_name))
+    sweep = response(filt, freq, bit, codes)
+    centre = CENTRE[range_name]
+    gain = response(filt, [centre], bit, codes)[..., 0, :]
+    image = image_db(filt, range_name, codes)
+    noise = noise_density(filt, centre, bit, codes)
+    rows = {}
+    for index, code in enumerate(codes):
+        low, high, ripple = trim.figures(range_name, freq, (sweep[index, :, 0], sweep[index, :, 1]))
+        rows[code] = dict(edge_low_pct=low, edge_high_pct=high, ripple_db=ripple, irr_db=float(image[index]),
+                          gain_db=float(measure.gain_db(gain[index, 0])),
+                          noise_nv=float(1e9 * measure.noise_per_channel(noise[index], abs(gain[index, 0]))))
+    return rows
+
+
+def trimmed(filt, range_name="wide"):
+    """The code that the trim rule takes on the model, and its figures."""
+    rows = code_figures(filt, range_name)
+    results = {code: (row["edge_low_pct"], row["edge_high_pct"], row["ripple_db"]) for code, row in rows.items()}
+    code = measure.choose_code(results)
+    return code, rows[code]
+
+
+# Netlist values
+
+def _pin_names():
+    return [(channel, pin, f"{CHANNELS[channel]}{PINS[pin]}") for channel in range(2) for pin in range(2)]
+
+
+def netlist_queries():
+    """ngspice expressions for every value the model reads, by name, for the filter bench's flattened netlist."""
+    queries = {}
+
+    def resistor(path):
+        for key in ("r_dc", "l", "w"):
+            queries[f"{path}.{key}"] = f"@n.{path}.nr1[{key}]"
+
+    def capacitor(path):
+        queries[path] = f"@c.{path}.c1[capacitance]"
+
+    for stage in range(ORDER):
+        slice_path = f"xdut.xs{stage + 1}"
+        for _, _, name in _pin_names():
+            resistor(f"{slice_path}.xrf{name}")
+            resistor(f"{slice_path}.xr0{name}")
+            capacitor(f"{slice_path}.xcp{name}")
+            capacitor(f"{slice_path}.xca{name}")
+            bank = f"{slice_path}.xbank{name}"
+            capacitor(f"{bank}.xcfix")
+            for segment in SEGMENTS:
+                for unit in UNITS[segment]:
+                    capacitor(f"{bank}.{unit}")
+                switch = f"{bank}.{SWITCHES[segment]}"
+                for key in ("gds", "cdd"):
+                    queries[f"{switch}.{key}"] = f"@n.{switch}.nsg13_lv_nmos[{key}]"
+            if stage in LOSS:
+                resistor(f"xdut.{LOSS[stage]}{name}")
+            if stage in BACK:
+                resistor(f"xdut.{BACK[stage]}{name}")
+    return queries
+
+
+def cmim_sigma(capacitance):
+    """Relative sigma of one square cap_cmim of this capacitance."""
+    side = (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * capacitance)) / (2 * CMIM_AREA)
+    return CMIM_SIGMA_UM / side
+
+
+def rppd_sigma(length, width):
+    """Relative sigma of an rppd of this length and width (m), from its sheet, width and length terms."""
+    l_um, w_um = length * 1e6, width * 1e6
+    return math.sqrt((RPPD_SIGMA_RSH / math.sqrt(l_um * w_um)) ** 2 + (RPPD_SIGMA_W_UM / math.sqrt(l_um) / w_um) ** 2
+                     + (RPPD_SIGMA_L_UM / math.sqrt(w_um) / l_um) ** 2)
+
+
+@dataclass
+class Spread:
+    """Relative sigma of every element of a Filter, the same shapes, for fixed-seed mismatch draws."""
+    r_forward: np.ndarray
+    c_forward: np.ndarray
+    r_cross: np.ndarray
+    c_cross: np.ndarray
+    g_loss: np.ndarray
+    g_back: np.ndarray
+    c_fixed: np.ndarray
+    c_segment: np.ndarray
+
+
+def from_netlist(values, amplifier, temperature_c):
+    """The Filter and its Spread from netlist values by name (netlist_queries), which must all be present."""
+    missing = [name for name in netlist_queries() if name not in values]
+    if missing:
+        raise ValueError(f"from_netlist: {len(missing)} values missing, first {missing[0]}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise ValueError(f"from_netlist: {name} is {value}")
+
+    shape = (2, 2, ORDER)
+    arrays = {name: np.zeros(shape) for name in ("r_forward", "c_forward", "r_cross", "c_cross", "g_loss", "g_back",
+                                                  "c_fixed", "c_node")}
+    sigma = {name: np.zeros(shape) for name in arrays if name != "c_node"}
+    c_segment, r_switch, c_open, sigma_segment = (np.zeros(shape + (len(SEGMENTS),)) for _ in range(4))
+
+    def resistance(path):
+        r = values[f"{path}.r_dc"]
+        if r <= 0:
+            raise ValueError(f"from_netlist: {path} has {r} ohm")
+        return r, rppd_sigma(values[f"{path}.l"], values[f"{path}.w"])
+
+    def capacitance(path):
+        c = values[path]
+        if c <= 0:
+            raise ValueError(f"from_netlist: {path} has {c} F")
+        return c, cmim_sigma(c)
+
+    for stage in range(ORDER):
+        slice_path = f"xdut.xs{stage + 1}"
+        for channel, pin, name in _pin_names():
+            where = (channel, pin, stage)
+            arrays["r_forward"][where], sigma["r_forward"][where] = resistance(f"{slice_path}.xrf{name}")
+            arrays["r_cross"][where], sigma["r_cross"][where] = resistance(f"{slice_path}.xr0{name}")
+            arrays["c_forward"][where], sigma["c_forward"][where] = capacitance(f"{slice_path}.xcp{name}")
+            arrays["c_cross"][where], sigma["c_cross"][where] = capacitance(f"{slice_path}.xca{name}")
+            if stage in LOSS:
+                r, rel = resistance(f"xdut.{LOSS[stage]}{name}")
+                arrays["g_loss"][where], sigma["g_loss"][where] = 1 / r, rel
+            if stage in BACK:
+                r, rel = resistance(f"xdut.{BACK[stage]}{name}")
+                arrays["g_back"][where], sigma["g_back"][where] = 1 / r, rel
+
+            bank = f"{slice_path}.xbank{name}"
+            arrays["c_fixed"][where], sigma["c_fixed"][where] = capacitance(f"{bank}.xcfix")
+            for index, segment in enumerate(SEGMENTS):
+                units = [capacitance(f"{bank}.{unit}") for unit in UNITS[segment]]
+                c_segment[where + (index,)] = sum(c for c, _ in units)
+                sigma_segment[where + (index,)] = math.sqrt(sum((c * rel) ** 2 for c, rel in units)) / sum(
+                    c for c, _ in units)
+                switch = f"{bank}.{SWITCHES[segment]}"
+                gds = values[f"{switch}.gds"]
+                if gds <= 0:
+                    raise ValueError(f"from_netlist: {switch} has gds {gds}")
+                r_switch[where + (index,)] = 1 / gds
+                c_open[where + (index,)] = values[f"{switch}.cdd"]
+
+    filt = Filter(**arrays, c_segment=c_segment, r_switch=r_switch, c_switch_open=c_open, amplifier=amplifier,
+                  temperature=temperature_c + 273.15)
+    return filt, Spread(**sigma, c_segment=sigma_segment)
+
+
+def draw(filt, spread, count, seed):
+    """count mismatch samples of filt with a fixed seed: every pin and unit draws on its own."""
+    rng = np.random.default_rng(seed)
+    changes = {}
+    for name in ("r_forward", "c_forward", "r_cross", "c_cross", "g_loss", "g_back", "c_fixed", "c_segment"):
+        nominal = getattr(filt, name)
+        rel = getattr(spread, name)
+        factor = 1 + rel * rng.standard_normal((count,) + nominal.shape)
+        # a conductance moves against its resistor
+        changes[name] = nominal / factor if name.startswith("g_") else nominal * factor
+    return replace(filt, **changes)
+
+
+def sample_figures(filt, range_name="wide"):
+    """Trimmed code, image rejection, ripple and edges for each sample of a drawn Filter (leading axis)."""
+    bit = trim.RANGES[range_name]["bit"]
+    codes = list(trim.CODES)
+    freq = np.linspace(*trim.sweep(range_name))
+    sweep = response(filt, freq, bit, codes)
+    image = image_db(filt, range_name, codes)
+    rows = []
+    for index in range(sweep.shape[0]):
+
+        def evaluate(code, index=index):
+            return trim.figures(range_name, freq, (sweep[index, code, :, 0], sweep[index, code, :, 1]))
+
+        code, results = trim.search_codes(evaluate)
+        low, high, ripple = results[code]
+        rows.append((code, float(image[index, code]), ripple, low, high))
+    return rows
+
+
+def from_design(design, amplifier, temperature_c=27.0):
+    """A Filter from a synthesis Design: equal channels and pins, the whole bank fixed, no switches."""
+
+    def per_stage(values):
+        return np.broadcast_to(np.asarray(values, dtype=float), (2, 2, ORDER)).copy()
+
+    r_forward = [design.r_input - R_SOURCE] + [design.r_internal] * (ORDER - 1)
+    g_loss = [1 / design.r_internal if stage in LOSS else 0.0 for stage in range(ORDER)]
+    g_back = [1 / design.r_internal if stage in BACK else 0.0 for stage in range(ORDER)]
+    zeros = np.zeros((2, 2, ORDER, len(SEGMENTS)))
+    return Filter(r_forward=per_stage(r_forward), c_forward=per_stage(design.cp), r_cross=per_stage(design.r0),
+                  c_cross=per_stage(design.ca), g_loss=per_stage(g_loss), g_back=per_stage(g_back),
+                  c_fixed=per_stage(design.c_bank), c_segment=zeros, r_switch=zeros + 1.0, c_switch_open=zeros,
+                  c_node=per_stage(design.vg_cap), amplifier=amplifier, temperature=temperature_c + 273.15)
