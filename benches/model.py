@@ -2,6 +2,7 @@
 """Filter model benches"""
 
 import csv
+import json
 import math
 import os
 import re
@@ -106,6 +107,7 @@ def corner_model(folder, run, session):
     say("amp_noise_nv", 1e9 * amplifier.noise)
     values = netlist_values(session)
     print(f"{run}: {len(values)} netlist values read", flush=True)
+    (folder / "model_values.json").write_text(json.dumps(dict(amplifier=figures, netlist=values), indent=1))
     filt, spread = model.from_netlist(values, amplifier, float(os.environ["SIGNOFF_TEMP"]))
     return filt, spread
 
@@ -185,9 +187,7 @@ def mismatch_yield(folder, run):
     rows = []
     start = time.monotonic()
     for first in range(0, YIELD_SAMPLES, YIELD_CHUNK):
-        chunk = model.Filter(**{name: (value[first:first + YIELD_CHUNK] if isinstance(value, np.ndarray) else value)
-                                for name, value in drawn.__dict__.items()})
-        for index, figures in enumerate(model.sample_figures(chunk)):
+        for index, figures in enumerate(model.sample_figures(model.take(drawn, first, first + YIELD_CHUNK))):
             rows.append((first + index, *figures))
         if (first // YIELD_CHUNK) % 20 == 19:
             print(f"{run}: {len(rows)} samples, {time.monotonic() - start:.0f} s", flush=True)

@@ -66,7 +66,11 @@ def read_figures(text, names, run="block bench"):
 
 
 def two_pole_fit(a0_db, gain_db, phase_deg, frequency):
-    """omega_t (A0 times the first pole) and the second pole of A0 / ((1 + s/p1)(1 + s/p2)) through one point."""
+    """omega_t (A0 times the first pole) and the second pole of A0 / ((1 + s/p1)(1 + s/p2)) through one point.
+
+    A negative second pole stands for a net phase lead in the passband, which the nulling resistor's zero
+    can give; the model only evaluates the gain on the jw axis, where that is as valid as a lag.
+    """
     a0 = 10 ** (a0_db / 20)
     omega = 2 * math.pi * frequency
     ratio = a0 / (10 ** (gain_db / 20) * np.exp(1j * math.radians(phase_deg)))
@@ -79,7 +83,7 @@ def two_pole_fit(a0_db, gain_db, phase_deg, frequency):
         raise ValueError(f"two_pole_fit: {gain_db:.3f} dB at {phase_deg:.2f} deg has no two real poles")
     slow = (total + math.sqrt(discriminant)) / 2
     fast = total - slow
-    return a0 / slow, (1 / fast if fast > 0 else math.inf)
+    return a0 / slow, (1 / fast if fast != 0 else math.inf)
 
 
 @dataclass
@@ -423,7 +427,15 @@ def draw(filt, spread, count, seed):
         factor = 1 + rel * rng.standard_normal((count,) + nominal.shape)
         # a conductance moves against its resistor
         changes[name] = nominal / factor if name.startswith("g_") else nominal * factor
+    for name in ("r_switch", "c_switch_open", "c_node"):
+        changes[name] = np.broadcast_to(getattr(filt, name), (count,) + getattr(filt, name).shape)
     return replace(filt, **changes)
+
+
+def take(filt, start, stop):
+    """Samples start to stop of a drawn Filter."""
+    return replace(filt, **{name: value[start:stop] for name, value in filt.__dict__.items()
+                            if isinstance(value, np.ndarray)})
 
 
 def sample_figures(filt, range_name="wide"):

@@ -1,0 +1,168 @@
+"""Tests of the filter model"""
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from foulex import measure, model, synthesis, trim
+
+CASES = Path(__file__).parent / "cases"
+AMP_LOG = CASES / "model_amp_tt.log"
+
+
+def ideal_filter(amplifier=model.IDEAL):
+    return model.from_design(synthesis.ideal_design(), amplifier)
+
+
+def finite_gain(dc_gain_db):
+    # infinite omega_t, so only the DC gain acts
+    return model.Amplifier(dc_gain=10 ** (dc_gain_db / 20), omega_t=math.inf)
+
+
+# Ideal amplifiers
+def test_ideal_amplifiers_give_the_prototype():
+    print("model: ideal amplifiers against scipy's complex Chebyshev")
+    freq = np.linspace(1e6, 35e6, 681)
+    out = model.response(ideal_filter(), freq)[0]
+    numerator, denominator = signal.cheby1(3, 0.6, 2 * np.pi * 8.3e6, analog=True)
+    _, reference = signal.freqs(numerator, denominator, 2 * np.pi * (freq - 13e6))
+    expected = 20 * np.log10(2 * np.abs(reference))
+
+    # The synthesis takes 17.37 for 40 / ln 10 in its element values, which leaves 0.5 mdB
+    assert measure.gain_db(out[:, 0]) == pytest.approx(expected, abs=1e-3)
+    assert measure.gain_db(out[:, 1]) == pytest.approx(expected, abs=1e-3)
+
+
+def test_ideal_ripple_and_edges():
+    rows = model.code_figures(ideal_filter(), "wide", [0])[0]
+    print(f"model: ideal ripple {rows['ripple_db']:.4f} dB, edges {rows['edge_low_pct']:+.4f} % "
+          f"{rows['edge_high_pct']:+.4f} %")
+    assert rows["ripple_db"] == pytest.approx(0.6, abs=0.002)
+    assert rows["edge_low_pct"] == pytest.approx(0.0, abs=0.02)
+    assert rows["edge_high_pct"] == pytest.approx(0.0, abs=0.02)
+    assert rows["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert rows["irr_db"] == pytest.approx(32.81, abs=0.01)
+
+
+def test_narrow_range_scales_by_four():
+    design = synthesis.ideal_design()
+    filt = model.from_design(design, model.IDEAL)
+
+    # the narrow range closes FN and every TN bit: put three times the bank in those segments
+    c_segment = filt.c_segment.copy()
+    c_segment[..., model.SEGMENTS.index("FN")] = 3 * filt.c_fixed
+    filt = replace(filt, c_segment=c_segment, r_switch=np.full_like(c_segment, 1e-3))
+    rows = model.code_figures(filt, "narrow", [0])[0]
+    assert rows["edge_low_pct"] == pytest.approx(0.0, abs=0.05)
+    assert rows["edge_high_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+# Finite DC gain narrows the band
+@pytest.mark.parametrize("pair", [(60, 45), (45, 60)])
+def test_lower_dc_gain_narrows_the_band(pair):
+    figures = {gain: model.code_figures(ideal_filter(finite_gain(gain)), "wide", [0])[0] for gain in pair}
+    high_gain, low_gain = figures[max(pair)], figures[min(pair)]
+    print(f"model: {min(pair)} dB edges {low_gain['edge_low_pct']:+.2f} % {low_gain['edge_high_pct']:+.2f} %, "
+          f"{max(pair)} dB {high_gain['edge_low_pct']:+.2f} % {high_gain['edge_high_pct']:+.2f} %")
+    assert low_gain["edge_low_pct"] > high_gain["edge_low_pct"] + 0.5
+    assert low_gain["edge_high_pct"] < high_gain["edge_high_pct"] - 0.2
+
+
+# Swapped I and Q
+def mismatched(stage, factor, channel):
+    filt = ideal_filter(model.Amplifier(dc_gain=1000, omega_t=2 * math.pi * 300e6, omega_2=2 * math.pi * 2e9))
+    c_fixed = filt.c_fixed.copy()
+    c_fixed[channel, :, stage] *= factor
+    return replace(filt, c_fixed=c_fixed)
+
+
+@pytest.mark.parametrize("channel", [0, 1])
+def test_swapped_i_and_q_flip_the_image_figure(channel):
+    filt = mismatched(0, 1.01, channel)
+    plain = float(model.image_db(filt)[0])
+    swapped = float(model.image_db(filt, swapped=True)[0])
+    print(f"model: image {plain:.4f} dB, swapped {swapped:.4f} dB")
+    assert swapped == pytest.approx(-plain, abs=1e-9)
+    assert plain > 20
+
+
+def test_mismatch_moves_the_image_figure():
+    nominal = float(model.image_db(mismatched(0, 1.0, 0))[0])
+    assert abs(float(model.image_db(mismatched(0, 1.02, 0))[0]) - nominal) > 0.01
+
+
+# Block-bench figures
+def test_amplifier_figures_from_the_bench_log():
+    figures = model.read_figures(AMP_LOG.read_text(), model.AMP_FIGURES)
+    amplifier = model.Amplifier.from_figures(figures)
+    print(f"model: omega_t {amplifier.omega_t / 2e6 / math.pi:.1f} MHz, second pole "
+          f"{amplifier.omega_2 / 2e6 / math.pi:.0f} MHz, input {amplifier.input_capacitance * 1e15:.0f} fF")
+    assert figures["a0_db"] == pytest.approx(58.9701)
+    assert amplifier.omega_t / (2 * math.pi) == pytest.approx(figures["gbw_mhz"] * 1e6, rel=0.01)
+    assert amplifier.input_capacitance == pytest.approx(956.555e-15)
+    assert amplifier.noise == pytest.approx(1.2055901875e-07 / 10 ** (27.8697 / 20))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("gain20_db = 24.1135", "gain20_db = "),
+    ("gain20_db = 24.1135", "gain20_db = 24.11.35"),
+    ("cin_ff = 956.555", "cin_ff = nan"),
+    ("a0_db = 58.9701", "a0_db = 58.9701\na0_db = 58.9701"),
+    ("onoise_spectrum = 1.2055901875e-07", ""),
+])
+def test_garbled_block_figure_fails(old, new):
+    text = AMP_LOG.read_text()
+    assert old in text
+    with pytest.raises(ValueError):
+        model.read_figures(text.replace(old, new), model.AMP_FIGURES)
+
+
+def test_truncated_block_log_fails():
+    with pytest.raises(ValueError, match="gain20_db"):
+        model.read_figures((CASES / "model_amp_cut.log").read_text(), model.AMP_FIGURES)
+
+
+def test_two_pole_fit_round_trip():
+    a0, p1, p2 = 900.0, 2 * math.pi * 350e3, 2 * math.pi * 1.5e9
+    s = 2j * math.pi * 20e6
+    gain = a0 / ((1 + s / p1) * (1 + s / p2))
+    omega_t, omega_2 = model.two_pole_fit(20 * math.log10(a0), 20 * math.log10(abs(gain)),
+                                          math.degrees(np.angle(gain)), 20e6)
+    assert omega_t == pytest.approx(a0 * p1, rel=1e-9)
+    assert omega_2 == pytest.approx(p2, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.two_pole_fit(60, 59, -80, 20e6)
+
+
+# Netlist values
+def test_missing_netlist_value_fails():
+    values = {name: 1e-12 for name in model.netlist_queries()}
+    values.pop(next(iter(values)))
+    with pytest.raises(ValueError, match="missing"):
+        model.from_netlist(values, model.IDEAL, 27)
+
+
+def test_kit_mismatch_sigmas():
+    # 1 % over the side in um for cap_cmim; rppd from its sheet, width and length terms
+    assert model.cmim_sigma(1.5e-15 * 100 + 40e-18 * 40) == pytest.approx(0.001, rel=1e-6)
+    assert model.rppd_sigma(38.63e-6, 1e-6) == pytest.approx(
+        math.sqrt((0.015 / math.sqrt(38.63)) ** 2 + (0.01 / math.sqrt(38.63)) ** 2 + (0.01 / 38.63) ** 2))
+
+
+def test_draws_repeat_with_the_seed():
+    filt = ideal_filter()
+    shape = filt.c_fixed.shape
+    spread = model.Spread(**{name: np.full(shape, 0.01) for name in ("r_forward", "c_forward", "r_cross", "c_cross",
+                                                                      "g_loss", "g_back", "c_fixed")},
+                          c_segment=np.full(filt.c_segment.shape, 0.01))
+    first = model.draw(filt, spread, 20, 5)
+    second = model.draw(filt, spread, 20, 5)
+    assert np.array_equal(first.c_fixed, second.c_fixed)
+    assert first.c_fixed.shape == (20,) + shape
+    assert np.std(first.c_fixed / filt.c_fixed) == pytest.approx(0.01, rel=0.2)
+    rows = model.sample_figures(model.take(first, 0, 3))
+    assert len(rows) == 3 and all(code in trim.CODES for code, *_ in rows)
