@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic variants layout extract tables synthesis test signoff crossed ca-sweep clean
+.PHONY: all logic variants layout extract tables synthesis test signoff crossed ca-sweep codes yield clean
 
 all: logic variants layout extract
 
@@ -59,6 +59,22 @@ ca-sweep: all
 	mkdir -p build
 	signoff sim benches/sweeps.toml ca_sweep -j 5 --out build/ca_sweep > build/ca_sweep.log 2>&1; \
 	status=$$?; cat build/ca_sweep.log; exit $$status
+
+# Filter model over all 32 codes at the five corners, outside CI, into build/model/codes.csv and doc/model_codes.png
+codes: all
+	mkdir -p build/model
+	rm -f build/model/codes_*.csv build/model/codes.csv
+	signoff sim benches/sweeps.toml codes -j 2 --out build/model/codes_sim > build/model/codes.log 2>&1; \
+	status=$$?; cat build/model/codes.log; \
+	$(PYTHON) benches/model.py codes-report build/model doc/model_codes.png || status=1; exit $$status
+
+# Model yield over 10,000 mismatch samples at tt, outside CI, into build/model/yield_tt.csv and doc/model_yield.png
+yield: all
+	mkdir -p build/model
+	rm -f build/model/yield_tt.csv
+	signoff sim benches/sweeps.toml yield --corner tt -j 2 --out build/model/yield_sim > build/model/yield.log 2>&1; \
+	status=$$?; cat build/model/yield.log; \
+	$(PYTHON) benches/model.py yield-report build/model doc/model_yield.png || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -26,9 +27,9 @@ YIELD_SEED = 20261219
 YIELD_CHUNK = 50
 IMAGE_LIMITS_DB = (30.0, 34.0)
 
-# Switch states at which the netlist values are read: every segment closed, then every one open
-CLOSED = dict(rng=1, **trim.code_bits(15))
-OPEN = dict(rng=0, **trim.code_bits(0))
+# Switch states at which the netlist values are read, (range, code): every segment closed, then every one open
+CLOSED = (1, 15)
+OPEN = (0, 0)
 
 # Expressions sent to ngspice at a time; one print line each
 QUERY_BATCH = 200
@@ -74,6 +75,19 @@ def query(session, expressions):
     return values
 
 
+def set_state(session, range_bit, code):
+    """Drive the range and code pins without re-reading the circuit.
+
+    A reset to the closed state at ss_cold left Newton without a solution from the trimmed state's
+    .nodeset, and settling again took longer than the rest of the bench, so the pins are altered in place
+    as the trim search does.
+    """
+    level = session.value("@vdd[dc]")
+    session.set_code(code)
+    session.command(f"alterparam rng={range_bit}\nalter @vrange[dc] = {level * range_bit}")
+    session.params["rng"] = range_bit
+
+
 def netlist_values(session):
     """Every value that the model reads, from the session's flattened netlist in both switch states.
 
@@ -83,7 +97,7 @@ def netlist_values(session):
     queries = model.netlist_queries()
     values = {}
     for state, keep in ((CLOSED, lambda name: not name.endswith(".cdd")), (OPEN, lambda name: name.endswith(".cdd"))):
-        session.set_params(**state)
+        set_state(session, *state)
         session.analysis("op")
         chosen = {name: expression for name, expression in queries.items() if keep(name)}
         printed = query(session, chosen.values())
@@ -218,8 +232,112 @@ def mismatch_yield(folder, run):
     print("codes taken: " + ", ".join(f"{code} x {count}" for code, count in zip(codes_taken, counts)), flush=True)
 
 
+def locked_corners():
+    with open(ROOT / "signoff/foulex.limits.toml", "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def read_rows(path, columns):
+    """Rows of a CSV that this file wrote, with exactly its header; anything else raises."""
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != columns:
+            raise SystemExit(f"{path}: header {header}, expected {columns}")
+        rows = list(reader)
+    if not rows or any(len(row) != len(columns) for row in rows):
+        raise SystemExit(f"{path}: empty or ragged")
+    return rows
+
+
+def codes_report(folder, picture):
+    """Merge the corners' code tables into codes.csv, print the trimmed codes and plot every code."""
+    folder = Path(folder)
+    merged = []
+    for corner in locked_corners():
+        path = folder / f"codes_{corner}.csv"
+        if not path.is_file():
+            raise SystemExit(f"codes: no table for {corner} at {path}")
+        merged += read_rows(path, CODE_COLUMNS)
+    with open(folder / "codes.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CODE_COLUMNS)
+        writer.writerows(merged)
+    print(f"codes: {len(merged)} rows in {folder / 'codes.csv'}")
+    for row in merged:
+        if row[-1] == "1":
+            print(f"codes: {row[0]} {row[1]} trims to code {row[2]}: ripple {float(row[3]):.2f} dB, edges "
+                  f"{float(row[4]):+.2f} % {float(row[5]):+.2f} %, image {float(row[6]):.2f} dB, "
+                  f"noise {float(row[8]):.2f} nV/rtHz")
+
+    # Draw ripple, edges, image and noise against the code
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(2, 2, figsize=(8, 5.5), sharex=True)
+    panels = [("ripple_db", "ripple (dB)", 3), ("edge", "edge error (%)", None), ("irr_db", "image rejection (dB)", 6),
+              ("noise_nv", "noise (nV/rtHz)", 8)]
+    for axis, (key, label, column) in zip(axes.flat, panels):
+        for corner in locked_corners():
+            for range_name, style in (("wide", "-"), ("narrow", ":")):
+                rows = [row for row in merged if row[0] == corner and row[1] == range_name]
+                code = [int(row[2]) for row in rows]
+                if column is None:
+                    line = axis.plot(code, [float(row[4]) for row in rows], style, label=f"{corner} {range_name}")
+                    axis.plot(code, [float(row[5]) for row in rows], style, color=line[0].get_color())
+                else:
+                    axis.plot(code, [float(row[column]) for row in rows], style, label=f"{corner} {range_name}")
+        axis.set_ylabel(label, fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    axes[0, 1].set_ylim(-30, 30)
+    axes[0, 0].set_ylim(0, 5)
+    for axis in axes[1]:
+        axis.set_xlabel("CODE", fontsize=8)
+    axes[0, 0].legend(fontsize=5, ncol=2)
+    figure.suptitle("Model over every code (make codes)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=80)
+    print(f"codes: plot in {picture}")
+
+
+def yield_report(folder, picture):
+    """Summarise yield_tt.csv and plot its image and ripple distributions."""
+    rows = read_rows(Path(folder) / "yield_tt.csv", YIELD_COLUMNS)
+    image = np.array([float(row[2]) for row in rows])
+    ripple = np.array([float(row[3]) for row in rows])
+    print(f"yield: {len(rows)} samples, image {image.min():.2f} dB worst, {image.mean():.2f} dB mean, "
+          + ", ".join(f"{100 * np.mean(image >= limit):.2f} % at {limit:g} dB" for limit in IMAGE_LIMITS_DB))
+    print("yield: ripple percentiles 1, 50, 99 and 100: "
+          + ", ".join(f"{value:.3f}" for value in np.percentile(ripple, [1, 50, 99, 100])) + " dB")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3))
+    axes[0].hist(image, bins=60)
+    for limit in IMAGE_LIMITS_DB:
+        axes[0].axvline(limit, color="k", linestyle=":")
+    axes[0].set_xlabel("image rejection (dB)", fontsize=8)
+    axes[1].hist(ripple, bins=60)
+    axes[1].axvline(measure.RIPPLE_LIMIT_DB, color="k", linestyle=":")
+    axes[1].set_xlabel("wide-range ripple after trim (dB)", fontsize=8)
+    for axis in axes:
+        axis.set_ylabel("samples", fontsize=8)
+        axis.tick_params(labelsize=7)
+    figure.suptitle(f"Model, {len(rows)} mismatch samples at tt (make yield)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=80)
+    print(f"yield: plot in {picture}")
+
+
 def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else "model"
+    if bench in ("codes-report", "yield-report"):
+        {"codes-report": codes_report, "yield-report": yield_report}[bench](*sys.argv[2:4])
+        return
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     run = trim.run_name(bench)
     print(f"{bench}: corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
