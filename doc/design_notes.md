@@ -119,3 +119,13 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 **Output common mode 20 mV low at ss_cold in the narrow range.** The CI run of commit 1275f3d (fresh clone, 18.5 minutes) failed only on the start-up row at ss_cold: its narrow-range case settled, but at 20.2 mV under VDD/3, just past the 20 mV within which the bench accepts a final common mode as a started filter (the other cases there sat 15.1 to 16.8 mV under it). An operating point of that case's deck from the CI run (scratch run, fx_amp extracted) showed two halves: VCM itself sat 11.1 mV under VDD/3 (5.4 mV in the wide range at CODE 7), and the outputs 9.2 mV under VCM, the CMFB's offset at ss_cold (9.8 mV on the schematic amp bench of commit 1275f3d). The bank holds cause the first half: at CODE 15 in the narrow range every segment is closed, so each segment's 200 kOhm hold joins VCM to a virtual ground, and those sit at the outputs' common mode. The VCM divider's units are now 2.5 kOhm instead of 5 kOhm (1.7 kOhm source, 80 uA more at tt) with its enable switch doubled. The same operating point then read VCM 6.9 mV and the outputs 16.2 mV under VDD/3, and `signoff sim signoff/foulex.toml startup --corner ss_cold` gave 1.907 us with final common modes 13.0 to 16.2 mV under VDD/3 (2.620 us and no narrow figure in the failed run). The CMFB's own offset, balanced for the injection at tt, is left as it is.
 
 **Noise bench minutes in its own parser.** In the CI run of commit 0795649 the noise bench at ss_hot took 7.5 minutes after its .noise run, which itself takes about 4 s on the extraction (a scratch run of the wide bench's tt deck): ngspice prints 43,630 noise vectors for the extracted filter, and the bench kept a name as a whole device by comparing it with every other name, about 2 x 10^9 comparisons. It now looks up the name's own prefixes at each underscore, which keeps the same names (tests/test_benches.py) in under a second.
+
+## Model
+
+**Reset at the closed state left Newton without a solution.** The model bench first read the netlist values with every segment closed by setting the range and code parameters and resetting the circuit. At ss_cold (fx_amp extracted) the operating point after that reset failed from the trimmed state's .nodeset, and the session settled again, which took longer than the rest of the bench. The bench now drives the range and code pins in place, as the trim search does. One or two settling runs still happen at tt, ss_cold and ff_cold, and every corner finishes in 30 to 58 s (`signoff sim signoff/foulex.toml model --corner CORNER`, commit 5bcb191).
+
+**rppd resistance from the wrong operating-point value.** The kit's r3_cmc rppd prints both r_dc and r_ac, and at tt the 1377 ohm input resistor read 1370 and 1300 ohm. r_ac leaves out the two 35 ohm end resistances, which the small-signal circuit still contains, so the model takes r_dc.
+
+**Indexed vectors in the amplifier deck.** The model's amplifier deck first ran one AC analysis at 13 and 20 MHz and indexed the result, and ngspice refused the index ("indexing a scalar") and echoed empty figures. The deck now runs one single-point AC analysis per frequency, and an empty figure fails the bench (tests/test_model.py).
+
+**Upper band droops in the model.** At every corner the model's gain at +13 MHz is 0.14 to 0.16 dB under the transistors', but at 21.3 MHz it is 0.4 to 0.6 dB under them (the model bench's netlist values against its own trim sweep at tt, ss_cold and ss_hot). With the amplifier's input capacitance scaled by 0.8 the droop grows, so the transistor filter carries more excess phase than the model. The likely cause is that the model treats each amplifier as a two-pole voltage gain fitted on the amplifier bench's load, so the output impedance into each position's own load is left out. The droop lowers the passband maximum, which moves the model's edge threshold, so the model's edges and ripple are not held against the transistors'. Not fixed.
