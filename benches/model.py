@@ -34,17 +34,30 @@ OPEN = (0, 0)
 # Expressions sent to ngspice at a time; one print line each
 QUERY_BATCH = 200
 
+# Per-pin load of benches/model_amp.sp: 2.7 pF || 10 kOhm into 2.5 kOhm || 1.4 pF, 3.8 and 10 kOhm, 0.15 and 1 pF
+BLOCK_LOAD = dict(c_feedback=2.7e-12, r_feedback=10e3, r_ground=2.5e3, c_ground=1.4e-12,
+                  r_load=(3.8e3, 10e3), c_load=(0.15e-12, 1e-12))
+
 
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def block_load(s):
+    load = BLOCK_LOAD
+    feedback = 1 / (1 / load["r_feedback"] + s * load["c_feedback"])
+    ground = 1 / (1 / load["r_ground"] + s * load["c_ground"])
+    return 1 / (feedback + ground) + sum(1 / r for r in load["r_load"]) + s * sum(load["c_load"])
+
+
 def amplifier_figures(folder, run):
-    """Run the amplifier's block deck at the corner and return its figures."""
+    """Run the amplifier's block deck at the corner; its figures and its two AC runs for the fit."""
     body = (ROOT / "benches/model_amp.sp").read_text().splitlines()
     deck = folder / "model_amp.sp"
     deck.write_text("\n".join([body[0], f".include {os.environ['SIGNOFF_HEADER']}",
                                f".include {os.environ['SIGNOFF_NETLIST']}", *body[1:], ".end"]) + "\n")
+    for name in ("model_amp_input.txt", "model_amp_output.txt"):
+        (folder / name).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True, capture_output=True,
                             env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
     log = result.stdout + result.stderr
@@ -57,7 +70,14 @@ def amplifier_figures(folder, run):
     errors = [line for line in log.splitlines() if trim._is_error(line)]
     if errors:
         raise RuntimeError(f"{run}: model_amp.sp: {errors[0].strip()}")
-    return model.read_figures(log, model.AMP_FIGURES, f"{run} model_amp.sp")
+    figures = model.read_figures(log, model.AMP_FIGURES, f"{run} model_amp.sp")
+
+    # Read both AC runs as differential phasors
+    runs = []
+    for name in ("model_amp_input.txt", "model_amp_output.txt"):
+        freq, (y, x, current_a, current_b, e) = spicedata.read_wrdata(folder / name, 5, complex_values=True)
+        runs.append(dict(y=y, x=x, i=current_b - current_a, e=e))
+    return figures, freq, runs
 
 
 def query(session, expressions):
@@ -91,12 +111,12 @@ def set_state(session, range_bit, code):
 def netlist_values(session):
     """Every value that the model reads, from the session's flattened netlist in both switch states.
 
-    Capacitors and resistors come from the closed state, each switch's on-conductance from the closed
-    state and its drain capacitance from the open one.
+    Capacitors and resistors come from the closed state, and so does each switch's on-conductance and
+    capacitance. The open switch's capacitances come from the open state.
     """
     queries = model.netlist_queries()
     values = {}
-    for state, keep in ((CLOSED, lambda name: not name.endswith(".cdd")), (OPEN, lambda name: name.endswith(".cdd"))):
+    for state, keep in ((CLOSED, lambda name: ".open." not in name), (OPEN, lambda name: ".open." in name)):
         set_state(session, *state)
         session.analysis("op")
         chosen = {name: expression for name, expression in queries.items() if keep(name)}
@@ -112,25 +132,29 @@ def open_session(folder, run, range_name="wide"):
 
 def corner_model(folder, run, session):
     """The model at the session's corner from the amplifier bench and the netlist."""
-    figures = amplifier_figures(folder, run)
-    amplifier = model.Amplifier.from_figures(figures)
+    figures, freq, runs = amplifier_figures(folder, run)
+    noise = figures["onoise_spectrum"] / 10 ** (figures["gain13_db"] / 20)
+    amplifier, rms = model.fit_transconductance(freq, *runs, block_load, noise)
     for name in model.AMP_FIGURES:
         say(name, figures[name])
-    say("amp_omega_t_mhz", amplifier.omega_t / (2 * math.pi * 1e6))
-    say("amp_second_pole_mhz", amplifier.omega_2 / (2 * math.pi * 1e6))
+    for name in model.FIT_START:
+        say(f"amp_{name}", getattr(amplifier, name))
+    say("amp_fit_rms", rms)
     say("amp_noise_nv", 1e9 * amplifier.noise)
     values = netlist_values(session)
     print(f"{run}: {len(values)} netlist values read", flush=True)
-    (folder / "model_values.json").write_text(json.dumps(dict(amplifier=figures, netlist=values), indent=1))
+    fitted = {name: getattr(amplifier, name) for name in model.FIT_START}
+    (folder / "model_values.json").write_text(json.dumps(dict(amplifier=figures, transconductance=fitted,
+                                                              netlist=values), indent=1))
     filt, spread = model.from_netlist(values, amplifier, float(os.environ["SIGNOFF_TEMP"]))
     return filt, spread
 
 
 def agreement(folder, run):
-    """Gain at +13 MHz of the trimmed transistor filter against the model at the same code."""
+    """Gain at +13 MHz and wide-range band shape of the trimmed transistor filter against the model at the same code."""
     session = open_session(folder, run)
     try:
-        code, _ = trim.search(session, "wide")
+        code, results = trim.search(session, "wide")
         out_i, _ = filter_bench.gain_at(session, 13e6, 1, "model_gain")
         transistors = float(measure.gain_db(out_i))
         filt, _ = corner_model(folder, run, session)
@@ -142,9 +166,12 @@ def agreement(folder, run):
     say("transistor_gain_db", transistors)
     say("model_gain_db", rows["gain_db"])
     say("gain_error_db", rows["gain_db"] - transistors)
-    say("model_ripple_db", rows["ripple_db"])
-    say("model_edge_low_pct", rows["edge_low_pct"])
-    say("model_edge_high_pct", rows["edge_high_pct"])
+
+    # Band shape beside the transistors' own trim sweep at the code
+    for key, value in zip(("edge_low_pct", "edge_high_pct", "ripple_db"), results[code]):
+        say(f"transistor_{key}", value)
+        say(f"model_{key}", rows[key])
+        say(f"{key.rsplit('_', 1)[0]}_error_{key.rsplit('_', 1)[1]}", rows[key] - value)
     say("model_irr_db", rows["irr_db"])
     say("model_noise_nv", rows["noise_nv"])
 

@@ -1,7 +1,7 @@
 fx_amp open loop and noise for the filter model
 * One amplifier from fx_bias, open loop into the in-place load of the amp bench's amplifier A, held at
 * zero differential output by a slow DC servo. The load resistors are noiseless, so .noise reads the
-* amplifier alone.
+* amplifier alone. The load is repeated in benches/model.py (BLOCK_LOAD) for the transconductance fit.
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -24,6 +24,10 @@ efbb fbb vcm lpa 0 0.5
 eoda oda 0 oap oan 1
 rlpa oda lpa 1meg noisy=0
 clpa lpa 0 1
+
+* output current drive, off until the output admittance run
+iya 0 oap dc 0 ac 0
+iyb oan 0 dc 0 ac 0
 
 * in-place load
 cfa1 oan vga1 2.7p
@@ -84,4 +88,14 @@ echo "gbw_mhz = $&gbw_mhz"
 * input-referred differential noise at 13 MHz
 noise v(oap,oan) vsa lin 1 13meg 13meg
 print onoise_spectrum
+
+* driven input, then 1 A differential into the output with the input held, for the transconductance fit
+ac dec 10 100k 2g
+wrdata model_amp_input.txt v(oap,oan) v(xa.x1p,xa.x1n) i(vsa) i(vsb) v(ina,inb)
+alter @vsa[acmag] = 0
+alter @vsb[acmag] = 0
+alter @iya[acmag] = 0.5
+alter @iyb[acmag] = 0.5
+ac dec 10 100k 2g
+wrdata model_amp_output.txt v(oap,oan) v(xa.x1p,xa.x1n) i(vsa) i(vsb) v(ina,inb)
 .endc

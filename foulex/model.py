@@ -2,7 +2,7 @@
 
 import math
 import re
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 
@@ -22,6 +22,22 @@ SWITCHES = dict(TW0="xmw0", TW1="xmw1", TW2="xmw2", TW3="xmw3", TN0="xmn0", TN1=
 UNITS = {**{f"TW{bit}": [f"xcw{bit}_{unit}" for unit in range(2 ** bit)] for bit in range(4)},
          **{f"TN{bit}": [f"xcn{bit}_{unit}" for unit in range(3 * 2 ** bit)] for bit in range(4)},
          "FN": [f"xcn_fix_{unit}" for unit in range(3)]}
+
+# Switch capacitances read from the operating point. PSP's cdd is the intrinsic part alone (about 1e-23 F on
+# an open switch), so the overlap and junction terms are added: a drain driven alone sees cdd + cgdol + cjd,
+# and drain and source driven together (a closed switch) see the sum of both sides less the mutual terms.
+SWITCH_OPEN = ("cdd", "cgdol", "cjd")
+SWITCH_OPEN_FAR = ("css", "cgsol", "cjs")
+SWITCH_CLOSED = ("cdd", "css", "cgdol", "cgsol", "cjd", "cjs")
+SWITCH_MUTUAL = ("cds", "csd")
+
+# Hold resistors of the open segments, and the bottom plates that each bank hangs on its output
+HOLDS = dict(TW0="xrhw0", TW1="xrhw1", TW2="xrhw2", TW3="xrhw3", TN0="xrhn0", TN1="xrhn1", TN2="xrhn2", TN3="xrhn3",
+             FN="xrhfn")
+BOTTOMS = ("xpfix", "xpw0", "xpw1", "xpw2", "xpw3", "xpn0", "xpn1", "xpn2", "xpn3", "xpn_fix")
+
+# ADC load on each output pin of the last stage (the bench fixture's 1 pF)
+ADC_LOAD = 1e-12
 
 # Resistors of the top level per stage: loss from the stage's own output, and the next stage's output back
 LOSS = {0: "xrl1", 2: "xrl3"}
@@ -115,12 +131,113 @@ IDEAL = Amplifier(dc_gain=math.inf, omega_t=math.inf, ideal=True)
 
 
 @dataclass
+class Transconductance:
+    """fx_amp as two transconductance stages with Miller compensation, per pin.
+
+    The first stage drives its node x with -gm1 e into g1 and c1, and the input pair's gate-drain capacitance
+    c_gd joins e to x. The Miller branch is c_miller in series with r_zero, beside the second stage's own
+    gate-drain capacitance c_feed, from x to the output. The second stage drives the output with -gm2 x into
+    g_out and c_out. The input has c_in to ground besides c_gd.
+    """
+    gm1: float
+    c_gd: float
+    g1: float
+    c1: float
+    c_miller: float
+    r_zero: float
+    c_feed: float
+    gm2: float
+    g_out: float
+    c_out: float
+    c_in: float
+    noise: float = 0.0
+    ideal = False
+
+    def two_port(self, s):
+        """Currents into the input and out of the amplifier into its output, with x eliminated.
+
+        Returns (y_ie, y_iy, y_oe, y_oy): the input current is y_ie e + y_iy y, and the current that the
+        amplifier delivers into its output node is y_oe e + y_oy y.
+        """
+        miller = s * self.c_miller / (1 + s * self.r_zero * self.c_miller) + s * self.c_feed
+        node = -(s * self.c_gd + self.g1 + s * self.c1 + miller)
+        from_e = s * self.c_gd - self.gm1
+
+        # x = -(from_e e + miller y) / node
+        x_e, x_y = -from_e / node, -miller / node
+        y_ie = s * (self.c_in + self.c_gd) - s * self.c_gd * x_e
+        y_iy = -s * self.c_gd * x_y
+        y_oe = (miller - self.gm2) * x_e
+        y_oy = (miller - self.gm2) * x_y - (self.g_out + s * self.c_out + miller)
+        return y_ie, y_iy, y_oe, y_oy
+
+    def voltage_gain(self, s, load):
+        """Open-loop gain y / e into a load admittance to ground."""
+        y_ie, y_iy, y_oe, y_oy = self.two_port(s)
+        return y_oe / (load - y_oy)
+
+
+# Start of the transconductance fit, and the highest frequency that it weighs. Above about 300 MHz the
+# amplifier's further poles take over, and fitting them moved the passband's phase by 0.2 degrees.
+FIT_START = dict(gm1=3e-3, c_gd=0.1e-12, g1=40e-6, c1=0.4e-12, c_miller=1.2e-12, r_zero=600.0, c_feed=0.1e-12,
+                 gm2=7e-3, g_out=0.7e-3, c_out=0.5e-12, c_in=0.7e-12)
+FIT_MAX_FREQUENCY = 300e6
+FIT_EVALUATIONS = 4000
+FIT_TOLERANCE = 0.02
+
+
+def fit_transconductance(freq, driven_input, driven_output, load, noise=0.0):
+    """The Transconductance whose nodes match two AC runs of the block bench.
+
+    Each run is a dict of differential phasors: e (input), x (first-stage node), y (output) and i (current
+    into the input). The first drives the input, the second drives 1 A of differential current into the
+    output with the input held. load(s) is the bench's own load admittance per pin.
+    """
+    from scipy.optimize import least_squares
+
+    keep = np.asarray(freq) <= FIT_MAX_FREQUENCY
+    s = 2j * np.pi * np.asarray(freq)[keep]
+    runs = [({key: np.asarray(value)[keep] for key, value in run.items()}, drive)
+            for run, drive in ((driven_input, 0.0), (driven_output, 1.0))]
+    names = list(FIT_START)
+
+    def predict(amp, run, drive):
+        y_ie, y_iy, y_oe, y_oy = amp.two_port(s)
+        y = (y_oe * run["e"] + drive) / (load(s) - y_oy)
+        miller = s * amp.c_miller / (1 + s * amp.r_zero * amp.c_miller) + s * amp.c_feed
+        x = -((s * amp.c_gd - amp.gm1) * run["e"] + miller * y) / -(s * amp.c_gd + amp.g1 + s * amp.c1 + miller)
+        return dict(x=x, y=y, i=y_ie * run["e"] + y_iy * y)
+
+    def build(logs):
+        return Transconductance(**dict(zip(names, np.exp(logs))), noise=noise)
+
+    def residual(logs):
+        amp = build(logs)
+        errors = []
+        for run, drive in runs:
+            predicted = predict(amp, run, drive)
+            for key in ("x", "y", "i"):
+                error = (predicted[key] - run[key]) / np.abs(run[key])
+                errors += [error.real, error.imag]
+        return np.concatenate(errors)
+
+    result = least_squares(residual, np.log([FIT_START[name] for name in names]), method="lm",
+                           max_nfev=FIT_EVALUATIONS)
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if not result.success or not rms < FIT_TOLERANCE:
+        raise ValueError(f"fit_transconductance: residual {rms:.4f} after {result.nfev} evaluations")
+    return build(result.x), rms
+
+
+@dataclass
 class Filter:
     """Element values per channel, pin and stage, shape (..., 2, 2, 3); bank segments add an axis of 9.
 
     Differential admittances are the mean of the P and N pins. g_loss and g_back are conductances, zero where
     a stage has no such resistor. c_node is the virtual-ground capacitance besides the amplifier's input and the
-    open switches.
+    switches. A closed switch puts c_switch_closed on the virtual ground, an open one c_switch_open, and its
+    segment then hangs from the output through c_switch_far and its hold resistor. c_output is the capacitance
+    from each output to ground (bottom plates and the ADC load).
     """
     r_forward: np.ndarray
     c_forward: np.ndarray
@@ -132,8 +249,12 @@ class Filter:
     c_segment: np.ndarray
     r_switch: np.ndarray
     c_switch_open: np.ndarray
+    c_switch_closed: np.ndarray
+    c_switch_far: np.ndarray
+    r_hold: np.ndarray
     c_node: np.ndarray
-    amplifier: Amplifier
+    c_output: np.ndarray
+    amplifier: object
     temperature: float = 300.15
 
 
@@ -156,9 +277,11 @@ def _admittances(filt, s, on):
     """Branch admittances for s of shape (F,) and segment states on of shape (K, 9), shaped (..., K, F, 2, 3)."""
     s = s[:, None, None]
     pin = {name: _pins(getattr(filt, name))[..., None, None, :, :]
-           for name in ("r_forward", "c_forward", "r_cross", "c_cross", "g_loss", "g_back", "c_fixed", "c_node")}
-    c_segment, r_switch, c_open = (_pins(values, -3)[..., None, None, :, :, :]
-                                   for values in (filt.c_segment, filt.r_switch, filt.c_switch_open))
+           for name in ("r_forward", "c_forward", "r_cross", "c_cross", "g_loss", "g_back", "c_fixed", "c_node",
+                        "c_output")}
+    c_segment, r_switch, c_open, c_closed, c_far, r_hold = (
+        _pins(getattr(filt, name), -3)[..., None, None, :, :, :]
+        for name in ("c_segment", "r_switch", "c_switch_open", "c_switch_closed", "c_switch_far", "r_hold"))
     closed = on[:, None, None, None, :]
 
     # Forward branch: the first stage has the source in series with R || C_p
@@ -168,17 +291,39 @@ def _admittances(filt, s, on):
     first = 1 / (R_SOURCE + chip)
     forward = np.where(np.arange(ORDER) == 0, first, parallel)
 
-    # Bank: closed segments through their switch, open ones leave their switch's capacitance at the virtual ground
-    segment = s[..., None] * c_segment / (1 + s[..., None] * r_switch * c_segment)
+    # Bank: closed segments through their switch; open ones load the output through their hold
+    sc = s[..., None] * c_segment
+    segment = sc / (1 + s[..., None] * r_switch * c_segment)
     bank = s * pin["c_fixed"] + np.sum(np.where(closed, segment, 0), axis=-1)
-    open_cap = np.sum(np.where(closed, 0, c_open), axis=-1)
+    switch_cap = np.sum(np.where(closed, c_closed, c_open), axis=-1)
+    hold = 1 / r_hold + s[..., None] * c_far
+    series = sc + hold
+    hanging = np.sum(np.where(closed, 0, sc * hold / np.where(series == 0, 1, series)), axis=-1)
 
     cross = 1 / pin["r_cross"] + s * pin["c_cross"]
     amp = filt.amplifier
-    node = s * (pin["c_node"] + open_cap + amp.input_capacitance) + amp.input_conductance
+    node = s * (pin["c_node"] + switch_cap)
+    if isinstance(amp, Amplifier):
+        node = node + s * amp.input_capacitance + amp.input_conductance
     total = forward + pin["g_loss"] + pin["g_back"] + cross + bank + node
-    return dict(forward=forward, chip=chip, bank=bank, cross=cross, total=total,
-                g_loss=pin["g_loss"] + 0 * s, g_back=pin["g_back"] + 0 * s, r_forward=r_forward + 0 * s)
+    return dict(forward=forward, chip=chip, bank=bank, cross=cross, total=total, node=node,
+                output=s * pin["c_output"] + hanging, g_loss=pin["g_loss"] + 0 * s, g_back=pin["g_back"] + 0 * s,
+                r_forward=r_forward + 0 * s)
+
+
+def _links(k, c):
+    """Branches that join the virtual ground of stage k, channel c to an output: (name, stage, channel, sign).
+
+    The sign is that of the output pin that the branch reaches, as the crossed wiring sets it.
+    """
+    links = [("bank", k, c, -1), ("cross", k, 1 - c, -1 if c == 0 else 1)]
+    if k > 0:
+        links.append(("forward", k - 1, c, 1))
+    if k in LOSS:
+        links.append(("g_loss", k, c, -1))
+    if k in BACK:
+        links.append(("g_back", k + 1, c, -1))
+    return links
 
 
 def system(filt, freqs, range_bit, codes):
@@ -209,20 +354,74 @@ def system(filt, freqs, range_bit, codes):
     return matrix, branch
 
 
+def nodal(filt, freqs, range_bit, codes):
+    """Virtual-ground matrix of the filter with transconductance amplifiers, for every code and frequency.
+
+    The unknowns are the six virtual grounds e and the six outputs y. Every output node sums the amplifier's
+    current, its branches to the virtual grounds and its load to ground, and holds no branch to another
+    output, so its equation gives y in terms of e alone:
+        y = (to_output @ e) / own, own = sum of the output's branches and loads - y_oy
+    Putting that into the virtual-ground rows leaves a 6 x 6 matrix in e. Returns it with from_output,
+    to_output, own and the
+    amplifier's port terms, and the branch admittances.
+    """
+    omega = 2 * np.pi * np.asarray(freqs, dtype=float)
+    s = 1j * omega
+    on = np.array([segments_on(range_bit, code) for code in codes])
+    branch = _admittances(filt, s, on)
+    y_ie, y_iy, y_oe, y_oy = filt.amplifier.two_port(s)
+    y_ie, y_iy, y_oe, y_oy = (value[:, None, None] for value in (y_ie, y_iy, y_oe, y_oy))
+
+    shape = branch["total"].shape[:-2]
+    size = 2 * ORDER
+    from_output = np.zeros(shape + (size, size), dtype=complex)
+    to_output = np.zeros(shape + (size, size), dtype=complex)
+    own = np.zeros(shape + (size,), dtype=complex)
+    diagonal = np.zeros(shape + (size,), dtype=complex)
+    for k in range(ORDER):
+        for c in range(2):
+            row = 2 * k + c
+            diagonal[..., row] = -branch["total"][..., c, k] - y_ie[..., 0, 0]
+            from_output[..., row, row] -= y_iy[..., 0, 0]
+            to_output[..., row, row] += y_oe[..., 0, 0]
+            own[..., row] += branch["output"][..., c, k] - y_oy[..., 0, 0]
+            for name, stage, channel, sign in _links(k, c):
+                value = branch[name][..., c, k]
+                column = 2 * stage + channel
+                from_output[..., row, column] += sign * value
+                to_output[..., column, row] += sign * value
+                own[..., column] += value
+    matrix = from_output @ (to_output / own[..., None]) + _diagonal(diagonal)
+    return matrix, dict(from_output=from_output, to_output=to_output, own=own, y_ie=y_ie[..., 0, 0],
+                        y_oe=y_oe[..., 0, 0]), branch
+
+
+def _diagonal(values):
+    out = np.zeros(values.shape + values.shape[-1:], dtype=values.dtype)
+    index = np.arange(values.shape[-1])
+    out[..., index, index] = values
+    return out
+
+
 def response(filt, freqs, range_bit=0, codes=(7,), sign=+1, swapped=False):
     """Differential I and Q outputs, shape (..., K, F, 2), for a quadrature source of 1 V per channel.
 
     The source drives I at 0 degrees and Q at -90 degrees (sign +1, a positive frequency) or +90 degrees.
     With swapped, the source's I and Q go to the Q and I inputs and the outputs are read crossed back.
     """
-    matrix, branch = system(filt, freqs, range_bit, codes)
     source = np.array([1.0, -1j * sign])
     if swapped:
         source = source[::-1]
+    if isinstance(filt.amplifier, Transconductance):
+        matrix, parts, branch = nodal(filt, freqs, range_bit, codes)
+    else:
+        matrix, branch = system(filt, freqs, range_bit, codes)
     rhs = np.zeros(matrix.shape[:-1], dtype=complex)
     rhs[..., 0] = -branch["forward"][..., 0, 0] * source[0]
     rhs[..., 1] = -branch["forward"][..., 1, 0] * source[1]
     solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
+    if isinstance(filt.amplifier, Transconductance):
+        solution = (parts["to_output"] @ solution[..., None])[..., 0] / parts["own"]
     out = solution[..., 2 * ORDER - 2:]
     return out[..., ::-1] if swapped else out
 
@@ -231,11 +430,22 @@ def noise_density(filt, frequency, range_bit=0, codes=(7,)):
     """Output noise density of the differential I output, V/rtHz, shape (..., K).
 
     Each resistor's current noise reaches its virtual ground from both pins, so a differential row sees
-    twice 4kT/R. The amplifier's differential input noise v_n enters as Y_total v_n, from e = y / A - v_n.
+    twice 4kT/R. The amplifier's differential input noise v_n drives its input in series, so it enters a
+    row as Y_total v_n with a voltage amplifier, and through both ports with a transconductance one.
     """
-    matrix, branch = system(filt, [frequency], range_bit, codes)
-    matrix = matrix[..., 0, :, :]
     four_kt = 4 * BOLTZMANN * filt.temperature
+    last = 2 * ORDER - 2
+    transconductance = isinstance(filt.amplifier, Transconductance)
+    if transconductance:
+        matrix, parts, branch = nodal(filt, [frequency], range_bit, codes)
+        parts = {name: value[..., 0, :, :] if value.ndim == matrix.ndim else value[..., 0, :]
+                 for name, value in parts.items() if name in ("from_output", "to_output", "own")}
+        reach = parts["to_output"][..., last, :] / parts["own"][..., last, None]
+    else:
+        matrix, branch = system(filt, [frequency], range_bit, codes)
+        reach = np.zeros(matrix.shape[:-3] + (2 * ORDER,))
+        reach[..., last] = 1
+    matrix = matrix[..., 0, :, :]
 
     # Stage 1's on-chip resistor sits behind the source, so its noise voltage drives the forward admittance
     chip = branch["chip"][..., 0, :, :]
@@ -243,14 +453,24 @@ def noise_density(filt, frequency, range_bit=0, codes=(7,)):
                        1 / branch["r_forward"][..., 0, :, :])
     cross = 1 / _pins(filt.r_cross)[..., None, :, :]
     resistors = 2 * four_kt * (forward + cross + branch["g_loss"][..., 0, :, :] + branch["g_back"][..., 0, :, :])
-    amplifier = filt.amplifier.noise ** 2 * np.abs(branch["total"][..., 0, :, :]) ** 2
-    power = _stage_rows(np.real(resistors) + amplifier)
 
     # Row of the inverse that reaches the I output
-    pick = np.zeros(2 * ORDER)
-    pick[2 * ORDER - 2] = 1
-    transfer = np.linalg.solve(np.swapaxes(matrix, -1, -2), np.broadcast_to(pick, matrix.shape[:-1])[..., None])[..., 0]
-    return np.sqrt(np.sum(np.abs(transfer) ** 2 * power, axis=-1))
+    transfer = np.linalg.solve(np.swapaxes(matrix, -1, -2), reach[..., None])[..., 0]
+    power = np.sum(np.abs(transfer) ** 2 * _stage_rows(np.real(resistors)), axis=-1)
+
+    # Amplifier noise in series with each input: through the virtual-ground row, and with a transconductance
+    # amplifier also through its output, which reaches e by from_output and the I output directly
+    v_n = filt.amplifier.noise
+    if transconductance:
+        s = 2j * np.pi * frequency
+        y_ie, _, y_oe, _ = filt.amplifier.two_port(np.array([s]))
+        own = parts["own"]
+        through = (transfer[..., None, :] @ parts["from_output"])[..., 0, :] / own
+        through[..., last] -= 1 / own[..., last]
+        amplitude = -y_ie[0] * transfer + y_oe[0] * through
+    else:
+        amplitude = transfer * _stage_rows(branch["total"][..., 0, :, :])
+    return np.sqrt(power + v_n ** 2 * np.sum(np.abs(amplitude) ** 2, axis=-1))
 
 
 def image_db(filt, range_name="wide", codes=(7,), swapped=False):
@@ -298,7 +518,10 @@ def _pin_names():
 
 
 def netlist_queries():
-    """ngspice expressions for every value the model reads, by name, for the filter bench's flattened netlist."""
+    """ngspice expressions for every value the model reads, by name, for the filter bench's flattened netlist.
+
+    A switch's values are read in both states, named closed or open after the state they need.
+    """
     queries = {}
 
     def resistor(path):
@@ -313,16 +536,22 @@ def netlist_queries():
         for _, _, name in _pin_names():
             resistor(f"{slice_path}.xrf{name}")
             resistor(f"{slice_path}.xr0{name}")
-            capacitor(f"{slice_path}.xcp{name}")
-            capacitor(f"{slice_path}.xca{name}")
+            for branch in ("xcp", "xca"):
+                capacitor(f"{slice_path}.{branch}{name}")
+                capacitor(f"{slice_path}.{branch}{name}b")
             bank = f"{slice_path}.xbank{name}"
             capacitor(f"{bank}.xcfix")
+            for bottom in BOTTOMS:
+                capacitor(f"{bank}.{bottom}")
             for segment in SEGMENTS:
                 for unit in UNITS[segment]:
                     capacitor(f"{bank}.{unit}")
+                resistor(f"{bank}.{HOLDS[segment]}")
                 switch = f"{bank}.{SWITCHES[segment]}"
-                for key in ("gds", "cdd"):
-                    queries[f"{switch}.{key}"] = f"@n.{switch}.nsg13_lv_nmos[{key}]"
+                for state, keys in (("closed", ("gds",) + SWITCH_CLOSED + SWITCH_MUTUAL),
+                                    ("open", SWITCH_OPEN + SWITCH_OPEN_FAR)):
+                    for key in keys:
+                        queries[f"{switch}.{state}.{key}"] = f"@n.{switch}.nsg13_lv_nmos[{key}]"
             if stage in LOSS:
                 resistor(f"xdut.{LOSS[stage]}{name}")
             if stage in BACK:
@@ -367,9 +596,11 @@ def from_netlist(values, amplifier, temperature_c):
 
     shape = (2, 2, ORDER)
     arrays = {name: np.zeros(shape) for name in ("r_forward", "c_forward", "r_cross", "c_cross", "g_loss", "g_back",
-                                                  "c_fixed", "c_node")}
-    sigma = {name: np.zeros(shape) for name in arrays if name != "c_node"}
-    c_segment, r_switch, c_open, sigma_segment = (np.zeros(shape + (len(SEGMENTS),)) for _ in range(4))
+                                                  "c_fixed", "c_node", "c_output")}
+    sigma = {name: np.zeros(shape) for name in arrays if name not in ("c_node", "c_output")}
+    segments = {name: np.zeros(shape + (len(SEGMENTS),)) for name in (
+        "c_segment", "r_switch", "c_switch_open", "c_switch_closed", "c_switch_far", "r_hold")}
+    sigma_segment = np.zeros(shape + (len(SEGMENTS),))
 
     def resistance(path):
         r = values[f"{path}.r_dc"]
@@ -382,6 +613,9 @@ def from_netlist(values, amplifier, temperature_c):
         if c <= 0:
             raise ValueError(f"from_netlist: {path} has {c} F")
         return c, cmim_sigma(c)
+
+    def switch_sum(switch, state, keys):
+        return sum(values[f"{switch}.{state}.{key}"] for key in keys)
 
     for stage in range(ORDER):
         slice_path = f"xdut.xs{stage + 1}"
@@ -398,22 +632,34 @@ def from_netlist(values, amplifier, temperature_c):
                 r, rel = resistance(f"xdut.{BACK[stage]}{name}")
                 arrays["g_back"][where], sigma["g_back"][where] = 1 / r, rel
 
+            # Bottom plates: the bank's on the opposite output pin, C_a's on the twin's output (crossed into I),
+            # C_p's on the previous stage's output
             bank = f"{slice_path}.xbank{name}"
+            arrays["c_output"][channel, 1 - pin, stage] += sum(capacitance(f"{bank}.{bottom}")[0] for bottom in BOTTOMS)
+            twin_pin = 1 - pin if channel == 0 else pin
+            arrays["c_output"][1 - channel, twin_pin, stage] += capacitance(f"{slice_path}.xca{name}b")[0]
+            if stage > 0:
+                arrays["c_output"][channel, pin, stage - 1] += capacitance(f"{slice_path}.xcp{name}b")[0]
+
             arrays["c_fixed"][where], sigma["c_fixed"][where] = capacitance(f"{bank}.xcfix")
             for index, segment in enumerate(SEGMENTS):
+                at = where + (index,)
                 units = [capacitance(f"{bank}.{unit}") for unit in UNITS[segment]]
-                c_segment[where + (index,)] = sum(c for c, _ in units)
-                sigma_segment[where + (index,)] = math.sqrt(sum((c * rel) ** 2 for c, rel in units)) / sum(
-                    c for c, _ in units)
+                segments["c_segment"][at] = sum(c for c, _ in units)
+                sigma_segment[at] = math.sqrt(sum((c * rel) ** 2 for c, rel in units)) / sum(c for c, _ in units)
                 switch = f"{bank}.{SWITCHES[segment]}"
-                gds = values[f"{switch}.gds"]
+                gds = values[f"{switch}.closed.gds"]
                 if gds <= 0:
                     raise ValueError(f"from_netlist: {switch} has gds {gds}")
-                r_switch[where + (index,)] = 1 / gds
-                c_open[where + (index,)] = values[f"{switch}.cdd"]
+                segments["r_switch"][at] = 1 / gds
+                segments["c_switch_closed"][at] = (switch_sum(switch, "closed", SWITCH_CLOSED)
+                                                   - switch_sum(switch, "closed", SWITCH_MUTUAL))
+                segments["c_switch_open"][at] = switch_sum(switch, "open", SWITCH_OPEN)
+                segments["c_switch_far"][at] = switch_sum(switch, "open", SWITCH_OPEN_FAR)
+                segments["r_hold"][at] = resistance(f"{bank}.{HOLDS[segment]}")[0]
+    arrays["c_output"][:, :, ORDER - 1] += ADC_LOAD
 
-    filt = Filter(**arrays, c_segment=c_segment, r_switch=r_switch, c_switch_open=c_open, amplifier=amplifier,
-                  temperature=temperature_c + 273.15)
+    filt = Filter(**arrays, **segments, amplifier=amplifier, temperature=temperature_c + 273.15)
     return filt, Spread(**sigma, c_segment=sigma_segment)
 
 
@@ -427,8 +673,10 @@ def draw(filt, spread, count, seed):
         factor = 1 + rel * rng.standard_normal((count,) + nominal.shape)
         # a conductance moves against its resistor
         changes[name] = nominal / factor if name.startswith("g_") else nominal * factor
-    for name in ("r_switch", "c_switch_open", "c_node"):
-        changes[name] = np.broadcast_to(getattr(filt, name), (count,) + getattr(filt, name).shape)
+    for field in fields(filt):
+        value = getattr(filt, field.name)
+        if field.name not in changes and isinstance(value, np.ndarray):
+            changes[field.name] = np.broadcast_to(value, (count,) + value.shape)
     return replace(filt, **changes)
 
 
@@ -470,4 +718,5 @@ def from_design(design, amplifier, temperature_c=27.0):
     return Filter(r_forward=per_stage(r_forward), c_forward=per_stage(design.cp), r_cross=per_stage(design.r0),
                   c_cross=per_stage(design.ca), g_loss=per_stage(g_loss), g_back=per_stage(g_back),
                   c_fixed=per_stage(design.c_bank), c_segment=zeros, r_switch=zeros + 1.0, c_switch_open=zeros,
-                  c_node=per_stage(design.vg_cap), amplifier=amplifier, temperature=temperature_c + 273.15)
+                  c_switch_closed=zeros, c_switch_far=zeros, r_hold=zeros + math.inf, c_node=per_stage(design.vg_cap),
+                  c_output=per_stage(0.0), amplifier=amplifier, temperature=temperature_c + 273.15)

@@ -72,6 +72,44 @@ def test_lower_dc_gain_narrows_the_band(pair):
     assert low_gain["edge_high_pct"] < high_gain["edge_high_pct"] - 0.2
 
 
+# Transconductance amplifier
+def light_transconductance(g_out, gm2=1e-2):
+    # the nulling resistor at 1 / gm2 takes out the Miller zero, and every node capacitance is zero
+    return model.Transconductance(gm1=1e-3, c_gd=0.0, g1=1e-5, c1=0.0, c_miller=1e-12, r_zero=1 / gm2, c_feed=0.0,
+                                  gm2=gm2, g_out=g_out, c_out=0.0, c_in=0.0)
+
+
+@pytest.mark.parametrize("g_out", [0.0, 1e-3])
+def test_transconductance_is_a_one_pole_gain(g_out):
+    amp = light_transconductance(g_out)
+    load = 1e-4
+    conductance = g_out + load
+    a0 = amp.gm1 * amp.gm2 / (amp.g1 * conductance)
+    pole = amp.g1 * conductance / (amp.c_miller * (amp.gm2 + amp.g1 + conductance + amp.g1 * conductance / amp.gm2))
+    s = 2j * np.pi * np.array([1.0, 1e6, 13e6, 30e6])
+    gain = amp.voltage_gain(s, load)
+    print(f"model: g_out {g_out * 1e3:.0f} mS, DC gain {20 * math.log10(abs(gain[0])):.2f} dB, "
+          f"omega_t {a0 * pole / 2e6 / math.pi:.1f} MHz")
+    assert gain == pytest.approx(a0 / (1 + s / pole), rel=1e-9)
+
+
+def test_transconductance_filter_matches_the_voltage_gain_model():
+    print("model: a transconductance amplifier with a stiff output against the voltage-gain model")
+    amp = light_transconductance(0.0, gm2=1e3)
+    freq = np.linspace(2e6, 30e6, 57)
+    nodal = model.response(ideal_filter(amp), freq)[0]
+
+    # gm1 / C_c with a DC gain far beyond what the band sees
+    voltage = model.response(ideal_filter(model.Amplifier(dc_gain=1e9, omega_t=amp.gm1 / amp.c_miller)), freq)[0]
+    assert np.abs(nodal / voltage - 1).max() < 1e-4
+
+    # the input noise reaches the output the same way through both
+    noisy = replace(amp, noise=5e-9)
+    reference = model.Amplifier(dc_gain=1e9, omega_t=amp.gm1 / amp.c_miller, noise=5e-9)
+    assert model.noise_density(ideal_filter(noisy), 13e6) == pytest.approx(
+        model.noise_density(ideal_filter(reference), 13e6), rel=1e-4)
+
+
 # Swapped I and Q
 def mismatched(stage, factor, channel):
     filt = ideal_filter(model.Amplifier(dc_gain=1000, omega_t=2 * math.pi * 300e6, omega_2=2 * math.pi * 2e9))
