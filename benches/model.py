@@ -325,7 +325,7 @@ def codes_report(folder, picture):
     axes[0, 0].legend(fontsize=5, ncol=2)
     figure.suptitle("Model over every code (make codes)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(picture, dpi=80)
+    figure.savefig(picture, dpi=64)
     print(f"codes: plot in {picture}")
 
 
