@@ -36,6 +36,11 @@ HOLDS = dict(TW0="xrhw0", TW1="xrhw1", TW2="xrhw2", TW3="xrhw3", TN0="xrhn0", TN
              FN="xrhfn")
 BOTTOMS = ("xpfix", "xpw0", "xpw1", "xpw2", "xpw3", "xpn0", "xpn1", "xpn2", "xpn3", "xpn_fix")
 
+# rppd body capacitance at each end, a1 times the area term plus p1 times the edge term, where r3_cmc
+# prints a1 and p1 per end (resistors_mod.lib, subckt rppd, cax 90 aF/um2 and cpx 25 aF/um)
+RPPD_AREA_CAP = 90e-18 / 1e-12
+RPPD_EDGE_CAP = 25e-18 / 1e-6
+
 # ADC load on each output pin of the last stage (the bench fixture's 1 pF)
 ADC_LOAD = 1e-12
 
@@ -236,8 +241,10 @@ class Filter:
     Differential admittances are the mean of the P and N pins. g_loss and g_back are conductances, zero where
     a stage has no such resistor. c_node is the virtual-ground capacitance besides the amplifier's input and the
     switches. A closed switch puts c_switch_closed on the virtual ground, an open one c_switch_open, and its
-    segment then hangs from the output through c_switch_far and its hold resistor. c_output is the capacitance
-    from each output to ground (bottom plates and the ADC load).
+    segment then hangs from the output through c_switch_far and its hold resistor (r_hold, with c_hold at
+    each end). A closed segment puts its hold on the virtual ground. c_output is the capacitance from each
+    output to ground (bottom plates, rppd ends and the ADC load), and c_node holds the rppd ends on the
+    virtual ground.
     """
     r_forward: np.ndarray
     c_forward: np.ndarray
@@ -252,6 +259,7 @@ class Filter:
     c_switch_closed: np.ndarray
     c_switch_far: np.ndarray
     r_hold: np.ndarray
+    c_hold: np.ndarray
     c_node: np.ndarray
     c_output: np.ndarray
     amplifier: object
@@ -279,9 +287,10 @@ def _admittances(filt, s, on):
     pin = {name: _pins(getattr(filt, name))[..., None, None, :, :]
            for name in ("r_forward", "c_forward", "r_cross", "c_cross", "g_loss", "g_back", "c_fixed", "c_node",
                         "c_output")}
-    c_segment, r_switch, c_open, c_closed, c_far, r_hold = (
+    c_segment, r_switch, c_open, c_closed, c_far, r_hold, c_hold = (
         _pins(getattr(filt, name), -3)[..., None, None, :, :, :]
-        for name in ("c_segment", "r_switch", "c_switch_open", "c_switch_closed", "c_switch_far", "r_hold"))
+        for name in ("c_segment", "r_switch", "c_switch_open", "c_switch_closed", "c_switch_far", "r_hold",
+                     "c_hold"))
     closed = on[:, None, None, None, :]
 
     # Forward branch: the first stage has the source in series with R || C_p
@@ -291,18 +300,20 @@ def _admittances(filt, s, on):
     first = 1 / (R_SOURCE + chip)
     forward = np.where(np.arange(ORDER) == 0, first, parallel)
 
-    # Bank: closed segments through their switch; open ones load the output through their hold
+    # Bank: closed segments through their switch, with their hold on the virtual ground; open ones load the
+    # output through their hold
     sc = s[..., None] * c_segment
     segment = sc / (1 + s[..., None] * r_switch * c_segment)
     bank = s * pin["c_fixed"] + np.sum(np.where(closed, segment, 0), axis=-1)
-    switch_cap = np.sum(np.where(closed, c_closed, c_open), axis=-1)
-    hold = 1 / r_hold + s[..., None] * c_far
-    series = sc + hold
-    hanging = np.sum(np.where(closed, 0, sc * hold / np.where(series == 0, 1, series)), axis=-1)
+    hold = 1 / r_hold + s[..., None] * c_hold
+    switches = np.sum(np.where(closed, s[..., None] * c_closed + hold, s[..., None] * c_open), axis=-1)
+    far = hold + s[..., None] * c_far
+    series = sc + far
+    hanging = np.sum(np.where(closed, 0, sc * far / np.where(series == 0, 1, series)), axis=-1)
 
     cross = 1 / pin["r_cross"] + s * pin["c_cross"]
     amp = filt.amplifier
-    node = s * (pin["c_node"] + switch_cap)
+    node = s * pin["c_node"] + switches
     if isinstance(amp, Amplifier):
         node = node + s * amp.input_capacitance + amp.input_conductance
     total = forward + pin["g_loss"] + pin["g_back"] + cross + bank + node
@@ -525,7 +536,7 @@ def netlist_queries():
     queries = {}
 
     def resistor(path):
-        for key in ("r_dc", "l", "w"):
+        for key in ("r_dc", "l", "w", "a1", "p1"):
             queries[f"{path}.{key}"] = f"@n.{path}.nr1[{key}]"
 
     def capacitor(path):
@@ -557,6 +568,21 @@ def netlist_queries():
             if stage in BACK:
                 resistor(f"xdut.{BACK[stage]}{name}")
     return queries
+
+
+def rppd_end(a1, p1):
+    """Body capacitance at one end of an rppd from its a1 and p1."""
+    return a1 * RPPD_AREA_CAP + p1 * RPPD_EDGE_CAP
+
+
+def closed_switch_capacitance(op):
+    """Capacitance of a closed switch, both sides moving together, from its operating-point values by key."""
+    return sum(op[key] for key in SWITCH_CLOSED) - sum(op[key] for key in SWITCH_MUTUAL)
+
+
+def open_switch_capacitance(op, keys=SWITCH_OPEN):
+    """Capacitance of one side of an open switch (the drain by default) from its operating-point values."""
+    return sum(op[key] for key in keys)
 
 
 def cmim_sigma(capacitance):
@@ -599,7 +625,7 @@ def from_netlist(values, amplifier, temperature_c):
                                                   "c_fixed", "c_node", "c_output")}
     sigma = {name: np.zeros(shape) for name in arrays if name not in ("c_node", "c_output")}
     segments = {name: np.zeros(shape + (len(SEGMENTS),)) for name in (
-        "c_segment", "r_switch", "c_switch_open", "c_switch_closed", "c_switch_far", "r_hold")}
+        "c_segment", "r_switch", "c_switch_open", "c_switch_closed", "c_switch_far", "r_hold", "c_hold")}
     sigma_segment = np.zeros(shape + (len(SEGMENTS),))
 
     def resistance(path):
@@ -608,14 +634,18 @@ def from_netlist(values, amplifier, temperature_c):
             raise ValueError(f"from_netlist: {path} has {r} ohm")
         return r, rppd_sigma(values[f"{path}.l"], values[f"{path}.w"])
 
+    def end(path):
+        return rppd_end(values[f"{path}.a1"], values[f"{path}.p1"])
+
     def capacitance(path):
         c = values[path]
         if c <= 0:
             raise ValueError(f"from_netlist: {path} has {c} F")
         return c, cmim_sigma(c)
 
-    def switch_sum(switch, state, keys):
-        return sum(values[f"{switch}.{state}.{key}"] for key in keys)
+    def switch_op(switch, state):
+        prefix = f"{switch}.{state}."
+        return {name[len(prefix):]: value for name, value in values.items() if name.startswith(prefix)}
 
     for stage in range(ORDER):
         slice_path = f"xdut.xs{stage + 1}"
@@ -632,11 +662,24 @@ def from_netlist(values, amplifier, temperature_c):
                 r, rel = resistance(f"xdut.{BACK[stage]}{name}")
                 arrays["g_back"][where], sigma["g_back"][where] = 1 / r, rel
 
+            # rppd ends: one on this virtual ground, the other on the output that the resistor comes from
+            twin_pin = 1 - pin if channel == 0 else pin
+            ends = [(f"{slice_path}.xr0{name}", (1 - channel, twin_pin, stage))]
+            if stage > 0:
+                ends.append((f"{slice_path}.xrf{name}", (channel, pin, stage - 1)))
+            if stage in LOSS:
+                ends.append((f"xdut.{LOSS[stage]}{name}", (channel, 1 - pin, stage)))
+            if stage in BACK:
+                ends.append((f"xdut.{BACK[stage]}{name}", (channel, 1 - pin, stage + 1)))
+            arrays["c_node"][where] += end(f"{slice_path}.xrf{name}")
+            for path, output in ends:
+                arrays["c_node"][where] += end(path)
+                arrays["c_output"][output] += end(path)
+
             # Bottom plates: the bank's on the opposite output pin, C_a's on the twin's output (crossed into I),
             # C_p's on the previous stage's output
             bank = f"{slice_path}.xbank{name}"
             arrays["c_output"][channel, 1 - pin, stage] += sum(capacitance(f"{bank}.{bottom}")[0] for bottom in BOTTOMS)
-            twin_pin = 1 - pin if channel == 0 else pin
             arrays["c_output"][1 - channel, twin_pin, stage] += capacitance(f"{slice_path}.xca{name}b")[0]
             if stage > 0:
                 arrays["c_output"][channel, pin, stage - 1] += capacitance(f"{slice_path}.xcp{name}b")[0]
@@ -652,11 +695,11 @@ def from_netlist(values, amplifier, temperature_c):
                 if gds <= 0:
                     raise ValueError(f"from_netlist: {switch} has gds {gds}")
                 segments["r_switch"][at] = 1 / gds
-                segments["c_switch_closed"][at] = (switch_sum(switch, "closed", SWITCH_CLOSED)
-                                                   - switch_sum(switch, "closed", SWITCH_MUTUAL))
-                segments["c_switch_open"][at] = switch_sum(switch, "open", SWITCH_OPEN)
-                segments["c_switch_far"][at] = switch_sum(switch, "open", SWITCH_OPEN_FAR)
+                segments["c_switch_closed"][at] = closed_switch_capacitance(switch_op(switch, "closed"))
+                segments["c_switch_open"][at] = open_switch_capacitance(switch_op(switch, "open"))
+                segments["c_switch_far"][at] = open_switch_capacitance(switch_op(switch, "open"), SWITCH_OPEN_FAR)
                 segments["r_hold"][at] = resistance(f"{bank}.{HOLDS[segment]}")[0]
+                segments["c_hold"][at] = end(f"{bank}.{HOLDS[segment]}")
     arrays["c_output"][:, :, ORDER - 1] += ADC_LOAD
 
     filt = Filter(**arrays, **segments, amplifier=amplifier, temperature=temperature_c + 273.15)
@@ -718,5 +761,6 @@ def from_design(design, amplifier, temperature_c=27.0):
     return Filter(r_forward=per_stage(r_forward), c_forward=per_stage(design.cp), r_cross=per_stage(design.r0),
                   c_cross=per_stage(design.ca), g_loss=per_stage(g_loss), g_back=per_stage(g_back),
                   c_fixed=per_stage(design.c_bank), c_segment=zeros, r_switch=zeros + 1.0, c_switch_open=zeros,
-                  c_switch_closed=zeros, c_switch_far=zeros, r_hold=zeros + math.inf, c_node=per_stage(design.vg_cap),
+                  c_switch_closed=zeros, c_switch_far=zeros, r_hold=zeros + math.inf, c_hold=zeros,
+                  c_node=per_stage(design.vg_cap),
                   c_output=per_stage(0.0), amplifier=amplifier, temperature=temperature_c + 273.15)

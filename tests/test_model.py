@@ -184,6 +184,22 @@ def test_missing_netlist_value_fails():
         model.from_netlist(values, model.IDEAL, 27)
 
 
+def test_switch_and_rppd_capacitance_from_the_operating_point():
+    # Operating-point values of one 26 um, 0.2 um sg13_lv_nmos at tt (source and drain at 0.4 V) and of a
+    # 391 um by 0.5 um rppd, against the AC current at 13 MHz of the same devices: 82.29 fF closed (drain and
+    # source driven together), 18.99 fF open (drain alone), 18.61 fF at one end of the rppd
+    closed = dict(cdd=13.729e-15, css=13.729e-15, cgdol=12.6656e-15, cgsol=12.6656e-15, cjd=7.83404e-15,
+                  cjs=7.83404e-15, cds=-6.91873e-15, csd=-6.91873e-15)
+    opened = dict(cdd=5.95458e-25, cgdol=11.1603e-15, cjd=7.83404e-15, css=5.95458e-25, cgsol=11.1603e-15,
+                  cjs=7.83404e-15)
+    print(f"model: switch {model.closed_switch_capacitance(closed) * 1e15:.2f} fF closed, "
+          f"{model.open_switch_capacitance(opened) * 1e15:.2f} fF open, rppd end "
+          f"{model.rppd_end(9.7965e-11, 3.9236e-4) * 1e15:.2f} fF")
+    assert model.closed_switch_capacitance(closed) == pytest.approx(82.29e-15, rel=1e-3)
+    assert model.open_switch_capacitance(opened) == pytest.approx(18.99e-15, rel=1e-3)
+    assert model.rppd_end(9.7965e-11, 3.9236e-4) == pytest.approx(18.61e-15, rel=2e-3)
+
+
 def test_kit_mismatch_sigmas():
     # 1 % over the side in um for cap_cmim; rppd from its sheet, width and length terms
     assert model.cmim_sigma(1.5e-15 * 100 + 40e-18 * 40) == pytest.approx(0.001, rel=1e-6)
