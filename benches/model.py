@@ -3,7 +3,6 @@
 
 import csv
 import json
-import math
 import os
 import re
 import subprocess
@@ -168,10 +167,12 @@ def agreement(folder, run):
     say("gain_error_db", rows["gain_db"] - transistors)
 
     # Band shape beside the transistors' own trim sweep at the code
-    for key, value in zip(("edge_low_pct", "edge_high_pct", "ripple_db"), results[code]):
+    names = (("edge_low_pct", "edge_low_error_pct"), ("edge_high_pct", "edge_high_error_pct"),
+             ("ripple_db", "ripple_error_db"))
+    for (key, error), value in zip(names, results[code]):
         say(f"transistor_{key}", value)
         say(f"model_{key}", rows[key])
-        say(f"{key.rsplit('_', 1)[0]}_error_{key.rsplit('_', 1)[1]}", rows[key] - value)
+        say(error, rows[key] - value)
     say("model_irr_db", rows["irr_db"])
     say("model_noise_nv", rows["noise_nv"])
 

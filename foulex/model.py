@@ -156,7 +156,12 @@ class Transconductance:
     c_out: float
     c_in: float
     noise: float = 0.0
-    ideal = False
+
+    def first_stage(self, s):
+        """x as x_e e + x_y y, and the Miller branch's admittance."""
+        miller = s * self.c_miller / (1 + s * self.r_zero * self.c_miller) + s * self.c_feed
+        node = s * self.c_gd + self.g1 + s * self.c1 + miller
+        return (s * self.c_gd - self.gm1) / node, miller / node, miller
 
     def two_port(self, s):
         """Currents into the input and out of the amplifier into its output, with x eliminated.
@@ -164,12 +169,7 @@ class Transconductance:
         Returns (y_ie, y_iy, y_oe, y_oy): the input current is y_ie e + y_iy y, and the current that the
         amplifier delivers into its output node is y_oe e + y_oy y.
         """
-        miller = s * self.c_miller / (1 + s * self.r_zero * self.c_miller) + s * self.c_feed
-        node = -(s * self.c_gd + self.g1 + s * self.c1 + miller)
-        from_e = s * self.c_gd - self.gm1
-
-        # x = -(from_e e + miller y) / node
-        x_e, x_y = -from_e / node, -miller / node
+        x_e, x_y, miller = self.first_stage(s)
         y_ie = s * (self.c_in + self.c_gd) - s * self.c_gd * x_e
         y_iy = -s * self.c_gd * x_y
         y_oe = (miller - self.gm2) * x_e
@@ -209,9 +209,8 @@ def fit_transconductance(freq, driven_input, driven_output, load, noise=0.0):
     def predict(amp, run, drive):
         y_ie, y_iy, y_oe, y_oy = amp.two_port(s)
         y = (y_oe * run["e"] + drive) / (load(s) - y_oy)
-        miller = s * amp.c_miller / (1 + s * amp.r_zero * amp.c_miller) + s * amp.c_feed
-        x = -((s * amp.c_gd - amp.gm1) * run["e"] + miller * y) / -(s * amp.c_gd + amp.g1 + s * amp.c1 + miller)
-        return dict(x=x, y=y, i=y_ie * run["e"] + y_iy * y)
+        x_e, x_y, _ = amp.first_stage(s)
+        return dict(x=x_e * run["e"] + x_y * y, y=y, i=y_ie * run["e"] + y_iy * y)
 
     def build(logs):
         return Transconductance(**dict(zip(names, np.exp(logs))), noise=noise)
@@ -240,11 +239,10 @@ class Filter:
 
     Differential admittances are the mean of the P and N pins. g_loss and g_back are conductances, zero where
     a stage has no such resistor. c_node is the virtual-ground capacitance besides the amplifier's input and the
-    switches. A closed switch puts c_switch_closed on the virtual ground, an open one c_switch_open, and its
-    segment then hangs from the output through c_switch_far and its hold resistor (r_hold, with c_hold at
-    each end). A closed segment puts its hold on the virtual ground. c_output is the capacitance from each
-    output to ground (bottom plates, rppd ends and the ADC load), and c_node holds the rppd ends on the
-    virtual ground.
+    switches (the rppd ends there). A closed switch puts c_switch_closed and its segment's hold resistor
+    (r_hold, with c_hold at each end) on the virtual ground. An open one puts c_switch_open there, and its
+    segment hangs from the output through c_switch_far and the hold. c_output is the capacitance from each
+    output to ground (bottom plates, rppd ends and the ADC load).
     """
     r_forward: np.ndarray
     c_forward: np.ndarray
@@ -317,8 +315,7 @@ def _admittances(filt, s, on):
     if isinstance(amp, Amplifier):
         node = node + s * amp.input_capacitance + amp.input_conductance
     total = forward + pin["g_loss"] + pin["g_back"] + cross + bank + node
-    return dict(forward=forward, chip=chip, bank=bank, cross=cross, total=total, node=node,
-                output=s * pin["c_output"] + hanging, g_loss=pin["g_loss"] + 0 * s, g_back=pin["g_back"] + 0 * s,
+    return dict(forward=forward, chip=chip, bank=bank, cross=cross, total=total, output=s * pin["c_output"] + hanging, g_loss=pin["g_loss"] + 0 * s, g_back=pin["g_back"] + 0 * s,
                 r_forward=r_forward + 0 * s)
 
 
@@ -372,16 +369,14 @@ def nodal(filt, freqs, range_bit, codes):
     current, its branches to the virtual grounds and its load to ground, and holds no branch to another
     output, so its equation gives y in terms of e alone:
         y = (to_output @ e) / own, own = sum of the output's branches and loads - y_oy
-    Putting that into the virtual-ground rows leaves a 6 x 6 matrix in e. Returns it with from_output,
-    to_output, own and the
-    amplifier's port terms, and the branch admittances.
+    Putting that into the virtual-ground rows leaves a 6 x 6 matrix in e. Returns it, a dict of from_output
+    (the outputs' terms in the virtual-ground rows), to_output and own, and the branch admittances.
     """
     omega = 2 * np.pi * np.asarray(freqs, dtype=float)
     s = 1j * omega
     on = np.array([segments_on(range_bit, code) for code in codes])
     branch = _admittances(filt, s, on)
     y_ie, y_iy, y_oe, y_oy = filt.amplifier.two_port(s)
-    y_ie, y_iy, y_oe, y_oy = (value[:, None, None] for value in (y_ie, y_iy, y_oe, y_oy))
 
     shape = branch["total"].shape[:-2]
     size = 2 * ORDER
@@ -392,10 +387,10 @@ def nodal(filt, freqs, range_bit, codes):
     for k in range(ORDER):
         for c in range(2):
             row = 2 * k + c
-            diagonal[..., row] = -branch["total"][..., c, k] - y_ie[..., 0, 0]
-            from_output[..., row, row] -= y_iy[..., 0, 0]
-            to_output[..., row, row] += y_oe[..., 0, 0]
-            own[..., row] += branch["output"][..., c, k] - y_oy[..., 0, 0]
+            diagonal[..., row] = -branch["total"][..., c, k] - y_ie
+            from_output[..., row, row] -= y_iy
+            to_output[..., row, row] += y_oe
+            own[..., row] += branch["output"][..., c, k] - y_oy
             for name, stage, channel, sign in _links(k, c):
                 value = branch[name][..., c, k]
                 column = 2 * stage + channel
@@ -403,8 +398,7 @@ def nodal(filt, freqs, range_bit, codes):
                 to_output[..., column, row] += sign * value
                 own[..., column] += value
     matrix = from_output @ (to_output / own[..., None]) + _diagonal(diagonal)
-    return matrix, dict(from_output=from_output, to_output=to_output, own=own, y_ie=y_ie[..., 0, 0],
-                        y_oe=y_oe[..., 0, 0]), branch
+    return matrix, dict(from_output=from_output, to_output=to_output, own=own), branch
 
 
 def _diagonal(values):
@@ -450,7 +444,7 @@ def noise_density(filt, frequency, range_bit=0, codes=(7,)):
     if transconductance:
         matrix, parts, branch = nodal(filt, [frequency], range_bit, codes)
         parts = {name: value[..., 0, :, :] if value.ndim == matrix.ndim else value[..., 0, :]
-                 for name, value in parts.items() if name in ("from_output", "to_output", "own")}
+                 for name, value in parts.items()}
         reach = parts["to_output"][..., last, :] / parts["own"][..., last, None]
     else:
         matrix, branch = system(filt, [frequency], range_bit, codes)

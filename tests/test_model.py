@@ -1,6 +1,8 @@
 """Tests of the filter model"""
 
+import importlib.util
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -10,6 +12,7 @@ from scipy import signal
 
 from foulex import measure, model, synthesis, trim
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 AMP_LOG = CASES / "model_amp_tt.log"
 
@@ -174,6 +177,24 @@ def test_two_pole_fit_round_trip():
     assert omega_2 == pytest.approx(p2, rel=1e-6)
     with pytest.raises(ValueError):
         model.two_pole_fit(60, 59, -80, 20e6)
+
+
+def test_block_load_matches_the_deck():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    deck = (ROOT / "benches/model_amp.sp").read_text()
+
+    def value(name):
+        found = re.search(rf"(?m)^{name} \S+ \S+ ([0-9.]+)([pk]?)", deck)
+        return float(found.group(1)) * {"p": 1e-12, "k": 1e3, "": 1.0}[found.group(2)]
+
+    load = bench.BLOCK_LOAD
+    print(f"model: block load {load}")
+    assert (value("cfa1"), value("rfa1"), value("rva1"), value("cva1")) == pytest.approx(
+        (load["c_feedback"], load["r_feedback"], load["r_ground"], load["c_ground"]))
+    assert (value("r0a1"), value("rxa1")) == pytest.approx(load["r_load"])
+    assert (value("caa1"), value("cpa1")) == pytest.approx(load["c_load"])
 
 
 # Netlist values
