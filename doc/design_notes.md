@@ -128,4 +128,4 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 
 **Indexed vectors in the amplifier deck.** The model's amplifier deck first ran one AC analysis at 13 and 20 MHz and indexed the result, and ngspice refused the index ("indexing a scalar") and echoed empty figures. The deck now runs one single-point AC analysis per frequency, and an empty figure fails the bench (tests/test_model.py).
 
-**Upper band droops in the model.** At every corner the model's gain at +13 MHz was 0.14 to 0.16 dB under the transistors', but at 21.3 MHz it was 0.4 to 0.6 dB under them, and in the narrow range at ss_hot its upper edge read -22 % against -1.8 % on transistors. Two causes were found by taking the virtual-ground, first-stage and output phasors of all six amplifiers from a transistor AC sweep at the trimmed code (ss_hot and tt, both ranges). First, PSP's cdd is the intrinsic drain capacitance alone, about 1e-23 F on an open switch, so the model left out the switches' overlap and junction capacitance and the whole capacitance of a closed switch. The virtual ground carried 220 fF (wide) and 700 fF (narrow) more than the model at ss_hot, most of it the closed FN switch in the narrow range. Second, the amplifier's own phase in place was 1 to 3 degrees behind the voltage gain fitted on the block bench's load, and differed between positions. With the measured in-place gain put into the model and the switch capacitance added, the narrow upper edge at ss_hot came to -2.06 % against -1.82 %. The model now takes the switch capacitance as cdd + cgdol + cjd open and as the sum of both sides less the mutual terms closed, and it writes fx_amp as two transconductance stages fitted on two AC runs of the block deck, with each position's own load in the nodal equations.
+**Upper band droops in the model.** At every corner the model's gain at +13 MHz was 0.14 to 0.16 dB under the transistors', but at 21.3 MHz it was 0.4 to 0.6 dB under them, and in the narrow range at ss_hot its upper edge read -22 % against -1.8 % on transistors. Two causes were found by taking the virtual-ground, first-stage and output phasors of all six amplifiers from a transistor AC sweep at the trimmed code (ss_hot and tt, both ranges). First, PSP's cdd is the intrinsic drain capacitance alone, about 1e-23 F on an open switch, so the model left out the switches' overlap and junction capacitance and the whole capacitance of a closed switch. The virtual ground carried 220 fF (wide) and 700 fF (narrow) more than the model at ss_hot, most of it the closed FN switch in the narrow range. Second, the amplifier's own phase in place was 1 to 3 degrees behind the voltage gain fitted on the block bench's load, and differed between positions. With the measured in-place gain put into the model and the switch capacitance added, the narrow upper edge at ss_hot came to -2.06 % against -1.82 %. The model now takes the switch capacitance as cdd + cgdol + cjd open and as the sum of both sides less the mutual terms closed, and it writes fx_amp as two transconductance stages fitted on two AC runs of the block deck, with each position's own load in the nodal equations. That left the lower wide edge 1.9 % (ss_hot) and 2.7 % (ss_cold) low, and the current balance showed 4.3 uS and about 19 fF per closed segment at ss_hot: the segment's 200 kOhm hold, which a closed switch puts on the virtual ground, and the hold's body capacitance. With the holds and the body capacitance of every rppd end in the model, every trimmed edge is within 0.4 % and every ripple within 0.02 dB of the transistors' at all five corners in both ranges (doc/model.md, commit faf7f06).

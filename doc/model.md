@@ -4,14 +4,22 @@ The model (foulex/model.py) solves the complex leapfrog of doc/synthesis.md as n
 
 ## Equations
 
-Each channel has the three integrators of doc/synthesis.md. With y_k the differential output of stage k, e_k its virtual-ground voltage and c the channel (I or Q), Kirchhoff's current law at each virtual ground reads
+Each channel has the three integrators of doc/synthesis.md. With e_k the differential virtual-ground voltage of stage k, x_k its amplifier's first-stage node and y_k its output, Kirchhoff's current law at each virtual ground reads
 
 ```
-Y_fwd,k x_k - g_loss,k y_k - g_back,k y_k+1 -+ Y_cross,k y_k,twin - Y_bank,k y_k - Y_total,k e_k = 0
-e_k = y_k / A(s)
+Y_fwd,k x_in - Y_back,k y_k+1 - g_loss,k y_k -+ Y_cross,k y_k,twin - Y_bank,k y_k - (Y_branches,k + Y_node,k) e_k - i_amp,k = 0
 ```
 
-where x_k is the source (stage 1) or y_k-1, and the sign of the cross term is negative for Q into I and positive for I into Q. The admittances are:
+where x_in is the source (stage 1) or y_k-1, and the sign of the cross term is negative for Q into I and positive for I into Q. Every fx_amp is two transconductance stages with Miller compensation, per pin:
+
+```
+first stage:  -gm1 e + s C_gd (e - x) - (g1 + s C1) x + Y_M (y - x) = 0
+output:       -gm2 x - (g_out + s C_out) y + Y_M (x - y) + sum of the output's branches and loads = 0
+input:        i_amp = s C_in e + s C_gd (e - x)
+Miller branch: Y_M = s C_c / (1 + s R_z C_c) + s C_f
+```
+
+C_f is the second stage's own gate-drain capacitance. An output's branches run to virtual grounds only (its own bank, the twin's R0 and C_a, the next stage's forward resistor and C_p, the loss and feedback resistors), and its loads run to ground, so the output equation gives y_k in terms of the six e alone. Putting that into the virtual-ground rows leaves six equations in e, solved with numpy's batched solver at every frequency, code and mismatch sample at once. The admittances are:
 
 | Term | Admittance |
 |---|---|
@@ -19,26 +27,29 @@ where x_k is the source (stage 1) or y_k-1, and the sign of the cross term is ne
 | Y_fwd, stages 2 and 3 | 1 / R + s C_p |
 | Y_cross | 1 / R0 + s C_a |
 | Y_bank | s C_fix plus, for each closed segment, s C_seg / (1 + s R_on C_seg) |
-| Y_total | every branch above plus s (C_in + open-switch capacitance) + G_in |
-| A(s) | A0 / ((1 + s A0 / omega_t)(1 + s / omega_2)) |
+| Y_node | s times the closed switches' capacitance, the open switches' drain capacitance and the rppd ends on the node, plus each closed segment's 200 kOhm hold and its end capacitance |
+| output load | bottom plates of the banks, C_a and C_p, the rppd ends on the output, the 1 pF ADC load on the last stage, and for each open segment s C_seg in series with its hold and the switch's source capacitance |
 
-Every element is kept per channel, pin and stage, and the differential admittance is the mean of the P and N pins. The source is 1 V differential on I and -j V on Q for a positive frequency (+j for a negative one), as in the filter benches. With the amplifiers ideal (1/A = 0) the model gives the doubly terminated 0.6 dB Chebyshev of the synthesis to within 0.5 mdB of scipy's, with its edges at 4.7 and 21.3 MHz.
+Every element is kept per channel, pin and stage, and the differential admittance is the mean of the P and N pins. The source is 1 V differential on I and -j V on Q for a positive frequency (+j for a negative one), as in the filter benches. With the amplifiers ideal the model gives the doubly terminated 0.6 dB Chebyshev of the synthesis to within 0.5 mdB of scipy's, with its edges at 4.7 and 21.3 MHz. The older voltage-gain form, e = y / A(s), is kept for that case and for the tests. With a stiff output stage the transconductance form gives the same response within 1e-4 (tests/test_model.py).
 
-Noise is solved at the range's centre from the same matrix. Each resistor injects 2 x 4kT/R into its virtual ground (one resistor per pin), the on-chip input resistor its 4kT Re(Z) through the source, and each amplifier its differential input noise v_n as Y_total v_n. The figure is sqrt(2) times the I output density over the gain, as the noise bench reports it.
+Noise is solved at the range's centre from the same matrix. Each resistor injects 2 x 4kT/R into its virtual ground (one resistor per pin), and the on-chip input resistor its 4kT Re(Z) through the source. Each amplifier's differential input noise v_n sits in series with its input, so it drives the input port and, through gm1, the output. The figure is sqrt(2) times the I output density over the gain, as the noise bench reports it. The resistor noise enters at the virtual ground only, which leaves out the small share that reaches an output node through the amplifier's output impedance.
 
 ## Parameters
 
 | Quantity | Source |
 |---|---|
-| R_in, R, R0, loss and feedback resistors | r_dc of each rppd instance at the operating point (the 35 ohm ends included) |
-| C_p, C_a, C_fix and every unit capacitor of each segment | the capacitance of each cap_cmim instance |
+| R_in, R, R0, loss, feedback and hold resistors | r_dc of each rppd instance at the operating point (the 35 ohm ends included) |
+| rppd body capacitance | a1 x 90 aF/um2 + p1 x 25 aF/um at each end, with a1 and p1 as r3_cmc prints them (resistors_mod.lib, subckt rppd, cax and cpx) |
+| C_p, C_a, C_fix, every unit capacitor of each segment and every bottom plate | the capacitance of each cap_cmim and cparasitic instance |
 | R_on of each switch | 1 / gds with every segment closed (RANGE 1, CODE 15) |
-| open-switch capacitance | cdd of each switch with every segment open (RANGE 0, CODE 0) |
-| A0, omega_t, omega_2 | benches/model_amp.sp: DC gain, and a two-pole fit through the complex gain at 20 MHz |
-| C_in, G_in | the same deck: input admittance of one pin at 13 MHz, differential drive |
+| closed-switch capacitance | cdd + css + cgdol + cgsol + cjd + cjs - cds - csd in the same state |
+| open-switch capacitance | cdd + cgdol + cjd on the virtual ground and css + cgsol + cjs on the segment, with every segment open (RANGE 0, CODE 0) |
+| gm1, C_gd, g1, C1, C_c, R_z, C_f, gm2, g_out, C_out, C_in | benches/model_amp.sp: a least-squares fit to two AC runs from 100 kHz to 300 MHz |
 | v_n | .noise of the same deck at 13 MHz over the gain there, with its load resistors noiseless |
 
-The netlist values are printed by ngspice from the filter deck of the benches at the corner (the session that the trim search uses), by instance name, and kept in model_values.json in the run's folder. The amplifier deck (benches/model_amp.sp) runs fx_amp from fx_bias open loop into the load of the amp bench's amplifier A. A run that ends in an ngspice error or a transient operating point, or prints a figure missing, empty or garbled, fails the bench.
+PSP's cdd is the intrinsic drain capacitance alone, about 1e-23 F on an open switch, so the overlap and junction terms must be added. A drain driven alone sees cdd + cgdol + cjd, and a closed switch, whose two sides move together, sees the sum of both sides less the mutual terms. Both sums, and the rppd end capacitance, were checked against the AC current of one 26 um switch and one 391 um hold at tt (tests/test_model.py).
+
+The netlist values are printed by ngspice from the filter deck of the benches at the corner (the session that the trim search uses), by instance name, and kept in model_values.json in the run's folder with the fitted amplifier. The amplifier deck (benches/model_amp.sp) runs fx_amp from fx_bias open loop into the load of the amp bench's amplifier A. Its first AC run drives the input and its second drives 1 A of differential current into the output with the input held. The fit matches the first-stage node (xa.x1p, xa.x1n), the output and the input current of both runs, with the deck's load (BLOCK_LOAD in benches/model.py) in the output equation. A fit whose RMS error is 2 % or more fails the bench, and so does a run that ends in an ngspice error or a transient operating point, or prints a figure missing, empty or garbled. Above 300 MHz further poles of fx_amp take over, and fitting them moved the passband's phase by 0.2 degrees. The deck's ngspice log warns of a singular matrix at one CMFB node of the extraction (net_n38_2_5_16) in the first operating point, and the runs go on.
 
 Mismatch draws every pin and every unit capacitor on its own, with a fixed seed, from the kit's local variation for each device as drawn:
 
@@ -51,85 +62,107 @@ MOS mismatch (the amplifiers' gain and bandwidth, the switches' R_on) is not dra
 
 ## The model bench
 
-The model bench runs at each corner with `signoff sim signoff/foulex.toml model --corner CORNER -j 2`. It trims the transistor filter in the wide range as the image bench does, reads its I gain at +13 MHz, runs the amplifier deck, reads the netlist values, and evaluates the model at the same code. The row model_agreement holds the model's gain less the transistors' within 0.5 dB. fx_amp is the merged extraction and the rest is schematic, so signoff labels the row "on the schematic". These runs were made one corner at a time on commit 5bcb191 (ss_cold on the same files before that commit):
+The model bench runs at each corner with `signoff sim signoff/foulex.toml model --corner CORNER -j 2`. It trims the transistor filter in the wide range as the image bench does, reads its I gain at +13 MHz, runs the amplifier deck, reads the netlist values, and evaluates the model at the same code. The row model_agreement holds the model's gain less the transistors' within 0.5 dB. The bench also prints the model's wide-range ripple and edges beside those of the transistors' own trim sweep at that code (transistor_*, model_* and *_error_*), which no row holds. fx_amp is the merged extraction and the rest is schematic, so signoff labels the row "on the schematic". These runs were made one corner at a time on commit faf7f06, and tt and ss_hot printed the same figures again on commit ba00306:
 
 | Corner | Code | Transistors (dB) | Model (dB) | Error (dB) | Run (s) |
 |---|---|---|---|---|---|
-| tt | 7 | 6.050 | 5.899 | -0.151 | 47 |
-| ss_cold | 2 | 6.434 | 6.276 | -0.158 | 58 |
-| ss_hot | 1 | 6.455 | 6.303 | -0.152 | 39 |
-| ff_cold | 14 | 5.604 | 5.466 | -0.138 | 55 |
-| ff_hot | 13 | 5.685 | 5.548 | -0.137 | 30 |
+| tt | 7 | 6.050 | 6.054 | +0.004 | 56 |
+| ss_cold | 2 | 6.434 | 6.434 | +0.001 | 66 |
+| ss_hot | 1 | 6.455 | 6.456 | +0.001 | 56 |
+| ff_cold | 14 | 5.604 | 5.607 | +0.003 | 68 |
+| ff_hot | 13 | 5.685 | 5.689 | +0.004 | 46 |
 
-The block figures from the same runs:
+The band shape at the transistors' code from the same runs, both sides from the wide trim sweep (transistor figure first):
 
-| Corner | A0 (dB) | omega_t, fit (MHz) | omega_2, fit (MHz) | Unity crossing (MHz) | C_in (fF) | G_in (uS) | v_n (nV/rtHz) |
+| Corner | Ripple (dB) | Lower edge (%) | Upper edge (%) | Ripple error (dB) | Edge errors (%) | Model image (dB) | Model noise (nV/rtHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 58.97 | 321.2 | 1679 | 418.6 | 957 | 29.1 | 4.87 |
-| ss_cold | 57.62 | 254.8 | 1454 | 321.8 | 921 | 23.7 | 4.47 |
-| ss_hot | 53.26 | 252.2 | 2947 | 338.3 | 921 | 26.2 | 6.01 |
-| ff_cold | 63.32 | 415.7 | 1210 | 514.0 | 1008 | 33.3 | 4.00 |
-| ff_hot | 56.44 | 401.3 | 1319 | 497.2 | 1003 | 35.9 | 5.35 |
+| tt | 0.570, 0.571 | -1.44, -1.46 | +0.29, +0.29 | +0.002 | -0.03, +0.01 | 31.90 | 22.50 |
+| ss_cold | 0.862, 0.854 | +6.29, +5.90 | +0.47, +0.44 | -0.008 | -0.39, -0.04 | 32.05 | 19.91 |
+| ss_hot | 0.799, 0.799 | +4.52, +4.52 | +1.26, +1.22 | -0.000 | +0.00, -0.04 | 31.82 | 26.33 |
+| ff_cold | 0.574, 0.575 | -0.81, -0.83 | +1.17, +1.19 | +0.001 | -0.02, +0.02 | 31.67 | 19.47 |
+| ff_hot | 0.569, 0.569 | -0.59, -0.59 | +0.58, +0.64 | +0.000 | +0.01, +0.06 | 31.70 | 25.59 |
 
-The fitted omega_t is the gain-bandwidth at 20 MHz, which sets the frequency shift, and the unity crossing sits above it because of the nulling resistor's zero (doc/amplifier.md).
+The fitted amplifier from the same runs (Fit error is the RMS relative error over both AC runs):
+
+| Corner | gm1 (mS) | g1 (uS) | C_c (pF) | R_z (ohm) | gm2 (mS) | g_out (mS) | C_out (fF) | C_in (fF) | C_gd (fF) | Fit error (%) | v_n (nV/rtHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.18 | 27.3 | 1.14 | 594 | 8.22 | 0.64 | 454 | 722 | 107 | 0.26 | 4.87 |
+| ss_cold | 2.76 | 27.0 | 1.28 | 633 | 6.89 | 0.49 | 486 | 691 | 107 | 0.30 | 4.47 |
+| ss_hot | 2.81 | 39.3 | 1.28 | 643 | 7.22 | 0.68 | 490 | 694 | 105 | 0.29 | 6.01 |
+| ff_cold | 3.67 | 22.2 | 1.01 | 553 | 9.31 | 0.61 | 418 | 759 | 110 | 0.24 | 4.00 |
+| ff_hot | 3.65 | 41.9 | 1.01 | 558 | 9.35 | 0.78 | 423 | 754 | 107 | 0.26 | 5.35 |
+
+The fitted C_c and R_z sit near the drawn 1.2 pF and 540 ohm (the fit also takes up the wiring of the extraction), which says that the two-pole form describes fx_amp well up to 300 MHz.
 
 ## Where the model and the transistors part
 
-The gain at +13 MHz agrees within 0.16 dB at every corner, with the model low. The shape of the band does not agree as well. At 21.3 MHz the model is 0.4 to 0.6 dB under the transistors (tt, ss_cold, ss_hot), so its passband maximum is lower and the edge threshold moves with it. At the transistors' code the same runs give:
+Before these changes the model's gain at 21.3 MHz was 0.4 to 0.6 dB under the transistors', its wide ripple at tt 1.01 dB against 0.57 dB, and in the narrow range at ss_hot its upper edge -22 % against -1.8 % (doc/design_notes.md). The causes were found with scratch runs that took the phasors of every virtual ground, first-stage node and output from a transistor AC sweep at the trimmed code in both ranges, and balanced the current at each virtual ground with the model's branches:
 
-| Corner | Transistor ripple (dB) | Model ripple (dB) | Transistor edges (%) | Model edges (%) | Model image (dB) | Model noise (nV/rtHz) |
-|---|---|---|---|---|---|---|
-| tt | 0.57 | 1.01 | -1.44, +0.29 | -2.05, -2.59 | 31.73 | 23.12 |
-| ss_cold | 0.86 | 0.73 | +6.29, +0.47 | -2.30, -0.57 | 31.91 | 20.56 |
-| ss_hot | 0.80 | 0.64 | +4.52, +1.26 | -0.54, -0.22 | 31.69 | 27.25 |
-| ff_cold | 0.57 | 0.88 | -0.81, +1.17 | -0.77, -3.07 | 31.51 | 19.96 |
-| ff_hot | 0.57 | 0.95 | -0.59, +0.58 | -0.55, -3.45 | 31.53 | 26.29 |
+| Cause | What the runs showed (ss_hot, fx_amp extracted) |
+|---|---|
+| switch capacitance | PSP's cdd read about 1e-23 F, and the virtual ground carried 220 fF (wide) and 700 fF (narrow) more than the model held, most of it the closed FN switch in the narrow range |
+| amplifier in place | y / e of each position was 1 to 3 degrees behind the voltage gain fitted on the block deck, more so in the narrow range and on the last slice |
+| holds and rppd ends | with the first two fixed, every closed segment still left 4.3 uS and about 19 fF on its virtual ground, which is its 200 kOhm hold and the hold's body capacitance (18.6 fF at one end of a 391 um rppd) |
 
-The transistor columns are the wide-range trim sweep of the same model runs. The sign-off figures in the Results table of README.md come from the `.ci/run` on commit 1234a0e, on the same extraction of fx_amp: the worst noise there is 26.83 nV/rtHz at ss_hot against the model's 27.25, and the image rejection over 30 samples at tt has a mean of 31.53 dB against the model's 31.02 dB over 10,000 samples. The model's edges and ripple are therefore not held against the transistors. A likely cause is that each amplifier is a voltage gain fitted on one load, so its output impedance into each position's own load is left out. Switch noise, the rppd body capacitance and the frequency dependence of G_in are left out as well.
+Putting the measured in-place y / e into the model with the switch capacitance added brought the narrow upper edge at ss_hot to -2.06 % against -1.82 %, so the first two causes account for the narrow-range failure. With the first two fixed (commit 8d9515e) the wide lower edge was still 1.9 % (ss_hot) and 2.7 % (ss_cold) low. With all three in the model the in-place gain of every position at ss_hot agrees within 0.1 degree up to 22 MHz, and those edges come within 0.4 %.
+
+The narrow range was compared on scratch runs of the transistors' own narrow trim, with the model at the same code from the codes bench below (commit faf7f06):
+
+| Corner | Code | Transistor edges (%) | Model edges (%) | Transistor ripple (dB) | Model ripple (dB) |
+|---|---|---|---|---|---|
+| tt | 7 | -0.19, -0.92 | -0.23, -0.88 | 0.716 | 0.714 |
+| ss_cold | 2 | -0.27, -1.52 | -0.30, -1.45 | 0.785 | 0.778 |
+| ss_hot | 1 | +1.30, -1.82 | +1.27, -1.69 | 0.755 | 0.748 |
+| ff_cold | 14 | +0.59, +1.00 | +0.57, +1.01 | 0.657 | 0.657 |
+| ff_hot | 13 | +0.93, +0.27 | +0.90, +0.31 | 0.651 | 0.649 |
+
+The transistor figures come from those scratch runs, on the circuit as it stands at commit faf7f06 (no commit here changed a circuit).
+
+Every wide and narrow figure is now within 0.4 % and 0.02 dB of the transistors' at their trimmed code. The noise bench on transistors read 26.83 nV/rtHz at ss_hot in the `.ci/run` on commit 1234a0e (README.md), against the model's 26.33 here, and the model's noise is not held against it. What is still left out: the model draws no MOS mismatch, the resistors' noise enters at the virtual grounds only, and switch noise is not modelled.
 
 ## All 32 codes
 
-`make codes` runs the codes bench of benches/sweeps.toml at the five corners and writes build/model/codes.csv (corner, range, code, ripple, edges, image, gain, noise and the code that the trim rule takes on the model) and doc/model_codes.png. The run on commit f4a4b96 took 1.6 minutes and printed these trimmed codes:
+`make codes` runs the codes bench of benches/sweeps.toml at the five corners and writes build/model/codes.csv (corner, range, code, ripple, edges, image, gain, noise and the code that the trim rule takes on the model) and doc/model_codes.png. The run on commit faf7f06 took 1.6 minutes and printed these trimmed codes:
 
 | Corner | Range | Code | Ripple (dB) | Edges (%) | Image (dB) | Noise (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | wide | 6 | 0.67 | +1.23, +1.24 | 31.27 | 23.09 |
-| tt | narrow | 6 | 0.78 | +3.29, +0.12 | 31.38 | 22.59 |
-| ss_cold | wide | 2 | 0.73 | -2.30, -0.57 | 31.91 | 20.56 |
-| ss_cold | narrow | 3 | 1.96 | -4.03, -8.29 | 32.37 | 20.22 |
-| ss_hot | wide | 1 | 0.64 | -0.54, -0.22 | 31.69 | 27.25 |
-| ss_hot | narrow | 0 | 0.92 | +5.65, -19.31 | 31.05 | 26.72 |
-| ff_cold | wide | 13 | 0.70 | +1.93, +0.07 | 31.12 | 19.95 |
-| ff_cold | narrow | 14 | 0.72 | +0.67, -0.32 | 31.72 | 19.51 |
-| ff_hot | wide | 12 | 0.72 | +2.23, -0.20 | 31.14 | 26.27 |
-| ff_hot | narrow | 13 | 0.72 | +1.02, -1.30 | 31.71 | 25.70 |
+| tt | wide | 7 | 0.57 | -1.46, +0.29 | 31.90 | 22.50 |
+| tt | narrow | 7 | 0.71 | -0.23, -0.88 | 31.93 | 22.61 |
+| ss_cold | wide | 2 | 0.85 | +5.90, +0.44 | 32.05 | 19.91 |
+| ss_cold | narrow | 2 | 0.78 | -0.30, -1.45 | 31.92 | 20.00 |
+| ss_hot | wide | 1 | 0.80 | +4.52, +1.22 | 31.82 | 26.33 |
+| ss_hot | narrow | 1 | 0.75 | +1.27, -1.69 | 31.72 | 26.43 |
+| ff_cold | wide | 14 | 0.57 | -0.83, +1.19 | 31.67 | 19.47 |
+| ff_cold | narrow | 14 | 0.66 | +0.57, +1.01 | 31.78 | 19.52 |
+| ff_hot | wide | 13 | 0.57 | -0.59, +0.64 | 31.70 | 25.59 |
+| ff_hot | narrow | 13 | 0.65 | +0.90, +0.31 | 31.78 | 25.66 |
 
-In the narrow range at ss_cold and ss_hot the model misses the edge limits, while the narrow bench on transistors meets them at every corner (README.md). The model's narrow response at the slow corners droops at its upper edge far more than its wide one, and the cause has not been found, so treat its narrow figures at those corners as a failure of the model, not of the filter.
+The trim rule takes the transistors' own code on the model in both ranges at every corner, and every trimmed figure meets the specification's limits. The lower wide edge at ss_cold (+5.90 %) has the least margin, as on transistors (+6.29 %).
 
 ![Model figures against the code at the five corners](model_codes.png)
 
-The plot was drawn by `make codes` (commit f4a4b96). Solid lines are the wide range and dotted ones the narrow range. The edge panel shows both edges of each case in one colour.
+The plot was drawn by `make codes` on commit faf7f06 and comes from the model. Solid lines are the wide range and dotted ones the narrow range. The edge panel shows both edges of each case in one colour.
 
 ## Mismatch yield
 
-`make yield` runs the yield bench at tt: 10,000 samples of capacitor and resistor mismatch (seed 20261219), each trimmed by the trim rule over its 16 wide-range codes. It writes build/model/yield_tt.csv with the header `sample,code,irr_db,ripple_db,edge_low_pct,edge_high_pct` and doc/model_yield.png. The run on commit f4a4b96 took 5.3 minutes (4.7 minutes of it for the samples, while `make codes` shared the machine) and printed:
+`make yield` runs the yield bench at tt: 10,000 samples of capacitor and resistor mismatch (seed 20261219), each trimmed by the trim rule over its 16 wide-range codes. It writes build/model/yield_tt.csv with the header `sample,code,irr_db,ripple_db,edge_low_pct,edge_high_pct` and doc/model_yield.png. The run on commit faf7f06 took 8.1 minutes (about 7 of them for the samples) and printed:
 
 | Figure | Value |
 |---|---|
-| image rejection at least 30 dB | 99.99 % of samples |
+| image rejection at least 30 dB | 100 % of samples |
 | image rejection at least 34 dB | 0 % |
-| worst image rejection | 29.97 dB |
-| mean and sigma of image rejection | 31.02 dB, 0.19 dB |
-| ripple median, 99th percentile, worst | 0.668, 0.722, 0.755 dB |
-| worst edges | +2.80 % low, +1.82 % high |
-| codes taken | 6 in every sample |
+| worst image rejection | 30.31 dB |
+| mean and sigma of image rejection | 31.59 dB, 0.24 dB |
+| ripple median, 99th percentile, worst | 0.576, 0.602, 0.621 dB |
+| worst edges | -3.29 % low, +0.74 % high |
+| codes taken | 7 in every sample |
 
-One sample in 10,000 reads under 30 dB on the model. The model's mean image figure sits 0.5 dB under the transistors' 30-sample mean, and its spread leaves out MOS mismatch, so this yield is an estimate from the model and says nothing that the image row on transistors does not.
+No sample reads under 30 dB on the model. The image bench on transistors, over 30 samples at tt in the `.ci/run` on commit 1234a0e (README.md), had a mean of 31.53 dB, a sigma of 0.29 dB and a worst of 30.85 dB, against the model's 31.59 dB and 0.24 dB here. The model's spread leaves out MOS mismatch, so this yield is an estimate from the model and says nothing that the image row on transistors does not.
 
 ![Image rejection and ripple over 10,000 mismatch samples](model_yield.png)
 
-The plot was drawn by `make yield` (commit f4a4b96).
+The plot was drawn by `make yield` on commit faf7f06 and comes from the model.
 
 ## Planted fault
 
-tests/faults/narrow_extra_decade.patch writes the narrow-range extra capacitance of xs3 as 4.10p instead of 0.410p. The [[fault]] entry narrow_extra_decade of signoff/foulex.toml expects the row edge_high_narrow to fail. On a copy of commit 5bcb191 with the patch applied, `signoff sim signoff/foulex.toml narrow --corner tt -j 2` read code 0 with edges of +18.76 % and -22.57 % (both narrow edge rows missed), and the codes bench at tt (`signoff sim benches/sweeps.toml codes --corner tt -j 2`) moved the model's trimmed narrow range from code 6 at +3.29 % and +0.12 % to code 0 at +18.55 % and -22.93 %. The fault was run at tt only. signoff reruns it at every corner.
+tests/faults/narrow_extra_decade.patch writes the narrow-range extra capacitance of xs3 as 4.10p instead of 0.410p. The [[fault]] entry narrow_extra_decade of signoff/foulex.toml expects the row edge_high_narrow to fail. On a copy of commit 5bcb191 with the patch applied, `signoff sim signoff/foulex.toml narrow --corner tt -j 2` read code 0 with edges of +18.76 % and -22.57 % on transistors (both narrow edge rows missed). On a copy of commit faf7f06 with the patch applied, the codes bench at tt (`signoff sim benches/sweeps.toml codes --corner tt -j 2`) moved the model's trimmed narrow range from code 7 at -0.23 % and -0.88 % to code 0 at +18.75 % and -22.57 %, so the model follows the fault as the transistors do. The fault was run at tt only. signoff reruns it at every corner.
