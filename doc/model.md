@@ -96,7 +96,7 @@ The fitted C_c and R_z sit near the drawn 1.2 pF and 540 ohm (the fit also takes
 
 ## Where the model and the transistors part
 
-Before these changes the model's gain at 21.3 MHz was 0.4 to 0.6 dB under the transistors', its wide ripple at tt 1.01 dB against 0.57 dB, and in the narrow range at ss_hot its upper edge -22 % against -1.8 % (doc/design_notes.md). The causes were found with scratch runs that took the phasors of every virtual ground, first-stage node and output from a transistor AC sweep at the trimmed code in both ranges, and balanced the current at each virtual ground with the model's branches:
+Before these changes the model's gain at 21.3 MHz was 0.4 to 0.6 dB under the transistors', its wide ripple at tt 1.01 dB against 0.57 dB, and in the narrow range at ss_hot its upper edge -22 % against -1.8 % (doc/design_notes.md). The causes were found with scratch runs that took the phasors of every virtual ground, first-stage node and output from a transistor AC sweep at the trimmed code in both ranges, and balanced the current at each virtual ground with the model's branches. They ran as a command bench of an uncommitted configuration under build/ (`signoff sim CONFIG diag --corner CORNER -j 2`, one corner at a time) on the same cells as the model bench, fx_amp extracted and the rest schematic:
 
 | Cause | What the runs showed (ss_hot, fx_amp extracted) |
 |---|---|
