@@ -1,0 +1,243 @@
+"""Tests of the filter model"""
+
+import importlib.util
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from foulex import measure, model, synthesis, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+AMP_LOG = CASES / "model_amp_tt.log"
+
+
+def ideal_filter(amplifier=model.IDEAL):
+    return model.from_design(synthesis.ideal_design(), amplifier)
+
+
+def finite_gain(dc_gain_db):
+    # infinite omega_t, so only the DC gain acts
+    return model.Amplifier(dc_gain=10 ** (dc_gain_db / 20), omega_t=math.inf)
+
+
+# Ideal amplifiers
+def test_ideal_amplifiers_give_the_prototype():
+    print("model: ideal amplifiers against scipy's complex Chebyshev")
+    freq = np.linspace(1e6, 35e6, 681)
+    out = model.response(ideal_filter(), freq)[0]
+    numerator, denominator = signal.cheby1(3, 0.6, 2 * np.pi * 8.3e6, analog=True)
+    _, reference = signal.freqs(numerator, denominator, 2 * np.pi * (freq - 13e6))
+    expected = 20 * np.log10(2 * np.abs(reference))
+
+    # The synthesis takes 17.37 for 40 / ln 10 in its element values, which leaves 0.5 mdB
+    assert measure.gain_db(out[:, 0]) == pytest.approx(expected, abs=1e-3)
+    assert measure.gain_db(out[:, 1]) == pytest.approx(expected, abs=1e-3)
+
+
+def test_ideal_ripple_and_edges():
+    rows = model.code_figures(ideal_filter(), "wide", [0])[0]
+    print(f"model: ideal ripple {rows['ripple_db']:.4f} dB, edges {rows['edge_low_pct']:+.4f} % "
+          f"{rows['edge_high_pct']:+.4f} %")
+    assert rows["ripple_db"] == pytest.approx(0.6, abs=0.002)
+    assert rows["edge_low_pct"] == pytest.approx(0.0, abs=0.02)
+    assert rows["edge_high_pct"] == pytest.approx(0.0, abs=0.02)
+    assert rows["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert rows["irr_db"] == pytest.approx(32.81, abs=0.01)
+
+
+def test_narrow_range_scales_by_four():
+    design = synthesis.ideal_design()
+    filt = model.from_design(design, model.IDEAL)
+
+    # the narrow range closes FN and every TN bit: put three times the bank in those segments
+    c_segment = filt.c_segment.copy()
+    c_segment[..., model.SEGMENTS.index("FN")] = 3 * filt.c_fixed
+    filt = replace(filt, c_segment=c_segment, r_switch=np.full_like(c_segment, 1e-3))
+    rows = model.code_figures(filt, "narrow", [0])[0]
+    assert rows["edge_low_pct"] == pytest.approx(0.0, abs=0.05)
+    assert rows["edge_high_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+# Finite DC gain narrows the band
+@pytest.mark.parametrize("pair", [(60, 45), (45, 60)])
+def test_lower_dc_gain_narrows_the_band(pair):
+    figures = {gain: model.code_figures(ideal_filter(finite_gain(gain)), "wide", [0])[0] for gain in pair}
+    high_gain, low_gain = figures[max(pair)], figures[min(pair)]
+    print(f"model: {min(pair)} dB edges {low_gain['edge_low_pct']:+.2f} % {low_gain['edge_high_pct']:+.2f} %, "
+          f"{max(pair)} dB {high_gain['edge_low_pct']:+.2f} % {high_gain['edge_high_pct']:+.2f} %")
+    assert low_gain["edge_low_pct"] > high_gain["edge_low_pct"] + 0.5
+    assert low_gain["edge_high_pct"] < high_gain["edge_high_pct"] - 0.2
+
+
+# Transconductance amplifier
+def light_transconductance(g_out, gm2=1e-2):
+    # the nulling resistor at 1 / gm2 takes out the Miller zero, and every node capacitance is zero
+    return model.Transconductance(gm1=1e-3, c_gd=0.0, g1=1e-5, c1=0.0, c_miller=1e-12, r_zero=1 / gm2, c_feed=0.0,
+                                  gm2=gm2, g_out=g_out, c_out=0.0, c_in=0.0)
+
+
+@pytest.mark.parametrize("g_out", [0.0, 1e-3])
+def test_transconductance_is_a_one_pole_gain(g_out):
+    amp = light_transconductance(g_out)
+    load = 1e-4
+    conductance = g_out + load
+    a0 = amp.gm1 * amp.gm2 / (amp.g1 * conductance)
+    pole = amp.g1 * conductance / (amp.c_miller * (amp.gm2 + amp.g1 + conductance + amp.g1 * conductance / amp.gm2))
+    s = 2j * np.pi * np.array([1.0, 1e6, 13e6, 30e6])
+    gain = amp.voltage_gain(s, load)
+    print(f"model: g_out {g_out * 1e3:.0f} mS, DC gain {20 * math.log10(abs(gain[0])):.2f} dB, "
+          f"omega_t {a0 * pole / 2e6 / math.pi:.1f} MHz")
+    assert gain == pytest.approx(a0 / (1 + s / pole), rel=1e-9)
+
+
+def test_transconductance_filter_matches_the_voltage_gain_model():
+    print("model: a transconductance amplifier with a stiff output against the voltage-gain model")
+    amp = light_transconductance(0.0, gm2=1e3)
+    freq = np.linspace(2e6, 30e6, 57)
+    nodal = model.response(ideal_filter(amp), freq)[0]
+
+    # gm1 / C_c with a DC gain far beyond what the band sees
+    voltage = model.response(ideal_filter(model.Amplifier(dc_gain=1e9, omega_t=amp.gm1 / amp.c_miller)), freq)[0]
+    assert np.abs(nodal / voltage - 1).max() < 1e-4
+
+    # the input noise reaches the output the same way through both
+    noisy = replace(amp, noise=5e-9)
+    reference = model.Amplifier(dc_gain=1e9, omega_t=amp.gm1 / amp.c_miller, noise=5e-9)
+    assert model.noise_density(ideal_filter(noisy), 13e6) == pytest.approx(
+        model.noise_density(ideal_filter(reference), 13e6), rel=1e-4)
+
+
+# Swapped I and Q
+def mismatched(stage, factor, channel):
+    filt = ideal_filter(model.Amplifier(dc_gain=1000, omega_t=2 * math.pi * 300e6, omega_2=2 * math.pi * 2e9))
+    c_fixed = filt.c_fixed.copy()
+    c_fixed[channel, :, stage] *= factor
+    return replace(filt, c_fixed=c_fixed)
+
+
+@pytest.mark.parametrize("channel", [0, 1])
+def test_swapped_i_and_q_flip_the_image_figure(channel):
+    filt = mismatched(0, 1.01, channel)
+    plain = float(model.image_db(filt)[0])
+    swapped = float(model.image_db(filt, swapped=True)[0])
+    print(f"model: image {plain:.4f} dB, swapped {swapped:.4f} dB")
+    assert swapped == pytest.approx(-plain, abs=1e-9)
+    assert plain > 20
+
+
+def test_mismatch_moves_the_image_figure():
+    nominal = float(model.image_db(mismatched(0, 1.0, 0))[0])
+    assert abs(float(model.image_db(mismatched(0, 1.02, 0))[0]) - nominal) > 0.01
+
+
+# Block-bench figures
+def test_amplifier_figures_from_the_bench_log():
+    figures = model.read_figures(AMP_LOG.read_text(), model.AMP_FIGURES)
+    amplifier = model.Amplifier.from_figures(figures)
+    print(f"model: omega_t {amplifier.omega_t / 2e6 / math.pi:.1f} MHz, second pole "
+          f"{amplifier.omega_2 / 2e6 / math.pi:.0f} MHz, input {amplifier.input_capacitance * 1e15:.0f} fF")
+    assert figures["a0_db"] == pytest.approx(58.9701)
+    assert amplifier.omega_t / (2 * math.pi) == pytest.approx(figures["gbw_mhz"] * 1e6, rel=0.01)
+    assert amplifier.input_capacitance == pytest.approx(956.555e-15)
+    assert amplifier.noise == pytest.approx(1.2055901875e-07 / 10 ** (27.8697 / 20))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("gain20_db = 24.1135", "gain20_db = "),
+    ("gain20_db = 24.1135", "gain20_db = 24.11.35"),
+    ("cin_ff = 956.555", "cin_ff = nan"),
+    ("a0_db = 58.9701", "a0_db = 58.9701\na0_db = 58.9701"),
+    ("onoise_spectrum = 1.2055901875e-07", ""),
+])
+def test_garbled_block_figure_fails(old, new):
+    text = AMP_LOG.read_text()
+    assert old in text
+    with pytest.raises(ValueError):
+        model.read_figures(text.replace(old, new), model.AMP_FIGURES)
+
+
+def test_truncated_block_log_fails():
+    with pytest.raises(ValueError, match="gain20_db"):
+        model.read_figures((CASES / "model_amp_cut.log").read_text(), model.AMP_FIGURES)
+
+
+def test_two_pole_fit_round_trip():
+    a0, p1, p2 = 900.0, 2 * math.pi * 350e3, 2 * math.pi * 1.5e9
+    s = 2j * math.pi * 20e6
+    gain = a0 / ((1 + s / p1) * (1 + s / p2))
+    omega_t, omega_2 = model.two_pole_fit(20 * math.log10(a0), 20 * math.log10(abs(gain)),
+                                          math.degrees(np.angle(gain)), 20e6)
+    assert omega_t == pytest.approx(a0 * p1, rel=1e-9)
+    assert omega_2 == pytest.approx(p2, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.two_pole_fit(60, 59, -80, 20e6)
+
+
+def test_block_load_matches_the_deck():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    deck = (ROOT / "benches/model_amp.sp").read_text()
+
+    def value(name):
+        found = re.search(rf"(?m)^{name} \S+ \S+ ([0-9.]+)([pk]?)", deck)
+        return float(found.group(1)) * {"p": 1e-12, "k": 1e3, "": 1.0}[found.group(2)]
+
+    load = bench.BLOCK_LOAD
+    print(f"model: block load {load}")
+    assert (value("cfa1"), value("rfa1"), value("rva1"), value("cva1")) == pytest.approx(
+        (load["c_feedback"], load["r_feedback"], load["r_ground"], load["c_ground"]))
+    assert (value("r0a1"), value("rxa1")) == pytest.approx(load["r_load"])
+    assert (value("caa1"), value("cpa1")) == pytest.approx(load["c_load"])
+
+
+# Netlist values
+def test_missing_netlist_value_fails():
+    values = {name: 1e-12 for name in model.netlist_queries()}
+    values.pop(next(iter(values)))
+    with pytest.raises(ValueError, match="missing"):
+        model.from_netlist(values, model.IDEAL, 27)
+
+
+def test_switch_and_rppd_capacitance_from_the_operating_point():
+    # Operating-point values of one 26 um, 0.2 um sg13_lv_nmos at tt (source and drain at 0.4 V) and of a
+    # 391 um by 0.5 um rppd, against the AC current at 13 MHz of the same devices: 82.29 fF closed (drain and
+    # source driven together), 18.99 fF open (drain alone), 18.61 fF at one end of the rppd
+    closed = dict(cdd=13.729e-15, css=13.729e-15, cgdol=12.6656e-15, cgsol=12.6656e-15, cjd=7.83404e-15,
+                  cjs=7.83404e-15, cds=-6.91873e-15, csd=-6.91873e-15)
+    opened = dict(cdd=5.95458e-25, cgdol=11.1603e-15, cjd=7.83404e-15, css=5.95458e-25, cgsol=11.1603e-15,
+                  cjs=7.83404e-15)
+    print(f"model: switch {model.closed_switch_capacitance(closed) * 1e15:.2f} fF closed, "
+          f"{model.open_switch_capacitance(opened) * 1e15:.2f} fF open, rppd end "
+          f"{model.rppd_end(9.7965e-11, 3.9236e-4) * 1e15:.2f} fF")
+    assert model.closed_switch_capacitance(closed) == pytest.approx(82.29e-15, rel=1e-3)
+    assert model.open_switch_capacitance(opened) == pytest.approx(18.99e-15, rel=1e-3)
+    assert model.rppd_end(9.7965e-11, 3.9236e-4) == pytest.approx(18.61e-15, rel=2e-3)
+
+
+def test_kit_mismatch_sigmas():
+    # 1 % over the side in um for cap_cmim; rppd from its sheet, width and length terms
+    assert model.cmim_sigma(1.5e-15 * 100 + 40e-18 * 40) == pytest.approx(0.001, rel=1e-6)
+    assert model.rppd_sigma(38.63e-6, 1e-6) == pytest.approx(
+        math.sqrt((0.015 / math.sqrt(38.63)) ** 2 + (0.01 / math.sqrt(38.63)) ** 2 + (0.01 / 38.63) ** 2))
+
+
+def test_draws_repeat_with_the_seed():
+    filt = ideal_filter()
+    shape = filt.c_fixed.shape
+    spread = model.Spread(**{name: np.full(shape, 0.01) for name in ("r_forward", "c_forward", "r_cross", "c_cross",
+                                                                      "g_loss", "g_back", "c_fixed")},
+                          c_segment=np.full(filt.c_segment.shape, 0.01))
+    first = model.draw(filt, spread, 20, 5)
+    second = model.draw(filt, spread, 20, 5)
+    assert np.array_equal(first.c_fixed, second.c_fixed)
+    assert first.c_fixed.shape == (20,) + shape
+    assert np.std(first.c_fixed / filt.c_fixed) == pytest.approx(0.01, rel=0.2)
+    rows = model.sample_figures(model.take(first, 0, 3))
+    assert len(rows) == 3 and all(code in trim.CODES for code, *_ in rows)

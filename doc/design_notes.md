@@ -147,3 +147,13 @@ The figures below come from `signoff sim signoff/foulex.toml modes --corner tt -
 **Unknown test ran the function test.** The testbench first chose its test with a `case` on the string from `+test=`, and Icarus 13 took the first branch for `+test=unknown` as well, so that run repeated the function test and passed. The testbench now compares the name with `if`, and benches/logic.py refuses a summary line whose test or design is not the one it asked for, or whose count of checks is short.
 
 **OpenSTA's fanout count crashed.** `sta::max_fanout_violation_count` stopped openroad with signal 11 in OpenSTA's fanout check on the routed fx_ctrl. flow/report.tcl now captures `report_check_types -max_slew -max_capacitance -max_fanout` and counts its VIOLATED lines, and it fails if a section is missing.
+
+## Model
+
+**Reset at the closed state left Newton without a solution.** The model bench first read the netlist values with every segment closed by setting the range and code parameters and resetting the circuit. At ss_cold (fx_amp extracted) the operating point after that reset failed from the trimmed state's .nodeset, and the session settled again, which took longer than the rest of the bench. The bench now drives the range and code pins in place, as the trim search does. One or two settling runs still happen at tt, ss_cold and ff_cold, and every corner finishes in 30 to 58 s (`signoff sim signoff/foulex.toml model --corner CORNER`, commit 5bcb191).
+
+**rppd resistance from the wrong operating-point value.** The kit's r3_cmc rppd prints both r_dc and r_ac, and at tt the 1377 ohm input resistor read 1370 and 1300 ohm. r_ac leaves out the two 35 ohm end resistances, which the small-signal circuit still contains, so the model takes r_dc.
+
+**Indexed vectors in the amplifier deck.** The model's amplifier deck first ran one AC analysis at 13 and 20 MHz and indexed the result, and ngspice refused the index ("indexing a scalar") and echoed empty figures. The deck now runs one single-point AC analysis per frequency, and an empty figure fails the bench (tests/test_model.py).
+
+**Upper band droops in the model.** At every corner the model's gain at +13 MHz was 0.14 to 0.16 dB under the transistors', but at 21.3 MHz it was 0.4 to 0.6 dB under them, and in the narrow range at ss_hot its upper edge read -22 % against -1.8 % on transistors. Two causes were found by taking the virtual-ground, first-stage and output phasors of all six amplifiers from a transistor AC sweep at the trimmed code (ss_hot and tt, both ranges). First, PSP's cdd is the intrinsic drain capacitance alone, about 1e-23 F on an open switch, so the model left out the switches' overlap and junction capacitance and the whole capacitance of a closed switch. The virtual ground carried 220 fF (wide) and 700 fF (narrow) more than the model at ss_hot, most of it the closed FN switch in the narrow range. Second, the amplifier's own phase in place was 1 to 3 degrees behind the voltage gain fitted on the block bench's load, and differed between positions. With the measured in-place gain put into the model and the switch capacitance added, the narrow upper edge at ss_hot came to -2.06 % against -1.82 %. The model now takes the switch capacitance as cdd + cgdol + cjd open and as the sum of both sides less the mutual terms closed, and it writes fx_amp as two transconductance stages fitted on two AC runs of the block deck, with each position's own load in the nodal equations. That left the lower wide edge 1.9 % (ss_hot) and 2.7 % (ss_cold) low, and the current balance showed 4.3 uS and about 19 fF per closed segment at ss_hot: the segment's 200 kOhm hold, which a closed switch puts on the virtual ground, and the hold's body capacitance. With the holds and the body capacitance of every rppd end in the model, every trimmed edge is within 0.4 % and every ripple within 0.02 dB of the transistors' at all five corners in both ranges (doc/model.md, commit faf7f06).
