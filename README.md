@@ -16,7 +16,7 @@ Each integrator carries a cross-coupled compensation branch. C_a, from the twin'
 
 ## Results
 
-The figures below come from the `.ci/run` on a fresh clone of commit 1234a0e, which took 14.8 minutes on 8 cores and ended with SIGNOFF PASS for fx_amp and SIGNOFF OPEN for the filter. The run on commit 4c89c98, which changed only comments and docs since, took 15.9 minutes and printed the same figures. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), with its identical parallel fingers merged (see Running it), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas; signoff therefore labels the rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The rows of the next issue are not built yet and are listed in `signoff/pending`.
+The figures below come from the `.ci/run` on a fresh clone of commit 033baee, which took 15.9 minutes on 8 cores and ended with SIGNOFF PASS for both configurations. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), with its identical parallel fingers merged (see Running it), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas. signoff therefore labels the analog rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The logic and flow rows have no corner: the logic bench simulates the RTL and the gate netlist in Icarus, and the flow times the routed fx_ctrl at the slow and fast Liberty corners. `signoff/pending` lists nothing. doc/datasheet.md gives the least, typical and greatest figure of every row.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -36,15 +36,16 @@ The figures below come from the `.ci/run` on a fresh clone of commit 1234a0e, wh
 | Worst common-mode-loop phase margin, every amplifier in place, both ranges | at least 50 | 55.051 | deg | ff_hot | met, fx_amp extracted |
 | Enable to settled output common mode and offset, within 20 mV | at most 5 | 1.9088 | us | ss_cold | met, fx_amp extracted |
 | Supply current, enabled, no signal | at most 12 | 10.308 | mA | tt | met, fx_amp extracted |
+| Model minus transistors, gain at +13 MHz | at least -0.5, at most 0.5 | 0.0040348 | dB | tt | met, model against the filter with fx_amp extracted |
+| Logic bench mismatches against its reference model | at most 0 | 0 |  | no corner | met, Icarus on the RTL and the gate netlist |
+| Outputs unknown after the enable-low start, in Icarus | at most 0 | 0 |  | no corner | met, Icarus on the RTL and the gate netlist |
+| Routing and DRC violations of the control logic | at most 0 | 0 |  | no corner | met, routed fx_ctrl |
+| Worst setup or hold slack of the control logic, slow corner | at least 0 | 6.1818 | ns | slow Liberty corner | met, routed fx_ctrl |
+| Worst setup or hold slack of the control logic, fast corner | at least 0 | 7.2511 | ns | fast Liberty corner | met, routed fx_ctrl |
 | Wide-range ripple without C_a and C_p (project's stretch row) | at most 1.5 | 31.85 | dB | ss_hot | missed (stretch), as expected without the branch |
-| Model minus transistors, gain at +13 MHz | at least -0.5, at most 0.5 |  | dB |  | not built yet (pending) |
-| Logic bench mismatches against its reference model | at most 0 |  |  |  | not built yet (pending) |
-| Outputs unknown after the enable-low start, in Icarus | at most 0 |  |  |  | not built yet (pending) |
-| Routing and DRC violations of the control logic | at most 0 |  |  |  | not built yet (pending) |
-| Worst setup or hold slack of the control logic, slow corner | at least 0 |  | ns |  | not built yet (pending) |
-| Worst setup or hold slack of the control logic, fast corner | at least 0 |  | ns |  | not built yet (pending) |
+| CODE 0 to 15, then RANGE 0 to 1, while enabled, to settled outputs within 20 mV (project's row) | at most 5 | 0 | us | every corner | met, fx_amp extracted |
 
-The image figure over the 30 samples has a mean of 31.53 dB and a standard deviation of 0.29 dB. The trimmed codes are 7 at tt, 2 at ss_cold, 1 at ss_hot, 14 at ff_cold and 13 at ff_hot in both ranges.
+The image figure over the 30 samples has a mean of 31.53 dB and a standard deviation of 0.29 dB. The trimmed codes are 7 at tt, 2 at ss_cold, 1 at ss_hot, 14 at ff_cold and 13 at ff_hot in both ranges, and the model takes the same codes. At each corner the model's wide-range ripple is within 0.008 dB of the transistors' at the trimmed code (the model bench prints both). The mode changes move the output common mode by at most 14 mV, so no output leaves the 20 mV band and the figure is 0 at every corner. The four planted faults are caught (see Planted faults).
 
 The drawn amplifier, from the same run (`signoff/fx_amp.toml`, SIGNOFF PASS):
 
@@ -62,20 +63,24 @@ doc/amplifier.md gives the amp bench's figures at every corner on the schematic 
 
 ### Time of the run
 
-The whole `.ci/run` took 14.8 minutes on 8 cores: 2.7 minutes to install, build and test, then 12.1 minutes for the two sign-offs side by side. The filter's took 11.5 minutes and the drawn amplifier's, with its two faults, 12.1 (from the run's file times). The share of each bench in the filter's sign-off, from its run folders' start and end times (84 bench-minutes in all, with eight runs at a time):
+The whole `.ci/run` took 15.9 minutes on 8 cores: 2.6 minutes to install, build and test, then 13.3 minutes for the two sign-offs side by side. The filter's took 13.3 minutes (12.6 for its benches and 45 s for its two faults) and the drawn amplifier's, with its two faults, 12.4 (from the run's file times). The share of each bench in the filter's sign-off, from its run folders' start and end times (97 bench-minutes in all, with eight runs at a time):
 
 | Bench | Runs | Minutes in all | Share | Longest run (minutes) |
 |---|---|---|---|---|
-| image | 30 | 23.3 | 28 % | 1.1 |
-| startup | 5 | 15.0 | 18 % | 3.1 |
-| stability | 5 | 14.5 | 17 % | 3.1 |
-| function | 5 | 9.3 | 11 % | 2.0 |
-| im3 | 5 | 9.1 | 11 % | 1.9 |
-| narrow | 5 | 4.2 | 5 % | 1.4 |
-| noise | 5 | 2.9 | 3 % | 0.8 |
-| wide | 5 | 2.7 | 3 % | 0.7 |
-| no_branch | 5 | 2.5 | 3 % | 0.7 |
-| supply | 1 | 0.8 | 1 % | 0.8 |
+| image | 30 | 19.6 | 20 % | 1.2 |
+| startup | 5 | 16.9 | 17 % | 3.5 |
+| stability | 5 | 16.0 | 17 % | 3.4 |
+| im3 | 5 | 9.8 | 10 % | 2.1 |
+| function | 5 | 9.7 | 10 % | 2.1 |
+| model | 5 | 5.4 | 6 % | 1.3 |
+| modes | 5 | 4.7 | 5 % | 1.0 |
+| narrow | 5 | 4.1 | 4 % | 1.5 |
+| noise | 5 | 3.1 | 3 % | 0.8 |
+| wide | 5 | 2.9 | 3 % | 0.8 |
+| no_branch | 5 | 2.7 | 3 % | 0.7 |
+| flow | 1 | 1.5 | 2 % | 1.5 |
+| supply | 1 | 0.9 | 1 % | 0.9 |
+| logic | 1 | under 0.1 | 0 % | under 0.1 |
 
 Nothing else ran on the machine during this run. The run on commit 8cb16b4 took 44.5 minutes on Magic's netlist as it stands, with one transistor per drawn finger (311 bench-minutes); the merged netlist printed the same wide-range figures at tt to five digits (doc/design_notes.md).
 
