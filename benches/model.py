@@ -212,9 +212,6 @@ def codes(folder, run):
         writer.writerows(lines)
 
 
-YIELD_COLUMNS = ["sample", "code", "irr_db", "ripple_db", "edge_low_pct", "edge_high_pct"]
-
-
 def mismatch_yield(folder, run):
     """Trimmed image rejection, ripple and edges over fixed-seed capacitor and resistor mismatch."""
     corner = os.environ["SIGNOFF_CORNER"]
@@ -237,7 +234,7 @@ def mismatch_yield(folder, run):
     OUTPUT.mkdir(parents=True, exist_ok=True)
     with open(OUTPUT / f"yield_{corner}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(YIELD_COLUMNS)
+        writer.writerow(model.YIELD_COLUMNS)
         for sample, code, image, ripple, low, high in rows:
             writer.writerow([sample, code, f"{image:.6g}", f"{ripple:.6g}", f"{low:.6g}", f"{high:.6g}"])
 
@@ -266,16 +263,11 @@ def locked_corners():
 
 
 def read_rows(path, columns):
-    """Rows of a CSV that this file wrote, with exactly its header; anything else raises."""
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != columns:
-            raise SystemExit(f"{path}: header {header}, expected {columns}")
-        rows = list(reader)
-    if not rows or any(len(row) != len(columns) for row in rows):
-        raise SystemExit(f"{path}: empty or ragged")
-    return rows
+    """Rows of a CSV that this file wrote, with exactly its header; anything else stops the report."""
+    try:
+        return model.read_table(path, columns)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
 
 
 def codes_report(folder, picture):
@@ -332,7 +324,7 @@ def codes_report(folder, picture):
 
 def yield_report(folder, picture):
     """Summarise yield_tt.csv and plot its image and ripple distributions."""
-    rows = read_rows(Path(folder) / "yield_tt.csv", YIELD_COLUMNS)
+    rows = read_rows(Path(folder) / "yield_tt.csv", model.YIELD_COLUMNS)
     image = np.array([float(row[2]) for row in rows])
     ripple = np.array([float(row[3]) for row in rows])
     print(f"yield: {len(rows)} samples, image {image.min():.2f} dB worst, {image.mean():.2f} dB mean, "

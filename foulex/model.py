@@ -1,5 +1,6 @@
 """Filter model"""
 
+import csv
 import math
 import re
 from dataclasses import dataclass, fields, replace
@@ -63,6 +64,26 @@ RPPD_SIGMA_L_UM = 0.01
 # cap_cmim at tt: 1.5 fF/um2 and 40 aF/um of edge, for the area of a square plate
 CMIM_AREA = 1.5e-15
 CMIM_EDGE = 40e-18
+
+
+# Columns of the yield set that make yield writes and the datasheet plots read
+YIELD_COLUMNS = ["sample", "code", "irr_db", "ripple_db", "edge_low_pct", "edge_high_pct"]
+
+
+def read_table(path, columns):
+    """Rows of a CSV written with exactly these columns; a wrong header, no rows or a ragged row raises."""
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != columns:
+            raise ValueError(f"{path}: header {header}, expected {','.join(columns)}")
+        rows = list(reader)
+    if not rows:
+        raise ValueError(f"{path}: no samples")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(columns):
+            raise ValueError(f"{path}: line {number} has {len(row)} fields")
+    return rows
 
 
 def read_figures(text, names, run="block bench"):

@@ -1,7 +1,6 @@
 """Datasheet plots"""
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from foulex import spicedata, trim
+from foulex import model, spicedata, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
@@ -22,7 +21,6 @@ STARTUP_CASES = {
     "outputs_at_vdd": "outputs preset to VDD",
     "enable_after_ramp_narrow": "EN after the ramp, narrow, CODE 15",
 }
-MODEL_COLUMNS = ["sample", "code", "irr_db", "ripple_db", "edge_low_pct", "edge_high_pct"]
 
 # Limits of the specification drawn on the plots
 IMAGE_LIMIT_DB = 30.0
@@ -108,23 +106,13 @@ def read_response(path):
 
 def read_model(path):
     """Image rejection of every sample in the model's yield set."""
-    path = Path(path)
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != MODEL_COLUMNS:
-            raise ValueError(f"{path}: header {header}, expected {','.join(MODEL_COLUMNS)}")
-        rows = list(reader)
-    if not rows:
-        raise ValueError(f"{path}: no samples")
+    column = model.YIELD_COLUMNS.index("irr_db")
     values = []
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(MODEL_COLUMNS):
-            raise ValueError(f"{path}: line {number} has {len(row)} fields")
+    for number, row in enumerate(model.read_table(path, model.YIELD_COLUMNS), start=2):
         try:
-            values.append(float(row[MODEL_COLUMNS.index("irr_db")]))
+            values.append(float(row[column]))
         except ValueError:
-            raise ValueError(f"{path}: line {number} holds '{row[2]}' as irr_db") from None
+            raise ValueError(f"{path}: line {number} holds '{row[column]}' as irr_db") from None
     values = np.array(values)
     if not np.all(np.isfinite(values)):
         raise ValueError(f"{path}: irr_db holds nan or inf")

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from foulex import plots
+from foulex import model, plots
 
 EXTRACTED = "* The cells of bench wide\n* fx_amp, extracted by the project\n* fx_amp\n"
 SCHEMATIC = "* The cells of bench wide\n* fx_amp\n"
@@ -41,7 +41,7 @@ def make_run(root, cells=EXTRACTED, skip=()):
     return root
 
 
-def make_model(path, header=",".join(plots.MODEL_COLUMNS)):
+def make_model(path, header=",".join(model.YIELD_COLUMNS)):
     generator = np.random.default_rng(1)
     rows = [f"{index},7,{31.5 + 0.3 * generator.standard_normal():.4f},0.7,1.0,-1.0" for index in range(200)]
     path.write_text(header + "\n" + "\n".join(rows) + "\n")
@@ -111,11 +111,11 @@ def test_model_header_and_values(tmp_path):
     with pytest.raises(ValueError, match="header"):
         plots.read_model(make_model(tmp_path / "bad.csv", header="sample,irr_db"))
     garbled = tmp_path / "garbled.csv"
-    garbled.write_text(",".join(plots.MODEL_COLUMNS) + "\n0,7,abc,0.7,1.0,-1.0\n")
+    garbled.write_text(",".join(model.YIELD_COLUMNS) + "\n0,7,abc,0.7,1.0,-1.0\n")
     with pytest.raises(ValueError, match="irr_db"):
         plots.read_model(garbled)
     empty = tmp_path / "empty.csv"
-    empty.write_text(",".join(plots.MODEL_COLUMNS) + "\n")
+    empty.write_text(",".join(model.YIELD_COLUMNS) + "\n")
     with pytest.raises(ValueError, match="no samples"):
         plots.read_model(empty)
 
