@@ -107,27 +107,6 @@ def read_figures(text, names, run="block bench"):
     return found
 
 
-def two_pole_fit(a0_db, gain_db, phase_deg, frequency):
-    """omega_t (A0 times the first pole) and the second pole of A0 / ((1 + s/p1)(1 + s/p2)) through one point.
-
-    A negative second pole stands for a net phase lead in the passband, which the nulling resistor's zero
-    can give; the model only evaluates the gain on the jw axis, where that is as valid as a lag.
-    """
-    a0 = 10 ** (a0_db / 20)
-    omega = 2 * math.pi * frequency
-    ratio = a0 / (10 ** (gain_db / 20) * np.exp(1j * math.radians(phase_deg)))
-
-    # (1 + j omega u)(1 + j omega v) = ratio, with u = 1/p1 and v = 1/p2
-    total = ratio.imag / omega
-    product = (1 - ratio.real) / omega ** 2
-    discriminant = total ** 2 - 4 * product
-    if total <= 0 or discriminant < 0:
-        raise ValueError(f"two_pole_fit: {gain_db:.3f} dB at {phase_deg:.2f} deg has no two real poles")
-    slow = (total + math.sqrt(discriminant)) / 2
-    fast = total - slow
-    return a0 / slow, (1 / fast if fast != 0 else math.inf)
-
-
 @dataclass
 class Amplifier:
     """Two-pole gain of fx_amp in place, its input admittance and its input noise."""
@@ -143,14 +122,6 @@ class Amplifier:
         if self.ideal:
             return np.zeros_like(s)
         return (1 + s * self.dc_gain / self.omega_t) * (1 + s / self.omega_2) / self.dc_gain
-
-    @classmethod
-    def from_figures(cls, figures):
-        omega_t, omega_2 = two_pole_fit(figures["a0_db"], figures["gain20_db"], figures["phase20_deg"], 20e6)
-        gain13 = 10 ** (figures["gain13_db"] / 20)
-        return cls(dc_gain=10 ** (figures["a0_db"] / 20), omega_t=omega_t, omega_2=omega_2,
-                   input_capacitance=figures["cin_ff"] * 1e-15, input_conductance=figures["gin_us"] * 1e-6,
-                   noise=figures["onoise_spectrum"] / gain13)
 
 
 IDEAL = Amplifier(dc_gain=math.inf, omega_t=math.inf, ideal=True)

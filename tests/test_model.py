@@ -139,13 +139,10 @@ def test_mismatch_moves_the_image_figure():
 # Block-bench figures
 def test_amplifier_figures_from_the_bench_log():
     figures = model.read_figures(AMP_LOG.read_text(), model.AMP_FIGURES)
-    amplifier = model.Amplifier.from_figures(figures)
-    print(f"model: omega_t {amplifier.omega_t / 2e6 / math.pi:.1f} MHz, second pole "
-          f"{amplifier.omega_2 / 2e6 / math.pi:.0f} MHz, input {amplifier.input_capacitance * 1e15:.0f} fF")
+    print(f"model: A0 {figures['a0_db']:.2f} dB, unity crossing {figures['ft_mhz']:.1f} MHz")
     assert figures["a0_db"] == pytest.approx(58.9701)
-    assert amplifier.omega_t / (2 * math.pi) == pytest.approx(figures["gbw_mhz"] * 1e6, rel=0.01)
-    assert amplifier.input_capacitance == pytest.approx(956.555e-15)
-    assert amplifier.noise == pytest.approx(1.2055901875e-07 / 10 ** (27.8697 / 20))
+    assert figures["cin_ff"] == pytest.approx(956.555)
+    assert figures["onoise_spectrum"] == pytest.approx(1.2055901875e-07)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -165,18 +162,6 @@ def test_garbled_block_figure_fails(old, new):
 def test_truncated_block_log_fails():
     with pytest.raises(ValueError, match="gain20_db"):
         model.read_figures((CASES / "model_amp_cut.log").read_text(), model.AMP_FIGURES)
-
-
-def test_two_pole_fit_round_trip():
-    a0, p1, p2 = 900.0, 2 * math.pi * 350e3, 2 * math.pi * 1.5e9
-    s = 2j * math.pi * 20e6
-    gain = a0 / ((1 + s / p1) * (1 + s / p2))
-    omega_t, omega_2 = model.two_pole_fit(20 * math.log10(a0), 20 * math.log10(abs(gain)),
-                                          math.degrees(np.angle(gain)), 20e6)
-    assert omega_t == pytest.approx(a0 * p1, rel=1e-9)
-    assert omega_2 == pytest.approx(p2, rel=1e-6)
-    with pytest.raises(ValueError):
-        model.two_pole_fit(60, 59, -80, 20e6)
 
 
 def test_block_load_matches_the_deck():
