@@ -149,6 +149,15 @@ def corner_model(folder, run, session):
     return filt, spread
 
 
+def untrimmed_model(folder, run):
+    """The model at the corner from a session of its own, with no transistor trim."""
+    session = open_session(folder, run)
+    try:
+        return corner_model(folder, run, session)
+    finally:
+        session.close()
+
+
 def agreement(folder, run):
     """Gain at +13 MHz and wide-range band shape of the trimmed transistor filter against the model at the same code."""
     session = open_session(folder, run)
@@ -184,11 +193,7 @@ CODE_COLUMNS = ["corner", "range", "code", "ripple_db", "edge_low_pct", "edge_hi
 def codes(folder, run):
     """Model figures of all 32 codes at the corner, with the code that the trim rule takes in each range."""
     corner = os.environ["SIGNOFF_CORNER"]
-    session = open_session(folder, run)
-    try:
-        filt, _ = corner_model(folder, run, session)
-    finally:
-        session.close()
+    filt, _ = untrimmed_model(folder, run)
 
     lines = []
     for range_name in ("wide", "narrow"):
@@ -215,11 +220,7 @@ def codes(folder, run):
 def mismatch_yield(folder, run):
     """Trimmed image rejection, ripple and edges over fixed-seed capacitor and resistor mismatch."""
     corner = os.environ["SIGNOFF_CORNER"]
-    session = open_session(folder, run)
-    try:
-        filt, spread = corner_model(folder, run, session)
-    finally:
-        session.close()
+    filt, spread = untrimmed_model(folder, run)
 
     # Draw every sample up front with one seed, then trim and measure in chunks
     drawn = model.draw(filt, spread, YIELD_SAMPLES, YIELD_SEED)
