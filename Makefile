@@ -24,7 +24,7 @@ build/spice/fx_slice_nobranch.sp: spice/fx_slice.sp foulex/variants.py
 layout: build/gds/fx_amp.gds
 
 # The script also redraws doc/fx_amp_layout.png
-build/gds/fx_amp.gds: layout/fx_amp.py spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
+build/gds/fx_amp.gds: layout/fx_amp.py layout/drawing.py spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
 	$(PYTHON) layout/fx_amp.py
 
 # The filter's benches simulate fx_amp's extraction with its identical parallel fingers merged (foulex/fingers.py)
