@@ -57,8 +57,24 @@ def write_response(session, range_name, code):
     (session.folder / "response.txt").write_text("\n".join(lines) + "\n")
 
 
+def neighbour_scores(session, range_name, code, results):
+    """Print the trim scores of the codes on either side of the chosen one, sweeping those not yet swept."""
+    for neighbour in (code - 1, code + 1):
+        if neighbour not in trim.CODES:
+            print(f"trim {range_name}: code {neighbour} lies outside the array", flush=True)
+            continue
+        if neighbour not in results:
+            results[neighbour] = trim.figures(range_name, *trim.response(session, range_name, neighbour,
+                                                                         f"trim_{range_name}_{neighbour}"))
+        low, high, ripple = results[neighbour]
+        print(f"trim {range_name}: neighbour code {neighbour:2d}: edges {low:+6.2f} % {high:+6.2f} %, ripple "
+              f"{ripple:5.2f} dB, score {measure.trim_score(low, high, ripple):.3f}", flush=True)
+    session.set_code(code)
+
+
 def range_bench(session, range_name):
     code, results = trim.search(session, range_name)
+    neighbour_scores(session, range_name, code, results)
     low, high, ripple = results[code]
     say("code", code)
     say("ripple_db", ripple)

@@ -7,7 +7,14 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd ibias dc 10u
+
+* IBIAS from a PMOS mirror on a copy of VDD, so that the source stops at its compliance when the pin is
+* off, and i(vdd) and i(vibias) are the two pins' currents
+ebias vbias 0 vdd 0 1
+iref nref 0 dc 10u
+xmref nref nref vbias vbias sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmout nmirror nref vbias vbias sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vibias nmirror ibias 0
 
 * control pins through 1 kOhm
 ven ens 0 {vdd*en}

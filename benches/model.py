@@ -30,6 +30,10 @@ IMAGE_LIMITS_DB = (30.0, 34.0)
 CLOSED = (1, 15)
 OPEN = (0, 0)
 
+# Drawn bank cells of the three slices, and the instance paths of the banks in the filter
+BANK_CELLS = ("fx_capbank1", "fx_capbank2", "fx_capbank3")
+BANK_PREFIX = model.BANK_PATH.split("{", 1)[0]
+
 # Expressions sent to ngspice at a time; one print line each
 QUERY_BATCH = 200
 
@@ -107,18 +111,57 @@ def set_state(session, range_bit, code):
     session.params["rng"] = range_bit
 
 
+def bank_deck(folder):
+    """The twelve banks as their schematics, under the filter's instance names, with every node at VCM."""
+    lines = ["Foulex bank values", f".include {os.environ['SIGNOFF_HEADER']}"]
+    for cell in BANK_CELLS:
+        text = (ROOT / f"spice/{cell}.sp").read_text()
+        renamed = re.sub(rf"(?im)^(\.subckt|\.ends)\s+{cell}\b", rf"\1 {cell}_schematic", text)
+        if renamed.lower().count(f"{cell}_schematic") != 2:
+            raise RuntimeError(f"spice/{cell}.sp holds no single subcircuit {cell}")
+        lines.append(renamed)
+    lines.append(".subckt banks VCM SW VSS")
+    for stage in range(model.ORDER):
+        for name in ("ip", "in", "qp", "qn"):
+            instance = model.bank_path(stage, name).split(".", 1)[1]
+            lines.append(f"{instance} VCM VCM SW SW SW SW SW SW SW SW SW VCM VSS {BANK_CELLS[stage]}_schematic")
+    lines += [".ends banks", "vvcm vcm 0 {vdd/3}", "vsw sw 0 {vdd}", "xdut vcm sw 0 banks", ".end"]
+    path = folder / "bank_values.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bank_values(folder, run, queries):
+    """Bank values by name from the banks' schematics, every switch closed and then every one open."""
+    session = trim.Session(bank_deck(folder), folder, run)
+    values = {}
+    try:
+        level = session.value("@vsw[dc]")
+        for on, keep in ((1, lambda name: ".open." not in name), (0, lambda name: ".open." in name)):
+            session.command(f"alter @vsw[dc] = {level * on}")
+            session.analysis("op")
+            chosen = {name: expression for name, expression in queries.items() if keep(name)}
+            printed = query(session, chosen.values())
+            values.update({name: printed[expression] for name, expression in chosen.items()})
+    finally:
+        session.close()
+    return values
+
+
 def netlist_values(session):
     """Every value that the model reads, from the session's flattened netlist in both switch states.
 
     Capacitors and resistors come from the closed state, and so does each switch's on-conductance and
-    capacitance. The open switch's capacitances come from the open state.
+    capacitance. The open switch's capacitances come from the open state. The banks' values come from
+    their schematics in a deck of their own (bank_values), because the filter simulates their extraction.
     """
     queries = model.netlist_queries()
-    values = {}
+    banks = {name: expression for name, expression in queries.items() if name.startswith(BANK_PREFIX)}
+    values = bank_values(session.folder, session.run, banks)
     for state, keep in ((CLOSED, lambda name: ".open." not in name), (OPEN, lambda name: ".open." in name)):
         set_state(session, *state)
         session.analysis("op")
-        chosen = {name: expression for name, expression in queries.items() if keep(name)}
+        chosen = {name: expression for name, expression in queries.items() if keep(name) and name not in banks}
         printed = query(session, chosen.values())
         values.update({name: printed[expression] for name, expression in chosen.items()})
     return values

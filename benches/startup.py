@@ -17,6 +17,7 @@ STOP = "8u"
 # The settling figure is interpolated at the band entry, so a 20 ns ceiling on the step costs no accuracy
 MAX_STEP = "20n"
 PRESET_TOLERANCE = 0.050
+FINAL_WINDOW = 1e-6
 OUTPUTS = ("outip", "outin", "outqp", "outqn")
 RAMP = "pwl(0 0 1u {vdd})"
 PRESET_SETTLE = "tran 20n 0.6u 0.55u 20n uic"
@@ -157,6 +158,7 @@ def main():
                   flush=True)
 
     figures = {}
+    offsets = {}
     off = {}
     for name, case in CASES.items():
         key = (case["range_name"], case["code"])
@@ -172,9 +174,17 @@ def main():
         print(f"startup {name}: " + ("no figure (never settles, or settles away from VDD/3 or the enabled current)"
                                      if settle is None else f"{1e6 * settle:.3f} us"), flush=True)
 
+        # Final output common modes against VDD/3
+        common = {"I": (outip + outin) / 2, "Q": (outqp + outqn) / 2}
+        offsets[name] = {channel: measure.window_mean(time, row, time[-1] - FINAL_WINDOW, time[-1]) - vdd / 3
+                         for channel, row in common.items()}
+        print(f"startup {name}: final common mode against VDD/3, "
+              + ", ".join(f"{channel} {1e3 * value:+.2f} mV" for channel, value in offsets[name].items()), flush=True)
+
     if any(value is None for value in figures.values()):
         raise SystemExit("startup: a case has no figure")
     print(f"settle_us = {1e6 * max(figures.values()):.6g}")
+    print(f"cm_offset_mv = {1e3 * max(abs(value) for case in offsets.values() for value in case.values()):.6g}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ from pathlib import Path
 from foulex import kit
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLISTS = [ROOT / "spice/foulex.sp", ROOT / "spice/fx_slice.sp", ROOT / "spice/fx_capbank.sp"]
+NETLISTS = [ROOT / "spice/foulex.sp", ROOT / "spice/fx_slice.sp",
+            *(ROOT / f"spice/fx_capbank{stage}.sp" for stage in (1, 2, 3))]
 TOP = "foulex"
 DECODER = "fx_ctrl"
 SWITCH = "sg13_lv_nmos"

@@ -295,7 +295,8 @@ def settling_time(time, outputs_cm, outputs_diff, supply_current, edge_time, vcm
     """Start-up time from the EN edge, or None when there is no figure.
 
     outputs_cm and outputs_diff are one array or a list of arrays on the time
-    axis. There is no figure if the outputs never stay in the band, if any final
+    axis, and outputs_diff None leaves the differential outputs unchecked.
+    There is no figure if the outputs never stay in the band, if any final
     common mode is more than tolerance from vcm_target, or if the final supply
     current is more than 5 % from enabled_supply_current, because a filter that
     never starts or latches at a rail would otherwise settle at once. An output
@@ -306,9 +307,11 @@ def settling_time(time, outputs_cm, outputs_diff, supply_current, edge_time, vcm
     time = time.astype(float)
     count = time.size
     common = _rows("settling_time", outputs_cm, count)
-    differential = _rows("settling_time", outputs_diff, count)
+    differential = np.empty((0, count)) if outputs_diff is None else _rows("settling_time", outputs_diff, count)
     current = _rows("settling_time", supply_current, count)[0]
-    _finite("settling_time", common, differential, current)
+    _finite("settling_time", common, current)
+    if differential.size:
+        _finite("settling_time", differential)
     if np.any(np.diff(time) < 0):
         raise ValueError("settling_time: time runs backward")
     if end_time is not None and time[-1] < end_time * (1 - 1e-9):
@@ -360,3 +363,79 @@ def window_mean(time, value, start, stop):
         raise ValueError(f"window_mean: record {time[0]:g} to {time[-1]:g} s misses window {start:g} to {stop:g} s")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def sliding_phasor(time, value, frequency, start, stop, per_period=64):
+    """Complex amplitude of one tone over the period that ends at each grid time from start + T to stop.
+
+    The record is resampled onto a grid of per_period points a period, so
+    each window holds whole periods and a tone's image or harmonic at a whole
+    multiple of the frequency leaves no ripple on the result.
+    """
+    period = 1.0 / frequency
+    periods = (stop - start) / period
+    if periods < 1:
+        raise ValueError(f"sliding_phasor: {stop - start:g} s holds less than one period of {frequency:g} Hz")
+    count = int(round(periods * per_period))
+    step = (stop - start) / count
+    time, value = _finite("sliding_phasor", time, value)
+    if time.shape != value.shape:
+        raise ValueError(f"sliding_phasor: {time.size} times for {value.size} values")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("sliding_phasor: time runs backward")
+    slack = 1e-9 * max(abs(start), abs(stop))
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise ValueError(f"sliding_phasor: record {time[0]:g} to {time[-1]:g} s misses {start:g} to {stop:g} s")
+    grid = start + step * np.arange(count + 1)
+    keep = np.append(np.diff(time) > 0, True)
+    samples = interpolate.make_interp_spline(time[keep], value[keep], k=3)(np.clip(grid, time[0], time[-1]))
+
+    # Trapezoid sums over each window of per_period steps
+    product = samples * np.exp(-2j * np.pi * frequency * grid)
+    cumulative = np.concatenate(([0], np.cumsum((product[1:] + product[:-1]) / 2)))
+    window = per_period
+    phasor = 2 * step * (cumulative[window:] - cumulative[:-window]) / period
+    return grid[window:], phasor
+
+
+def tone_settling_time(time, signals, frequency, edge_time, end_time, final_window,
+                       amplitude_tolerance=0.01, phase_tolerance_deg=1.0):
+    """Time from edge_time until every signal's tone stays within tolerance of its final amplitude and phase.
+
+    The final phasor of each signal is its one-tone DFT over the last
+    final_window before end_time, which must hold whole periods. Amplitude and
+    phase are followed by a DFT over the one period that ends at each time, so
+    the figure includes up to one period of that window's lag. Returns None
+    when a signal is still outside the band within the final window, and raises
+    ValueError for a record that stops before end_time or holds no tone.
+    """
+    time = np.asarray(time, dtype=float)
+    rows = np.atleast_2d(np.asarray(signals, dtype=float))
+    if rows.shape[1] != time.size:
+        raise ValueError(f"tone_settling_time: {rows.shape[1]} samples for {time.size} time points")
+    if time.size == 0 or time[-1] < end_time * (1 - 1e-9):
+        last = time[-1] if time.size else float("nan")
+        raise ValueError(f"tone_settling_time: record ends at {last:g} s, before {end_time:g} s")
+    final_start = end_time - final_window
+    if final_start <= edge_time:
+        raise ValueError("tone_settling_time: the final window begins before the edge")
+    period = 1.0 / frequency
+    begin = edge_time - period
+    settle = 0.0
+    for index, row in enumerate(rows):
+        grid, phasor = sliding_phasor(time, row, frequency, begin, end_time)
+        final_grid, final_samples = _uniform_window("tone_settling_time", time, row, final_start, end_time, [frequency])
+        final = 2 * np.sum(final_samples * np.exp(-2j * np.pi * frequency * final_grid)) / final_grid.size
+        if abs(final) == 0:
+            raise ValueError(f"tone_settling_time: signal {index} holds no tone at {frequency:g} Hz")
+        ratio = phasor / final
+        outside = ((np.abs(np.abs(ratio) - 1) > amplitude_tolerance)
+                   | (np.abs(np.degrees(np.angle(ratio))) > phase_tolerance_deg))
+        outside &= grid >= edge_time
+        if not np.any(outside):
+            continue
+        last = int(np.nonzero(outside)[0][-1])
+        if grid[last] >= final_start:
+            return None
+        settle = max(settle, grid[last + 1] - edge_time)
+    return float(settle)

@@ -32,10 +32,15 @@ SWITCH_OPEN_FAR = ("css", "cgsol", "cjs")
 SWITCH_CLOSED = ("cdd", "css", "cgdol", "cgsol", "cjd", "cjs")
 SWITCH_MUTUAL = ("cds", "csd")
 
-# Hold resistors of the open segments, and the bottom plates that each bank hangs on its output
+# Hold resistors of the open segments
 HOLDS = dict(TW0="xrhw0", TW1="xrhw1", TW2="xrhw2", TW3="xrhw3", TN0="xrhn0", TN1="xrhn1", TN2="xrhn2", TN3="xrhn3",
              FN="xrhfn")
-BOTTOMS = ("xpfix", "xpw0", "xpw1", "xpw2", "xpw3", "xpn0", "xpn1", "xpn2", "xpn3", "xpn_fix")
+
+# The banks are drawn, so their element values are read from their schematics in a deck of their own, under
+# the instance names of the filter (BANK_PATH). Each bank hangs its MIM bottom plates on its output, estimated
+# as Metal5 to substrate at 7.1 aF/um2 from the kit's extraction table.
+BANK_PATH = "xdut.xb{stage}{name}"
+BOTTOM_PLATE = 7.1e-18
 
 # rppd body capacitance at each end, a1 times the area term plus p1 times the edge term, where r3_cmc
 # prints a1 and p1 per end (resistors_mod.lib, subckt rppd, cax 90 aF/um2 and cpx 25 aF/um)
@@ -536,10 +541,8 @@ def netlist_queries():
             for branch in ("xcp", "xca"):
                 capacitor(f"{slice_path}.{branch}{name}")
                 capacitor(f"{slice_path}.{branch}{name}b")
-            bank = f"{slice_path}.xbank{name}"
+            bank = bank_path(stage, name)
             capacitor(f"{bank}.xcfix")
-            for bottom in BOTTOMS:
-                capacitor(f"{bank}.{bottom}")
             for segment in SEGMENTS:
                 for unit in UNITS[segment]:
                     capacitor(f"{bank}.{unit}")
@@ -554,6 +557,21 @@ def netlist_queries():
             if stage in BACK:
                 resistor(f"xdut.{BACK[stage]}{name}")
     return queries
+
+
+def bank_path(stage, name):
+    """Instance path of the bank at a stage (0 to 2) and pin name (ip, in, qp, qn)."""
+    return BANK_PATH.format(stage=stage + 1, name=name)
+
+
+def cmim_side(capacitance):
+    """Side of a square cap_cmim of this capacitance."""
+    return (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * capacitance)) / (2 * CMIM_AREA)
+
+
+def bottom_plate(capacitance):
+    """Estimated bottom-plate capacitance to substrate of a square cap_cmim."""
+    return BOTTOM_PLATE * cmim_side(capacitance) ** 2
 
 
 def rppd_end(a1, p1):
@@ -573,8 +591,7 @@ def open_switch_capacitance(op, keys=SWITCH_OPEN):
 
 def cmim_sigma(capacitance):
     """Relative sigma of one square cap_cmim of this capacitance."""
-    side = (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * capacitance)) / (2 * CMIM_AREA)
-    return CMIM_SIGMA_UM / side
+    return CMIM_SIGMA_UM / cmim_side(capacitance)
 
 
 def rppd_sigma(length, width):
@@ -664,8 +681,9 @@ def from_netlist(values, amplifier, temperature_c):
 
             # Bottom plates: the bank's on the opposite output pin, C_a's on the twin's output (crossed into I),
             # C_p's on the previous stage's output
-            bank = f"{slice_path}.xbank{name}"
-            arrays["c_output"][channel, 1 - pin, stage] += sum(capacitance(f"{bank}.{bottom}")[0] for bottom in BOTTOMS)
+            bank = bank_path(stage, name)
+            plates = [f"{bank}.xcfix"] + [f"{bank}.{unit}" for segment in SEGMENTS for unit in UNITS[segment]]
+            arrays["c_output"][channel, 1 - pin, stage] += sum(bottom_plate(values[plate]) for plate in plates)
             arrays["c_output"][1 - channel, twin_pin, stage] += capacitance(f"{slice_path}.xca{name}b")[0]
             if stage > 0:
                 arrays["c_output"][channel, pin, stage - 1] += capacitance(f"{slice_path}.xcp{name}b")[0]

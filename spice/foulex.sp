@@ -8,19 +8,30 @@ xbias VDD VSS IBIAS EN IREF1 IREF2 IREF3 IREF4 IREF5 IREF6 VCM fx_bias
 xctrl VDD VSS EN RANGE CODE3 CODE2 CODE1 CODE0 TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN fx_ctrl
 
 * Integrator pairs
-* Bank values are the synthesis values for omega_t = 2 pi 300 MHz in place at tt, with the ripple bandwidth
-* widened 1.25 % and the band centred on the nominal code at tt. C_a is 2.05 times the one-pole value
-* because the virtual-ground capacitance adds excess phase. The forward resistor of xs1 is the on-chip input
-* resistor, trimmed to 1377 ohm for 6 dB of passband gain.
-xs1 VDD VSS VCM IREF1 IREF2 TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN
-+ INIP ININ INQP INQN G1IP G1IN G1QP G1QN Y1IP Y1IN Y1QP Y1QN
-+ fx_slice c=2.738p cextra=1.070p lfwd=5.06u l0=14.57u ca=236.6f cp=493.6f
-xs2 VDD VSS VCM IREF3 IREF4 TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN
-+ Y1IP Y1IN Y1QP Y1QN G2IP G2IN G2QP G2QN Y2IP Y2IN Y2QP Y2QN
-+ fx_slice c=1.835p cextra=0.381p lfwd=38.63u l0=23.11u ca=150.3f cp=100.0f
-xs3 VDD VSS VCM IREF5 IREF6 TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN
-+ Y2IP Y2IN Y2QP Y2QN G3IP G3IN G3QP G3QN OUTIP OUTIN OUTQP OUTQN
-+ fx_slice c=2.949p cextra=0.410p lfwd=38.63u l0=14.57u ca=236.6f cp=157.4f
+* C_a is 2.05 times the one-pole value because the virtual-ground capacitance adds excess phase. The
+* forward resistor of xs1 is the on-chip input resistor, trimmed to 1377 ohm for 6 dB of passband gain.
+xs1 VDD VSS VCM IREF1 IREF2 INIP ININ INQP INQN G1IP G1IN G1QP G1QN Y1IP Y1IN Y1QP Y1QN
++ fx_slice lfwd=5.06u l0=14.57u ca=236.6f cp=493.6f
+xs2 VDD VSS VCM IREF3 IREF4 Y1IP Y1IN Y1QP Y1QN G2IP G2IN G2QP G2QN Y2IP Y2IN Y2QP Y2QN
++ fx_slice lfwd=38.63u l0=23.11u ca=150.3f cp=100.0f
+xs3 VDD VSS VCM IREF5 IREF6 Y2IP Y2IN Y2QP Y2QN G3IP G3IN G3QP G3QN OUTIP OUTIN OUTQP OUTQN
++ fx_slice lfwd=38.63u l0=14.57u ca=236.6f cp=157.4f
+
+* Integrating capacitor banks, each from a virtual ground to the opposite output. Their values are the
+* synthesis values for omega_t = 2 pi 300 MHz in place at tt, with the ripple bandwidth widened 1.25 %
+* and the band centred on the nominal code at tt, drawn as one cell for each slice.
+xb1ip G1IP Y1IN TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank1
+xb1in G1IN Y1IP TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank1
+xb1qp G1QP Y1QN TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank1
+xb1qn G1QN Y1QP TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank1
+xb2ip G2IP Y2IN TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank2
+xb2in G2IN Y2IP TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank2
+xb2qp G2QP Y2QN TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank2
+xb2qn G2QN Y2QP TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank2
+xb3ip G3IP OUTIN TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank3
+xb3in G3IN OUTIP TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank3
+xb3qp G3QP OUTQN TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank3
+xb3qn G3QN OUTQP TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank3
 
 * Loss of I1, crossed, 10 kOhm
 xrl1ip Y1IN G1IP VSS rppd w=1u l=38.63u

@@ -1,8 +1,7 @@
 * fx_slice complex integrator pair
 
-.subckt fx_slice VDD VSS VCM IREFI IREFQ TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN
-+ AIP AIN AQP AQN GIP GIN GQP GQN OIP OIN OQP OQN
-+ c=3p cextra=0 lfwd=38.63u l0=14.39u ca=95f cp=139f
+.subckt fx_slice VDD VSS VCM IREFI IREFQ AIP AIN AQP AQN GIP GIN GQP GQN OIP OIN OQP OQN
++ lfwd=38.63u l0=14.39u ca=95f cp=139f
 
 * Branch capacitor sides, cap_cmim 1.5 fF/um2 plus 40 aF/um of edge
 .param sidea={(-1.6e-16+sqrt(2.56e-32+6e-15*ca))/3e-15*1e-6}
@@ -11,8 +10,6 @@
 
 * I integrator
 xampi VDD VSS GIP GIN OIP OIN VCM IREFI CMI CMI fx_amp
-xbankip GIP OIN TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank c={c} cextra={cextra}
-xbankin GIN OIP TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank c={c} cextra={cextra}
 
 * I forward input with C_p
 xrfip AIP GIP VSS rppd w=1u l={lfwd}
@@ -32,8 +29,6 @@ xcainb OQP VSS cparasitic c={kbottom*sidea*sidea}
 
 * Q integrator
 xampq VDD VSS GQP GQN OQP OQN VCM IREFQ CMQ CMQ fx_amp
-xbankqp GQP OQN TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank c={c} cextra={cextra}
-xbankqn GQN OQP TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS fx_capbank c={c} cextra={cextra}
 
 * Q forward input with C_p
 xrfqp AQP GQP VSS rppd w=1u l={lfwd}

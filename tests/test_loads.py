@@ -62,13 +62,14 @@ def test_known_widths_and_areas(tmp_path):
 
 
 def test_bits_are_binary_on_the_project_netlists():
+    # The drawn banks' switch widths are rounded to 10 nm, a few parts in ten thousand of each width
     found = loads.output_loads()
     for prefix in ("TW", "TN"):
         for k in range(1, 4):
-            assert found[f"{prefix}{k}"]["gate"] == pytest.approx(2 * found[f"{prefix}{k - 1}"]["gate"])
+            assert found[f"{prefix}{k}"]["gate"] == pytest.approx(2 * found[f"{prefix}{k - 1}"]["gate"], rel=1e-3)
     assert all(entry["devices"] == 12 for entry in found.values())
     assert max(found, key=lambda output: found[output]["total"]) == "FN"
-    assert found["FN"]["width"] == pytest.approx(51.5 / 1.2 * found["TW0"]["width"])
+    assert found["FN"]["width"] == pytest.approx(51.5 / 1.2 * found["TW0"]["width"], rel=1e-3)
 
 
 def test_other_switch_length_fails(tmp_path):

@@ -481,3 +481,73 @@ def test_window_mean_truncated():
         measure.window_mean(time[100:], value[100:], 0.5e-6, 1.5e-6)
     with pytest.raises(ValueError):
         measure.window_mean(time, value[:-1], 1e-6, 2e-6)
+
+
+# Tone settling after a mode step: 5 MHz, step at 2 us, final window the last 1 us of 8 us
+TONE = 5e6
+TONE_EDGE = 2e-6
+TONE_END = 8e-6
+TONE_TIME = np.linspace(0, TONE_END, 40001)
+TONE_PERIOD = 1 / TONE
+
+
+def stepped_tone(amplitude_tau=None, phase_tau=None, amplitude_kick=0.5, phase_kick_deg=10.0, time=TONE_TIME):
+    after = time >= TONE_EDGE
+    envelope = np.ones_like(time)
+    phase = np.zeros_like(time)
+    if amplitude_tau:
+        envelope[after] -= amplitude_kick * np.exp(-(time[after] - TONE_EDGE) / amplitude_tau)
+    if phase_tau:
+        phase[after] = np.radians(phase_kick_deg) * np.exp(-(time[after] - TONE_EDGE) / phase_tau)
+    return 0.1 * envelope * np.sin(2 * np.pi * TONE * time + phase)
+
+
+def test_tone_settling_of_exponential_envelope():
+    tau = 0.5e-6
+    print("tone settling: amplitude kick of 50 % decaying with 0.5 us")
+    settle = measure.tone_settling_time(TONE_TIME, [stepped_tone(amplitude_tau=tau)], TONE, TONE_EDGE, TONE_END, 1e-6)
+    assert tau * np.log(50) <= settle <= tau * np.log(50) + TONE_PERIOD
+
+
+def test_tone_settling_of_phase():
+    tau = 0.4e-6
+    print("tone settling: phase kick of 10 degrees decaying with 0.4 us")
+    settle = measure.tone_settling_time(TONE_TIME, [stepped_tone(phase_tau=tau)], TONE, TONE_EDGE, TONE_END, 1e-6)
+    assert tau * np.log(10) <= settle <= tau * np.log(10) + TONE_PERIOD
+
+
+def test_tone_settling_ignores_an_image():
+    image = 0.03 * 0.1 * np.sin(-2 * np.pi * TONE * TONE_TIME + 0.3)
+    settle = measure.tone_settling_time(TONE_TIME, [stepped_tone() + image], TONE, TONE_EDGE, TONE_END, 1e-6)
+    assert settle == 0.0
+
+
+def test_tone_settling_unequal_i_and_q_both_orders():
+    fast, slow = stepped_tone(amplitude_tau=0.2e-6), stepped_tone(amplitude_tau=0.6e-6)
+    one = measure.tone_settling_time(TONE_TIME, [fast, slow], TONE, TONE_EDGE, TONE_END, 1e-6)
+    other = measure.tone_settling_time(TONE_TIME, [slow, fast], TONE, TONE_EDGE, TONE_END, 1e-6)
+    alone = measure.tone_settling_time(TONE_TIME, [slow], TONE, TONE_EDGE, TONE_END, 1e-6)
+    assert one == other == alone
+    assert one >= 0.6e-6 * np.log(50)
+
+
+def test_tone_settling_never():
+    drifting = 0.1 * (1 + 0.3 * TONE_TIME / TONE_END) * np.sin(2 * np.pi * TONE * TONE_TIME)
+    assert measure.tone_settling_time(TONE_TIME, [drifting], TONE, TONE_EDGE, TONE_END, 1e-6) is None
+
+
+def test_tone_settling_record_cut_short():
+    cut = TONE_TIME < 6e-6
+    with pytest.raises(ValueError, match="before"):
+        measure.tone_settling_time(TONE_TIME[cut], [stepped_tone()[cut]], TONE, TONE_EDGE, TONE_END, 1e-6)
+
+
+def test_tone_settling_refuses_bad_records():
+    with pytest.raises(ValueError, match="no tone"):
+        measure.tone_settling_time(TONE_TIME, [np.zeros_like(TONE_TIME)], TONE, TONE_EDGE, TONE_END, 1e-6)
+    garbled = stepped_tone()
+    garbled[1000] = np.nan
+    with pytest.raises(ValueError, match="nan"):
+        measure.tone_settling_time(TONE_TIME, [garbled], TONE, TONE_EDGE, TONE_END, 1e-6)
+    with pytest.raises(ValueError, match="periods"):
+        measure.tone_settling_time(TONE_TIME, [stepped_tone()], TONE, TONE_EDGE, TONE_END, 1.01e-6)
