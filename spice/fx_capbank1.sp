@@ -3,27 +3,35 @@
 .subckt fx_capbank1 A B TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS
 
 * c = 2.738 pF, cextra = 1.070 pF. A MIM of side s holds 1.5 fF/um2 s^2 + 0.16 fF/um s,
-* and every side is the nearest 5 nm step to its target.
+* and every side is the nearest step to its target, 5 nm for the units and 10 nm for the large plates.
 
 * Fixed part, always connected
-xcfix A B cap_cmim w=37.195u l=37.195u ; 0.76 c = 2080.9 fF, drawn 2081.2 fF
+* 0.76 c = 2080.9 fF, drawn 2080.6 fF
+xcfix A B cap_cmim w=37.19u l=37.19u
 
 * Wide bits
-xcw0_0 sw0 B cap_cmim w=8.055u l=8.055u ; unit 0.036 c = 98.57 fF, drawn 98.61 fF
-xmw0 A TW0 sw0 VSS sg13_lv_nmos w=3.29u l=0.2u ng=1 as=1.1186p ad=1.1186p ps=7.26u pd=7.26u ; binary with its segment, 1.2 um per pF of c per unit
-xrhw0 sw0 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* Unit 0.036 c = 98.57 fF, drawn 98.61 fF
+xcw0_0 sw0 B cap_cmim w=8.055u l=8.055u
+* Binary with its segment, 1.2 um per pF of c per unit
+xmw0 A TW0 sw0 VSS sg13_lv_nmos w=3.29u l=0.2u ng=1 as=1.1186p ad=1.1186p ps=7.26u pd=7.26u
+* 200 kOhm, light load on the output when open
+xrhw0 sw0 VCM VSS rppd w=0.5u l=391u
 
 xcw1_0 sw1 B cap_cmim w=8.055u l=8.055u
 xcw1_1 sw1 B cap_cmim w=8.055u l=8.055u
-xmw1 A TW1 sw1 VSS sg13_lv_nmos w=6.57u l=0.2u ng=1 as=2.2338p ad=2.2338p ps=13.82u pd=13.82u ; binary with its segment, 1.2 um per pF of c per unit
-xrhw1 sw1 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* Binary with its segment, 1.2 um per pF of c per unit
+xmw1 A TW1 sw1 VSS sg13_lv_nmos w=6.57u l=0.2u ng=1 as=2.2338p ad=2.2338p ps=13.82u pd=13.82u
+* 200 kOhm, light load on the output when open
+xrhw1 sw1 VCM VSS rppd w=0.5u l=391u
 
 xcw2_0 sw2 B cap_cmim w=8.055u l=8.055u
 xcw2_1 sw2 B cap_cmim w=8.055u l=8.055u
 xcw2_2 sw2 B cap_cmim w=8.055u l=8.055u
 xcw2_3 sw2 B cap_cmim w=8.055u l=8.055u
-xmw2 A TW2 sw2 VSS sg13_lv_nmos w=13.14u l=0.2u ng=2 as=4.4676p ad=2.4966p ps=27.64u pd=13.9u ; binary with its segment, 1.2 um per pF of c per unit
-xrhw2 sw2 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* Binary with its segment, 1.2 um per pF of c per unit
+xmw2 A TW2 sw2 VSS sg13_lv_nmos w=13.14u l=0.2u ng=2 as=4.4676p ad=2.4966p ps=27.64u pd=13.9u
+* 200 kOhm, light load on the output when open
+xrhw2 sw2 VCM VSS rppd w=0.5u l=391u
 
 xcw3_0 sw3 B cap_cmim w=8.055u l=8.055u
 xcw3_1 sw3 B cap_cmim w=8.055u l=8.055u
@@ -33,15 +41,19 @@ xcw3_4 sw3 B cap_cmim w=8.055u l=8.055u
 xcw3_5 sw3 B cap_cmim w=8.055u l=8.055u
 xcw3_6 sw3 B cap_cmim w=8.055u l=8.055u
 xcw3_7 sw3 B cap_cmim w=8.055u l=8.055u
-xmw3 A TW3 sw3 VSS sg13_lv_nmos w=26.28u l=0.2u ng=4 as=6.9642p ad=4.9932p ps=41.54u pd=27.8u ; binary with its segment, 1.2 um per pF of c per unit, phase spread below 2 mrad at the range's upper edge (switch table, L = 0.2 um)
-xrhw3 sw3 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* Binary with its segment, 1.2 um per pF of c per unit, phase spread below 2 mrad at the range's upper edge (switch table, L = 0.2 um)
+xmw3 A TW3 sw3 VSS sg13_lv_nmos w=26.28u l=0.2u ng=4 as=6.9642p ad=4.9932p ps=41.54u pd=27.8u
+* 200 kOhm, light load on the output when open
+xrhw3 sw3 VCM VSS rppd w=0.5u l=391u
 
 * Narrow bits, three times each wide bit
 xcn0_0 sn0 B cap_cmim w=8.055u l=8.055u
 xcn0_1 sn0 B cap_cmim w=8.055u l=8.055u
 xcn0_2 sn0 B cap_cmim w=8.055u l=8.055u
-xmn0 A TN0 sn0 VSS sg13_lv_nmos w=3.29u l=0.2u ng=1 as=1.1186p ad=1.1186p ps=7.26u pd=7.26u ; as the wide bit, a quarter of its frequency carries three times its units
-xrhn0 sn0 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* As the wide bit, a quarter of its frequency carries three times its units
+xmn0 A TN0 sn0 VSS sg13_lv_nmos w=3.29u l=0.2u ng=1 as=1.1186p ad=1.1186p ps=7.26u pd=7.26u
+* 200 kOhm, light load on the output when open
+xrhn0 sn0 VCM VSS rppd w=0.5u l=391u
 
 xcn1_0 sn1 B cap_cmim w=8.055u l=8.055u
 xcn1_1 sn1 B cap_cmim w=8.055u l=8.055u
@@ -49,8 +61,10 @@ xcn1_2 sn1 B cap_cmim w=8.055u l=8.055u
 xcn1_3 sn1 B cap_cmim w=8.055u l=8.055u
 xcn1_4 sn1 B cap_cmim w=8.055u l=8.055u
 xcn1_5 sn1 B cap_cmim w=8.055u l=8.055u
-xmn1 A TN1 sn1 VSS sg13_lv_nmos w=6.57u l=0.2u ng=1 as=2.2338p ad=2.2338p ps=13.82u pd=13.82u ; as the wide bit, a quarter of its frequency carries three times its units
-xrhn1 sn1 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* As the wide bit, a quarter of its frequency carries three times its units
+xmn1 A TN1 sn1 VSS sg13_lv_nmos w=6.57u l=0.2u ng=1 as=2.2338p ad=2.2338p ps=13.82u pd=13.82u
+* 200 kOhm, light load on the output when open
+xrhn1 sn1 VCM VSS rppd w=0.5u l=391u
 
 xcn2_0 sn2 B cap_cmim w=8.055u l=8.055u
 xcn2_1 sn2 B cap_cmim w=8.055u l=8.055u
@@ -64,8 +78,10 @@ xcn2_8 sn2 B cap_cmim w=8.055u l=8.055u
 xcn2_9 sn2 B cap_cmim w=8.055u l=8.055u
 xcn2_10 sn2 B cap_cmim w=8.055u l=8.055u
 xcn2_11 sn2 B cap_cmim w=8.055u l=8.055u
-xmn2 A TN2 sn2 VSS sg13_lv_nmos w=13.14u l=0.2u ng=2 as=4.4676p ad=2.4966p ps=27.64u pd=13.9u ; as the wide bit, a quarter of its frequency carries three times its units
-xrhn2 sn2 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* As the wide bit, a quarter of its frequency carries three times its units
+xmn2 A TN2 sn2 VSS sg13_lv_nmos w=13.14u l=0.2u ng=2 as=4.4676p ad=2.4966p ps=27.64u pd=13.9u
+* 200 kOhm, light load on the output when open
+xrhn2 sn2 VCM VSS rppd w=0.5u l=391u
 
 xcn3_0 sn3 B cap_cmim w=8.055u l=8.055u
 xcn3_1 sn3 B cap_cmim w=8.055u l=8.055u
@@ -91,14 +107,19 @@ xcn3_20 sn3 B cap_cmim w=8.055u l=8.055u
 xcn3_21 sn3 B cap_cmim w=8.055u l=8.055u
 xcn3_22 sn3 B cap_cmim w=8.055u l=8.055u
 xcn3_23 sn3 B cap_cmim w=8.055u l=8.055u
-xmn3 A TN3 sn3 VSS sg13_lv_nmos w=26.28u l=0.2u ng=4 as=6.9642p ad=4.9932p ps=41.54u pd=27.8u ; as the wide bit, a quarter of its frequency carries three times its units, phase spread below 2 mrad (switch table, L = 0.2 um)
-xrhn3 sn3 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* As the wide bit, a quarter of its frequency carries three times its units, phase spread below 2 mrad (switch table, L = 0.2 um)
+xmn3 A TN3 sn3 VSS sg13_lv_nmos w=26.28u l=0.2u ng=4 as=6.9642p ad=4.9932p ps=41.54u pd=27.8u
+* 200 kOhm, light load on the output when open
+xrhn3 sn3 VCM VSS rppd w=0.5u l=391u
 
 * Narrow copy of the fixed part
-xcn_fix_0 sfn B cap_cmim w=40.260u l=40.260u ; 0.76 c + cextra/3 = 2437.5 fF, drawn 2437.7 fF
-xcn_fix_1 sfn B cap_cmim w=40.260u l=40.260u
-xcn_fix_2 sfn B cap_cmim w=40.260u l=40.260u
-xmfn A FN sfn VSS sg13_lv_nmos w=140.96u l=0.2u ng=16 as=29.4254p ad=26.7824p ps=165.26u pd=147.04u ; 51.5 um per pF of c, phase spread 2 mrad at 5.325 MHz, open switch 4.7 % of C (switch table, L = 0.2 um)
-xrhfn sfn VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* 0.76 c + cextra/3 = 2437.5 fF, drawn 2437.7 fF
+xcn_fix_0 sfn B cap_cmim w=40.26u l=40.26u
+xcn_fix_1 sfn B cap_cmim w=40.26u l=40.26u
+xcn_fix_2 sfn B cap_cmim w=40.26u l=40.26u
+* 51.5 um per pF of c, phase spread 2 mrad at 5.325 MHz, open switch 4.7 % of C (switch table, L = 0.2 um)
+xmfn A FN sfn VSS sg13_lv_nmos w=140.8u l=0.2u ng=16 as=29.392p ad=26.752p ps=165.08u pd=146.88u
+* 200 kOhm, light load on the output when open
+xrhfn sfn VCM VSS rppd w=0.5u l=391u
 
 .ends fx_capbank1

@@ -3,102 +3,123 @@
 .subckt fx_capbank3 A B TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN VCM VSS
 
 * c = 2.949 pF, cextra = 0.410 pF. A MIM of side s holds 1.5 fF/um2 s^2 + 0.16 fF/um s,
-* and every side is the nearest 5 nm step to its target.
+* and every side is the nearest step to its target, 5 nm for the units and 10 nm for the large plates.
 
 * Fixed part, always connected
-xcfix A B cap_cmim w=38.600u l=38.600u ; 0.76 c = 2241.2 fF, drawn 2241.1 fF
+* 0.76 c = 2241.2 fF, drawn 2241.1 fF
+xcfix A B cap_cmim w=38.6u l=38.6u
 
 * Wide bits
-xcw0_0 sw0 B cap_cmim w=8.360u l=8.360u ; unit 0.036 c = 106.16 fF, drawn 106.17 fF
-xmw0 A TW0 sw0 VSS sg13_lv_nmos w=3.54u l=0.2u ng=1 as=1.2036p ad=1.2036p ps=7.76u pd=7.76u ; binary with its segment, 1.2 um per pF of c per unit
-xrhw0 sw0 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* Unit 0.036 c = 106.16 fF, drawn 106.17 fF
+xcw0_0 sw0 B cap_cmim w=8.36u l=8.36u
+* Binary with its segment, 1.2 um per pF of c per unit
+xmw0 A TW0 sw0 VSS sg13_lv_nmos w=3.54u l=0.2u ng=1 as=1.2036p ad=1.2036p ps=7.76u pd=7.76u
+* 200 kOhm, light load on the output when open
+xrhw0 sw0 VCM VSS rppd w=0.5u l=391u
 
-xcw1_0 sw1 B cap_cmim w=8.360u l=8.360u
-xcw1_1 sw1 B cap_cmim w=8.360u l=8.360u
-xmw1 A TW1 sw1 VSS sg13_lv_nmos w=7.08u l=0.2u ng=1 as=2.4072p ad=2.4072p ps=14.84u pd=14.84u ; binary with its segment, 1.2 um per pF of c per unit
-xrhw1 sw1 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+xcw1_0 sw1 B cap_cmim w=8.36u l=8.36u
+xcw1_1 sw1 B cap_cmim w=8.36u l=8.36u
+* Binary with its segment, 1.2 um per pF of c per unit
+xmw1 A TW1 sw1 VSS sg13_lv_nmos w=7.08u l=0.2u ng=1 as=2.4072p ad=2.4072p ps=14.84u pd=14.84u
+* 200 kOhm, light load on the output when open
+xrhw1 sw1 VCM VSS rppd w=0.5u l=391u
 
-xcw2_0 sw2 B cap_cmim w=8.360u l=8.360u
-xcw2_1 sw2 B cap_cmim w=8.360u l=8.360u
-xcw2_2 sw2 B cap_cmim w=8.360u l=8.360u
-xcw2_3 sw2 B cap_cmim w=8.360u l=8.360u
-xmw2 A TW2 sw2 VSS sg13_lv_nmos w=14.16u l=0.2u ng=2 as=4.8144p ad=2.6904p ps=29.68u pd=14.92u ; binary with its segment, 1.2 um per pF of c per unit
-xrhw2 sw2 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+xcw2_0 sw2 B cap_cmim w=8.36u l=8.36u
+xcw2_1 sw2 B cap_cmim w=8.36u l=8.36u
+xcw2_2 sw2 B cap_cmim w=8.36u l=8.36u
+xcw2_3 sw2 B cap_cmim w=8.36u l=8.36u
+* Binary with its segment, 1.2 um per pF of c per unit
+xmw2 A TW2 sw2 VSS sg13_lv_nmos w=14.16u l=0.2u ng=2 as=4.8144p ad=2.6904p ps=29.68u pd=14.92u
+* 200 kOhm, light load on the output when open
+xrhw2 sw2 VCM VSS rppd w=0.5u l=391u
 
-xcw3_0 sw3 B cap_cmim w=8.360u l=8.360u
-xcw3_1 sw3 B cap_cmim w=8.360u l=8.360u
-xcw3_2 sw3 B cap_cmim w=8.360u l=8.360u
-xcw3_3 sw3 B cap_cmim w=8.360u l=8.360u
-xcw3_4 sw3 B cap_cmim w=8.360u l=8.360u
-xcw3_5 sw3 B cap_cmim w=8.360u l=8.360u
-xcw3_6 sw3 B cap_cmim w=8.360u l=8.360u
-xcw3_7 sw3 B cap_cmim w=8.360u l=8.360u
-xmw3 A TW3 sw3 VSS sg13_lv_nmos w=28.32u l=0.2u ng=4 as=7.5048p ad=5.3808p ps=44.6u pd=29.84u ; binary with its segment, 1.2 um per pF of c per unit, phase spread below 2 mrad at the range's upper edge (switch table, L = 0.2 um)
-xrhw3 sw3 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+xcw3_0 sw3 B cap_cmim w=8.36u l=8.36u
+xcw3_1 sw3 B cap_cmim w=8.36u l=8.36u
+xcw3_2 sw3 B cap_cmim w=8.36u l=8.36u
+xcw3_3 sw3 B cap_cmim w=8.36u l=8.36u
+xcw3_4 sw3 B cap_cmim w=8.36u l=8.36u
+xcw3_5 sw3 B cap_cmim w=8.36u l=8.36u
+xcw3_6 sw3 B cap_cmim w=8.36u l=8.36u
+xcw3_7 sw3 B cap_cmim w=8.36u l=8.36u
+* Binary with its segment, 1.2 um per pF of c per unit, phase spread below 2 mrad at the range's upper edge (switch table, L = 0.2 um)
+xmw3 A TW3 sw3 VSS sg13_lv_nmos w=28.32u l=0.2u ng=4 as=7.5048p ad=5.3808p ps=44.6u pd=29.84u
+* 200 kOhm, light load on the output when open
+xrhw3 sw3 VCM VSS rppd w=0.5u l=391u
 
 * Narrow bits, three times each wide bit
-xcn0_0 sn0 B cap_cmim w=8.360u l=8.360u
-xcn0_1 sn0 B cap_cmim w=8.360u l=8.360u
-xcn0_2 sn0 B cap_cmim w=8.360u l=8.360u
-xmn0 A TN0 sn0 VSS sg13_lv_nmos w=3.54u l=0.2u ng=1 as=1.2036p ad=1.2036p ps=7.76u pd=7.76u ; as the wide bit, a quarter of its frequency carries three times its units
-xrhn0 sn0 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+xcn0_0 sn0 B cap_cmim w=8.36u l=8.36u
+xcn0_1 sn0 B cap_cmim w=8.36u l=8.36u
+xcn0_2 sn0 B cap_cmim w=8.36u l=8.36u
+* As the wide bit, a quarter of its frequency carries three times its units
+xmn0 A TN0 sn0 VSS sg13_lv_nmos w=3.54u l=0.2u ng=1 as=1.2036p ad=1.2036p ps=7.76u pd=7.76u
+* 200 kOhm, light load on the output when open
+xrhn0 sn0 VCM VSS rppd w=0.5u l=391u
 
-xcn1_0 sn1 B cap_cmim w=8.360u l=8.360u
-xcn1_1 sn1 B cap_cmim w=8.360u l=8.360u
-xcn1_2 sn1 B cap_cmim w=8.360u l=8.360u
-xcn1_3 sn1 B cap_cmim w=8.360u l=8.360u
-xcn1_4 sn1 B cap_cmim w=8.360u l=8.360u
-xcn1_5 sn1 B cap_cmim w=8.360u l=8.360u
-xmn1 A TN1 sn1 VSS sg13_lv_nmos w=7.08u l=0.2u ng=1 as=2.4072p ad=2.4072p ps=14.84u pd=14.84u ; as the wide bit, a quarter of its frequency carries three times its units
-xrhn1 sn1 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+xcn1_0 sn1 B cap_cmim w=8.36u l=8.36u
+xcn1_1 sn1 B cap_cmim w=8.36u l=8.36u
+xcn1_2 sn1 B cap_cmim w=8.36u l=8.36u
+xcn1_3 sn1 B cap_cmim w=8.36u l=8.36u
+xcn1_4 sn1 B cap_cmim w=8.36u l=8.36u
+xcn1_5 sn1 B cap_cmim w=8.36u l=8.36u
+* As the wide bit, a quarter of its frequency carries three times its units
+xmn1 A TN1 sn1 VSS sg13_lv_nmos w=7.08u l=0.2u ng=1 as=2.4072p ad=2.4072p ps=14.84u pd=14.84u
+* 200 kOhm, light load on the output when open
+xrhn1 sn1 VCM VSS rppd w=0.5u l=391u
 
-xcn2_0 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_1 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_2 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_3 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_4 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_5 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_6 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_7 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_8 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_9 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_10 sn2 B cap_cmim w=8.360u l=8.360u
-xcn2_11 sn2 B cap_cmim w=8.360u l=8.360u
-xmn2 A TN2 sn2 VSS sg13_lv_nmos w=14.16u l=0.2u ng=2 as=4.8144p ad=2.6904p ps=29.68u pd=14.92u ; as the wide bit, a quarter of its frequency carries three times its units
-xrhn2 sn2 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+xcn2_0 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_1 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_2 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_3 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_4 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_5 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_6 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_7 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_8 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_9 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_10 sn2 B cap_cmim w=8.36u l=8.36u
+xcn2_11 sn2 B cap_cmim w=8.36u l=8.36u
+* As the wide bit, a quarter of its frequency carries three times its units
+xmn2 A TN2 sn2 VSS sg13_lv_nmos w=14.16u l=0.2u ng=2 as=4.8144p ad=2.6904p ps=29.68u pd=14.92u
+* 200 kOhm, light load on the output when open
+xrhn2 sn2 VCM VSS rppd w=0.5u l=391u
 
-xcn3_0 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_1 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_2 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_3 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_4 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_5 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_6 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_7 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_8 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_9 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_10 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_11 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_12 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_13 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_14 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_15 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_16 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_17 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_18 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_19 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_20 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_21 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_22 sn3 B cap_cmim w=8.360u l=8.360u
-xcn3_23 sn3 B cap_cmim w=8.360u l=8.360u
-xmn3 A TN3 sn3 VSS sg13_lv_nmos w=28.32u l=0.2u ng=4 as=7.5048p ad=5.3808p ps=44.6u pd=29.84u ; as the wide bit, a quarter of its frequency carries three times its units, phase spread below 2 mrad (switch table, L = 0.2 um)
-xrhn3 sn3 VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+xcn3_0 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_1 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_2 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_3 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_4 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_5 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_6 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_7 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_8 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_9 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_10 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_11 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_12 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_13 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_14 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_15 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_16 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_17 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_18 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_19 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_20 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_21 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_22 sn3 B cap_cmim w=8.36u l=8.36u
+xcn3_23 sn3 B cap_cmim w=8.36u l=8.36u
+* As the wide bit, a quarter of its frequency carries three times its units, phase spread below 2 mrad (switch table, L = 0.2 um)
+xmn3 A TN3 sn3 VSS sg13_lv_nmos w=28.32u l=0.2u ng=4 as=7.5048p ad=5.3808p ps=44.6u pd=29.84u
+* 200 kOhm, light load on the output when open
+xrhn3 sn3 VCM VSS rppd w=0.5u l=391u
 
 * Narrow copy of the fixed part
-xcn_fix_0 sfn B cap_cmim w=39.760u l=39.760u ; 0.76 c + cextra/3 = 2377.9 fF, drawn 2377.6 fF
-xcn_fix_1 sfn B cap_cmim w=39.760u l=39.760u
-xcn_fix_2 sfn B cap_cmim w=39.760u l=39.760u
-xmfn A FN sfn VSS sg13_lv_nmos w=151.84u l=0.2u ng=16 as=31.6966p ad=28.8496p ps=177.5u pd=157.92u ; 51.5 um per pF of c, phase spread 2 mrad at 5.325 MHz, open switch 4.7 % of C (switch table, L = 0.2 um)
-xrhfn sfn VCM VSS rppd w=0.5u l=391u ; 200 kOhm, light load on the output when open
+* 0.76 c + cextra/3 = 2377.9 fF, drawn 2377.6 fF
+xcn_fix_0 sfn B cap_cmim w=39.76u l=39.76u
+xcn_fix_1 sfn B cap_cmim w=39.76u l=39.76u
+xcn_fix_2 sfn B cap_cmim w=39.76u l=39.76u
+* 51.5 um per pF of c, phase spread 2 mrad at 5.325 MHz, open switch 4.7 % of C (switch table, L = 0.2 um)
+xmfn A FN sfn VSS sg13_lv_nmos w=152u l=0.2u ng=16 as=31.73p ad=28.88p ps=177.68u pd=158.08u
+* 200 kOhm, light load on the output when open
+xrhfn sfn VCM VSS rppd w=0.5u l=391u
 
 .ends fx_capbank3
