@@ -21,20 +21,27 @@ variants: build/spice/fx_slice_nobranch.sp
 build/spice/fx_slice_nobranch.sp: spice/fx_slice.sp foulex/variants.py
 	$(PYTHON) -m foulex.variants $< $@
 
-layout: build/gds/fx_amp.gds
+layout: build/gds/fx_amp.gds build/gds/fx_capbank1.gds
 
 # The script also redraws doc/fx_amp_layout.png
 build/gds/fx_amp.gds: layout/fx_amp.py layout/drawing.py spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
 	$(PYTHON) layout/fx_amp.py
 
+# The script draws all three banks from one floor plan and also redraws doc/fx_capbank_layout.png
+build/gds/fx_capbank1.gds: layout/fx_capbank.py layout/drawing.py spice/fx_capbank1.sp spice/fx_capbank2.sp spice/fx_capbank3.sp
+	$(PYTHON) layout/fx_capbank.py
+
 # The filter's benches simulate fx_amp's extraction with its identical parallel fingers merged (foulex/fingers.py)
-extract: build/extracted/fx_amp_fingers.spice
+extract: build/extracted/fx_amp_fingers.spice build/extracted/fx_capbank1.spice
 
 build/extracted/fx_amp.spice: build/gds/fx_amp.gds spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
 	signoff extract signoff/fx_amp.toml fx_amp
 
 build/extracted/fx_amp_fingers.spice: build/extracted/fx_amp.spice foulex/fingers.py
 	$(PYTHON) -m foulex.fingers $< $@
+
+build/extracted/fx_capbank1.spice: build/gds/fx_capbank1.gds spice/fx_capbank1.sp spice/fx_capbank2.sp spice/fx_capbank3.sp
+	signoff extract signoff/fx_capbank.toml fx_capbank1 fx_capbank2 fx_capbank3
 
 tables:
 	$(PYTHON) -m foulex.tables build/tables
