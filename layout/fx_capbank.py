@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import CLEARANCE, RING_WIDTH, Floor, boxes, flatten, label, pcell, rect, render, ring, snap, um, via
+from drawing import CLEARANCE, RING_WIDTH, Floor, boxes, cut_fill, flatten, label, pcell, rect, render, ring, snap, um, via
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("fx_capbank1", "fx_capbank2", "fx_capbank3")
@@ -22,15 +22,21 @@ PLAN = [
 ]
 BITS = ["w0", "w1", "w2", "w3", "n0", "n1", "n2", "n3"]
 SEGMENTS = ["sw0", "sw1", "sw2", "sw3", "sn0", "sn1", "sn2", "sn3", "sfn"]
+# Collectors from the array outwards: None is a VSS shield between families, "" an empty place beside it,
+# because TopMetal1 couples over a shield of its own height
+COLLECTORS = ["sn0", "sn1", "sn2", "sn3", "", None, "", "sw0", "sw1", "sw2", "sw3", "", None, "", "sfn"]
 SWITCHES = ["xmw0", "xmw1", "xmw2", "xmw3", "xmn0", "xmn1", "xmn2", "xmn3", "xmfn"]
 HOLDS = ["xrhw0", "xrhw1", "xrhw2", "xrhw3", "xrhn0", "xrhn1", "xrhn2", "xrhn3", "xrhfn"]
 
-# Channel lines on Metal5, kept well clear of the bottom plates on both sides
+# Channel lines on Metal5 between VSS shields: one along each row of plates and one between the wide and the
+# narrow bits' lines, because a wide segment closed beside an open narrow one couples B straight into A
 LINES = 4
 LINE_WIDTH = 0.8
+SHIELD_WIDTH = 0.5
 LINE_SPACE = 0.6
-LINE_CLEARANCE = 2.5
-CHANNEL = 2 * LINE_CLEARANCE + LINES * LINE_WIDTH + (LINES - 1) * LINE_SPACE
+# Room under a plate row for an inner dummy's tie
+PLATE_CLEARANCE = 1.8
+CHANNEL = (2 * PLATE_CLEARANCE + 3 * SHIELD_WIDTH + LINES * LINE_WIDTH + (LINES + 2) * LINE_SPACE)
 FRAME = 3.0
 PLATE_GAP = 0.6
 COLLECTOR_PITCH = 3.4
@@ -40,7 +46,7 @@ HEADER_PITCH = 1.2
 HOLD_SEGMENTS = 5
 RESISTOR_PITCH = 1.5
 # The A trunk and the sfn strap stay this far from every other net's metal
-ISOLATION = 3.0
+ISOLATION = 4.0
 
 
 def segment(bit):
@@ -73,6 +79,7 @@ class BankFloor(Floor):
         self.top = self.rows * self.pitch_y - CHANNEL
         self.centres = {}
         self.channel = {}
+        self.shields = []
 
     def footprint(self, column, row):
         x, y = column * self.pitch_x, row * self.pitch_y
@@ -125,11 +132,25 @@ class BankFloor(Floor):
                 self.centres.setdefault(bit, []).append((snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)))
                 if net not in nets_here:
                     nets_here.append(net)
-            for index, net in enumerate(nets_here):
-                self.channel[(row, net)] = row * self.pitch_y - LINE_CLEARANCE - LINE_WIDTH / 2 - index * (
-                    LINE_WIDTH + LINE_SPACE)
             if len(nets_here) > LINES:
                 raise SystemExit(f"layout: row {row} needs {len(nets_here)} lines, the channel holds {LINES}")
+            if row == 0 or row == self.rows - 1:
+                continue
+
+            # Narrow lines, a shield if both families are present, wide lines, with shields at both plate rows
+            narrow = sorted(net for net in nets_here if net.startswith("sn"))
+            wide = sorted(net for net in nets_here if net.startswith("sw"))
+            items = [None] + narrow + ([None] if narrow and wide else []) + wide
+            y = row * self.pitch_y - PLATE_CLEARANCE
+            for item in items:
+                width = SHIELD_WIDTH if item is None else LINE_WIDTH
+                centre = snap(y - width / 2)
+                if item is None:
+                    self.shields.append(centre)
+                else:
+                    self.channel[(row, item)] = centre
+                y -= width + LINE_SPACE
+            self.shields.append(snap((row - 1) * self.pitch_y + self.foot + PLATE_CLEARANCE + SHIELD_WIDTH / 2))
 
         # Stubs down to the channel lines
         self.line_ends = {}
@@ -156,7 +177,10 @@ class BankFloor(Floor):
 
     def collectors(self):
         """One TopMetal1 collector a segment net right of the array, from its header line up to its last line."""
-        self.collector_x = {net: self.right + 5.0 + index * COLLECTOR_PITCH for index, net in enumerate(SEGMENTS)}
+        self.collector_x = {net: self.right + 5.0 + index * COLLECTOR_PITCH for index, net in enumerate(COLLECTORS)
+                            if net}
+        self.shield_x = [self.right + 5.0 + index * COLLECTOR_PITCH for index, net in enumerate(COLLECTORS)
+                         if net is None]
         self.reach = {net: [] for net in SEGMENTS}
         for (row, net), xs in self.line_ends.items():
             y = self.channel[(row, net)]
@@ -169,46 +193,89 @@ class BankFloor(Floor):
         """The switches in one ring right of the collectors, each link at its own row's middle, A to a trunk."""
         units = [self.units(name, self.devices[name]["ng"])[0] for name in SWITCHES]
         width = max(unit.width for unit in units)
-        x_left = self.collector_x["sfn"] + 3.0 + RING_WIDTH + CLEARANCE
+        x_left = max(self.collector_x.values()) + 3.0 + RING_WIDTH + CLEARANCE
         self.a_x = x_left + width + CLEARANCE + RING_WIDTH + ISOLATION
         self.a_ys, self.sfn_link = [], None
         low, high = None, None
         for row, (unit, net, name) in enumerate(zip(units, SEGMENTS, SWITCHES)):
             link = snap(row * self.pitch_y + self.foot / 2)
-            line_a = link - 1.2
-            edge = link + 1.0 + unit.height
-            gate_y = edge + 1.3
-            lines = {net: link, "A": line_a}
+            edge = link - 0.4 + unit.height
             gate = self.devices[name]["nets"][1]
-            self.place_unit(unit, x_left, edge, "up", 0.0, lines.get, {gate: gate_y}.get)
+            line_a, gate_y = self.switch(unit, x_left, edge, gate)
             self.check(unit, "VSS")
-            low = line_a if low is None else min(low, line_a)
-            high = gate_y if high is None else max(high, gate_y)
+            low = link - 0.5 if low is None else min(low, link - 0.5)
+            high = gate_y + 0.3 if high is None else max(high, gate_y + 0.3)
 
-            # Link left to the collector, A right to the trunk, the gate line short and labelled
-            xs = self.points[round(link, 4)][net]
-            right = max(xs) + 0.2
+            # Link left to the collector, A right to the trunk
+            right = x_left - 0.8
             if net == "sfn":
                 right = self.a_x + ISOLATION
                 self.sfn_link = link
-            rect(self.cell, "Metal3", self.collector_x[net] - 0.2, link - 0.2, right, link + 0.2)
+            rect(self.cell, "Metal3", self.collector_x[net] - 0.2, link - 0.2, right + 0.2, link + 0.2)
             via(self.cell, self.collector_x[net], link, "Metal3", "Metal5")
             top_via(self.cell, self.collector_x[net], link)
             self.reach[net].append(link)
-            xs = self.points[round(line_a, 4)]["A"]
-            rect(self.cell, "Metal3", min(xs) - 0.2, line_a - 0.2, self.a_x + 0.2, line_a + 0.2)
+            rect(self.cell, "Metal3", x_left + unit.width + 0.6, line_a - 0.2, self.a_x + 0.2, line_a + 0.2)
             via(self.cell, self.a_x, line_a, "Metal3", "Metal4")
             self.a_ys.append(line_a)
-            gx = self.points[round(gate_y, 4)][gate][0]
-            rect(self.cell, "Metal3", gx - 0.2, gate_y - 0.2, gx + 2.0, gate_y + 0.2)
-            label(self.cell, gate, "Metal3", gx + 1.0, gate_y)
+
         # Ring sides of whole 10 nm, so that its contacts fall on the grid
         x0, y0 = x_left - CLEARANCE, low - CLEARANCE
         x1, y1 = even(x0, x_left + width + CLEARANCE), even(y0, high + CLEARANCE)
         ring(self.cell, "p", x0, y0, x1, y1)
-        high = y1 - CLEARANCE
-        self.bus = max(self.top, high + CLEARANCE + RING_WIDTH + ISOLATION)
-        label(self.cell, "VSS", "Metal1", x_left - CLEARANCE - RING_WIDTH / 2, (low + high) / 2)
+        self.ring_x = x0 - RING_WIDTH / 2
+        self.ring_foot = y0 - RING_WIDTH / 2
+        self.bus = max(self.top, y1 + RING_WIDTH + ISOLATION)
+        label(self.cell, "VSS", "Metal1", self.ring_x, (y0 + y1) / 2)
+
+    def switch(self, unit, x, edge, gate):
+        """A switch with its sources strapped on Metal2 along the foot and its drains along the head.
+
+        Straps across the fingers keep the A and segment wiring from running side by side."""
+        ax0, ay0, ax1, ay1 = unit.activ
+        ux, uy = x - ax0, edge - ay1
+        self.cell.add(gdstk.Reference(unit.cell, (snap(ux), snap(uy))))
+        self.places.setdefault(unit.device, []).append((x, edge - unit.height, x + ax1 - ax0, edge))
+
+        # Gate bar above the head, out to the left inside the ring
+        gx0, gx1 = ux + unit.gates[0][0], ux + unit.gates[-1][2]
+        if gx1 - gx0 < 0.36:
+            gx0, gx1 = (gx0 + gx1) / 2 - 0.18, (gx0 + gx1) / 2 + 0.18
+        rect(self.cell, "GatPoly", gx0, edge + 0.1, gx1, edge + 0.57)
+        cut_y = edge + 0.42
+        cut_fill(self.cell, "Cont", gx0 + 0.07, cut_y - 0.08, gx1 - 0.07, cut_y + 0.08)
+        gate_x = x - 0.45
+        rect(self.cell, "Metal1", gate_x - 0.15, cut_y - 0.15, gx1, cut_y + 0.15)
+        via(self.cell, gate_x, cut_y, "Metal1", "Metal3")
+        rect(self.cell, "Metal3", gate_x - 2.0, cut_y - 0.2, gate_x + 0.2, cut_y + 0.2)
+        label(self.cell, gate, "Metal3", gate_x - 1.0, cut_y)
+
+        # Sources along the foot out to the left, drains along the head out to the right
+        foot_y, head_y = edge - unit.height + 0.4, edge - 0.4
+        sources = [ux + (b[0] + b[2]) / 2 for b in unit.column_boxes[0::2]]
+        drains = [ux + (b[0] + b[2]) / 2 for b in unit.column_boxes[1::2]]
+        for xs, y in ((sources, foot_y), (drains, head_y)):
+            for cx in xs:
+                via(self.cell, cx, y, "Metal1", "Metal2", height=0.6)
+        rect(self.cell, "Metal2", x - 0.8 - 0.2, foot_y - 0.2, max(sources) + 0.145, foot_y + 0.2)
+        via(self.cell, x - 0.8, foot_y, "Metal2", "Metal3")
+        right = x + ax1 - ax0 + 0.6
+        rect(self.cell, "Metal2", min(drains) - 0.145, head_y - 0.2, right + 0.2, head_y + 0.2)
+        via(self.cell, right, head_y, "Metal2", "Metal3")
+        return head_y, cut_y
+
+    def shielding(self):
+        """Channel shields joined by the shield collectors, which run down to the ring's foot on Metal1."""
+        for y in self.shields:
+            rect(self.cell, "Metal5", 1.0, y - SHIELD_WIDTH / 2, self.ring_x - 1.5, y + SHIELD_WIDTH / 2)
+            for x in self.shield_x:
+                top_via(self.cell, x, y)
+        tie_y = self.ring_foot
+        for x in self.shield_x:
+            rect(self.cell, "TopMetal1", x - HALF_TOP, tie_y - HALF_TOP, x + HALF_TOP, max(self.shields) + HALF_TOP)
+            top_via(self.cell, x, tie_y)
+            via(self.cell, x, tie_y, "Metal1", "Metal5")
+        rect(self.cell, "Metal1", min(self.shield_x) - 0.2, tie_y - 0.18, self.ring_x, tie_y + 0.18)
 
     def fixed(self):
         """The fixed MIM at the foot of a column right of the trunk, the narrow copy above it on one strap."""
@@ -258,8 +325,10 @@ class BankFloor(Floor):
 
     def holds(self):
         """The hold resistors along the bottom edge, each head up to its header line, VCM along their feet."""
-        headers = {net: -FRAME - 2.0 - index * HEADER_PITCH for index, net in enumerate(SEGMENTS)}
-        y_top = headers[SEGMENTS[-1]] - 2.0
+        # Headers lower the further out their collector, so that none passes under another collector
+        order = [net for net in COLLECTORS if net]
+        headers = {net: -FRAME - 2.0 - index * HEADER_PITCH for index, net in enumerate(order)}
+        y_top = min(headers.values()) - 2.0
         x = 0.0
         vcm_xs, vcm_y = [], None
         for net, name in zip(SEGMENTS, HOLDS):
@@ -307,6 +376,7 @@ def build(name):
     floor.array()
     floor.collectors()
     floor.switches()
+    floor.shielding()
     floor.fixed()
     floor.holds()
     return library, floor
