@@ -21,17 +21,24 @@ variants: build/spice/fx_slice_nobranch.sp
 build/spice/fx_slice_nobranch.sp: spice/fx_slice.sp foulex/variants.py
 	$(PYTHON) -m foulex.variants $< $@
 
-layout: build/gds/fx_amp.gds
+layout: build/gds/fx_amp.gds build/gds/fx_bias.gds
 
 # The script also redraws doc/fx_amp_layout.png
 build/gds/fx_amp.gds: layout/fx_amp.py layout/drawing.py spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
 	$(PYTHON) layout/fx_amp.py
 
+# The script also redraws doc/fx_bias_layout.png
+build/gds/fx_bias.gds: layout/fx_bias.py layout/drawing.py spice/fx_bias.sp
+	$(PYTHON) layout/fx_bias.py
+
 # The filter's benches simulate fx_amp's extraction with its identical parallel fingers merged (foulex/fingers.py)
-extract: build/extracted/fx_amp_fingers.spice
+extract: build/extracted/fx_amp_fingers.spice build/extracted/fx_bias.spice
 
 build/extracted/fx_amp.spice: build/gds/fx_amp.gds spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
 	signoff extract signoff/fx_amp.toml fx_amp
+
+build/extracted/fx_bias.spice: build/gds/fx_bias.gds spice/fx_bias.sp
+	signoff extract signoff/fx_bias.toml fx_bias
 
 build/extracted/fx_amp_fingers.spice: build/extracted/fx_amp.spice foulex/fingers.py
 	$(PYTHON) -m foulex.fingers $< $@

@@ -63,8 +63,8 @@ xmc6 IREF6 VNC DO6 VSS sg13_lv_nmos w=9.6u l=0.5u ng=2 as=3.264p ad=3.264p ps=20
 * those segments pull the output common mode for microseconds. With all narrow segments closed at
 * CODE 15 the holds also join VCM to the virtual grounds, which sit at the outputs' common mode: with
 * 5 kOhm units that pulled VCM 11 mV under VDD/3 at ss_cold and the outputs 20 mV under it. It is
-* switched by EN so that power-down draws only leakage.
-xmdiv DT ENB VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u ; about 1 % of the divider when on
+* switched by EN so that power-down draws only leakage. xmdiv is about 1 % of the divider when on
+xmdiv DT ENB VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u
 xrd1 DT DM VSS rppd w=0.5u l=4.8u
 xrd2 DM VCM VSS rppd w=0.5u l=4.8u
 xrd3 VCM VSS VSS rppd w=0.5u l=4.8u
