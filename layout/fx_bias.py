@@ -68,7 +68,8 @@ class BiasFloor(Floor):
         for name in ("xrd2", "xrd3"):
             if self.resistor(name, 1)[0] is not divider:
                 raise SystemExit("layout: the divider units differ")
-        reference, reference_heads = self.resistor("xrref", 2)
+        # The reference resistor stays one segment, since each added pair of heads would add rppd's end resistance
+        reference, reference_heads = self.resistor("xrref", 1)
         snake_count = 8
         snake, snake_heads = self.resistor("xrnc", snake_count)
 
@@ -86,16 +87,14 @@ class BiasFloor(Floor):
         self.head_down(xs[3], bottom, "VSS", lower["VSS"])
         tops = [top]
 
-        # Reference resistor as two segments joined at the bottom
-        x = xs[4] + PASSIVE_GAP + WIDE_PITCH / 2
-        reference_xs = [x, x + WIDE_PITCH]
-        for x in reference_xs:
-            ((_, low), (_, high)), reference_y = self.place_resistor(reference, reference_heads, x, y_bottom)
-        self.join(reference_heads, reference_xs[0], reference_xs[1], 0, reference_y)
+        # Reference resistor with both leads up on Metal2, side by side over its width
+        x_reference = xs[4] + PASSIVE_GAP + WIDE_PITCH / 2
+        ((_, low), (_, high)), _ = self.place_resistor(reference, reference_heads, x_reference, y_bottom)
+        reference_leads = {"VDD": (x_reference + 0.3, high), "RS": (x_reference - 0.3, low)}
         tops.append(high)
 
         # Cascode-bias snake, both ends at the top
-        x = reference_xs[1] + PASSIVE_GAP + RESISTOR_PITCH / 2
+        x = x_reference + WIDE_PITCH / 2 + PASSIVE_GAP + RESISTOR_PITCH / 2
         snake_xs = [x + RESISTOR_PITCH * index for index in range(snake_count)]
         for x in snake_xs:
             ((_, low), (_, high)), snake_y = self.place_resistor(snake, snake_heads, x, y_bottom)
@@ -105,10 +104,10 @@ class BiasFloor(Floor):
 
         # Heads up to the lines above the tallest segment
         upper = {net: upper_base + 0.6 + LINE_PITCH * (k + 0.5) for k, net in enumerate(("DT", "VCM", "VDD", "RS", "VNC"))}
-        for x, net in ((xs[1], "DT"), (xs[2], "VCM"), (reference_xs[0], "VDD"), (reference_xs[1], "RS"),
-                       (snake_xs[0], "DT"), (snake_xs[-1], "VNC")):
-            head_top = tops[0] if x in xs else tops[1] if x in reference_xs else tops[2]
-            self.head_up_to(x, head_top, net, upper[net])
+        for x, net in ((xs[1], "DT"), (xs[2], "VCM"), (snake_xs[0], "DT"), (snake_xs[-1], "VNC")):
+            self.head_up_to(x, tops[0] if x in xs else tops[2], net, upper[net])
+        for net, (x, y_head) in reference_leads.items():
+            self.head_up_to(x, y_head, net, upper[net])
         return upper, snake_xs[-1] + 0.5
 
 
