@@ -118,8 +118,7 @@ def build(devices):
     units = floor.units
 
     # VCM decoupling capacitor at the bottom, its plates up to the two lowest lines
-    size = devices["xcvcm"]["size"]["w"] + 1.2
-    cap = floor.capacitor("xcvcm", -size / 2, 0.0)
+    cap = floor.capacitor("xcvcm", -(devices["xcvcm"]["size"]["w"] + 1.2) / 2, 0.0)
     lower = {"VSS": cap[3] + 0.6 + LINE_PITCH / 2, "VCM": cap[3] + 0.6 + 1.5 * LINE_PITCH}
     tab_x = cap[0] + 3.0
     rect(cell, "Metal5", tab_x - 0.6, cap[3] - 1.0, tab_x + 0.6, lower["VSS"] + 0.3)
@@ -223,7 +222,9 @@ def finish(floor):
 def junctions(unit, drain, source):
     """Source and drain areas and perimeters of one drawn unit, every diffusion strip counted with both long sides."""
     ax0, _, ax1, _ = unit.activ
-    edges = [ax0] + [x for gate in unit.gates for x in (gate[0], gate[2])] + [ax1]
+    if len(unit.columns) != len(unit.gates) + 1:
+        raise SystemExit(f"layout: {unit.device} has {len(unit.gates)} gates and {len(unit.columns)} columns")
+    edges = [ax0] + [x for gate in sorted(unit.gates) for x in (gate[0], gate[2])] + [ax1]
     found = {"as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
     for index, net in enumerate(unit.columns):
         length = edges[2 * index + 1] - edges[2 * index]

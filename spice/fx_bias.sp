@@ -68,6 +68,7 @@ xmdiv DT ENB VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114
 xrd1 DT DM VSS rppd w=0.5u l=4.8u
 xrd2 DM VCM VSS rppd w=0.5u l=4.8u
 xrd3 VCM VSS VSS rppd w=0.5u l=4.8u
-xcvcm VCM VSS cap_cmim w=57.7u l=57.7u
+* 5 pF as a strip under the whole block
+xcvcm VCM VSS cap_cmim w=96u l=34.7u
 
 .ends fx_bias
