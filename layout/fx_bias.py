@@ -40,21 +40,16 @@ class BiasFloor(Floor):
 
     def place_resistor(self, cell, heads, x, y_bottom):
         """A resistor segment with its heads centred on x and its lowest shape at y_bottom; returns the head centres."""
-        (bx0, by0), (bx1, by1) = cell.bounding_box()
+        (_, by0), _ = cell.bounding_box()
         hx = (heads[0][0] + heads[0][2]) / 2
         uy = y_bottom - by0
         self.cell.add(gdstk.Reference(cell, (snap(x - hx), snap(uy))))
         return [(x, uy + (head[1] + head[3]) / 2) for head in heads], uy
 
-    def head_down(self, x, y_head, net, y_line):
+    def lead(self, x, y_head, net, y_line):
+        """A resistor head on Metal2 to a Metal3 line above or below it."""
         via(self.cell, x, y_head, "Metal1", "Metal2")
-        rect(self.cell, "Metal2", x - 0.145, y_line - 0.145, x + 0.145, y_head + 0.145)
-        via(self.cell, x, y_line, "Metal2", "Metal3")
-        self.point(y_line, net, x)
-
-    def head_up_to(self, x, y_head, net, y_line):
-        via(self.cell, x, y_head, "Metal1", "Metal2")
-        rect(self.cell, "Metal2", x - 0.145, y_head - 0.145, x + 0.145, y_line + 0.145)
+        rect(self.cell, "Metal2", x - 0.145, min(y_head, y_line) - 0.145, x + 0.145, max(y_head, y_line) + 0.145)
         via(self.cell, x, y_line, "Metal2", "Metal3")
         self.point(y_line, net, x)
 
@@ -62,7 +57,7 @@ class BiasFloor(Floor):
         hx0, hy0, hx1, hy1 = cell_heads[index]
         rect(self.cell, "Metal1", first - 0.23, uy + hy0, second + 0.23, uy + hy1)
 
-    def passives(self, x_left, y_bottom, lower, upper_base):
+    def passives(self, x_left, y_bottom, lower):
         """The VCM divider between dummies, the reference resistor and the cascode-bias snake, in one row."""
         divider, divider_heads = self.resistor("xrd1", 1)
         for name in ("xrd2", "xrd3"):
@@ -81,10 +76,10 @@ class BiasFloor(Floor):
         for x in (xs[0], xs[4]):
             via(self.cell, x, top, "Metal1", "Metal2")
             rect(self.cell, "Metal2", x - 0.145, bottom, x + 0.145, top + 0.145)
-            self.head_down(x, bottom, "VSS", lower["VSS"])
+            self.lead(x, bottom, "VSS", lower["VSS"])
         self.join(divider_heads, xs[1], xs[2], 0, uy)
         self.join(divider_heads, xs[2], xs[3], 1, uy)
-        self.head_down(xs[3], bottom, "VSS", lower["VSS"])
+        self.lead(xs[3], bottom, "VSS", lower["VSS"])
         tops = [top]
 
         # Reference resistor with both leads up on Metal2, side by side over its width
@@ -103,12 +98,13 @@ class BiasFloor(Floor):
         tops.append(high)
 
         # Heads up to the lines above the tallest segment
-        upper = {net: upper_base + 0.6 + LINE_PITCH * (k + 0.5) for k, net in enumerate(("DT", "VCM", "VDD", "RS", "VNC"))}
+        base = max(tops) + 0.6
+        upper = {net: base + LINE_PITCH * (k + 0.5) for k, net in enumerate(("DT", "VCM", "VDD", "RS", "VNC"))}
         for x, net in ((xs[1], "DT"), (xs[2], "VCM"), (snake_xs[0], "DT"), (snake_xs[-1], "VNC")):
-            self.head_up_to(x, tops[0] if x in xs else tops[2], net, upper[net])
+            self.lead(x, tops[0] if x in xs else tops[2], net, upper[net])
         for net, (x, y_head) in reference_leads.items():
-            self.head_up_to(x, y_head, net, upper[net])
-        return upper, snake_xs[-1] + 0.5
+            self.lead(x, y_head, net, upper[net])
+        return upper
 
 
 def build(devices):
@@ -129,9 +125,7 @@ def build(devices):
     floor.point(lower["VCM"], "VCM", land_x)
 
     # Resistors over the capacitor, heads down to the lower lines and up to five lines
-    y = lower["VCM"] + LINE_PITCH / 2 + 0.6
-    tallest = devices["xrnc"]["size"]["l"] / 8 + 1.22
-    upper, _ = floor.passives(-18.0, y, lower, y + tallest)
+    upper = floor.passives(-18.0, lower["VCM"] + LINE_PITCH / 2 + 0.6, lower)
     y = max(upper.values()) + LINE_PITCH / 2 + BAND_GAP
 
     # Start-up, power-down and cascode-bias diode
