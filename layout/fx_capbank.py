@@ -10,42 +10,50 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("fx_capbank1", "fx_capbank2", "fx_capbank3")
 PNG = ROOT / "doc/fx_capbank_layout.png"
 
-# Unit plan, top row first, nine columns about the centre; every bit's units sum to the centre
+# Unit plan, top row first, nine columns about the centre; every bit's units sum to the centre.
+# The wide bits hold the middle of the array and route out on the left, the narrow bits on the right.
 PLAN = [
-    "n3 n3 n3 n3 n3 n3 n3 n3 n3",
-    "n3 n3 n3 w3 w3 -- n1 n1 n1",
-    "n2 w3 w3 n0 w2 w2 n0 n2 n2",
-    "n2 n2 n2 w1 w0 w1 n2 n2 n2",
-    "n2 n2 -- w2 w2 -- w3 w3 n2",
-    "n1 n1 n1 n0 w3 w3 n3 n3 n3",
-    "n3 n3 n3 n3 n3 n3 n3 n3 n3",
+    "n3 n3 n2 n1 n2 n1 n2 n3 n3",
+    "n2 n3 n1 n3 n0 n3 n2 n3 n2",
+    "n3 -- n3 w3 w3 w3 n3 -- n3",
+    "w3 w2 w2 w1 w0 w1 w2 w2 w3",
+    "n3 n0 n3 w3 w3 w3 n3 n0 n3",
+    "n2 n3 n2 n3 -- n3 n1 n3 n2",
+    "n3 n3 n2 n1 n2 n1 n2 n3 n3",
 ]
+# Channel each row's units reach, narrow then wide, so that no channel carries both families
+ROUTE = [("up", None), ("down", None), ("up", "down"), (None, "up"), ("down", "up"), ("up", None), ("down", None)]
 BITS = ["w0", "w1", "w2", "w3", "n0", "n1", "n2", "n3"]
-SEGMENTS = ["sw0", "sw1", "sw2", "sw3", "sn0", "sn1", "sn2", "sn3", "sfn"]
-# Collectors from the array outwards: None is a VSS shield between families, "" an empty place beside it,
-# because TopMetal1 couples over a shield of its own height
-COLLECTORS = ["sn0", "sn1", "sn2", "sn3", "", None, "", "sw0", "sw1", "sw2", "sw3", "", None, "", "sfn"]
-SWITCHES = ["xmw0", "xmw1", "xmw2", "xmw3", "xmn0", "xmn1", "xmn2", "xmn3", "xmfn"]
-HOLDS = ["xrhw0", "xrhw1", "xrhw2", "xrhw3", "xrhn0", "xrhn1", "xrhn2", "xrhn3", "xrhfn"]
+WIDE = ["sw0", "sw1", "sw2", "sw3"]
+NARROW = ["sn0", "sn1", "sn2", "sn3"]
+WIDE_SWITCHES = ["xmw0", "xmw1", "xmw2", "xmw3"]
+NARROW_SWITCHES = ["xmn0", "xmn1", "xmn2", "xmn3"]
+WIDE_HOLDS = ["xrhw3", "xrhw2", "xrhw1", "xrhw0"]
+NARROW_HOLDS = ["xrhn0", "xrhn1", "xrhn2", "xrhn3"]
 
-# Channel lines on Metal5 between VSS shields: one along each row of plates and one between the wide and the
-# narrow bits' lines, because a wide segment closed beside an open narrow one couples B straight into A
+# Channel lines on Metal5 between two VSS shields
 LINES = 4
 LINE_WIDTH = 0.8
 SHIELD_WIDTH = 0.5
 LINE_SPACE = 0.6
 # Room under a plate row for an inner dummy's tie
 PLATE_CLEARANCE = 1.8
-CHANNEL = (2 * PLATE_CLEARANCE + 3 * SHIELD_WIDTH + LINES * LINE_WIDTH + (LINES + 2) * LINE_SPACE)
-FRAME = 3.0
+CHANNEL = 2 * PLATE_CLEARANCE + 2 * SHIELD_WIDTH + LINES * LINE_WIDTH + (LINES + 1) * LINE_SPACE
+# Rows with no channel between them keep room for a dummy's tie
+GAP = 2 * PLATE_CLEARANCE
+# Stubs from the row above a channel come down left of the plate's centre, those from below go up right of it
+STUB_OFFSET = 2.0
+JOIN_WIDTH = 2.0
 PLATE_GAP = 0.6
 COLLECTOR_PITCH = 3.4
+COLLECTOR_MARGIN = 5.0
 # Half the width of a TopMetal1 arm, equal to the landing of a TopVia1 so that no arm has a step
 HALF_TOP = 0.825
 HEADER_PITCH = 1.2
 HOLD_SEGMENTS = 5
 RESISTOR_PITCH = 1.5
-# The A trunk and the sfn strap stay this far from every other net's metal
+SWITCH_GAP = 3.0
+# The A trunks and the sfn strap stay this far from every other net's metal
 ISOLATION = 4.0
 
 
@@ -73,22 +81,34 @@ class BankFloor(Floor):
         unit = pcell(library, cell.name, "cmim", w=um(side), l=um(side))
         plate = max(boxes(unit, "TopMetal1"), key=lambda b: b[2] - b[0])
         self.pitch_x = self.foot + max(0.0, snap(1.65 - (self.foot - (plate[2] - plate[0])) + 0.005))
-        self.pitch_y = self.foot + CHANNEL
         self.columns, self.rows = len(PLAN[0].split()) + 2, len(PLAN) + 2
         self.right = (self.columns - 1) * self.pitch_x + self.foot
-        self.top = self.rows * self.pitch_y - CHANNEL
+
+        # Channel i lies above row i; a channel carries one family's lines or none
+        self.family = {}
+        for plan_row, directions in enumerate(ROUTE):
+            row = self.rows - 2 - plan_row
+            for kind, direction in zip("nw", directions):
+                if direction:
+                    channel = row if direction == "up" else row - 1
+                    if self.family.setdefault(channel, kind) != kind:
+                        raise SystemExit(f"layout: channel {channel} would carry both families")
+        self.row_y = [0.0]
+        for channel in range(self.rows - 1):
+            self.row_y.append(snap(self.row_y[-1] + self.foot + (CHANNEL if channel in self.family else GAP)))
+        self.top = self.row_y[-1] + self.foot
         self.centres = {}
-        self.channel = {}
-        self.shields = []
+        self.stubs = {}
+        self.shields = {"w": [], "n": []}
 
     def footprint(self, column, row):
-        x, y = column * self.pitch_x, row * self.pitch_y
+        x, y = column * self.pitch_x, self.row_y[row]
         return x, y, x + self.foot, y + self.foot
 
-    def tie(self, box, direction):
+    def tie(self, box, direction, offset=0.0):
         """A dummy's top plate down to its own bottom plate, through a TopMetal1 tab beyond its footprint."""
         x0, y0, x1, y1 = box
-        cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+        cx, cy = snap((x0 + x1) / 2 + offset), snap((y0 + y1) / 2)
         inner = self.side / 2 - 1.0
         if direction == "down":
             rect(self.cell, "Metal5", cx - 0.5, y0 - 1.2, cx + 0.5, y0)
@@ -108,20 +128,23 @@ class BankFloor(Floor):
             top_via(self.cell, x1 + 0.8, cy)
 
     def array(self):
-        """Units, dummy ring and frame; every unit's top plate down a TopMetal1 stub to its line in the channel below."""
+        """Units and dummy ring; every unit's top plate on a TopMetal1 stub to its line in its row's channel."""
         counts = {bit: 0 for bit in BITS}
         for row in range(self.rows):
             plan_row = self.rows - 2 - row
-            nets_here = []
             for column in range(self.columns):
                 box = self.footprint(column, row)
                 edge = row in (0, self.rows - 1) or column in (0, self.columns - 1)
                 bit = None if edge else PLAN[plan_row].split()[column - 1]
                 if bit is None or bit == "--":
                     self.dummy_unit(box)
-                    direction = ("down" if row == 0 else "up" if row == self.rows - 1 else
-                                 "left" if column == 0 else "right" if column == self.columns - 1 else "down")
-                    self.tie(box, direction)
+                    if edge:
+                        direction = ("down" if row == 0 else "up" if row == self.rows - 1 else
+                                     "left" if column == 0 else "right")
+                        self.tie(box, direction)
+                    else:
+                        # An inner dummy ties into the room below, left of the stubs that come up from the row below
+                        self.tie(box, "down", 0.0 if row - 1 not in self.family else -STUB_OFFSET)
                     continue
                 name = f"xc{bit[0]}{bit[1]}_{counts[bit]}"
                 counts[bit] += 1
@@ -129,46 +152,48 @@ class BankFloor(Floor):
                 net = segment(bit)
                 if self.devices[name]["nets"][0] != net:
                     raise SystemExit(f"layout: {name} is on {self.devices[name]['nets'][0]}, the plan puts it on {net}")
-                self.centres.setdefault(bit, []).append((snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)))
-                if net not in nets_here:
-                    nets_here.append(net)
-            if len(nets_here) > LINES:
-                raise SystemExit(f"layout: row {row} needs {len(nets_here)} lines, the channel holds {LINES}")
-            if row == 0 or row == self.rows - 1:
-                continue
+                cx, cy = snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+                self.centres.setdefault(bit, []).append((cx, cy))
+                direction = ROUTE[plan_row]["nw".index(bit[0])]
+                channel = row if direction == "up" else row - 1
+                x = cx + (STUB_OFFSET if direction == "up" else -STUB_OFFSET)
+                self.stubs.setdefault((channel, net), []).append((x, direction, cy))
 
-            # Narrow lines, a shield if both families are present, wide lines, with shields at both plate rows
-            narrow = sorted(net for net in nets_here if net.startswith("sn"))
-            wide = sorted(net for net in nets_here if net.startswith("sw"))
-            items = [None] + narrow + ([None] if narrow and wide else []) + wide
-            y = row * self.pitch_y - PLATE_CLEARANCE
-            for item in items:
-                width = SHIELD_WIDTH if item is None else LINE_WIDTH
-                centre = snap(y - width / 2)
-                if item is None:
-                    self.shields.append(centre)
+        # Lines under the upper shield, one a net, and a shield above the lower plate row
+        self.channel = {}
+        for channel, kind in self.family.items():
+            y_high, y_low = self.row_y[channel + 1], self.row_y[channel] + self.foot
+            nets = sorted(net for (number, net) in self.stubs if number == channel)
+            if len(nets) > LINES:
+                raise SystemExit(f"layout: channel {channel} needs {len(nets)} lines, it holds {LINES}")
+            y = y_high - PLATE_CLEARANCE - SHIELD_WIDTH - LINE_SPACE
+            for net in nets:
+                self.channel[(channel, net)] = snap(y - LINE_WIDTH / 2)
+                y -= LINE_WIDTH + LINE_SPACE
+            self.shields[kind] += [snap(y_high - PLATE_CLEARANCE - SHIELD_WIDTH / 2),
+                                   snap(y_low + PLATE_CLEARANCE + SHIELD_WIDTH / 2)]
+
+        # Stubs to the lines
+        for (channel, net), stubs in self.stubs.items():
+            y = self.channel[(channel, net)]
+            for x, direction, cy in stubs:
+                if direction == "down":
+                    rect(self.cell, "TopMetal1", x - HALF_TOP, y - HALF_TOP, x + HALF_TOP, cy - self.side / 2 + 1.0)
                 else:
-                    self.channel[(row, item)] = centre
-                y -= width + LINE_SPACE
-            self.shields.append(snap((row - 1) * self.pitch_y + self.foot + PLATE_CLEARANCE + SHIELD_WIDTH / 2))
+                    rect(self.cell, "TopMetal1", x - HALF_TOP, cy + self.side / 2 - 1.0, x + HALF_TOP, y + HALF_TOP)
+                top_via(self.cell, x, y)
 
-        # Stubs down to the channel lines
-        self.line_ends = {}
-        for bit, centres in self.centres.items():
-            net = segment(bit)
-            for cx, cy in centres:
-                row = round((cy - self.foot / 2) / self.pitch_y)
-                y = self.channel[(row, net)]
-                rect(self.cell, "TopMetal1", cx - HALF_TOP, y - HALF_TOP, cx + HALF_TOP, cy - self.side / 2 + 1.0)
-                top_via(self.cell, cx, y)
-                self.line_ends.setdefault((row, net), []).append(cx)
-
-        # Bottom plates: rows abut, the frame joins them on the left, top and bottom
+        # Bottom plates: rows abut, and joins cross every channel on the side its lines leave from
         for row in range(self.rows):
-            rect(self.cell, "Metal5", 0.0, row * self.pitch_y, self.right, row * self.pitch_y + self.foot)
-        rect(self.cell, "Metal5", -FRAME, -FRAME, 0.0, self.top + FRAME)
-        rect(self.cell, "Metal5", -FRAME, -FRAME, self.right, 0.0)
-        rect(self.cell, "Metal5", -FRAME, self.top, self.right, self.top + FRAME)
+            rect(self.cell, "Metal5", 0.0, self.row_y[row], self.right, self.row_y[row] + self.foot)
+        self.join_x = {"n": self.foot / 2, "w": self.right - self.foot / 2}
+        for channel in range(self.rows - 1):
+            kind = self.family.get(channel)
+            sides = ["n", "w"] if kind is None else [kind]
+            for side in sides:
+                x = self.join_x[side]
+                rect(self.cell, "Metal5", x - JOIN_WIDTH / 2, self.row_y[channel] + self.foot - 0.01,
+                     x + JOIN_WIDTH / 2, self.row_y[channel + 1] + 0.01)
 
     def dummy_unit(self, box):
         cell = pcell(self.library, self.cell.name, "cmim", w=um(self.side), l=um(self.side))
@@ -176,163 +201,223 @@ class BankFloor(Floor):
         self.cell.add(gdstk.Reference(cell, (snap(box[0] - bx0), snap(box[1] - by0))))
 
     def collectors(self):
-        """One TopMetal1 collector a segment net right of the array, from its header line up to its last line."""
-        self.collector_x = {net: self.right + 5.0 + index * COLLECTOR_PITCH for index, net in enumerate(COLLECTORS)
-                            if net}
-        self.shield_x = [self.right + 5.0 + index * COLLECTOR_PITCH for index, net in enumerate(COLLECTORS)
-                         if net is None]
-        self.reach = {net: [] for net in SEGMENTS}
-        for (row, net), xs in self.line_ends.items():
-            y = self.channel[(row, net)]
+        """TopMetal1 collectors, the wide ones left of the array and the narrow ones right of it, shields outermost."""
+        self.collector_x = {}
+        for index, net in enumerate(WIDE):
+            self.collector_x[net] = snap(-COLLECTOR_MARGIN - index * COLLECTOR_PITCH)
+        for index, net in enumerate(NARROW):
+            self.collector_x[net] = snap(self.right + COLLECTOR_MARGIN + index * COLLECTOR_PITCH)
+        self.shield_x = {"w": snap(-COLLECTOR_MARGIN - len(WIDE) * COLLECTOR_PITCH),
+                         "n": snap(self.right + COLLECTOR_MARGIN + len(NARROW) * COLLECTOR_PITCH)}
+        self.reach = {net: [] for net in WIDE + NARROW}
+        for (channel, net), stubs in self.stubs.items():
+            y = self.channel[(channel, net)]
+            xs = [x for x, _, _ in stubs]
             x = self.collector_x[net]
-            rect(self.cell, "Metal5", min(xs) - 0.5, y - LINE_WIDTH / 2, x + 0.5, y + LINE_WIDTH / 2)
+            if net in WIDE:
+                rect(self.cell, "Metal5", x - 0.5, y - LINE_WIDTH / 2, max(xs) + 0.5, y + LINE_WIDTH / 2)
+            else:
+                rect(self.cell, "Metal5", min(xs) - 0.5, y - LINE_WIDTH / 2, x + 0.5, y + LINE_WIDTH / 2)
             top_via(self.cell, x, y)
             self.reach[net].append(y)
 
-    def switches(self):
-        """The switches in one ring right of the collectors, each link at its own row's middle, A to a trunk."""
-        units = [self.units(name, self.devices[name]["ng"])[0] for name in SWITCHES]
-        width = max(unit.width for unit in units)
-        x_left = max(self.collector_x.values()) + 3.0 + RING_WIDTH + CLEARANCE
-        self.a_x = x_left + width + CLEARANCE + RING_WIDTH + ISOLATION
-        self.a_ys, self.sfn_link = [], None
-        low, high = None, None
-        for row, (unit, net, name) in enumerate(zip(units, SEGMENTS, SWITCHES)):
-            link = snap(row * self.pitch_y + self.foot / 2)
-            edge = link - 0.4 + unit.height
-            gate = self.devices[name]["nets"][1]
-            line_a, gate_y = self.switch(unit, x_left, edge, gate)
-            self.check(unit, "VSS")
-            low = link - 0.5 if low is None else min(low, link - 0.5)
-            high = gate_y + 0.3 if high is None else max(high, gate_y + 0.3)
+    def switch(self, unit, x, edge, gate, a_left):
+        """A switch whose foot columns are strapped below the fingers and out to the left, its head columns above
+        and out to the right; A takes the foot where a_left is set.
 
-            # Link left to the collector, A right to the trunk
-            right = x_left - 0.8
-            if net == "sfn":
-                right = self.a_x + ISOLATION
-                self.sfn_link = link
-            rect(self.cell, "Metal3", self.collector_x[net] - 0.2, link - 0.2, right + 0.2, link + 0.2)
-            via(self.cell, self.collector_x[net], link, "Metal3", "Metal5")
-            top_via(self.cell, self.collector_x[net], link)
-            self.reach[net].append(link)
-            rect(self.cell, "Metal3", x_left + unit.width + 0.6, line_a - 0.2, self.a_x + 0.2, line_a + 0.2)
-            via(self.cell, self.a_x, line_a, "Metal3", "Metal4")
-            self.a_ys.append(line_a)
-
-        # Ring sides of whole 10 nm, so that its contacts fall on the grid
-        x0, y0 = x_left - CLEARANCE, low - CLEARANCE
-        x1, y1 = even(x0, x_left + width + CLEARANCE), even(y0, high + CLEARANCE)
-        ring(self.cell, "p", x0, y0, x1, y1)
-        self.ring_x = x0 - RING_WIDTH / 2
-        self.ring_foot = y0 - RING_WIDTH / 2
-        self.bus = max(self.top, y1 + RING_WIDTH + ISOLATION)
-        label(self.cell, "VSS", "Metal1", self.ring_x, (y0 + y1) / 2)
-
-    def switch(self, unit, x, edge, gate):
-        """A switch with its sources strapped on Metal2 along the foot and its drains along the head.
-
-        Straps across the fingers keep the A and segment wiring from running side by side."""
+        No strap crosses the other net's columns, so that the drawing adds no drain to source metal."""
         ax0, ay0, ax1, ay1 = unit.activ
         ux, uy = x - ax0, edge - ay1
         self.cell.add(gdstk.Reference(unit.cell, (snap(ux), snap(uy))))
         self.places.setdefault(unit.device, []).append((x, edge - unit.height, x + ax1 - ax0, edge))
+        bottom = edge - unit.height
 
-        # Gate bar above the head, out to the left inside the ring
+        # Gate bar above the head, contacted left of the first column
         gx0, gx1 = ux + unit.gates[0][0], ux + unit.gates[-1][2]
-        if gx1 - gx0 < 0.36:
-            gx0, gx1 = (gx0 + gx1) / 2 - 0.18, (gx0 + gx1) / 2 + 0.18
-        rect(self.cell, "GatPoly", gx0, edge + 0.1, gx1, edge + 0.57)
+        rect(self.cell, "GatPoly", x - 0.5, edge + 0.1, max(gx1, x + 0.5), edge + 0.57)
         cut_y = edge + 0.42
-        cut_fill(self.cell, "Cont", gx0 + 0.07, cut_y - 0.08, gx1 - 0.07, cut_y + 0.08)
-        gate_x = x - 0.45
-        rect(self.cell, "Metal1", gate_x - 0.15, cut_y - 0.15, gx1, cut_y + 0.15)
+        gate_x = x - 0.35
+        cut_fill(self.cell, "Cont", gate_x - 0.08, cut_y - 0.08, gate_x + 0.08, cut_y + 0.08)
+        rect(self.cell, "Metal1", x - 0.5, cut_y - 0.15, x - 0.2, cut_y + 0.15)
         via(self.cell, gate_x, cut_y, "Metal1", "Metal3")
         rect(self.cell, "Metal3", gate_x - 2.0, cut_y - 0.2, gate_x + 0.2, cut_y + 0.2)
         label(self.cell, gate, "Metal3", gate_x - 1.0, cut_y)
 
-        # Sources along the foot out to the left, drains along the head out to the right
-        foot_y, head_y = edge - unit.height + 0.4, edge - 0.4
-        sources = [ux + (b[0] + b[2]) / 2 for b in unit.column_boxes[0::2]]
-        drains = [ux + (b[0] + b[2]) / 2 for b in unit.column_boxes[1::2]]
-        for xs, y in ((sources, foot_y), (drains, head_y)):
-            for cx in xs:
-                via(self.cell, cx, y, "Metal1", "Metal2", height=0.6)
-        rect(self.cell, "Metal2", x - 0.8 - 0.2, foot_y - 0.2, max(sources) + 0.145, foot_y + 0.2)
+        # Foot columns down to a strap below the fingers, head columns up through the gate bar to one above
+        drain, _, source, _ = self.devices[unit.device]["nets"]
+        foot_net = drain if a_left else source
+        foot_y, head_y = bottom - 0.6, edge + 1.05
+        feet, heads = [], []
+        for net, (cx0, cy0, cx1, cy1) in zip(unit.columns, unit.column_boxes):
+            cx = ux + (cx0 + cx1) / 2
+            if net == foot_net:
+                rect(self.cell, "Metal1", cx - 0.08, foot_y, cx + 0.08, bottom + 0.1)
+                via(self.cell, cx, foot_y, "Metal1", "Metal2")
+                feet.append(cx)
+            else:
+                rect(self.cell, "Metal1", cx - 0.08, edge - 0.1, cx + 0.08, head_y)
+                via(self.cell, cx, head_y, "Metal1", "Metal2")
+                heads.append(cx)
+        rect(self.cell, "Metal2", x - 0.8 - 0.2, foot_y - 0.2, max(feet) + 0.145, foot_y + 0.2)
         via(self.cell, x - 0.8, foot_y, "Metal2", "Metal3")
         right = x + ax1 - ax0 + 0.6
-        rect(self.cell, "Metal2", min(drains) - 0.145, head_y - 0.2, right + 0.2, head_y + 0.2)
+        rect(self.cell, "Metal2", min(heads) - 0.145, head_y - 0.2, right + 0.2, head_y + 0.2)
         via(self.cell, right, head_y, "Metal2", "Metal3")
-        return head_y, cut_y
+        return foot_y, head_y, right
+
+    def column(self, names, x_right=None, x_left=None, a_left=True, anchors=None):
+        """Switches stacked in one ring, placed by the ring's outer right or left side; returns their exits.
+
+        With anchors, each switch's segment exit sits at its height: a collector's via there would touch any
+        channel line or shield that passes under the collector, so the anchors are the plate rows' middles."""
+        units = [self.units(name, self.devices[name]["ng"])[0] for name in names]
+        width = max(unit.width for unit in units)
+        if x_left is None:
+            x_left = x_right - RING_WIDTH - CLEARANCE - width
+        y = 1.0
+        exits = []
+        for index, (unit, name) in enumerate(zip(units, names)):
+            edge = y + unit.height
+            if anchors:
+                edge = anchors[index] - 1.05 if a_left else anchors[index] + 0.6 + unit.height
+                if exits and edge - unit.height - 0.6 - 0.2 < exits[-1][2] + 0.2 + 0.6:
+                    raise SystemExit(f"layout: {name} does not fit between its neighbours")
+            foot_y, head_y, right = self.switch(unit, x_left, edge, self.devices[name]["nets"][1], a_left)
+            self.check(unit, "VSS")
+            exits.append((name, foot_y, head_y, right))
+            y = head_y + SWITCH_GAP
+
+        # Ring sides of whole 10 nm, so that its contacts fall on the grid
+        x0, y0 = x_left - CLEARANCE, exits[0][1] - 0.2 - CLEARANCE
+        x1, y1 = even(x0, x_left + width + CLEARANCE), even(y0, exits[-1][2] + 0.2 + CLEARANCE)
+        ring(self.cell, "p", x0, y0, x1, y1)
+        outer = (x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y1 + RING_WIDTH)
+        return x_left, exits, outer
+
+    def switches(self):
+        """Wide switches left of their collectors, narrow ones right of theirs, A on a trunk beyond each column."""
+        self.outers = []
+
+        # Wide: A at the foot out to the left, the segment at the head out to the right
+        anchors = [snap(self.row_y[row] + self.foot / 2) for row in range(1, 1 + len(WIDE))]
+        x_left, exits, outer = self.column(WIDE_SWITCHES, x_right=self.shield_x["w"] - 3.0, a_left=True,
+                                           anchors=anchors)
+        self.outers.append(outer)
+        self.a_left = snap(outer[0] - ISOLATION)
+        for (name, foot_y, head_y, right), net in zip(exits, WIDE):
+            rect(self.cell, "Metal3", self.a_left - 0.2, foot_y - 0.2, x_left - 0.6, foot_y + 0.2)
+            via(self.cell, self.a_left, foot_y, "Metal3", "Metal4")
+            self.link(net, right, head_y)
+        self.a_left_top = exits[-1][1] + 0.4
+
+        # Narrow: the segment at the foot out to the left, A at the head out to the right
+        x_left, exits, outer = self.column(NARROW_SWITCHES, x_left=self.shield_x["n"] + 3.0 + RING_WIDTH + CLEARANCE,
+                                           a_left=False, anchors=anchors)
+        self.outers.append(outer)
+        self.a_right = snap(outer[2] + ISOLATION)
+        for (name, foot_y, head_y, right), net in zip(exits, NARROW):
+            self.link(net, x_left - 0.8, foot_y)
+            rect(self.cell, "Metal3", right - 0.2, head_y - 0.2, self.a_right + 0.2, head_y + 0.2)
+            via(self.cell, self.a_right, head_y, "Metal3", "Metal4")
+
+        # FN beyond the right trunk: A at the foot towards the trunk, sfn at the head away from it
+        x_left, exits, outer = self.column(["xmfn"], x_left=self.a_right + ISOLATION + RING_WIDTH + CLEARANCE,
+                                           a_left=True)
+        self.outers.append(outer)
+        name, foot_y, head_y, right = exits[0]
+        rect(self.cell, "Metal3", self.a_right - 0.2, foot_y - 0.2, x_left - 0.6, foot_y + 0.2)
+        via(self.cell, self.a_right, foot_y, "Metal3", "Metal4")
+        self.strap_x = snap(outer[2] + 2.0)
+        rect(self.cell, "Metal3", right - 0.2, head_y - 0.2, self.strap_x + 0.2, head_y + 0.2)
+        via(self.cell, self.strap_x, head_y, "Metal3", "Metal5")
+        top_via(self.cell, self.strap_x, head_y)
+        self.sfn_ys = [head_y]
+
+    def link(self, net, x, y):
+        rect(self.cell, "Metal3", min(x, self.collector_x[net]) - 0.2, y - 0.2, max(x, self.collector_x[net]) + 0.2,
+             y + 0.2)
+        via(self.cell, self.collector_x[net], y, "Metal3", "Metal5")
+        top_via(self.cell, self.collector_x[net], y)
+        self.reach[net].append(y)
 
     def shielding(self):
-        """Channel shields joined by the shield collectors, which run down to the ring's foot on Metal1."""
-        for y in self.shields:
-            rect(self.cell, "Metal5", 1.0, y - SHIELD_WIDTH / 2, self.ring_x - 1.5, y + SHIELD_WIDTH / 2)
-            for x in self.shield_x:
+        """Channel shields out to their family's shield collector, which drops to Metal1 and its switch ring."""
+        for kind, outer in zip("wn", self.outers):
+            x = self.shield_x[kind]
+            for y in self.shields[kind]:
+                if kind == "w":
+                    rect(self.cell, "Metal5", x - 0.5, y - SHIELD_WIDTH / 2, self.join_x["w"] - JOIN_WIDTH / 2 - 1.0,
+                         y + SHIELD_WIDTH / 2)
+                else:
+                    rect(self.cell, "Metal5", self.join_x["n"] + JOIN_WIDTH / 2 + 1.0, y - SHIELD_WIDTH / 2, x + 0.5,
+                         y + SHIELD_WIDTH / 2)
                 top_via(self.cell, x, y)
-        tie_y = self.ring_foot
-        for x in self.shield_x:
-            rect(self.cell, "TopMetal1", x - HALF_TOP, tie_y - HALF_TOP, x + HALF_TOP, max(self.shields) + HALF_TOP)
+            tie_y = snap(outer[1] + RING_WIDTH / 2)
+            rect(self.cell, "TopMetal1", x - HALF_TOP, tie_y - HALF_TOP, x + HALF_TOP, max(self.shields[kind]) + HALF_TOP)
             top_via(self.cell, x, tie_y)
             via(self.cell, x, tie_y, "Metal1", "Metal5")
-        rect(self.cell, "Metal1", min(self.shield_x) - 0.2, tie_y - 0.18, self.ring_x, tie_y + 0.18)
+            ring_x = outer[2] - RING_WIDTH / 2 if kind == "w" else outer[0] + RING_WIDTH / 2
+            rect(self.cell, "Metal1", min(x, ring_x) - 0.2, tie_y - 0.18, max(x, ring_x) + 0.2, tie_y + 0.18)
 
     def fixed(self):
-        """The fixed MIM at the foot of a column right of the trunk, the narrow copy above it on one strap."""
-        strap_x = self.a_x + ISOLATION
-        x = strap_x + HALF_TOP + ISOLATION
-        y = -FRAME
+        """The narrow copy's three plates up a column right of the sfn strap, the fixed MIM at its head."""
+        x = self.strap_x + HALF_TOP + ISOLATION
+        y = 0.0
         placed = {}
-        for name in ("xcfix", "xcn_fix_0", "xcn_fix_1", "xcn_fix_2"):
+        for name in ("xcn_fix_0", "xcn_fix_1", "xcn_fix_2", "xcfix"):
             placed[name] = self.capacitor(name, x, y)
             y = placed[name][3] + PLATE_GAP
-            rect(self.cell, "Metal5", x, y - PLATE_GAP - 0.01, placed[name][2], y + 0.01)
-        x_right = max(box[2] for box in placed.values())
+            if name != "xcfix":
+                rect(self.cell, "Metal5", x, y - PLATE_GAP - 0.01, placed[name][2], y + 0.01)
+        self.x_fix = x
+        self.x_end = max(box[2] for box in placed.values())
 
-        # Bottom plates up to a bus over the switches, joined to the frame on the left
-        rect(self.cell, "Metal5", x, y - 0.01, x + 2 * FRAME, self.bus + FRAME)
-        rect(self.cell, "Metal5", -FRAME, self.bus, x_right, self.bus + FRAME)
-        rect(self.cell, "Metal5", -FRAME, self.top, 0.0, self.bus)
-        label(self.cell, "B", "Metal5", -FRAME / 2, self.top / 2)
+        # Bottom plates up to a bus over everything, down to the array's top row
+        self.bus = max(self.top, y, max(outer[3] for outer in self.outers)) + ISOLATION
+        rect(self.cell, "Metal5", 0.0, self.bus, self.x_end, self.bus + 3.0)
+        rect(self.cell, "Metal5", 0.0, self.top - 0.01, 3.0, self.bus + 0.01)
+        rect(self.cell, "Metal5", x, y - PLATE_GAP - 0.01, x + 3.0, self.bus + 0.01)
+        label(self.cell, "B", "Metal5", self.right / 2, self.bus + 1.5)
 
         def reach(name):
             size = self.devices[name]["size"]["w"]
             plate = boxes(pcell(self.library, self.cell.name, "cmim", w=um(size), l=um(size)), "TopMetal1")
             return placed[name][0] + 0.6 + min(b[0] for b in plate) + 1.0
 
-        # A from the trunk to the fixed top plate
+        # A from the right trunk to the fixed top plate
         box = placed["xcfix"]
-        y_fix = snap((box[1] + box[3]) / 2)
-        rect(self.cell, "TopMetal1", self.a_x - HALF_TOP, y_fix - HALF_TOP, reach("xcfix"), y_fix + HALF_TOP)
-        top_via(self.cell, self.a_x, y_fix)
-        via(self.cell, self.a_x, y_fix, "Metal4", "Metal5")
-        ys = self.a_ys + [y_fix]
-        rect(self.cell, "Metal4", self.a_x - 0.4, min(ys) - 0.4, self.a_x + 0.4, max(ys) + 0.4)
-        label(self.cell, "A", "Metal4", self.a_x, (min(ys) + max(ys)) / 2)
+        self.y_fix = snap((box[1] + box[3]) / 2)
+        rect(self.cell, "TopMetal1", self.a_right - HALF_TOP, self.y_fix - HALF_TOP, reach("xcfix"), self.y_fix + HALF_TOP)
+        top_via(self.cell, self.a_right, self.y_fix)
+        via(self.cell, self.a_right, self.y_fix, "Metal4", "Metal5")
 
         # sfn from the switch's link to the narrow copy's top plates
-        via(self.cell, strap_x, self.sfn_link, "Metal3", "Metal5")
-        top_via(self.cell, strap_x, self.sfn_link)
-        ys = [self.sfn_link]
         for name in ("xcn_fix_0", "xcn_fix_1", "xcn_fix_2"):
             box = placed[name]
             cy = snap((box[1] + box[3]) / 2)
-            rect(self.cell, "TopMetal1", strap_x - HALF_TOP, cy - HALF_TOP, reach(name), cy + HALF_TOP)
-            ys.append(cy)
-        rect(self.cell, "TopMetal1", strap_x - HALF_TOP, min(ys) - HALF_TOP, strap_x + HALF_TOP, max(ys) + HALF_TOP)
-        if min(ys) - HALF_TOP - 1.64 < y_fix + HALF_TOP:
+            rect(self.cell, "TopMetal1", self.strap_x - HALF_TOP, cy - HALF_TOP, reach(name), cy + HALF_TOP)
+            self.sfn_ys.append(cy)
+        if max(self.sfn_ys) + HALF_TOP + 1.64 > self.y_fix - HALF_TOP:
             raise SystemExit("layout: the sfn strap reaches the A arm")
 
     def holds(self):
-        """The hold resistors along the bottom edge, each head up to its header line, VCM along their feet."""
-        # Headers lower the further out their collector, so that none passes under another collector
-        order = [net for net in COLLECTORS if net]
-        headers = {net: -FRAME - 2.0 - index * HEADER_PITCH for index, net in enumerate(order)}
+        """Wide holds under the left of the array, narrow ones under its right, sfn's under its plates, VCM along the feet."""
+        # Headers lower the further out their collector, so that no header crosses another's riser
+        headers = {}
+        for family in (WIDE, NARROW):
+            for index, net in enumerate(family):
+                headers[net] = -4.0 - index * HEADER_PITCH
+        headers["sfn"] = -4.0
         y_top = min(headers.values()) - 2.0
-        x = 0.0
-        vcm_xs, vcm_y = [], None
-        for net, name in zip(SEGMENTS, HOLDS):
-            if self.devices[name]["nets"][:2] != [net, "VCM"]:
+        width = (HOLD_SEGMENTS + 1) * RESISTOR_PITCH
+        places = [(name, index * width) for index, name in enumerate(WIDE_HOLDS)]
+        places += [(name, self.right - (len(NARROW_HOLDS) - index) * width + RESISTOR_PITCH)
+                   for index, name in enumerate(NARROW_HOLDS)]
+        places.append(("xrhfn", self.x_fix))
+        vcm_xs = []
+        for name, x in places:
+            net = self.devices[name]["nets"][0]
+            if self.devices[name]["nets"][1] != "VCM":
                 raise SystemExit(f"layout: {name} is on {self.devices[name]['nets']}")
             cell, heads = self.resistor(name, HOLD_SEGMENTS)
             (bx0, by0), (bx1, by1) = cell.bounding_box()
@@ -350,21 +435,44 @@ class BankFloor(Floor):
             via(self.cell, xs[0], head_y, "Metal1", "Metal2")
             rect(self.cell, "Metal2", xs[0] - 0.145, head_y, xs[0] + 0.145, headers[net] + 0.145)
             via(self.cell, xs[0], headers[net], "Metal2", "Metal3")
-            rect(self.cell, "Metal3", xs[0] - 0.2, headers[net] - 0.2, self.collector_x[net] + 0.2, headers[net] + 0.2)
-            via(self.cell, self.collector_x[net], headers[net], "Metal3", "Metal5")
-            top_via(self.cell, self.collector_x[net], headers[net])
-            self.reach[net].append(headers[net])
-            vcm_y = uy + (heads[0][1] + heads[0][3]) / 2
-            via(self.cell, xs[-1], vcm_y, "Metal1", "Metal2")
+            target = self.strap_x if net == "sfn" else self.collector_x[net]
+            rect(self.cell, "Metal3", min(xs[0], target) - 0.2, headers[net] - 0.2, max(xs[0], target) + 0.2,
+                 headers[net] + 0.2)
+            via(self.cell, target, headers[net], "Metal3", "Metal5")
+            top_via(self.cell, target, headers[net])
+            if net == "sfn":
+                self.sfn_ys.append(headers[net])
+            else:
+                self.reach[net].append(headers[net])
+            self.vcm_y = uy + (heads[0][1] + heads[0][3]) / 2
+            via(self.cell, xs[-1], self.vcm_y, "Metal1", "Metal2")
             vcm_xs.append(xs[-1])
-            x = xs[-1] + 2 * RESISTOR_PITCH
-        rect(self.cell, "Metal2", min(vcm_xs) - 0.2, vcm_y - 0.2, max(vcm_xs) + 0.2, vcm_y + 0.2)
-        label(self.cell, "VCM", "Metal2", vcm_xs[0], vcm_y)
+        rect(self.cell, "Metal2", min(vcm_xs) - 0.2, self.vcm_y - 0.2, max(vcm_xs) + 0.2, self.vcm_y + 0.2)
+        label(self.cell, "VCM", "Metal2", vcm_xs[0], self.vcm_y)
 
-        # Collectors span everything they reach
+        # Collectors and the sfn strap span everything they reach
         for net, ys in self.reach.items():
             x = self.collector_x[net]
             rect(self.cell, "TopMetal1", x - HALF_TOP, min(ys) - 0.8, x + HALF_TOP, max(ys) + 0.8)
+        rect(self.cell, "TopMetal1", self.strap_x - HALF_TOP, min(self.sfn_ys) - HALF_TOP, self.strap_x + HALF_TOP,
+             max(self.sfn_ys) + HALF_TOP)
+
+    def supplies(self):
+        """The two A trunks joined under everything, and the switch rings joined on Metal1 below that."""
+        y_a = snap(self.vcm_y - 3.0)
+        rect(self.cell, "Metal4", self.a_left - 0.4, y_a - 0.4, self.a_left + 0.4, self.a_left_top)
+        rect(self.cell, "Metal4", self.a_right - 0.4, y_a - 0.4, self.a_right + 0.4, self.y_fix + 0.4)
+        rect(self.cell, "Metal3", self.a_left - 0.4, y_a - 0.4, self.a_right + 0.4, y_a + 0.4)
+        for x in (self.a_left, self.a_right):
+            via(self.cell, x, y_a, "Metal3", "Metal4", width=0.5, height=0.5)
+        label(self.cell, "A", "Metal4", self.a_right, (y_a + self.y_fix) / 2)
+
+        y_vss = snap(y_a - 2.0)
+        xs = [snap(outer[0] + RING_WIDTH / 2) for outer in self.outers]
+        for x, outer in zip(xs, self.outers):
+            rect(self.cell, "Metal1", x - 0.18, y_vss - 0.18, x + 0.18, outer[1] + RING_WIDTH)
+        rect(self.cell, "Metal1", min(xs) - 0.18, y_vss - 0.18, max(xs) + 0.18, y_vss + 0.18)
+        label(self.cell, "VSS", "Metal1", (min(xs) + max(xs)) / 2, y_vss)
 
 
 def build(name):
@@ -379,6 +487,7 @@ def build(name):
     floor.shielding()
     floor.fixed()
     floor.holds()
+    floor.supplies()
     return library, floor
 
 
