@@ -201,14 +201,15 @@ class BankFloor(Floor):
         self.cell.add(gdstk.Reference(cell, (snap(box[0] - bx0), snap(box[1] - by0))))
 
     def collectors(self):
-        """TopMetal1 collectors, the wide ones left of the array and the narrow ones right of it, shields outermost."""
+        """TopMetal1 collectors, the wide ones left of the array and the narrow ones right of it, a VSS shield innermost."""
         self.collector_x = {}
         for index, net in enumerate(WIDE):
-            self.collector_x[net] = snap(-COLLECTOR_MARGIN - index * COLLECTOR_PITCH)
+            self.collector_x[net] = snap(-COLLECTOR_MARGIN - (index + 1) * COLLECTOR_PITCH)
         for index, net in enumerate(NARROW):
-            self.collector_x[net] = snap(self.right + COLLECTOR_MARGIN + index * COLLECTOR_PITCH)
-        self.shield_x = {"w": snap(-COLLECTOR_MARGIN - len(WIDE) * COLLECTOR_PITCH),
-                         "n": snap(self.right + COLLECTOR_MARGIN + len(NARROW) * COLLECTOR_PITCH)}
+            self.collector_x[net] = snap(self.right + COLLECTOR_MARGIN + (index + 1) * COLLECTOR_PITCH)
+        self.shield_x = {"w": -COLLECTOR_MARGIN, "n": snap(self.right + COLLECTOR_MARGIN)}
+        self.ring_x = {"w": snap(-COLLECTOR_MARGIN - (len(WIDE) + 1) * COLLECTOR_PITCH),
+                       "n": snap(self.right + COLLECTOR_MARGIN + (len(NARROW) + 1) * COLLECTOR_PITCH)}
         self.reach = {net: [] for net in WIDE + NARROW}
         for (channel, net), stubs in self.stubs.items():
             y = self.channel[(channel, net)]
@@ -300,7 +301,7 @@ class BankFloor(Floor):
 
         # Wide: A at the foot out to the left, the segment at the head out to the right
         anchors = [snap(self.row_y[row] + self.foot / 2) for row in range(1, 1 + len(WIDE))]
-        x_left, exits, outer = self.column(WIDE_SWITCHES, x_right=self.shield_x["w"] - 3.0, a_left=True,
+        x_left, exits, outer = self.column(WIDE_SWITCHES, x_right=self.ring_x["w"], a_left=True,
                                            anchors=anchors)
         self.outers.append(outer)
         self.a_left = snap(outer[0] - ISOLATION)
@@ -311,7 +312,7 @@ class BankFloor(Floor):
         self.a_left_top = exits[-1][1] + 0.4
 
         # Narrow: the segment at the foot out to the left, A at the head out to the right
-        x_left, exits, outer = self.column(NARROW_SWITCHES, x_left=self.shield_x["n"] + 3.0 + RING_WIDTH + CLEARANCE,
+        x_left, exits, outer = self.column(NARROW_SWITCHES, x_left=self.ring_x["n"] + RING_WIDTH + CLEARANCE,
                                            a_left=False, anchors=anchors)
         self.outers.append(outer)
         self.a_right = snap(outer[2] + ISOLATION)
@@ -364,13 +365,19 @@ class BankFloor(Floor):
         x = self.strap_x + HALF_TOP + ISOLATION
         y = 0.0
         placed = {}
-        for name in ("xcn_fix_0", "xcn_fix_1", "xcn_fix_2", "xcfix"):
+        for name in ("xcn_fix_0", "xcn_fix_1", "xcn_fix_2"):
             placed[name] = self.capacitor(name, x, y)
             y = placed[name][3] + PLATE_GAP
-            if name != "xcfix":
-                rect(self.cell, "Metal5", x, y - PLATE_GAP - 0.01, placed[name][2], y + 0.01)
-        self.x_fix = x
+            rect(self.cell, "Metal5", x, y - PLATE_GAP - 0.01, placed[name][2], y + 0.01)
+
+        # The fixed MIM apart from the narrow copy, whose top plate is sfn, joined by one narrow strip at the right
+        y += 2 * ISOLATION - PLATE_GAP
+        placed["xcfix"] = self.capacitor("xcfix", x, y)
         self.x_end = max(box[2] for box in placed.values())
+        strap = min(placed["xcn_fix_2"][2], placed["xcfix"][2])
+        rect(self.cell, "Metal5", strap - 3.0, placed["xcn_fix_2"][3] - 0.01, strap, y + 0.01)
+        y = placed["xcfix"][3] + PLATE_GAP
+        self.x_fix = x
 
         # Bottom plates up to a bus over everything, down to the array's top row
         self.bus = max(self.top, y, max(outer[3] for outer in self.outers)) + ISOLATION
