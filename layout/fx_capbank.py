@@ -45,12 +45,14 @@ GAP = 2 * PLATE_CLEARANCE
 STUB_OFFSET = 2.0
 JOIN_WIDTH = 2.0
 PLATE_GAP = 0.6
+UNIT_SPACE = 2.0
+BRIDGE = 1.0
 COLLECTOR_PITCH = 3.4
 COLLECTOR_MARGIN = 5.0
 # Half the width of a TopMetal1 arm, equal to the landing of a TopVia1 so that no arm has a step
 HALF_TOP = 0.825
 HEADER_PITCH = 1.2
-HOLD_SEGMENTS = 5
+HOLD_SEGMENTS = 9
 RESISTOR_PITCH = 1.5
 SWITCH_GAP = 3.0
 # The A trunks and the sfn strap stay this far from every other net's metal
@@ -80,7 +82,7 @@ class BankFloor(Floor):
         # Columns apart by what keeps the PCells' top plates 1.64 apart; the row strips fill the gap
         unit = pcell(library, cell.name, "cmim", w=um(side), l=um(side))
         plate = max(boxes(unit, "TopMetal1"), key=lambda b: b[2] - b[0])
-        self.pitch_x = self.foot + max(0.0, snap(1.65 - (self.foot - (plate[2] - plate[0])) + 0.005))
+        self.pitch_x = self.foot + max(0.0, snap(1.65 - (self.foot - (plate[2] - plate[0])) + 0.005)) + UNIT_SPACE
         self.columns, self.rows = len(PLAN[0].split()) + 2, len(PLAN) + 2
         self.right = (self.columns - 1) * self.pitch_x + self.foot
 
@@ -185,7 +187,7 @@ class BankFloor(Floor):
 
         # Bottom plates: rows abut, and joins cross every channel on the side its lines leave from
         for row in range(self.rows):
-            rect(self.cell, "Metal5", 0.0, self.row_y[row], self.right, self.row_y[row] + self.foot)
+            rect(self.cell, "Metal5", 0.0, self.row_y[row], self.right, self.row_y[row] + BRIDGE)
         self.join_x = {"n": self.foot / 2, "w": self.right - self.foot / 2}
         for channel in range(self.rows - 1):
             kind = self.family.get(channel)
@@ -408,7 +410,7 @@ class BankFloor(Floor):
             raise SystemExit("layout: the sfn strap reaches the A arm")
 
     def holds(self):
-        """Wide holds under the left of the array, narrow ones under its right, sfn's under its plates, VCM along the feet."""
+        """Wide holds under the left half of the array, narrow ones under its right half, sfn's under its plates, VCM along the feet."""
         # Headers lower the further out their collector, so that no header crosses another's riser
         headers = {}
         for family in (WIDE, NARROW):
@@ -417,9 +419,9 @@ class BankFloor(Floor):
         headers["sfn"] = -4.0
         y_top = min(headers.values()) - 2.0
         width = (HOLD_SEGMENTS + 1) * RESISTOR_PITCH
-        places = [(name, index * width) for index, name in enumerate(WIDE_HOLDS)]
-        places += [(name, self.right - (len(NARROW_HOLDS) - index) * width + RESISTOR_PITCH)
-                   for index, name in enumerate(NARROW_HOLDS)]
+        middle = snap(self.right / 2)
+        places = [(name, middle - (len(WIDE_HOLDS) - index) * width) for index, name in enumerate(WIDE_HOLDS)]
+        places += [(name, middle + RESISTOR_PITCH + index * width) for index, name in enumerate(NARROW_HOLDS)]
         places.append(("xrhfn", self.x_fix))
         vcm_xs = []
         for name, x in places:
