@@ -236,7 +236,7 @@ class BankFloor(Floor):
         bottom = edge - unit.height
 
         # Gate bar above the head, contacted left of the first column
-        gx0, gx1 = ux + unit.gates[0][0], ux + unit.gates[-1][2]
+        gx1 = ux + unit.gates[-1][2]
         rect(self.cell, "GatPoly", x - 0.5, edge + 0.1, max(gx1, x + 0.5), edge + 0.57)
         cut_y = edge + 0.42
         gate_x = x - 0.35
