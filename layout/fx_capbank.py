@@ -45,6 +45,8 @@ GAP = 2 * PLATE_CLEARANCE
 STUB_OFFSET = 2.0
 JOIN_WIDTH = 2.0
 PLATE_GAP = 0.6
+# Bottom plates join by a bridge along each row's foot, with room between the columns, because Metal5 near a
+# unit's top plate adds fringe to B that the model does not hold
 UNIT_SPACE = 2.0
 BRIDGE = 1.0
 COLLECTOR_PITCH = 3.4
@@ -185,7 +187,7 @@ class BankFloor(Floor):
                     rect(self.cell, "TopMetal1", x - HALF_TOP, cy + self.side / 2 - 1.0, x + HALF_TOP, y + HALF_TOP)
                 top_via(self.cell, x, y)
 
-        # Bottom plates: rows abut, and joins cross every channel on the side its lines leave from
+        # Bottom plates: bridges along the rows, and joins across every channel on the side its lines do not leave from
         for row in range(self.rows):
             rect(self.cell, "Metal5", 0.0, self.row_y[row], self.right, self.row_y[row] + BRIDGE)
         self.join_x = {"n": self.foot / 2, "w": self.right - self.foot / 2}
@@ -203,7 +205,7 @@ class BankFloor(Floor):
         self.cell.add(gdstk.Reference(cell, (snap(box[0] - bx0), snap(box[1] - by0))))
 
     def collectors(self):
-        """TopMetal1 collectors, the wide ones left of the array and the narrow ones right of it, a VSS shield innermost."""
+        """TopMetal1 collectors, the wide ones left of the array and the narrow ones right of it, VSS innermost."""
         self.collector_x = {}
         for index, net in enumerate(WIDE):
             self.collector_x[net] = snap(-COLLECTOR_MARGIN - (index + 1) * COLLECTOR_PITCH)
@@ -356,7 +358,8 @@ class BankFloor(Floor):
                          y + SHIELD_WIDTH / 2)
                 top_via(self.cell, x, y)
             tie_y = snap(outer[1] + RING_WIDTH / 2)
-            rect(self.cell, "TopMetal1", x - HALF_TOP, tie_y - HALF_TOP, x + HALF_TOP, max(self.shields[kind]) + HALF_TOP)
+            top = max(self.shields[kind]) + HALF_TOP
+            rect(self.cell, "TopMetal1", x - HALF_TOP, tie_y - HALF_TOP, x + HALF_TOP, top)
             top_via(self.cell, x, tie_y)
             via(self.cell, x, tie_y, "Metal1", "Metal5")
             ring_x = outer[2] - RING_WIDTH / 2 if kind == "w" else outer[0] + RING_WIDTH / 2
@@ -396,7 +399,8 @@ class BankFloor(Floor):
         # A from the right trunk to the fixed top plate
         box = placed["xcfix"]
         self.y_fix = snap((box[1] + box[3]) / 2)
-        rect(self.cell, "TopMetal1", self.a_right - HALF_TOP, self.y_fix - HALF_TOP, reach("xcfix"), self.y_fix + HALF_TOP)
+        rect(self.cell, "TopMetal1", self.a_right - HALF_TOP, self.y_fix - HALF_TOP, reach("xcfix"),
+             self.y_fix + HALF_TOP)
         top_via(self.cell, self.a_right, self.y_fix)
         via(self.cell, self.a_right, self.y_fix, "Metal4", "Metal5")
 
@@ -410,7 +414,7 @@ class BankFloor(Floor):
             raise SystemExit("layout: the sfn strap reaches the A arm")
 
     def holds(self):
-        """Wide holds under the left half of the array, narrow ones under its right half, sfn's under its plates, VCM along the feet."""
+        """Wide holds under the array's left half, narrow ones under its right half, sfn's under its plates."""
         # Headers lower the further out their collector, so that no header crosses another's riser
         headers = {}
         for family in (WIDE, NARROW):
