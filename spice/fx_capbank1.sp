@@ -117,10 +117,8 @@ xrhn3 sn3 VCM VSS rppd w=0.5u l=391u
 xcn_fix_0 sfn B cap_cmim w=40.26u l=40.26u
 xcn_fix_1 sfn B cap_cmim w=40.26u l=40.26u
 xcn_fix_2 sfn B cap_cmim w=40.26u l=40.26u
-* 25.7 um per pF of c, half the width that kept the phase spread at 2 mrad at 5.325 MHz: its own drain-to-source
-* metal (0.086 fF/um) joins A to the open narrow-fixed plates, and at full width it alone held the wide range's
-* CODE 0 above 1 % of its designed value. The closed lead doubles to about 3 mrad at tt (R_on 35 ohm in fx_capbank2)
-xmfn A FN sfn VSS sg13_lv_nmos w=70.4u l=0.2u ng=8 as=16.016p ad=13.376p ps=91.64u pd=73.44u
+* 51.5 um per pF of c, phase spread 2 mrad at 5.325 MHz, open switch 4.7 % of C (switch table, L = 0.2 um)
+xmfn A FN sfn VSS sg13_lv_nmos w=140.8u l=0.2u ng=16 as=29.392p ad=26.752p ps=165.08u pd=146.88u
 * 200 kOhm, light load on the output when open
 xrhfn sfn VCM VSS rppd w=0.5u l=391u
 

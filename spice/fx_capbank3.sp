@@ -117,10 +117,8 @@ xrhn3 sn3 VCM VSS rppd w=0.5u l=391u
 xcn_fix_0 sfn B cap_cmim w=39.76u l=39.76u
 xcn_fix_1 sfn B cap_cmim w=39.76u l=39.76u
 xcn_fix_2 sfn B cap_cmim w=39.76u l=39.76u
-* 25.7 um per pF of c, half the width that kept the phase spread at 2 mrad at 5.325 MHz: its own drain-to-source
-* metal (0.086 fF/um) joins A to the open narrow-fixed plates, and at full width it alone held the wide range's
-* CODE 0 above 1 % of its designed value. The closed lead doubles to about 3 mrad at tt (R_on 35 ohm in fx_capbank2)
-xmfn A FN sfn VSS sg13_lv_nmos w=76u l=0.2u ng=8 as=17.29p ad=14.44p ps=98.64u pd=79.04u
+* 51.5 um per pF of c, phase spread 2 mrad at 5.325 MHz, open switch 4.7 % of C (switch table, L = 0.2 um)
+xmfn A FN sfn VSS sg13_lv_nmos w=152u l=0.2u ng=16 as=31.73p ad=28.88p ps=177.68u pd=158.08u
 * 200 kOhm, light load on the output when open
 xrhfn sfn VCM VSS rppd w=0.5u l=391u
 

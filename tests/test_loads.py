@@ -69,7 +69,7 @@ def test_bits_are_binary_on_the_project_netlists():
             assert found[f"{prefix}{k}"]["gate"] == pytest.approx(2 * found[f"{prefix}{k - 1}"]["gate"], rel=1e-3)
     assert all(entry["devices"] == 12 for entry in found.values())
     assert max(found, key=lambda output: found[output]["total"]) == "FN"
-    assert found["FN"]["width"] == pytest.approx(25.75 / 1.2 * found["TW0"]["width"], rel=2e-3)
+    assert found["FN"]["width"] == pytest.approx(51.5 / 1.2 * found["TW0"]["width"], rel=1e-3)
 
 
 def test_other_switch_length_fails(tmp_path):

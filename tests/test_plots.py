@@ -5,8 +5,10 @@ import pytest
 
 from foulex import model, plots
 
-EXTRACTED = "* The cells of bench wide\n* fx_amp, extracted by the project\n* fx_amp\n"
-SCHEMATIC = "* The cells of bench wide\n* fx_amp\n"
+BLOCKS = ("fx_amp", "fx_capbank1", "fx_capbank2", "fx_capbank3", "fx_bias")
+EXTRACTED = ("* The cells of bench wide\n* fx_amp, extracted by the project\n* fx_amp\n"
+             + "".join(f"* {block}, extracted by Magic\n" for block in BLOCKS[1:]))
+SCHEMATIC = "* The cells of bench wide\n" + "".join(f"* {block}\n" for block in BLOCKS)
 
 
 def wrdata(path, time, vectors):
@@ -86,9 +88,14 @@ def test_partial_plot_says_so(tmp_path, capsys):
 
 def test_netlist_origin(tmp_path):
     (tmp_path / "cells.spice").write_text(EXTRACTED)
-    assert plots.netlist_origin(tmp_path).startswith("fx_amp extracted")
+    assert plots.netlist_origin(tmp_path) == "every analog block extracted"
     (tmp_path / "cells.spice").write_text(SCHEMATIC)
     assert plots.netlist_origin(tmp_path) == "schematic"
+    (tmp_path / "cells.spice").write_text(SCHEMATIC.replace("* fx_bias\n", "* fx_bias, extracted by Magic\n"))
+    assert plots.netlist_origin(tmp_path) == "fx_bias extracted, fx_amp, fx_capbank1, fx_capbank2, fx_capbank3 schematic"
+    (tmp_path / "cells.spice").write_text(SCHEMATIC.replace("* fx_bias\n", ""))
+    with pytest.raises(ValueError, match="fx_bias"):
+        plots.netlist_origin(tmp_path)
     (tmp_path / "cells.spice").write_text("* something else\n")
     with pytest.raises(ValueError):
         plots.netlist_origin(tmp_path)
