@@ -13,7 +13,7 @@ PNG = ROOT / "doc/fx_amp_layout.png"
 # Metal4 spines of the nets that leave their band; X1, OUT and the supplies are set from the floor plan
 SPINES = {
     "VHALF": [-8.4], "Y1N": [-7.2], "VC": [-6.0], "NB": [-4.8], "CT": [-3.6], "IREF": [-2.4], "TAIL": [-1.2],
-    "VBN": [0.0], "VBC": [1.2], "VBP2": [2.4], "D9": [4.8], "CMS": [6.0], "Y1P": [7.2], "G10": [8.4],
+    "VBN": [0.0], "VBC": [1.2], "VBP2": [2.4], "D9": [4.8], "CMS": [6.0], "Y1P": [7.2], "G10": [8.4], "ON": [9.6],
 }
 PASSIVE_GAP = 1.5
 RESISTOR_PITCH = 1.5
@@ -25,7 +25,7 @@ class AmpFloor(Floor):
         self.miller_boxes = []
 
     def divider(self, x_right, y_top, lines):
-        """VDD to VHALF to VSS as a snake of equal segments, every tap at the top."""
+        """The switched top to VHALF to VSS as a snake of equal segments, every tap at the top."""
         upper, lower = self.devices["xrh1"], self.devices["xrh2"]
         length = 45.0
         counts = [round(device["size"]["l"] / length) for device in (upper, lower)]
@@ -45,7 +45,8 @@ class AmpFloor(Floor):
         for index in range(total - 1):
             hx0, hy0, hx1, hy1 = heads[0] if index % 2 == 0 else heads[1]
             rect(self.cell, "Metal1", xs[index] - 0.23, uy + hy0, xs[index + 1] + 0.23, uy + hy1)
-        self.head_up(xs[0], heads[1], uy, "VDD", lines["VDD"])
+        top = upper["nets"][0]
+        self.head_up(xs[0], heads[1], uy, top, lines[top])
         middle = counts[0] - 1
         self.head_up((xs[middle] + xs[middle + 1]) / 2, heads[1], uy, "VHALF", lines["VHALF"])
         self.head_up(xs[-1], heads[1], uy, "VSS", lines["VSS"])
@@ -88,12 +89,12 @@ def build(devices):
     floor = AmpFloor(library, cell, devices)
     units = floor.units
 
-    # C2: divider, lag capacitor, lag and sense resistors, under five lines
+    # C2: divider, lag capacitor, lag and sense resistors, under six lines
     lag_size = floor.devices["xcl10"]["size"]["w"] + 1.2
     lag_box = floor.capacitor("xcl10", -lag_size / 2, 0.0)
     cap_top = lag_box[3]
     lines_c2 = {}
-    for k, nets in enumerate((("VHALF", "G10"), ("VSS", "CMS"), ("OUTP",), ("OUTN",), ("VDD",))):
+    for k, nets in enumerate((("VHALF", "G10"), ("VSS", "CMS"), ("OUTP",), ("OUTN",), ("VDD",), ("ON",))):
         for net in nets:
             lines_c2[net] = cap_top + 0.6 + LINE_PITCH * (k + 0.5)
     floor.divider(lag_box[0] - PASSIVE_GAP - 0.35, cap_top, lines_c2)
@@ -107,7 +108,7 @@ def build(devices):
     rect(cell, "Metal5", tab_x - 0.6, cap_top - 1.0, tab_x + 0.6, lines_c2["VDD"] + 0.3)
     via(cell, tab_x, lines_c2["VDD"], "Metal3", "Metal5", width=0.6)
     floor.point(lines_c2["VDD"], "VDD", tab_x)
-    y = cap_top + 0.6 + LINE_PITCH * 5 + BAND_GAP
+    y = cap_top + 0.6 + LINE_PITCH * 6 + BAND_GAP
 
     # C1: Miller capacitors and nulling resistors mirrored, sense bypass capacitors stacked on the axis
     bypass = floor.devices["xcsp"]["size"]["w"] + 1.2
@@ -194,22 +195,26 @@ def build(devices):
                    below=[["VBN"], ["X1P"], [], ["X1N"]], middle=[["INP"], ["VHALF"], ["INN"]],
                    above=[["VBN"], ["X1N"], [], ["X1P"]])
 
-    # P2: second-stage loads mirrored, the injection mirror and the VBP2 branch between them
+    # P2: second-stage loads mirrored, the injection mirror and the VBP2 branch between them, with the G10
+    # bleed and the power-down pull-ups beside the diode
     left = units("xm4n", floor.devices["xm4n"]["ng"]) + units("xm6n", 1) + units("xmp2", 1)
     right = mirror(units("xm4p", floor.devices["xm4p"]["ng"]) + units("xm6p", 1) + units("xmpc", 1))
-    y = floor.band(y, ["up"], [{"kind": "n", "net": "VDD", "rows": [left + units("xm10", 1) + right]}],
-                   below=[["OUTN", "OUTP"], ["X1N", "X1P"], ["VBP2"], ["G10"], ["VBC"]], above=[["VBP2"], ["G10"]])
+    middle = units("xm13", 1) + units("xm10", 1) + units("xmpu10", 1) + units("xmpu2", 1)
+    y = floor.band(y, ["up"], [{"kind": "n", "net": "VDD", "rows": [left + middle + right]}],
+                   below=[["OUTN", "OUTP"], ["X1N", "X1P"], ["VBP2"], ["G10"], ["VBC"]],
+                   above=[["VBP2"], ["G10"], ["IREF", "ON"]])
 
-    # P1: the IREF family in 21.2 um fingers, the tail split about the diode
+    # P1: the IREF family in 21.2 um fingers, the tail split about the diode, the divider switch at the ends
     tail = units("xm0", 2)
     half = len(tail) // 2
     tail_mirror, diode, branch = units("xm8", 2), units("xmd", 1), units("xmpb", 1)
-    offset = units("xm12", 1)
+    offset, switch = units("xm12", 1), units("xmrh", 1)
     mirror_dummy = floor.finger_dummy("xm0", "VDD")
-    row = (offset + [mirror_dummy] + tail[:half] + tail_mirror[:1] + diode[:1] + branch
-           + mirror([floor.dummy(offset[0], "VDD"), mirror_dummy] + tail[half:] + tail_mirror[1:] + diode[1:]))
+    row = (switch[:1] + offset + [mirror_dummy] + tail[:half] + tail_mirror[:1] + diode[:1] + branch
+           + mirror(switch[1:] + [floor.dummy(offset[0], "VDD"), mirror_dummy] + tail[half:] + tail_mirror[1:]
+                    + diode[1:]))
     floor.band(y, ["up"], [{"kind": "n", "net": "VDD", "rows": [row]}],
-                     below=[["TAIL"], ["IREF"], ["CT"], ["NB"], ["VC"]], above=[["IREF"]])
+                     below=[["TAIL"], ["IREF"], ["CT"], ["NB"], ["VC"], ["ON"]], above=[["IREF"]])
     return library, floor
 
 
