@@ -28,12 +28,17 @@ cl1 outp 0 1p
 cl2 outn 0 1p
 
 .control
+set num_threads=1
+
 * Take the current from a transient, because a failed operating point would fall back to one
 tran 10n 20u
-meas tran idd_na avg i(vdd) from=19u to=20u
-meas tran iref_na avg i(viref) from=19u to=20u
-let powerdown_na = -(idd_na + iref_na)*1e9
+* VDD feeds the IREF pin through viref, so its current is counted once, in i(vdd)
+meas tran supply_current avg i(vdd) from=19u to=20u
+meas tran iref_current avg i(viref) from=19u to=20u
+let powerdown_na = -supply_current*1e9
+let iref_na = iref_current*1e9
 echo "powerdown_na = $&powerdown_na"
+echo "iref_na = $&iref_na"
 
 * bias nodes at the end of the record
 meas tran v_iref find v(iref) at=20u
