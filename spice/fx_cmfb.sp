@@ -36,8 +36,8 @@ xm10 G10 G10 VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1 as=0.119p ad=0.119p ps=1.
 xm6p X1P G10 VDD VDD sg13_lv_pmos w=6.3u l=0.35u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
 xm6n X1N G10 VDD VDD sg13_lv_pmos w=6.3u l=0.35u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
 
-* bleed into G10: 3.2 uA from the IREF diode at tt, so that xmc10 keeps the current of xm14 while the
-* diode takes only the 0.3 to 3 uA that the injection needs. Its width centres the common-mode
+* bleed into G10: 3.2 uA from the IREF diode at tt, so that xmc10 stays within a quarter of the current
+* of xm14 while the diode takes only the 0.3 to 3 uA that the injection needs. Its width centres the common-mode
 * offset over corners (-2.1 mV at ss_cold, +1.7 mV at ff_hot on the amp bench)
 xm13 G10 VBP VDD VDD sg13_lv_pmos w=3.6u l=1u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 
