@@ -102,7 +102,7 @@ The stability bench of the whole filter takes Tian's loop gain at every amplifie
 | ff_cold | 61.5 | narrow, CODE 15, xs3 Q | 56.0 | narrow, CODE 15, xs3 I |
 | ff_hot | 62.0 | narrow, CODE 15, xs3 Q | 55.2 | narrow, CODE 15, xs3 I |
 
-At the two corners run on commit 4dea0b8, the amp bench on the extraction reads within 1.9 degrees of these differential margins, and within 2.4 degrees of the common-mode ones (1.4 degrees low at ff_hot, 2.4 degrees high at ss_cold). The in-place stability bench breaks each amplifier's own CMFB loop, but not the large-signal path through the feedback resistors and the shared VCM node. doc/corners.md records a common-mode cycle after EN at the crossed corner ss_hot_rc_bcs, which the wider injection mirror ended. The crossed corners have not been run with the 1:18 mirror.
+At the two corners run on commit 4dea0b8, the amp bench on the extraction reads within 1.9 degrees of these differential margins, and within 2.4 degrees of the common-mode ones (1.4 degrees low at ff_hot, 2.4 degrees high at ss_cold). The in-place stability bench breaks each amplifier's own CMFB loop, but not the large-signal path through the feedback resistors and the shared VCM node. doc/corners.md records a common-mode cycle after EN at the crossed corner ss_hot_rc_bcs, which the wider injection mirror ended. With the 1:18 mirror, the start-up bench at ss_hot_rc_bcs (`signoff sim benches/crossed.toml startup --corner ss_hot_rc_bcs`, commit 65e93c7) settles in 1.42 us with no cycle, and the other crossed corners have not been run.
 
 ## Power-down
 
