@@ -42,7 +42,7 @@ The injection that the CMFB must supply rises from 6 uA per side at ss_cold to 4
 | ff_cold | 1.19 uA | 4.86 uA | -1.4 mV |
 | ff_hot | 2.96 uA | 7.02 uA | +1.7 mV |
 
-These come from the narrow-range integrator of the amp bench (amplifier B) on the schematic, read at its operating point.
+The currents come from the operating point of the amp bench's narrow-range integrator (amplifier B) simulated alone with its fx_bias, on the schematic of commit 4dea0b8. The output common mode is the amp bench's own vout_cm on the same schematic.
 
 ## Figures on the amp bench
 
