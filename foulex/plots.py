@@ -62,17 +62,25 @@ class Sources:
         return " and ".join(kinds) if len(kinds) == 1 else "mixed: " + " and ".join(kinds)
 
 
+ANALOG_BLOCKS = ("fx_amp", "fx_capbank1", "fx_capbank2", "fx_capbank3", "fx_bias")
+
+
 def netlist_origin(folder):
-    """Whether a bench run simulated fx_amp's extraction or its schematic, from the cells signoff wrote."""
+    """Which analog blocks a bench run simulated as extractions, from the cells signoff wrote."""
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise ValueError(f"{cells}: not found, so the run's netlist is unknown")
-    header = [line for line in cells.read_text().splitlines()[:5] if line.startswith("*")]
-    if any(line.startswith("* fx_amp, extracted") for line in header):
-        return "fx_amp extracted, fx_capbank, fx_bias and fx_ctrl schematic"
-    if any(line.strip() == "* fx_amp" for line in header):
+    headings = [line[2:].strip() for line in cells.read_text().splitlines() if line.startswith("* ")]
+    extracted = [block for block in ANALOG_BLOCKS if any(line.startswith(f"{block}, extracted") for line in headings)]
+    plain = [block for block in ANALOG_BLOCKS if block in headings and block not in extracted]
+    if len(extracted) + len(plain) != len(ANALOG_BLOCKS):
+        missing = [block for block in ANALOG_BLOCKS if block not in extracted and block not in plain]
+        raise ValueError(f"{cells}: no heading for {', '.join(missing)}, so the run's netlist is unknown")
+    if not extracted:
         return "schematic"
-    raise ValueError(f"{cells}: no fx_amp heading, so the run's netlist is unknown")
+    if not plain:
+        return "every analog block extracted"
+    return f"{', '.join(extracted)} extracted, {', '.join(plain)} schematic"
 
 
 def commit():
