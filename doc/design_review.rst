@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed, and a second reading of the plan added cases S1 to S3. The first working circuit was reviewed again before corners and layout, which gave C1 to C7. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The tests are in ``tests/`` and the runs are benches of ``signoff/foulex.toml``.
+The plan was reviewed before any circuit was designed, and a second reading of the plan added cases S1 to S3. The first working circuit was reviewed again before corners and layout, which gave C1 to C7, and the finished filter with the plan for the drawn core was reviewed a third time, which gave D2, D3 and D6 to D8 (D1, D4 and D5 concern the dual-antenna receiver, which is not built yet). Each row gives the failing case, its severity, the fix, and the test or run that covers it. The tests are in ``tests/`` and the runs are benches of ``signoff/foulex.toml`` unless a row names another configuration.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,28 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - moderate
      - A stretch row of the project's configuration, ``ripple_no_branch``, prints it beside the wide bench at every corner.
      - sign-off table of every CI run
+   * - D2
+     - Power-down grounded IBIAS through xmse, so the bias source's 10 uA flowed to VSS, and the modes bench fed IBIAS from a supply of its own and left that current out.
+     - serious
+     - xmse is removed and the start-up device has an EN-gated NMOS in series, so IBIAS is open in power-down. The fixture feeds IBIAS from a PMOS mirror on a copy of VDD through an ammeter, and the modes bench counts the VDD and IBIAS pins together and prints each block's share.
+     - modes bench at every corner, rows ``powerdown_current`` (tt) and ``powerdown_current_corners`` (stretch); ``powerdown_bias`` of ``signoff/fx_bias.toml``
+   * - D3
+     - Nothing would see the trim lose its code in hand once the banks were drawn, and a DNL row of the banks could not fail.
+     - serious
+     - The banks are drawn as three cells, each with the locked row ``bank_capacitance`` on its extraction (CODE 0 and 15 of both ranges, within 1 %), and every filter bench simulates their extractions. The project's rows ``trim_code_margin_wide`` and ``trim_code_margin_narrow`` hold the trimmed code between 1 and 14, and the wide and narrow benches print the chosen code's neighbours' scores. ``bank_capacitance`` reads +1.14 % and stands in ``signoff/pending`` (doc/design_notes.md, Capacitor banks).
+     - bank bench of ``signoff/fx_capbank.toml`` at tt; wide and narrow benches at every corner
+   * - D6
+     - Power-down left 36 uA at tt and 185 uA at ff_hot, most of it the rescue dividers, which EN did not switch, and the rest with bias nodes floating.
+     - serious
+     - Each rescue divider has a PMOS on top gated by IREF, which fx_bias holds at VDD in power-down, and its top node pulls VBP2 and G10 to VDD. fx_bias pulls PG and every IREF pin to VDD and NG and VCM to VSS.
+     - modes bench at every corner, row ``powerdown_current``; ``powerdown_amp`` of ``signoff/fx_amp.toml``
+   * - D7
+     - The modes bench applied no input, so its differential outputs never moved and its figure was 0 at every corner.
+     - serious
+     - A 5 MHz positive-frequency tone of 200 mVppd per channel runs through the CODE and RANGE steps, and each step's figure is the time until the tone's amplitude and phase stay within 1 % and 1 degree of their final values, with the common-mode check kept.
+     - modes bench at every corner, row ``modes_settle``; ``test_tone_settling_of_exponential_envelope``, ``test_tone_settling_of_phase``, ``test_tone_settling_ignores_an_image``, ``test_tone_settling_unequal_i_and_q_both_orders``, ``test_tone_settling_never``, ``test_tone_settling_record_cut_short``, ``test_tone_settling_refuses_bad_records``
+   * - D8
+     - The narrow start-up case settled 16 mV under VDD/3 at ss_cold, 4 mV inside the start-up row's band, because the CMFB's offset was balanced at tt only.
+     - moderate
+     - The CMFB's injection mirror is 1:18 and a bleed from IREF keeps its cascode at the current of its level shifter, which centres the offset over corners. The startup bench prints every output common mode against VDD/3 and its worst as ``cm_offset_mv``.
+     - startup bench at every corner, project's stretch row ``output_common_mode`` (aim 8 mV)

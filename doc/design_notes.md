@@ -54,6 +54,52 @@ These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` an
 
 **Wiring on the first-stage outputs.** The first drawing ran Metal2 with Via1 along the whole length of every source and drain column. That put drain and source Metal2 side by side over every finger. Extraction gave 165 fF of wiring on X1P and 170 fF on X1N (on X1P, 65 fF to TAIL and 35 fF to Y1P), against the 10 fF estimate, and omega_t fell from 565 MHz on the schematic to 496 MHz. The differential margin was 57.2 degrees. Via1 now sits only on the last 0.6 um of each column at its line's end, and the fingers stay on Metal1, which brought X1P down to 114 fF and the margin to 58.5 degrees. X1P and X1N then still ran on neighbouring lines in the pair and cascode bands, which counts twice for the differential mode. An empty line or a quiet net (Y1, VBC) now keeps them apart, and the margin is 59.1 degrees. Most of what remains on X1 is the coupling between the Metal1 columns of the pair and of the cascodes.
 
+## fx_amp power-down and common-mode offset
+
+These entries come from `signoff sim signoff/fx_amp.toml amp` and from a deck of fx_amp alone with IREF tied to VDD (benches/fx_amp_powerdown.sp), at the corner each names, and from the startup and stability benches of the filter with fx_amp extracted and the banks and fx_bias still schematic, made while designing on commits 4dea0b8 to 65e93c7.
+
+**Rescue divider on in power-down.** xrh1 and xrh2 sat across the supply with nothing to switch them, about 5 uA per amplifier at tt. A PMOS (xmrh, two 21.2 um fingers at L = 1 um, the IREF diode's size) now sits on top of the divider with its gate on IREF. fx_bias holds every IREF pin at VDD while EN is low, so the divider carries leakage only. Enabled, the PMOS drops about 15 mV and VHALF sits about 6 mV lower, and the outputs-at-VDD start-up case still passes at every corner.
+
+**VBP2 and G10 floating in power-down.** With only the divider switched, VBP2 and G10 floated 0.1 to 0.23 V under VDD, and the second-stage loads and the injection mirror drew 9.9 uA at ff_hot. The divider's top node (ON) is near VDD when enabled and at VSS in power-down, and it now gates two small PMOS pull-ups that take VBP2 and G10 to VDD. One amplifier then draws 4.4 nA at tt and 1.23 uA at ff_hot on its extraction, most of it the off current of the second-stage loads and the tail.
+
+**Output common mode 16 mV under VDD/3 at ss_cold.** The CMFB's error pair balanced only at tt, because xm12 injected the E-side current that the first stage needs there, and the closed segments' holds then joined VCM to the virtual grounds. The amp bench read -8.9 mV at ss_cold and the narrow start-up case -16 mV. The injection mirror is now 1:18 (diode xm10 at 0.35 um, the outputs xm6 kept at 6.3 um for their large-signal strength), so the same imbalance needs far less error voltage, and a bleed from IREF into G10 (xm13, 3.6 um at L = 1 um) keeps the cascode xmc10 near xm14's current, which centres the offset over corners. The amp bench reads -2.1 to +1.7 mV, and every output common mode of the startup bench lies within 4.8 mV of VDD/3.
+
+**The narrower diode alone cost 5 degrees.** Shrinking the diode and cutting xm12 left xmc10 at 0.3 to 3 uA, which put a pole at E near the common-mode crossover (ff_hot 59.4 to 54.3 degrees on the schematic). xm12 stays, and the bleed carries the rest.
+
+**The lag network lost 2 to 3 degrees.** The larger diode impedance moved the lag pole down. The lag network is now 5.5 kOhm and 5.4 pF, after which the common-mode margins match or exceed the earlier ones (stability bench, ff_hot 55.2 degrees).
+
+## fx_bias
+
+These entries come from `signoff run signoff/fx_bias.toml -j 2` and from scratch decks of the schematic, made while drawing the block (layout/fx_bias.py).
+
+**IBIAS sank its 10 uA in power-down.** xmse held IBIAS at VSS while EN was low, so the bias source's current flowed to ground (design review D2). xmse is gone, and an NMOS gated by EN (xmsg) sits in series under the start-up device xmsu, so a source that rises to its compliance on the open pin cannot pull PG down. VCM is pulled to VSS and every IREF pin to VDD while EN is low, so no bias node floats. fx_bias alone draws 17 nA at tt with EN low, IBIAS included.
+
+**IREF 3.3 % low on the extraction.** xrref was first drawn as two segments, and each extra pair of rppd heads adds the model's end resistance (35 Ohm um / w). IREF read 24.34 uA against 25.18 uA on the schematic at tt. xrref is drawn as one segment, and the extraction matches the schematic.
+
+**A comment read as nets.** The layout scripts read each device line up to its end, so an inline `;` comment after xmdiv was taken as more nets. Comments now stand on their own line above the device, in the bank schematics too.
+
+**Missing ngspice functions.** This ngspice build has no `sum()`, and signoff's start-up file defines a two-argument `max`. The start-up deck uses `mean()` and `vecmax()`.
+
+## Capacitor banks
+
+These entries come from `signoff sim signoff/fx_capbank.toml bank --corner tt` on the extraction and from `signoff run signoff/fx_capbank.toml -j 2`, made while drawing the three cells (layout/fx_capbank.py). Each figure is the worst of the twelve errors of bank_capacitance (three sizes, CODE 0 and 15 of both ranges), against its limit of 1 %. The schematic reads within 0.034 % throughout.
+
+**Sizes drawn to four digits.** The PCell call keeps four significant digits, so a 37.195 um plate was drawn at 37.2 um. The large plates are on a 10 nm step and the FN fingers on 50 nm, and the schematic carries those sizes.
+
+**Long lines of different bits side by side (+4.7 %).** The first cut ran the segment lines of different bits beside each other, which coupled closed wide segments to open narrow ones by 78 fF in fx_capbank2. Grounded shields in every channel brought the worst error to +2.19 %.
+
+**Switch risers side by side.** Drain and source risers along each finger added about 0.35 fF per finger between A and the segment. Straps across the fingers halved it, and the final drawing puts the drain strap at one end of the fingers and the source strap at the other, with A and the segment leaving from opposite sides.
+
+**Wide and narrow lines crossing (+1.14 %).** Stubs and collectors of the wide bits crossed those of the narrow bits, 23 fF in fx_capbank2. The wide bits are now routed out on the left and the narrow bits on the right, with VSS shields between the array and each family, which left 1.5 fF.
+
+**Collector vias shorted sn2 to VSS.** A collector's via stack touched the lines and shields under it. Each switch's segment link now lands in the middle of a plate row, where no Metal5 passes.
+
+**Wider spacing raised the fringe.** With full-width Metal5 strips under the plates, spreading the columns raised the top plates' fringe to B (+1.25 %). The bottom plates are joined by 1 um bridges.
+
+**The fixed MIM came loose in fx_capbank1.** The Metal5 strap between the fixed MIM and the narrow copy was sized to the wider plate and missed the fixed one. It is sized to the narrower plate.
+
+**The kit's own cells hold bank_capacitance above 1 %.** At wide CODE 0 every switch is open, and each one's drain-to-source Metal1 couples A to a segment that hangs on B. Measured alone, as test cells with nothing else drawn, the FN switch adds 8.12 fF (0.086 fF per um of width), the wide and the narrow switches 2.84 fF each, and the fixed MIM's top-plate fringe outside the cap_cmim model 2.30 fF: 16.1 fF, or 1.15 % of 0.76 c in fx_capbank2. The drawing reads +1.14 %, so the wiring adds almost nothing. FN at half its width read +0.88 % (commit b4e923d), but the closed switch's doubled on-resistance puts a conductance of omega^2 R C^2 on the virtual ground in the narrow range, and at ss_hot the upper part of the narrow passband sagged about 0.8 dB under its maximum, so the narrow upper edge read -20.4 % (`signoff sim signoff/foulex.toml narrow --corner ss_hot`, against -1.65 % at full width on the same layout). FN is back at full width, and bank_capacitance stands in signoff/pending with these four records.
+
 ## Filter
 
 **Narrow band 9 % high.** The extra capacitance that finite omega_t adds at each virtual ground is not multiplied by four in the narrow range. The narrow copy of the fixed capacitor now also carries three times that extra, through the fx_capbank parameter cextra.
@@ -77,6 +123,10 @@ These entries come from `signoff run signoff/fx_amp.toml --only drc,lvs -j 2` an
 **Narrow range at the end of the array.** With the new trim rule the narrow range at ss_hot took CODE 0, because the narrow band sat about one code lower than the wide band at every corner (centring codes 6.15 wide and 5.40 narrow at tt). The narrow extra had been set at three times the one-pole shift, and the amplifier's gain-bandwidth is higher at the narrow range's frequencies than at 20 MHz, so it added too much. The bank is now scaled to centre the wide band on the nominal code at tt, and the narrow extra of every slice is cut so that its narrow total at the nominal code equals its old total at the narrow centring code. Both ranges then take CODE 7 at tt, CODE 1 at ss_hot and CODE 14 at ff_cold.
 
 **Image rejection under the ideal prototype.** The image figure sat 1.3 dB under the ideal 32.8 dB with a spread of only 0.29 dB over 30 samples, so mismatch was not the cause. The compensation branch is: C_a cancels the amplifiers' excess phase for positive frequencies and adds to it for negative ones, because its current comes from the twin channel in quadrature. In the one-pole model the image figure falls from 34.0 dB without C_a to 32.9 dB with the one-pole C_a and 32.0 dB at 1.8 times it. On transistors `make ca-sweep` at tt reads 32.04 dB at 0.92 times the built C_a, 31.87 dB at the built value and 31.21 dB at 1.08 times (no mismatch, schematic), and the slow corners need at least the built value for their ripple (1.75 dB at ss_cold at 0.96 times).
+
+**Operating points took 8 to 10 minutes once the banks were extracted.** Magic leaves the poly between the contacts of each rppd head and the resistor's body as a net of its own, and signoff ties every such net to ground through 1e15 Ohm. The banks' hold resistors bring 45 of them to each bank, 540 to the filter, beside 102 in the six amplifiers. With that many nodes held only by 1e15 Ohm, the stepped operating point of the wide bench took 8.5 minutes at ss_hot and over 10 at ff_cold, against seconds with the banks as schematics. The filter's configurations now set ngspice's rshunt to 1e12 Ohm, a 1 TOhm resistor from every node to ground, and the same operating point takes 12 s (a scratch deck at ss_hot, where outip moved by 1 uV). Unlike the 10 GOhm shunt of the earlier note, every bank node now has its 200 kOhm hold, so the shunt sets no node's level, and at most 1.3 pA flows in each.
+
+**The bias source drove the open IBIAS pin to 5.3 V.** With IBIAS left open in power-down, the fixture's ideal 10 uA source from VDD pushed the pin to 5.28 V in the start-up bench's unpowered state at tt. The fixture now feeds IBIAS from a PMOS mirror on a copy of VDD, through an ammeter, so the source stops at its compliance and i(vdd) stays the VDD pin's current.
 
 ## Benches
 
@@ -122,9 +172,15 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 
 ## Mode changes
 
-The modes bench (benches/modes.py) shows that CODE and RANGE can be changed while the filter runs. It starts from the enabled operating point at CODE 0 in the wide range, found by Newton from a settled .nodeset, and then steps the four CODE pins together from 0 to 15 at 0.5 us, RANGE from 0 to 1 at 6.5 us and EN low at 12.5 us, each pin through its 1 kOhm with a 1 ns edge, in one 32.5 us transient through the synthesised decoder. Each step's figure is the time until both output common modes are within 20 mV of their means over the last 1 us before the next step and both differential outputs within 20 mV of zero, and stay there. The power-down current is the mean VDD pin current from 19 to 20 us after EN falls, with IBIAS fed from its own source. The bench refuses a record that does not start within 1 mV of the operating point, and one in which the decoder outputs do not follow the pins.
+The modes bench (benches/modes.py) shows that CODE and RANGE can be changed while the filter carries a signal, and it reads the power-down current. It starts from the enabled operating point at CODE 0 in the wide range, found by Newton from a settled .nodeset, with a 5 MHz positive-frequency tone of 200 mVppd per channel on the four inputs through their 1 kOhm pins, rising from zero over its first period. It steps the four CODE pins together from 0 to 15 at 1.5 us and RANGE from 0 to 1 at 7.5 us, each pin through its 1 kOhm with a 1 ns edge, in one 13.5 us transient through the synthesised decoder. Each step's figure is the time until the tone's amplitude and phase on both differential outputs stay within 1 % and 1 degree of their values over the last 1 us before the next step, followed by a DFT over the one period that ends at each time, and until both output common modes stay within 20 mV of their final means (design review D7). The one-period window lags by up to 200 ns, so the figure reads that much long at most. A second run from the enabled operating point, with no tone, lowers EN at 0.5 us and reads the power-down current of the VDD and IBIAS pins together over 9 to 10 us after EN falls, with an ammeter in the supply of fx_bias, fx_ctrl and each slice (design review D2 and D6). The bench refuses a record that does not start within 1 mV of the operating point, and one in which the decoder outputs do not follow the pins.
 
-The figures below come from `signoff sim signoff/foulex.toml modes --corner tt -j 2` on commit 7e7b844 and `--corner ss_cold,ss_hot,ff_cold,ff_hot` on commit 8c0c65e, which differ only in how the window means are computed and give the same figures on the tt and ff_hot records. fx_amp is the extraction with its fingers merged, and fx_capbank, fx_bias and the decoder's cells are schematics. No mismatch sample was run. Run times are wall-clock seconds from each run folder's file times on a shared machine, so they vary with its load.
+At tt on the extractions of every analog block (`signoff sim signoff/foulex.toml modes --corner tt`, commit fd50b70), the tone settles 0.44 us after the CODE step and 1.58 us after the RANGE step, the common mode stays inside its band, and the power-down current is 54 nA (IBIAS pin 3.8 nA, fx_bias 21 nA, each slice 10 nA). The other corners are in the CI run that the README quotes.
+
+**The tone's first sample was off the operating point.** The fixture's sine sources start at their peak, while the operating point takes their DC value, so the record began 22 mV away from the operating point on the I outputs and the start check refused it. The bench drives the inputs with sources whose amplitude rises from zero over the tone's first period.
+
+### First version, with no signal
+
+The first version of the bench applied no input, stepped CODE at 0.5 us, RANGE at 6.5 us and EN low at 12.5 us in one 32.5 us transient, took each step's figure as the time until every output common mode was within 20 mV of its final mean and every differential output within 20 mV of zero, and read the power-down current from 19 to 20 us after EN fell with IBIAS fed from its own source. The figures below come from `signoff sim signoff/foulex.toml modes --corner tt -j 2` on commit 7e7b844 and `--corner ss_cold,ss_hot,ff_cold,ff_hot` on commit 8c0c65e, which differ only in how the window means are computed and give the same figures on the tt and ff_hot records. fx_amp is the extraction with its fingers merged, and fx_capbank, fx_bias and the decoder's cells are schematics. No mismatch sample was run. Run times are wall-clock seconds from each run folder's file times on a shared machine, so they vary with its load.
 
 | Corner | CODE step (us) | RANGE step (us) | Largest common-mode excursion, CODE and RANGE (mV) | Enabled supply (mA) | Power-down current (uA) | Run time (s) |
 |---|---|---|---|---|---|---|
