@@ -45,7 +45,7 @@ OMEGA_T = 2 * math.pi * 300e6
 # omega_a / omega_0 and C_p / C_a of the first fit (one-pole amplifier of 50 dB). A free refit at the
 # in-place gain finds a flat optimum elsewhere, which the transistor-level filter does not share.
 BRANCH = (0.831, 1.364)
-CA_SCALE = 2.05
+CA_SCALE = 2.132
 # Passband gain lost on transistors at tt (function bench), made up at the input resistor
 GAIN_TRIM_DB = 0.44
 # Codes at which the built filter's band was centred at tt before centring (wide, narrow), and the
@@ -496,9 +496,11 @@ def render(design, results, sensitivity, omega_t, dc_gain_db, error, fa, ratio, 
     add(f"The filter built from these values with the transistor amplifier at tt peaked near the upper "
         f"edge. The one-pole model leaves out the capacitance at each virtual ground (the input pair's "
         f"gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of C_a on "
-        f"the transistor-level filter at the five corners (`make ca-sweep`) sets C_a to {ca_scale:g} times "
-        f"the one-pole value, with C_p as modelled. Less C_a leaves the slow corners undercompensated, and "
-        f"more costs image rejection.")
+        f"the transistor-level filter at the five corners (`make ca-sweep`, with the banks as schematics) set "
+        f"C_a to 2.05 times the one-pole value, with C_p as modelled. The drawn banks add about 50 fF of wiring "
+        f"to each virtual ground, and C_a is now {ca_scale:g} times the one-pole value, 4 % more, which brought "
+        f"the slow corners' wide-range edges back (doc/design_notes.md, Filter). Less C_a leaves the slow "
+        f"corners undercompensated, and more costs image rejection.")
     add("")
     r_chip_built = built(design, ca_scale)[0]["r_forward"]
     add(f"The built filter then centred its band at codes {TT_CENTRE_CODES[0]:g} (wide) and "

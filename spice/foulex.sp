@@ -8,14 +8,14 @@ xbias VDD VSS IBIAS EN IREF1 IREF2 IREF3 IREF4 IREF5 IREF6 VCM fx_bias
 xctrl VDD VSS EN RANGE CODE3 CODE2 CODE1 CODE0 TW3 TW2 TW1 TW0 TN3 TN2 TN1 TN0 FN fx_ctrl
 
 * Integrator pairs
-* C_a is 2.05 times the one-pole value because the virtual-ground capacitance adds excess phase. The
+* C_a is 2.132 times the one-pole value because the virtual-ground capacitance adds excess phase. The
 * forward resistor of xs1 is the on-chip input resistor, trimmed to 1377 ohm for 6 dB of passband gain.
 xs1 VDD VSS VCM IREF1 IREF2 INIP ININ INQP INQN G1IP G1IN G1QP G1QN Y1IP Y1IN Y1QP Y1QN
-+ fx_slice lfwd=5.06u l0=14.57u ca=236.6f cp=493.6f
++ fx_slice lfwd=5.06u l0=14.57u ca=246.1f cp=493.6f
 xs2 VDD VSS VCM IREF3 IREF4 Y1IP Y1IN Y1QP Y1QN G2IP G2IN G2QP G2QN Y2IP Y2IN Y2QP Y2QN
-+ fx_slice lfwd=38.63u l0=23.11u ca=150.3f cp=100.0f
++ fx_slice lfwd=38.63u l0=23.11u ca=156.3f cp=100.0f
 xs3 VDD VSS VCM IREF5 IREF6 Y2IP Y2IN Y2QP Y2QN G3IP G3IN G3QP G3QN OUTIP OUTIN OUTQP OUTQN
-+ fx_slice lfwd=38.63u l0=14.57u ca=236.6f cp=157.4f
++ fx_slice lfwd=38.63u l0=14.57u ca=246.1f cp=157.4f
 
 * Integrating capacitor banks, each from a virtual ground to the opposite output. Their values are the
 * synthesis values for omega_t = 2 pi 300 MHz in place at tt, with the ripple bandwidth widened 1.25 %

@@ -88,13 +88,22 @@ Nothing else ran on the machine during this run. The run on commit 8cb16b4 took 
 
 You need the `signoff` command on the PATH, together with ngspice, Yosys, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at the five locked corners, holds each figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-There are two configurations. `signoff/fx_amp.toml` signs off the drawn amplifier: DRC in the kit's deck, LVS against `spice/fx_amp.sp`, the extraction, the amp bench at the five corners on that extraction, and its two planted faults. `signoff/foulex.toml` signs off the filter, with the extraction of fx_amp in all six amplifier positions. There fx_amp is Magic's extraction as `signoff extract` writes it, with each set of identical parallel fingers (same nets, width, length and junction areas) written as one device with m by `foulex/fingers.py`; signoff compares that netlist with the schematic and with Magic's wiring before it simulates it (doc/design_notes.md has the comparison with Magic's own netlist). In a mismatch sample each merged device draws one width and length offset for all its fingers, so that part of the mismatch reads larger than it would on the separate fingers; threshold and mobility draws scale with the merged size as the kit writes them.
+There are four configurations. Each drawn block has one of kind analog, which checks DRC in the kit's deck, LVS against its schematic and the extraction, and simulates its locked row on that extraction at the five corners:
 
-Set up and run both sign-offs on a fresh machine:
+| Configuration | Cells | Locked row | Project rows and faults |
+|---|---|---|---|
+| `signoff/fx_amp.toml` | fx_amp | pm_amp_differential, amp bench (benches/fx_amp_ol.sp) | amp_gain_sign, powerdown_amp (stretch), faults sense_jumper_layer and nulling_resistor_short |
+| `signoff/fx_capbank.toml` | fx_capbank1, fx_capbank2, fx_capbank3, the banks of the three slices | bank_capacitance at tt, bank bench (benches/fx_capbank_ac.sp) | fault bank_switches_swapped |
+| `signoff/fx_bias.toml` | fx_bias | startup_bias, bias bench (benches/fx_bias_startup.sp) | powerdown_bias and vcm_error (stretch) |
+| `signoff/foulex.toml` | the filter | every row of the specification | the rows and faults under Benches and Planted faults |
+
+`signoff/foulex.toml` simulates every analog block as its extraction: the twelve banks and fx_bias as Magic's extractions of their layouts, and fx_amp as Magic's extraction as `signoff extract` writes it, with each set of identical parallel fingers (same nets, width, length and junction areas) written as one device with m by `foulex/fingers.py`. signoff compares each netlist with the schematic and with Magic's wiring before it simulates it (doc/design_notes.md has the comparison of the merged amplifier with Magic's own netlist). In a mismatch sample each merged device draws one width and length offset for all its fingers, so that part of the mismatch reads larger than it would on the separate fingers, and threshold and mobility draws scale with the merged size as the kit writes them. The decoder's standard cells run from the kit's SPICE. The filter's configuration sets ngspice's rshunt to 1e12 Ohm, because Magic leaves a small poly piece at the head of every drawn rppd segment as a net of its own, and signoff ties each such net through 1e15 Ohm. Without the shunt the filter's operating points took 8 to 10 minutes (doc/design_notes.md, Filter).
+
+Set up and run the four sign-offs on a fresh machine:
 
 ```
 python3 -m pip install -r requirements.txt && make all
-signoff run signoff/fx_amp.toml && signoff run signoff/foulex.toml
+for name in fx_bias fx_capbank fx_amp foulex; do signoff run signoff/$name.toml; done
 ```
 
 Run the tests:
@@ -103,7 +112,7 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` does all of this, running the two sign-offs side by side, and fails unless both verdicts are SIGNOFF PASS or SIGNOFF OPEN. While you work on one block, `signoff sim signoff/foulex.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the schematic of fx_amp instead of its extraction.
+`bash .ci/run` does all of this, running the three block sign-offs one after another beside the filter's, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. While you work on one block, `signoff sim signoff/foulex.toml BENCH --corner tt` runs one bench at one corner, and `--schematic` runs it on the schematics of every block instead of their extractions.
 
 ## Pins
 
@@ -121,35 +130,35 @@ make test
 
 | Path | Contents |
 |---|---|
-| `spice/` | the hand-written circuits: fx_ota, fx_cmfb and fx_amp, fx_bias, fx_capbank, fx_slice and the top level foulex |
-| `layout/` | fx_amp.py, the gdstk script that draws fx_amp from the kit's PCells |
+| `spice/` | the hand-written circuits: fx_ota, fx_cmfb and fx_amp, fx_bias, the three banks fx_capbank1 to fx_capbank3, fx_slice and the top level foulex |
+| `layout/` | the gdstk scripts that draw fx_amp, the three banks (fx_capbank.py) and fx_bias from the kit's PCells, and drawing.py, the helpers they share (PCell placement, vias, guard rings, labels, the picture) |
 | `rtl/` | fx_ctrl, the capacitor-switch decoder, and its Yosys script |
 | `flow/` | the OpenROAD flow settings and timing constraints of fx_ctrl |
 | `foulex/` | sizing tables, filter synthesis, the filter model, gate netlist writer, decoder loads, the merging of the extraction's parallel fingers, trim search, measurement code and the datasheet plots |
-| `benches/` | the filter, model, logic and flow benches that `signoff` runs, the logic testbench, and the amplifier and bias block benches |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `benches/` | the filter, model, logic and flow benches that `signoff` runs, the logic testbench, and the amplifier, bank and bias block benches |
+| `signoff/` | the four sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement, trim, synthesis and netlist code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, filter synthesis, the amplifier, the model, the control logic, the crossed corners, the C_a sweep, design notes, the design review table and the plots |
 
-`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp into build/gds/fx_amp.gds and redraws doc/fx_amp_layout.png, and `make extract` (part of `make all`) writes its extraction to build/extracted/fx_amp.spice and the merged netlist that the filter's benches simulate to build/extracted/fx_amp_fingers.spice. Four long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners (doc/ca_sweep.md), `make codes` runs the model over all 32 codes at the five corners, and `make yield` runs it over 10,000 mismatch samples at tt (doc/model.md). `make logic-bench` and `make flow` run the logic testbench and the OpenROAD flow of fx_ctrl alone (doc/logic.md). `make plots` draws the datasheet's plots into doc/ from a whole sign-off run and the set that `make yield` leaves (`make plots RUN=FOLDER` reads another run's folder).
+`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp, fx_capbank1 to fx_capbank3 and fx_bias into build/gds/ and redraws their pictures in doc/, and `make extract` (part of `make all`) writes their extractions under build/extracted/, with the merged netlist of fx_amp that the filter's benches simulate in build/extracted/fx_amp_fingers.spice. Four long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners (doc/ca_sweep.md), `make codes` runs the model over all 32 codes at the five corners, and `make yield` runs it over 10,000 mismatch samples at tt (doc/model.md). `make logic-bench` and `make flow` run the logic testbench and the OpenROAD flow of fx_ctrl alone (doc/logic.md). `make plots` draws the datasheet's plots into doc/ from a whole sign-off run and the set that `make yield` leaves (`make plots RUN=FOLDER` reads another run's folder).
 
 ## Benches
 
-Every filter bench drives the inputs with a quadrature source through 1 kOhm per pin at VDD/3 and loads each output with 1 pF. The trimmed benches choose the code in one ngspice session per corner or mismatch sample. The trim takes the code with the least max(ripple / 1.5 dB, abs(lower edge error) / 8 %, abs(upper edge error) / 8 %). It evaluates CODE 7, then the code that CODE 7's mean edge error points to, and then further codes only while an unevaluated code could still score better: both edge errors fall as the code rises, so the evaluated neighbours bound every other code's score. Each session starts from a solved state: one operating point with gmin and source stepping, or 10 us from power-on where that fails, written as .nodeset lines, from which Newton alone finds every later operating point. A run whose operating point falls back to a transient one fails.
+Every filter bench drives the inputs with a quadrature source through 1 kOhm per pin at VDD/3 and loads each output with 1 pF. Every fixture feeds IBIAS from a 10 uA PMOS mirror on a copy of VDD through an ammeter, so the source stops at its compliance when the pin is open in power-down. The trimmed benches choose the code in one ngspice session per corner or mismatch sample. The trim takes the code with the least max(ripple / 1.5 dB, abs(lower edge error) / 8 %, abs(upper edge error) / 8 %). It evaluates CODE 7, then the code that CODE 7's mean edge error points to, and then further codes only while an unevaluated code could still score better: both edge errors fall as the code rises, so the evaluated neighbours bound every other code's score. Each session starts from a solved state: one operating point with gmin and source stepping, or 10 us from power-on where that fails, written as .nodeset lines, from which Newton alone finds every later operating point. A run whose operating point falls back to a transient one fails.
 
 | Bench | What it measures |
 |---|---|
 | function | gain at +13 MHz of the whole filter in transient, by DFT over the 10 periods that end at 1.5 us |
-| wide, narrow | ripple and band-edge errors after trim |
+| wide, narrow | ripple and band-edge errors after trim, the trimmed code (rows trim_code_margin_wide and trim_code_margin_narrow hold it between 1 and 14), and the scores of the codes on either side of it |
 | no_branch | the wide bench on a netlist without C_a and C_p, for comparison |
 | image | gain at +13 MHz over gain at -13 MHz, over 30 mismatch samples at tt |
 | noise | per-channel input-referred density at 13 MHz with the source resistors noiseless, and the largest contributors |
 | im3 | two tones at 12 and 14 MHz of 400 mVppd each at the output |
 | stability | Tian's loop gain at each amplifier's output, and at the sensed common mode of each slice's I amplifier (the Q amplifier's common-mode loop read within 0.4 degrees of it at ff_cold), both ranges, CODE 0 and 15, with the phase margin taken at each amplifier's own crossover (the highest-frequency unity crossing) |
-| startup | enable after the supply ramp in both ranges (the narrow one at CODE 15), enable high through the ramp, and outputs preset to VDD |
+| startup | enable after the supply ramp in both ranges (the narrow one at CODE 15), enable high through the ramp, and outputs preset to VDD, with every case's final output common modes against VDD/3 |
 | supply | supply current from the enabled operating point |
-| modes | CODE stepped from 0 to 15 and then RANGE from 0 to 1 in one transient while enabled, through the decoder's gate netlist, to settled outputs within 20 mV, and the power-down current with EN low |
-| model | the amplifier's gain, bandwidth, input admittance and noise from a block deck, the netlist's element values from ngspice, and the trimmed filter's gain at +13 MHz on transistors, against the model at the same code (doc/model.md) |
+| modes | CODE stepped from 0 to 15 and then RANGE from 0 to 1 in one transient while a 5 MHz tone of 200 mVppd per channel runs, through the decoder's gate netlist, to the tone's amplitude and phase within 1 % and 1 degree of their final values and the output common mode within 20 mV, and in a second run the power-down current of the VDD and IBIAS pins together with EN low, block by block |
+| model | the amplifier's gain, bandwidth, input admittance and noise from a block deck, the element values from ngspice (the banks' from their schematics in a deck of their own), and the trimmed filter's gain at +13 MHz on transistors, against the model at the same code (doc/model.md) |
 | logic | the self-checking Icarus testbench of fx_ctrl on the RTL and on the gate netlist, with an enable-low start from unknown inputs (doc/logic.md) |
 | flow | fx_ctrl through the stock OpenROAD flow, timed at the slow and fast corners with a 5 % derate (doc/logic.md) |
 
@@ -161,6 +170,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project. Its f
 |---|---|---|---|
 | sense_jumper_layer | signoff/fx_amp.toml | the layout script draws the jumper of the P halves of the CMFB sense resistors on Metal1, across the N halves | lvs |
 | nulling_resistor_short | signoff/fx_amp.toml | the Miller nulling resistors of fx_ota at 1.9 um instead of 3.9 um (about 280 instead of 540 Ohm) | the row pm_amp_differential on the extraction |
-| narrow_extra_decade | signoff/foulex.toml | the narrow-range extra capacitance of the last slice written as 4.10p instead of 0.410p, which moves the model's narrow edges as well (doc/model.md) | the row edge_high_narrow |
+| narrow_extra_decade | signoff/foulex.toml | the narrow-fixed plates of the last slice's bank sized for an extra of 4.10p instead of 0.410p, in its schematic and so in its layout, which moves the model's narrow edges as well | the row edge_high_narrow |
+| bank_switches_swapped | signoff/fx_capbank.toml | the layout script places the switches of narrow bits 0 and 1 in each other's places, so each closes the other bit's units | lvs |
 | narrow_switches_ungated | signoff/foulex.toml | the narrow tuning bits of fx_ctrl gated by RANGE instead of EN and RANGE | the row logic_bench |
 

@@ -124,6 +124,8 @@ These entries come from `signoff sim signoff/fx_capbank.toml bank --corner tt` o
 
 **Image rejection under the ideal prototype.** The image figure sat 1.3 dB under the ideal 32.8 dB with a spread of only 0.29 dB over 30 samples, so mismatch was not the cause. The compensation branch is: C_a cancels the amplifiers' excess phase for positive frequencies and adds to it for negative ones, because its current comes from the twin channel in quadrature. In the one-pole model the image figure falls from 34.0 dB without C_a to 32.9 dB with the one-pole C_a and 32.0 dB at 1.8 times it. On transistors `make ca-sweep` at tt reads 32.04 dB at 0.92 times the built C_a, 31.87 dB at the built value and 31.21 dB at 1.08 times (no mismatch, schematic), and the slow corners need at least the built value for their ripple (1.75 dB at ss_cold at 0.96 times).
 
+**The drawn banks narrowed the band at the slow corners.** With every block extracted and C_a at 2.05 times the one-pole value, the wide bench at ss_cold took CODE 2 with its lower edge at +9.53 % and its upper edge at -1.29 % (1.03 dB), past the 8 % row, and ss_hot took CODE 1 at +7.04 % (`signoff sim signoff/foulex.toml wide --corner ss_cold`, commit fd50b70). The banks' wiring adds about 50 fF from A to VSS and 190 to 250 fF from B to VSS in each bank. Runs of the same bench at ss_cold with those capacitors taken out of the extracted netlists (scratch configurations, not kept) put the lower edge at +5.45 % without the A-side wiring and +7.07 % without the B-side wiring, so the virtual grounds' extra capacitance, which adds excess phase, is the larger part. That is what C_a cancels, so C_a is raised by 4 % to 2.132 times the one-pole value, with the banks as drawn. On a copy of the project with only foulex.sp changed, ss_cold then takes CODE 2 at +3.75 % and -1.43 % (1.00 dB), ss_hot CODE 1 at +2.69 % and -0.23 % (0.72 dB), and the narrow range at ss_hot CODE 1 at +0.87 % and -2.28 %. At 8 % more C_a the slow corners centred further (ss_cold -0.07 % and -1.58 %), but the C_a sweep of doc/ca_sweep.md puts that step at about 0.6 dB of image rejection at tt, against 0.09 dB for 4 %.
+
 **Operating points took 8 to 10 minutes once the banks were extracted.** Magic leaves the poly between the contacts of each rppd head and the resistor's body as a net of its own, and signoff ties every such net to ground through 1e15 Ohm. The banks' hold resistors bring 45 of them to each bank, 540 to the filter, beside 102 in the six amplifiers. With that many nodes held only by 1e15 Ohm, the stepped operating point of the wide bench took 8.5 minutes at ss_hot and over 10 at ff_cold, against seconds with the banks as schematics. The filter's configurations now set ngspice's rshunt to 1e12 Ohm, a 1 TOhm resistor from every node to ground, and the same operating point takes 12 s (a scratch deck at ss_hot, where outip moved by 1 uV). Unlike the 10 GOhm shunt of the earlier note, every bank node now has its 200 kOhm hold, so the shunt sets no node's level, and at most 1.3 pA flows in each.
 
 **The bias source drove the open IBIAS pin to 5.3 V.** With IBIAS left open in power-down, the fixture's ideal 10 uA source from VDD pushed the pin to 5.28 V in the start-up bench's unpowered state at tt. The fixture now feeds IBIAS from a PMOS mirror on a copy of VDD, through an ammeter, so the source stops at its compliance and i(vdd) stays the VDD pin's current.

@@ -49,15 +49,15 @@ The cross-coupled compensation branch follows A Receiver Architecture for Dual-A
 | I2 | 2.036 | 0.194 | 1.870 | 0.583 | 73.3 | 6.94 | 100.0 | 8.11 |
 | I3 | 3.205 | 0.245 | 3.005 | 0.735 | 115.4 | 8.72 | 157.4 | 10.19 |
 
-The filter built from these values with the transistor amplifier at tt peaked near the upper edge. The one-pole model leaves out the capacitance at each virtual ground (the input pair's gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of C_a on the transistor-level filter at the five corners (`make ca-sweep`) sets C_a to 2.05 times the one-pole value, with C_p as modelled. Less C_a leaves the slow corners undercompensated, and more costs image rejection.
+The filter built from these values with the transistor amplifier at tt peaked near the upper edge. The one-pole model leaves out the capacitance at each virtual ground (the input pair's gate, the open switches), which adds to the excess phase that C_a must cancel. A sweep of C_a on the transistor-level filter at the five corners (`make ca-sweep`, with the banks as schematics) set C_a to 2.05 times the one-pole value, with C_p as modelled. The drawn banks add about 50 fF of wiring to each virtual ground, and C_a is now 2.132 times the one-pole value, 4 % more, which brought the slow corners' wide-range edges back (doc/design_notes.md, Filter). Less C_a leaves the slow corners undercompensated, and more costs image rejection.
 
 The built filter then centred its band at codes 6.15 (wide) and 5.4 (narrow) at tt, against 6.67 for the nominal C. The bank is scaled so that the wide range centres there, and the narrow extra is reduced so that each slice's narrow total at the nominal code equals its old total at the narrow centring code. Its passband gain at tt was 0.44 dB below 6 dB, so the on-chip input resistor is 1377 ohm instead of 1500 ohm, and the C_p of xs1 keeps the same lead r_chip^2 C_p / R_in. The slice instances take these values:
 
 | Instance | c | cextra | lfwd | l0 | ca | cp |
 |---|---|---|---|---|---|---|
-| xs1 | 2.738p | 1.070p | 5.06u | 14.57u | 236.6f | 493.6f |
-| xs2 | 1.835p | 0.381p | 38.63u | 23.11u | 150.3f | 100.0f |
-| xs3 | 2.949p | 0.410p | 38.63u | 14.57u | 236.6f | 157.4f |
+| xs1 | 2.738p | 1.070p | 5.06u | 14.57u | 246.1f | 493.6f |
+| xs2 | 1.835p | 0.381p | 38.63u | 23.11u | 156.3f | 100.0f |
+| xs3 | 2.949p | 0.410p | 38.63u | 14.57u | 246.1f | 157.4f |
 
 ## Capacitor bank
 
@@ -110,7 +110,7 @@ The nodal model solves the complex leapfrog for a quadrature source of 1 V diffe
 | One-pole amplifiers without C_a and C_p, wide | 7.14 | -26.59 | 33.73 | 6.88 | 20.590 | 21.510 |
 | With C_a and C_p, omega_t x 0.9, wide | 6.34 | -26.59 | 32.92 | 1.06 | 4.980 | 21.120 |
 | With C_a and C_p, omega_t x 1.1, wide | 6.10 | -26.31 | 32.40 | 0.86 | 4.620 | 20.980 |
-| As built, C_a x 2.05, wide | 5.14 | -26.38 | 31.52 | 2.48 | 4.540 | 14.970 |
+| As built, C_a x 2.132, wide | 5.05 | -26.38 | 31.43 | 2.61 | 4.540 | 14.820 |
 
 Narrow-range rows are evaluated over 1.175 to 5.325 MHz at +-3.25 MHz. Every row uses the nominal bank value, before any code is chosen.
 
