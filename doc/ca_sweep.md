@@ -2,6 +2,8 @@
 
 The compensation branch's C_a cancels the excess phase of the amplifiers, so its best value moves whenever the amplifier's bandwidth moves. `make ca-sweep` scales the C_a of all three slices by 0.92 to 1.08 about its built value and, at each of the five corners, trims the wide and the narrow range and reads the image rejection at the wide range's code (no mismatch). Its configuration is benches/sweeps.toml, outside CI; the printout goes to build/ca_sweep.log.
 
+This sweep predates the drawn banks and bias. With every block extracted, C_a is now 2.132 times the one-pole value (1.04 on the scale below), chosen from the wide and narrow benches at the slow corners (doc/design_notes.md, Filter), and `make ca-sweep` was not run again.
+
 Printed by `make ca-sweep` on commit 1234a0e, with fx_amp extracted (Magic's netlist with its identical fingers merged, as in the sign-off) and the banks and the bias on their schematics. The spread is one trimmed code's lower edge error less its upper edge error.
 
 | Corner | C_a factor | Wide code | Wide ripple (dB) | Wide spread (%) | Narrow code | Narrow ripple (dB) | Narrow spread (%) | Image rejection (dB) |

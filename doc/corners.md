@@ -2,6 +2,8 @@
 
 The five locked corners move transistors, resistors and capacitors together, so that slow transistors always meet slow passives. The crossed corners pull them apart within the ranges of the specification (1.08 to 1.32 V, -40 to 125 C). They show how much the design relies on the amplifier bandwidth tracking 1/(RC), which the constant-gm bias and the MIM compensation capacitors are meant to give. The crossed corners gate nothing, and CI never runs them.
 
+These runs predate the drawn banks and bias, the amplifier's power-down and CMFB changes and the 4 % higher C_a, and `make crossed` was not run again on the circuit as it stands (benches/crossed.toml now simulates every block's extraction).
+
 | Corner | Process | VDD (V) | Temperature (C) | rppd, cap_cmim | What it tests |
 |---|---|---|---|---|---|
 | sf | sf | 1.2 | 27 | typical | slow NMOS against fast PMOS |

@@ -163,6 +163,10 @@ No sample reads under 30 dB on the model. The image bench on transistors, over 3
 
 The plot was drawn by `make yield` on commit faf7f06 and comes from the model.
 
+## Drawn banks
+
+The banks are drawn blocks now, and every transistor bench simulates Magic's extraction of their layouts, whose devices carry no schematic names. The model therefore reads the banks' element values (units, switches, holds) by name from the three bank schematics, in a deck of their own at the corner (bank_values.sp in the run's folder) with every bank under the filter's instance names and every node at VCM, once with every switch closed and once with every switch open. Each bank's bottom plates on its output are an estimate of 7.1 aF per um2 of MIM, as the schematics carried before they were drawn. The extraction's wiring is not in the model: about 50 fF from each virtual ground to VSS, 190 to 250 fF from each output to VSS, and the 0.9 to 1.1 % of bank capacitance that bank_capacitance reads (doc/design_notes.md, Capacitor banks). On the first runs with every block extracted, the model's gain at +13 MHz stayed within 0.11 dB of the transistors' at ss_hot, but its wide lower edge at ss_hot read 3.30 % against the transistors' 7.04 % and its ripple 0.75 dB against 0.88 dB (`signoff sim signoff/foulex.toml model --corner ss_hot`, commit fd50b70, with C_a at 2.05 times the one-pole value). The band-shape agreement of the tables above holds for the banks as schematics only, and `make codes` and `make yield` were not run again on the drawn banks.
+
 ## Planted fault
 
-tests/faults/narrow_extra_decade.patch writes the narrow-range extra capacitance of xs3 as 4.10p instead of 0.410p. The [[fault]] entry narrow_extra_decade of signoff/foulex.toml expects the row edge_high_narrow to fail. On a copy of commit 5bcb191 with the patch applied, `signoff sim signoff/foulex.toml narrow --corner tt -j 2` read code 0 with edges of +18.76 % and -22.57 % on transistors (both narrow edge rows missed). On a copy of commit faf7f06 with the patch applied, the codes bench at tt (`signoff sim benches/sweeps.toml codes --corner tt -j 2`) moved the model's trimmed narrow range from code 7 at -0.23 % and -0.88 % to code 0 at +18.75 % and -22.57 %, so the model follows the fault as the transistors do. The fault was run at tt only. signoff reruns it at every corner.
+tests/faults/narrow_extra_decade.patch plants the narrow-range extra capacitance of the last slice as 4.10p instead of 0.410p. The extra is now drawn in the bank cell, so the patch sizes the three narrow-fixed plates of fx_capbank3 for the wrong extra (48.99 um instead of 39.76 um), and `make layout` draws them at that size. The [[fault]] entry narrow_extra_decade of signoff/foulex.toml expects the row edge_high_narrow to fail, and the model reads the same plates from the patched schematic. Before the banks were drawn, when the patch wrote the extra on the slice's line, a copy of commit 5bcb191 with it applied read code 0 with edges of +18.76 % and -22.57 % on transistors at tt (`signoff sim signoff/foulex.toml narrow --corner tt -j 2`), and on a copy of commit faf7f06 the codes bench at tt (`signoff sim benches/sweeps.toml codes --corner tt -j 2`) moved the model's trimmed narrow range from code 7 at -0.23 % and -0.88 % to code 0 at +18.75 % and -22.57 %, so the model followed the fault as the transistors did. The model's move was not run again with the drawn plates. signoff reruns the fault at every corner.
