@@ -36,7 +36,9 @@ build/gds/fx_bias.gds: layout/fx_bias.py layout/drawing.py spice/fx_bias.sp
 	$(PYTHON) layout/fx_bias.py
 
 # The filter's benches simulate fx_amp's extraction with its identical parallel fingers merged (foulex/fingers.py)
-extract: build/extracted/fx_amp_fingers.spice build/extracted/fx_capbank1.spice build/extracted/fx_bias.spice
+# The filter's benches simulate the banks with their hold segments joined and their fingers merged (foulex/chains.py)
+extract: build/extracted/fx_amp_fingers.spice build/extracted/fx_capbank1_chains.spice build/extracted/fx_capbank2_chains.spice \
+	build/extracted/fx_capbank3_chains.spice build/extracted/fx_bias.spice
 
 build/extracted/fx_amp.spice: build/gds/fx_amp.gds spice/fx_amp.sp spice/fx_ota.sp spice/fx_cmfb.sp
 	signoff extract signoff/fx_amp.toml fx_amp
@@ -49,6 +51,11 @@ build/extracted/fx_amp_fingers.spice: build/extracted/fx_amp.spice foulex/finger
 
 build/extracted/fx_capbank1.spice: build/gds/fx_capbank1.gds spice/fx_capbank1.sp spice/fx_capbank2.sp spice/fx_capbank3.sp
 	signoff extract signoff/fx_capbank.toml fx_capbank1 fx_capbank2 fx_capbank3
+
+build/extracted/fx_capbank2.spice build/extracted/fx_capbank3.spice: build/extracted/fx_capbank1.spice
+
+build/extracted/fx_capbank%_chains.spice: build/extracted/fx_capbank%.spice foulex/chains.py foulex/fingers.py
+	$(PYTHON) -m foulex.chains $< $@
 
 tables:
 	$(PYTHON) -m foulex.tables build/tables

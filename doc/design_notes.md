@@ -128,6 +128,8 @@ These entries come from `signoff sim signoff/fx_capbank.toml bank --corner tt` o
 
 **Operating points took 8 to 10 minutes once the banks were extracted.** Magic leaves the poly between the contacts of each rppd head and the resistor's body as a net of its own, and signoff ties every such net to ground through 1e15 Ohm. The banks' hold resistors bring 45 of them to each bank, 540 to the filter, beside 102 in the six amplifiers. With that many nodes held only by 1e15 Ohm, the stepped operating point of the wide bench took 8.5 minutes at ss_hot and over 10 at ff_cold, against seconds with the banks as schematics. The filter's configurations now set ngspice's rshunt to 1e12 Ohm, a 1 TOhm resistor from every node to ground, and the same operating point takes 12 s (a scratch deck at ss_hot, where outip moved by 1 uV). Unlike the 10 GOhm shunt of the earlier note, every bank node now has its 200 kOhm hold, so the shunt sets no node's level, and at most 1.3 pA flows in each.
 
+**Every filter bench ran three to four times slower on the drawn banks.** The first CI run with every block extracted (commit f543b8a) took about 4 minutes for each image sample and 7 to 9 minutes for each function run, against 1.2 and 2.1 minutes with the banks as schematics. Each bank's extraction holds 81 rppd segments for its nine holds, 32 switch fingers and 39 dummy MIMs with both plates on B, so the filter's operating point had 3,507 nodes against 746. foulex/chains.py now writes each bank's extraction for the filter's benches with each hold's segments as one rppd of the summed length (its inner nodes' wiring capacitance moved to the two ends by their place along the chain), the shorted dummies left out and identical fingers merged (1,779 nodes). The wide bench at tt then took 53 s against 149 s in that run, on a loaded machine, and read CODE 6 at -0.11 % and +2.04 % with 0.59 dB against -0.19 % and +1.91 % with 0.59 dB on the full extraction (`signoff sim signoff/foulex.toml wide --corner tt`). The edges move by up to 0.13 %, most likely from the end resistance and body capacitance of the heads between segments, which the joined resistor leaves out. signoff/fx_capbank.toml still signs off Magic's netlist as it stands.
+
 **The bias source drove the open IBIAS pin to 5.3 V.** With IBIAS left open in power-down, the fixture's ideal 10 uA source from VDD pushed the pin to 5.28 V in the start-up bench's unpowered state at tt. The fixture now feeds IBIAS from a PMOS mirror on a copy of VDD, through an ammeter, so the source stops at its compliance and i(vdd) stays the VDD pin's current.
 
 ## Benches
