@@ -3,6 +3,7 @@ import json
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -640,3 +641,38 @@ def render(gds, png, comment, top_height, width_um):
     info.add_text("Comment", comment)
     image.save(png, pnginfo=info, optimize=True)
     print(f"layout: wrote {png.relative_to(ROOT)} ({png.stat().st_size // 1024} kB)")
+
+
+# Checks and output
+
+def check_sizes(devices, drawn, skip=("cparasitic",)):
+    """Every device of the schematic drawn: a passive once at its size, a MOS as units adding up to its width."""
+    for name, device in devices.items():
+        if device["model"] in skip:
+            continue
+        pieces = drawn.get(name)
+        if not pieces:
+            raise SystemExit(f"layout: {name} of the schematic is not drawn")
+        if device["model"] in ("rppd", "cap_cmim"):
+            if len(pieces) != 1 or pieces[0] != (device["size"]["w"], device["size"]["l"]):
+                raise SystemExit(f"layout: {name} drawn as {pieces}, schematic {device['size']}")
+            continue
+        width = sum(w for w, _ in pieces)
+        lengths = {round(l, 3) for _, l in pieces}
+        if abs(width - device["size"]["w"]) > 1e-3 * device["size"]["w"] or lengths != {round(device["size"]["l"], 3)}:
+            raise SystemExit(f"layout: {name} drawn as w={width:.3f} l={lengths}, schematic {device['size']}")
+
+
+def centroid(places):
+    """Centre of a set of placed boxes."""
+    return (sum((b[0] + b[2]) / 2 for b in places) / len(places), sum((b[1] + b[3]) / 2 for b in places) / len(places))
+
+
+def write(library, cell, gds, png=None, comment=""):
+    """Write the library, and a picture of its top cell unless --no-picture was given."""
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(gds))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"layout: wrote {gds.relative_to(ROOT)}, {x1 - x0:.1f} by {y1 - y0:.1f} um")
+    if png is not None and "--no-picture" not in sys.argv:
+        render(gds, png, comment, y1 - y0, x1 - x0)

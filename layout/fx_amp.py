@@ -1,10 +1,10 @@
 # fx_amp layout
-import sys
 from pathlib import Path
 
 import gdstk
 
-from drawing import BAND_GAP, LINE_PITCH, Floor, complementary, centre, flatten, label, mirror, rect, render, snap, via
+from drawing import (BAND_GAP, LINE_PITCH, Floor, centre, centroid, check_sizes, complementary, flatten, label,
+                     mirror, rect, snap, via, write)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/gds/fx_amp.gds"
@@ -251,31 +251,13 @@ def finish(floor):
 
 def verify(floor):
     """Every device of the schematic drawn once at its size, and the matched sets on a common centroid."""
-    for name, device in floor.devices.items():
-        if device["model"] == "cparasitic":
-            continue
-        drawn = floor.drawn.get(name)
-        if not drawn:
-            raise SystemExit(f"layout: {name} of the schematic is not drawn")
-        if device["model"] in ("rppd", "cap_cmim"):
-            if len(drawn) != 1 or drawn[0] != (device["size"]["w"], device["size"]["l"]):
-                raise SystemExit(f"layout: {name} drawn as {drawn}, schematic {device['size']}")
-            continue
-        width = sum(w for w, _ in drawn)
-        lengths = {round(l, 3) for _, l in drawn}
-        if abs(width - device["size"]["w"]) > 1e-3 * device["size"]["w"] or lengths != {round(device["size"]["l"], 3)}:
-            raise SystemExit(f"layout: {name} drawn as w={width:.3f} l={lengths}, schematic {device['size']}")
+    check_sizes(floor.devices, floor.drawn)
     for first, second in (("xm1p", "xm1n"), ("xm1pa", "xm1na"), ("xm3p", "xm3n"), ("xm3cp", "xm3cn"),
                           ("xm7a", "xm7b"), ("xm1p", "xm1pa")):
-        centres = []
-        for name in (first, second):
-            placed = floor.places[name]
-            centres.append((sum((b[0] + b[2]) / 2 for b in placed) / len(placed),
-                            sum((b[1] + b[3]) / 2 for b in placed) / len(placed)))
+        centres = [centroid(floor.places[name]) for name in (first, second)]
         if abs(centres[0][0] - centres[1][0]) > 0.01 or abs(centres[0][1] - centres[1][1]) > 0.01:
             raise SystemExit(f"layout: {first} and {second} are off a common centroid: {centres}")
     print("layout: every schematic device drawn at its size, matched sets on a common centroid")
-
 
 
 def main():
@@ -284,13 +266,7 @@ def main():
     library, floor = build(devices)
     finish(floor)
     verify(floor)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
-    (x0, y0), (x1, y1) = floor.cell.bounding_box()
-    print(f"layout: wrote {GDS.relative_to(ROOT)}, {x1 - x0:.1f} by {y1 - y0:.1f} um")
-    if "--no-picture" not in sys.argv:
-        render(GDS, PNG, "fx_amp layout, drawn by make layout (python3 layout/fx_amp.py)", y1 - y0, x1 - x0)
-
+    write(library, floor.cell, GDS, PNG, "fx_amp layout, drawn by make layout (python3 layout/fx_amp.py)")
 
 if __name__ == "__main__":
     main()

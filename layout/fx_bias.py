@@ -1,10 +1,10 @@
 # fx_bias layout
-import sys
 from pathlib import Path
 
 import gdstk
 
-from drawing import BAND_GAP, LINE_PITCH, Floor, flatten, label, mirror, rect, render, si, snap, via
+from drawing import (BAND_GAP, LINE_PITCH, Floor, centroid, check_sizes, flatten, label, mirror, rect, si, snap, via,
+                     write)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/gds/fx_bias.gds"
@@ -230,18 +230,10 @@ def junctions(unit, drain, source):
 
 def verify(floor):
     """Every device of the schematic drawn once at its size with its junctions, and the matched sets on a common centroid."""
+    check_sizes(floor.devices, floor.drawn)
     for name, device in floor.devices.items():
-        drawn = floor.drawn.get(name)
-        if not drawn:
-            raise SystemExit(f"layout: {name} of the schematic is not drawn")
         if device["model"] in ("rppd", "cap_cmim"):
-            if len(drawn) != 1 or drawn[0] != (device["size"]["w"], device["size"]["l"]):
-                raise SystemExit(f"layout: {name} drawn as {drawn}, schematic {device['size']}")
             continue
-        width = sum(w for w, _ in drawn)
-        lengths = {round(l, 3) for _, l in drawn}
-        if abs(width - device["size"]["w"]) > 1e-3 * device["size"]["w"] or lengths != {round(device["size"]["l"], 3)}:
-            raise SystemExit(f"layout: {name} drawn as w={width:.3f} l={lengths}, schematic {device['size']}")
 
         # Junctions as drawn against the schematic's
         drain, _, source, _ = device["nets"]
@@ -254,13 +246,9 @@ def verify(floor):
             if abs(written - value) > 0.01 * value:
                 raise SystemExit(f"layout: {name} has {key}={written:.4g}, drawn {value:.4g}")
 
-    def centroid(name):
-        placed = floor.places[name]
-        return (sum((b[0] + b[2]) / 2 for b in placed) / len(placed), sum((b[1] + b[3]) / 2 for b in placed) / len(placed))
-
     pairs = [("xma", "xmb")] + [("xmnb", name) for name in MIRRORED[1:]] + [("xmcb", name) for name in CASCODES[1:]]
     for first, second in pairs:
-        (xa, ya), (xb, yb) = centroid(first), centroid(second)
+        (xa, ya), (xb, yb) = centroid(floor.places[first]), centroid(floor.places[second])
         if abs(xa - xb) > 0.01 or abs(ya - yb) > 0.01:
             raise SystemExit(f"layout: {first} and {second} are off a common centroid: {(xa, ya)} {(xb, yb)}")
     print("layout: every schematic device drawn at its size and junctions, matched sets on a common centroid")
@@ -272,13 +260,7 @@ def main():
     library, floor = build(devices)
     finish(floor)
     verify(floor)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
-    (x0, y0), (x1, y1) = floor.cell.bounding_box()
-    print(f"layout: wrote {GDS.relative_to(ROOT)}, {x1 - x0:.1f} by {y1 - y0:.1f} um")
-    if "--no-picture" not in sys.argv:
-        render(GDS, PNG, "fx_bias layout, drawn by make layout (python3 layout/fx_bias.py)", y1 - y0, x1 - x0)
-
+    write(library, floor.cell, GDS, PNG, "fx_bias layout, drawn by make layout (python3 layout/fx_bias.py)")
 
 if __name__ == "__main__":
     main()

@@ -1,10 +1,10 @@
 # fx_capbank layout
-import sys
 from pathlib import Path
 
 import gdstk
 
-from drawing import CLEARANCE, RING_WIDTH, Floor, boxes, cut_fill, flatten, label, pcell, rect, render, ring, snap, um, via
+from drawing import (CLEARANCE, RING_WIDTH, Floor, boxes, check_sizes, cut_fill, flatten, label, pcell, rect, ring,
+                     snap, um, via, write)
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("fx_capbank1", "fx_capbank2", "fx_capbank3")
@@ -506,18 +506,7 @@ def build(name):
 
 def verify(floor):
     """Every device of the schematic drawn once at its size, every bit centred on the array."""
-    for name, device in floor.devices.items():
-        drawn = floor.drawn.get(name)
-        if not drawn:
-            raise SystemExit(f"layout: {name} of the schematic is not drawn")
-        if device["model"] in ("rppd", "cap_cmim"):
-            if len(drawn) != 1 or drawn[0] != (device["size"]["w"], device["size"]["l"]):
-                raise SystemExit(f"layout: {name} drawn as {drawn}, schematic {device['size']}")
-            continue
-        width = sum(w for w, _ in drawn)
-        lengths = {round(l, 3) for _, l in drawn}
-        if abs(width - device["size"]["w"]) > 1e-3 * device["size"]["w"] or lengths != {round(device["size"]["l"], 3)}:
-            raise SystemExit(f"layout: {name} drawn as w={width:.3f} l={lengths}, schematic {device['size']}")
+    check_sizes(floor.devices, floor.drawn)
     middle = (floor.right / 2, (floor.top) / 2)
     for bit, centres in floor.centres.items():
         cx = sum(x for x, _ in centres) / len(centres)
@@ -531,13 +520,8 @@ def main():
     for name in CELLS:
         library, floor = build(name)
         verify(floor)
-        gds = ROOT / f"build/gds/{name}.gds"
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        library.write_gds(str(gds))
-        (x0, y0), (x1, y1) = floor.cell.bounding_box()
-        print(f"layout: wrote {gds.relative_to(ROOT)}, {x1 - x0:.1f} by {y1 - y0:.1f} um")
-        if name == CELLS[0] and "--no-picture" not in sys.argv:
-            render(gds, PNG, "fx_capbank1 layout, drawn by make layout (python3 layout/fx_capbank.py)", y1 - y0, x1 - x0)
+        write(library, floor.cell, ROOT / f"build/gds/{name}.gds", PNG if name == CELLS[0] else None,
+              "fx_capbank1 layout, drawn by make layout (python3 layout/fx_capbank.py)")
 
 
 if __name__ == "__main__":
