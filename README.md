@@ -16,73 +16,78 @@ Each integrator carries a cross-coupled compensation branch. C_a, from the twin'
 
 ## Results
 
-The figures below come from the `.ci/run` on a fresh clone of commit 033baee, which took 15.9 minutes on 8 cores and ended with SIGNOFF PASS for both configurations. In the filter's benches every one of the six amplifiers is the netlist extracted from the drawn fx_amp (build/gds/fx_amp.gds), with its identical parallel fingers merged (see Running it), while fx_capbank, fx_bias and the control logic's cells run from their schematics, with junction areas. signoff therefore labels the analog rows "on the schematic". Each figure is the worst over the five locked corners (and over 30 fixed-seed mismatch samples at tt for image rejection). The logic and flow rows have no corner: the logic bench simulates the RTL and the gate netlist in Icarus, and the flow times the routed fx_ctrl at the slow and fast Liberty corners. `signoff/pending` lists nothing. doc/datasheet.md gives the least, typical and greatest figure of every row.
+The figures below come from the `.ci/run` on a fresh clone of commit 1359c93, beside the shared folder and with an empty HOME, which took 36.7 minutes on 8 cores. `signoff/foulex.toml` and `signoff/fx_amp.toml` and `signoff/fx_bias.toml` ended with SIGNOFF PASS, and `signoff/fx_capbank.toml` with SIGNOFF OPEN on its one row, bank_capacitance, which stands in `signoff/pending` (below). In the filter's benches every analog block is an extraction: fx_amp in all six positions, the twelve banks and fx_bias (see Running it). The decoder's standard cells run from the kit's SPICE, which is why signoff labels the one plain-deck row (supply) "on the schematic". Each figure is the worst over the five locked corners, with the least and greatest in brackets (and over 30 fixed-seed mismatch samples at tt for image rejection). The logic and flow rows have no corner: the logic bench simulates the RTL and the gate netlist in Icarus, and the flow times the routed fx_ctrl at the slow and fast Liberty corners. doc/datasheet.md gives the least, typical and greatest figure of every row.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Gain at +13 MHz, whole circuit in transient, typical | at least 5.5, at most 6.5 | 6.05 | dB | tt | met, fx_amp extracted |
-| Gain at +13 MHz, whole circuit in transient, every corner | at least 5, at most 7 | 5.6034 to 6.4572 | dB | ff_cold, ss_hot | met, fx_amp extracted |
-| Wide-range ripple, 4.7 to 21.3 MHz | at most 1.5 | 0.862 | dB | ss_cold | met, fx_amp extracted |
-| Wide-range lower band edge, error against 4.7 MHz | at least -8, at most 8 | 6.2851 | % | ss_cold | met, fx_amp extracted |
-| Wide-range upper band edge, error against 21.3 MHz | at least -8, at most 8 | 1.2585 | % | ss_hot | met, fx_amp extracted |
-| Narrow-range lower band edge, error against 1.175 MHz | at least -8, at most 8 | 1.3034 | % | ss_hot | met, fx_amp extracted |
-| Narrow-range upper band edge, error against 5.325 MHz | at least -8, at most 8 | -1.8212 | % | ss_hot | met, fx_amp extracted |
-| Gain at +13 MHz over gain at -13 MHz, 30 mismatch samples | at least 30 | 30.849 | dB | tt sample 29 | met, fx_amp extracted |
-| Image rejection, stretch | at least 34 | 30.849 | dB | tt sample 29 | missed (stretch) |
-| Input-referred noise at 13 MHz, source resistance excluded | at most 30 | 26.829 | nV/rtHz | ss_hot | met, fx_amp extracted |
-| Input-referred noise at 13 MHz, stretch | at most 20 | 26.829 | nV/rtHz | ss_hot | missed (stretch) |
-| Two-tone IM3, 12 and 14 MHz, each 400 mVppd at the output | at most -40 | -52.466 | dBc | ss_hot | met, fx_amp extracted |
-| Worst differential-loop phase margin, every amplifier in place, both ranges | at least 55 | 61.505 | deg | ff_cold | met, fx_amp extracted |
-| Worst common-mode-loop phase margin, every amplifier in place, both ranges | at least 50 | 55.051 | deg | ff_hot | met, fx_amp extracted |
-| Enable to settled output common mode and offset, within 20 mV | at most 5 | 1.9088 | us | ss_cold | met, fx_amp extracted |
-| Supply current, enabled, no signal | at most 12 | 10.308 | mA | tt | met, fx_amp extracted |
-| Model minus transistors, gain at +13 MHz | at least -0.5, at most 0.5 | 0.0040348 | dB | tt | met, model against the filter with fx_amp extracted |
+| Gain at +13 MHz, whole circuit in transient, typical | at least 5.5, at most 6.5 | 6.054 | dB | tt | met, every block extracted |
+| Gain at +13 MHz, whole circuit in transient, every corner | at least 5, at most 7 | 6.4569 (5.623 to 6.4569) | dB | ss_cold | met, every block extracted |
+| Wide-range ripple, 4.7 to 21.3 MHz | at most 1.5 | 0.98526 (0.57978 to 0.98526) | dB | ss_cold | met, every block extracted |
+| Wide-range lower band edge, error against 4.7 MHz | at least -8, at most 8 | 4.2537 (-1.8552 to 4.2537) | % | ss_cold | met, every block extracted |
+| Wide-range upper band edge, error against 21.3 MHz | at least -8, at most 8 | 2.2942 (-1.3696 to 2.2942) | % | ff_hot | met, every block extracted |
+| Narrow-range lower band edge, error against 1.175 MHz | at least -8, at most 8 | 3.3505 (0.011774 to 3.3505) | % | ss_cold | met, every block extracted |
+| Narrow-range upper band edge, error against 5.325 MHz | at least -8, at most 8 | -2.2738 (-2.2738 to 1.7559) | % | ss_hot | met, every block extracted |
+| Gain at +13 MHz over gain at -13 MHz, 30 mismatch samples | at least 30 | 31.097 (31.097 to 31.709) | dB | tt sample 22 | met, every block extracted |
+| Image rejection, stretch | at least 34 | 31.097 (31.097 to 31.709) | dB | tt sample 22 | missed (stretch) |
+| Input-referred noise at 13 MHz, source resistance excluded | at most 30 | 26.884 (19.958 to 26.884) | nV/rtHz | ss_hot | met, every block extracted |
+| Input-referred noise at 13 MHz, stretch | at most 20 | 26.884 (19.958 to 26.884) | nV/rtHz | ss_hot | missed (stretch) |
+| Two-tone IM3, 12 and 14 MHz, each 400 mVppd at the output | at most -40 | -52.578 (-65.501 to -52.578) | dBc | ss_hot | met, every block extracted |
+| Worst differential-loop phase margin, every amplifier in place, both ranges | at least 55 | 60.101 (60.101 to 68.636) | deg | ff_cold | met, every block extracted |
+| Worst common-mode-loop phase margin, every amplifier in place, both ranges | at least 50 | 54.591 (54.591 to 66.373) | deg | ff_hot | met, every block extracted |
+| Enable to settled output common mode and offset, within 20 mV | at most 5 | 2.1316 (1.075 to 2.1316) | us | ss_cold | met, every block extracted |
+| Supply current, enabled, no signal | at most 12 | 10.298 | mA | tt | met, every analog block extracted (signoff says schematic for the decoder's kit cells) |
+| Model minus transistors, gain at +13 MHz | at least -0.5, at most 0.5 | -0.12744 (-0.12744 to -0.089939) | dB | ss_cold | met, every block extracted |
 | Logic bench mismatches against its reference model | at most 0 | 0 |  | no corner | met, Icarus on the RTL and the gate netlist |
 | Outputs unknown after the enable-low start, in Icarus | at most 0 | 0 |  | no corner | met, Icarus on the RTL and the gate netlist |
 | Routing and DRC violations of the control logic | at most 0 | 0 |  | no corner | met, routed fx_ctrl |
-| Worst setup or hold slack of the control logic, slow corner | at least 0 | 6.1818 | ns | slow Liberty corner | met, routed fx_ctrl |
-| Worst setup or hold slack of the control logic, fast corner | at least 0 | 7.2511 | ns | fast Liberty corner | met, routed fx_ctrl |
-| Wide-range ripple without C_a and C_p (project's stretch row) | at most 1.5 | 31.85 | dB | ss_hot | missed (stretch), as expected without the branch |
-| CODE 0 to 15, then RANGE 0 to 1, while enabled, to settled outputs within 20 mV (project's row) | at most 5 | 0 | us | every corner | met, fx_amp extracted |
+| Worst setup or hold slack of the control logic, slow corner | at least 0 | 6.1816 | ns | slow Liberty corner | met, routed fx_ctrl |
+| Worst setup or hold slack of the control logic, fast corner | at least 0 | 7.251 | ns | fast Liberty corner | met, routed fx_ctrl |
+| Wide-range ripple without C_a and C_p, for comparison with ripple_wide | at most 1.5 | 32.41 (3.5833 to 32.41) | dB | ss_hot | missed (stretch) |
+| CODE 0 to 15, then RANGE 0 to 1, while enabled, to the tone within 1 % and 1 degree and the common mode within 20 mV | at most 5 | 2.1844 (1.025 to 2.1844) | us | ss_cold | met, every block extracted |
+| Final output common mode of either channel against VDD/3, after start-up in both ranges (aim) | at most 8 | 4.8492 (1.3677 to 4.8492) | mV | ss_cold | met (stretch) |
+| Power-down current with EN low, VDD pin and IBIAS pin together | at most 5 | 0.054226 | uA | tt | met, every block extracted |
+| Power-down current at every corner, printed beside powerdown_current (leakage rises at the hot corners) | at most 5 | 10.502 (0.013707 to 10.502) | uA | ff_hot | missed (stretch) |
+| Trimmed code of the wide range, one code in hand at either end | at least 1, at most 14 | 1 (1 to 14) |  | ss_hot | met, every block extracted |
+| Trimmed code of the narrow range, one code in hand at either end | at least 1, at most 14 | 1 (1 to 14) |  | ss_cold | met, every block extracted |
 
-The image figure over the 30 samples has a mean of 31.53 dB and a standard deviation of 0.29 dB. The trimmed codes are 7 at tt, 2 at ss_cold, 1 at ss_hot, 14 at ff_cold and 13 at ff_hot in both ranges, and the model takes the same codes. At each corner the model's wide-range ripple is within 0.008 dB of the transistors' at the trimmed code (the model bench prints both). The mode changes move the output common mode by at most 14 mV, so no output leaves the 20 mV band and the figure is 0 at every corner. The four planted faults are caught (see Planted faults).
+The trimmed codes are 6 at tt, 2 at ss_cold, 1 at ss_hot, 14 at ff_cold and 12 at ff_hot in the wide range, and 6, 1, 1, 14 and 13 in the narrow range, so every corner keeps one code in hand at either end of the array. The image figure over the 30 samples ranges from 31.10 to 31.71 dB. With a 5 MHz tone running, the tone settles 0.36 to 0.44 us after the CODE step and 1.03 to 2.18 us after the RANGE step. With EN low the filter draws 54 nA at tt, IBIAS included, and 10.5 uA at ff_hot. Every output common mode settles within 4.85 mV of VDD/3. The five planted faults are caught (see Planted faults).
 
-The drawn amplifier, from the same run (`signoff/fx_amp.toml`, SIGNOFF PASS):
+The drawn blocks, from the same run:
 
-| Check or row | Result |
-|---|---|
-| drc, the kit's KLayout deck | no errors |
-| lvs against spice/fx_amp.sp | match |
-| area | 19,379 um2 |
-| wiring capacitance of the extraction | 1,112 fF |
-| pm_amp_differential, amp bench on Magic's extraction | 59.30 deg worst (ff_cold), at least 55 |
-| amp_gain_sign (project's row) | -0.20 to -0.09 deg |
-| faults | both caught (see Planted faults) |
+| Block | Configuration | Area (um2) | Wiring capacitance (fF) | Locked row | Verdict |
+|---|---|---|---|---|---|
+| fx_amp | `signoff/fx_amp.toml` | 22,232 | 1,183 | pm_amp_differential 59.16 deg worst (ff_cold), at least 55 | SIGNOFF PASS, DRC clean, LVS match, both faults caught |
+| fx_capbank1 | `signoff/fx_capbank.toml` | 59,257 | 1,328 | bank_capacitance: +1.066, +0.884, +0.259 and +0.463 % (wide CODE 0 and 15, narrow CODE 0 and 15) | SIGNOFF OPEN, DRC clean, LVS match, fault caught |
+| fx_capbank2 | `signoff/fx_capbank.toml` | 46,910 | 1,204 | bank_capacitance: +1.144, +1.047, +0.306 and +0.616 % | as above |
+| fx_capbank3 | `signoff/fx_capbank.toml` | 59,916 | 1,338 | bank_capacitance: +1.062, +0.814, +0.218 and +0.383 % | as above |
+| fx_bias | `signoff/fx_bias.toml` | 13,610 | 475 | startup_bias 0.083 us worst (ss_hot), at most 2 | SIGNOFF PASS, DRC clean, LVS match |
+
+bank_capacitance holds the drawn bank within 1 % of its designed value, and it reads +1.14 % at worst. The open switches' own drain-to-source metal and the fixed MIM's fringe, measured on the kit's cells alone, add 1.15 % in fx_capbank2, and the bank's wiring almost nothing. A half-width FN switch brought the row to +0.88 %, but it sagged the narrow passband at ss_hot (narrow upper edge -20.4 %), so the row stands in `signoff/pending` with four recorded attempts (doc/design_notes.md, Capacitor banks). Every bank's schematic reads within 0.034 %.
 
 doc/amplifier.md gives the amp bench's figures at every corner on the schematic and on the extraction.
 
 ### Time of the run
 
-The whole `.ci/run` took 15.9 minutes on 8 cores: 2.6 minutes to install, build and test, then 13.3 minutes for the two sign-offs side by side. The filter's took 13.3 minutes (12.6 for its benches and 45 s for its two faults) and the drawn amplifier's, with its two faults, 12.4 (from the run's file times). The share of each bench in the filter's sign-off, from its run folders' start and end times (97 bench-minutes in all, with eight runs at a time):
+The whole `.ci/run` took 36.7 minutes on 8 cores, 6 minutes over the 30-minute aim. Installing, building and testing took 7.7 minutes, most of it KLayout drawing the new cells' PCells one at a time in the fresh clone. The filter's sign-off then took 29.0 minutes (27.5 for its benches and 1.4 for its two faults), and beside it the three block configurations ran one after another with one job each: fx_bias 3.1 minutes, fx_capbank 1.4 and fx_amp 19.2, whose two faults redraw and re-extract the amplifier (from the logs' file times). The share of each bench in the filter's sign-off, from its run folders' start and end times (209 bench-minutes in all, with eight runs at a time):
 
 | Bench | Runs | Minutes in all | Share | Longest run (minutes) |
 |---|---|---|---|---|
-| image | 30 | 19.6 | 20 % | 1.2 |
-| startup | 5 | 16.9 | 17 % | 3.5 |
-| stability | 5 | 16.0 | 17 % | 3.4 |
-| im3 | 5 | 9.8 | 10 % | 2.1 |
-| function | 5 | 9.7 | 10 % | 2.1 |
-| model | 5 | 5.4 | 6 % | 1.3 |
-| modes | 5 | 4.7 | 5 % | 1.0 |
-| narrow | 5 | 4.1 | 4 % | 1.5 |
-| noise | 5 | 3.1 | 3 % | 0.8 |
-| wide | 5 | 2.9 | 3 % | 0.8 |
-| no_branch | 5 | 2.7 | 3 % | 0.7 |
-| flow | 1 | 1.5 | 2 % | 1.5 |
-| supply | 1 | 0.9 | 1 % | 0.9 |
+| image | 30 | 47.8 | 23 % | 1.8 |
+| stability | 5 | 47.0 | 22 % | 9.7 |
+| startup | 5 | 30.1 | 14 % | 7.1 |
+| modes | 5 | 21.4 | 10 % | 4.5 |
+| im3 | 5 | 18.4 | 9 % | 4.0 |
+| function | 5 | 13.6 | 7 % | 2.9 |
+| model | 5 | 7.5 | 4 % | 1.7 |
+| noise | 5 | 6.6 | 3 % | 1.6 |
+| narrow | 5 | 5.9 | 3 % | 2.0 |
+| wide | 5 | 4.4 | 2 % | 1.1 |
+| no_branch | 5 | 3.4 | 2 % | 0.8 |
+| flow | 1 | 2.0 | 1 % | 2.0 |
+| supply | 1 | 1.0 | 0 % | 1.0 |
 | logic | 1 | under 0.1 | 0 % | under 0.1 |
 
-Nothing else ran on the machine during this run. The run on commit 8cb16b4 took 44.5 minutes on Magic's netlist as it stands, with one transistor per drawn finger (311 bench-minutes); the merged netlist printed the same wide-range figures at tt to five digits (doc/design_notes.md).
+With every block extracted the filter has 1,779 nodes at its operating point against 746 with the banks and the bias as schematics, and every bench takes two to three times as long as in the run of commit 033baee (97 bench-minutes). The modes bench also carries a 13.5 us tone transient now. An earlier run on Magic's full bank netlists (commit f543b8a, stopped after 38 minutes) took about 4 minutes an image sample, which foulex/chains.py cut to 1.6.
 
 ## Running it
 
@@ -170,7 +175,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project. Its f
 |---|---|---|---|
 | sense_jumper_layer | signoff/fx_amp.toml | the layout script draws the jumper of the P halves of the CMFB sense resistors on Metal1, across the N halves | lvs |
 | nulling_resistor_short | signoff/fx_amp.toml | the Miller nulling resistors of fx_ota at 1.9 um instead of 3.9 um (about 280 instead of 540 Ohm) | the row pm_amp_differential on the extraction |
-| narrow_extra_decade | signoff/foulex.toml | the narrow-fixed plates of the last slice's bank sized for an extra of 4.10p instead of 0.410p, in its schematic and so in its layout, which moves the model's narrow edges as well | the row edge_high_narrow |
+| narrow_extra_decade | signoff/foulex.toml | the narrow-fixed plates of the last slice's bank sized for an extra of 4.10p instead of 0.410p, in its schematic and so in its layout, which the model reads too | the row edge_high_narrow |
 | bank_switches_swapped | signoff/fx_capbank.toml | the layout script places the switches of narrow bits 0 and 1 in each other's places, so each closes the other bit's units | lvs |
 | narrow_switches_ungated | signoff/foulex.toml | the narrow tuning bits of fx_ctrl gated by RANGE instead of EN and RANGE | the row logic_bench |
 

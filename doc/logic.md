@@ -52,7 +52,7 @@ The pins come from a register bank in the receiver's digital part, so flow/const
 | derate | 0.95 early, 1.05 late | on-chip variation, the specification's 5 % |
 | output loads | from the banks' switch sizes, below | |
 
-Each output carries the gates of the switches that it drives in all twelve banks (4 banks in each of the slices xs1, xs2 and xs3) and an estimate of its wiring. foulex/loads.py reads the switch widths and lengths from spice/fx_capbank.sp, the banks from spice/fx_slice.sp and the slice values c from spice/foulex.sp, and multiplies the gate area by the gate capacitance of sg13_lv_nmos at L = 0.2 um. That figure, 8.906 fF/um2, is the charge that ramps a 10 um gate from 0 to 1.2 V with drain and source at VDD/3, over the swing and the area, from one ngspice run at tt and 27 C (`python3 -m foulex.loads --gate-run build/gate_cap` on commit c8e185b). It averages the off and on states that a switch passes through. The wire is an estimate, 1 mm of routing on every output (a trunk past the three slices with a branch to each bank) at the ihp-sg13g2 platform's signal-wire capacitance of 0.173 fF/um, because the filter has no layout yet.
+Each output carries the gates of the switches that it drives in all twelve banks (4 banks in each of the slices xs1, xs2 and xs3) and an estimate of its wiring. foulex/loads.py reads the switch widths and lengths from the three bank cells (spice/fx_capbank1.sp to fx_capbank3.sp) and their places from spice/foulex.sp, and multiplies the gate area by the gate capacitance of sg13_lv_nmos at L = 0.2 um. That figure, 8.906 fF/um2, is the charge that ramps a 10 um gate from 0 to 1.2 V with drain and source at VDD/3, over the swing and the area, from one ngspice run at tt and 27 C (`python3 -m foulex.loads --gate-run build/gate_cap` on commit c8e185b). It averages the off and on states that a switch passes through. The wire is an estimate, 1 mm of routing on every output (a trunk past the three slices with a branch to each bank) at the ihp-sg13g2 platform's signal-wire capacitance of 0.173 fF/um, because the filter has no layout yet.
 
 | Output | Switches | Total W (um) | Gate (fF) | Wire (fF) | Load (fF) |
 |---|---|---|---|---|---|
