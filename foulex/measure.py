@@ -347,20 +347,26 @@ def settling_time(time, outputs_cm, outputs_diff, supply_current, edge_time, vcm
     return float(max(entry, edge_time) - edge_time)
 
 
+def _record(name, time, value, start, stop):
+    """A finite record of rising time that covers [start, stop], as arrays."""
+    time, value = _finite(name, time, value)
+    if time.shape != value.shape:
+        raise ValueError(f"{name}: {time.size} times for {value.size} values")
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{name}: time runs backward")
+    slack = 1e-9 * max(abs(start), abs(stop))
+    if not stop > start or time[0] > start + slack or time[-1] < stop - slack:
+        raise ValueError(f"{name}: record {time[0]:g} to {time[-1]:g} s misses window {start:g} to {stop:g} s")
+    return time, value
+
+
 def window_mean(time, value, start, stop):
     """Time-weighted mean of a non-uniform record over [start, stop], interpolated at both ends.
 
     A record that does not cover the whole window raises ValueError, so a
     transient that stopped early gives no figure.
     """
-    time, value = _finite("window_mean", time, value)
-    if time.shape != value.shape:
-        raise ValueError(f"window_mean: {time.size} times for {value.size} values")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("window_mean: time runs backward")
-    slack = 1e-9 * max(abs(start), abs(stop))
-    if not stop > start or time[0] > start + slack or time[-1] < stop - slack:
-        raise ValueError(f"window_mean: record {time[0]:g} to {time[-1]:g} s misses window {start:g} to {stop:g} s")
+    time, value = _record("window_mean", time, value, start, stop)
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
@@ -378,14 +384,7 @@ def sliding_phasor(time, value, frequency, start, stop, per_period=64):
         raise ValueError(f"sliding_phasor: {stop - start:g} s holds less than one period of {frequency:g} Hz")
     count = int(round(periods * per_period))
     step = (stop - start) / count
-    time, value = _finite("sliding_phasor", time, value)
-    if time.shape != value.shape:
-        raise ValueError(f"sliding_phasor: {time.size} times for {value.size} values")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("sliding_phasor: time runs backward")
-    slack = 1e-9 * max(abs(start), abs(stop))
-    if time[0] > start + slack or time[-1] < stop - slack:
-        raise ValueError(f"sliding_phasor: record {time[0]:g} to {time[-1]:g} s misses {start:g} to {stop:g} s")
+    time, value = _record("sliding_phasor", time, value, start, stop)
     grid = start + step * np.arange(count + 1)
     keep = np.append(np.diff(time) > 0, True)
     samples = interpolate.make_interp_spline(time[keep], value[keep], k=3)(np.clip(grid, time[0], time[-1]))

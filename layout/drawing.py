@@ -668,6 +668,14 @@ def centroid(places):
     return (sum((b[0] + b[2]) / 2 for b in places) / len(places), sum((b[1] + b[3]) / 2 for b in places) / len(places))
 
 
+def check_centroids(places, pairs, tolerance=0.01):
+    """Each pair of matched devices on a common centroid."""
+    for first, second in pairs:
+        (xa, ya), (xb, yb) = centroid(places[first]), centroid(places[second])
+        if abs(xa - xb) > tolerance or abs(ya - yb) > tolerance:
+            raise SystemExit(f"layout: {first} and {second} are off a common centroid: {(xa, ya)} {(xb, yb)}")
+
+
 def write(library, cell, gds, png=None, comment=""):
     """Write the library, and a picture of its top cell unless --no-picture was given."""
     gds.parent.mkdir(parents=True, exist_ok=True)

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import (BAND_GAP, LINE_PITCH, Floor, centre, centroid, check_sizes, complementary, flatten, label,
-                     mirror, rect, snap, via, write)
+from drawing import (BAND_GAP, LINE_PITCH, Floor, centre, check_centroids, check_sizes, complementary, flatten,
+                     label, mirror, rect, snap, via, write)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/gds/fx_amp.gds"
@@ -252,11 +252,8 @@ def finish(floor):
 def verify(floor):
     """Every device of the schematic drawn once at its size, and the matched sets on a common centroid."""
     check_sizes(floor.devices, floor.drawn)
-    for first, second in (("xm1p", "xm1n"), ("xm1pa", "xm1na"), ("xm3p", "xm3n"), ("xm3cp", "xm3cn"),
-                          ("xm7a", "xm7b"), ("xm1p", "xm1pa")):
-        centres = [centroid(floor.places[name]) for name in (first, second)]
-        if abs(centres[0][0] - centres[1][0]) > 0.01 or abs(centres[0][1] - centres[1][1]) > 0.01:
-            raise SystemExit(f"layout: {first} and {second} are off a common centroid: {centres}")
+    check_centroids(floor.places, (("xm1p", "xm1n"), ("xm1pa", "xm1na"), ("xm3p", "xm3n"), ("xm3cp", "xm3cn"),
+                                   ("xm7a", "xm7b"), ("xm1p", "xm1pa")))
     print("layout: every schematic device drawn at its size, matched sets on a common centroid")
 
 
@@ -267,6 +264,7 @@ def main():
     finish(floor)
     verify(floor)
     write(library, floor.cell, GDS, PNG, "fx_amp layout, drawn by make layout (python3 layout/fx_amp.py)")
+
 
 if __name__ == "__main__":
     main()

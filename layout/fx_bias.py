@@ -3,8 +3,8 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import (BAND_GAP, LINE_PITCH, Floor, centroid, check_sizes, flatten, label, mirror, rect, si, snap, via,
-                     write)
+from drawing import (BAND_GAP, LINE_PITCH, Floor, check_centroids, check_sizes, flatten, label, mirror, rect,
+                     si, snap, via, write)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/gds/fx_bias.gds"
@@ -247,10 +247,7 @@ def verify(floor):
                 raise SystemExit(f"layout: {name} has {key}={written:.4g}, drawn {value:.4g}")
 
     pairs = [("xma", "xmb")] + [("xmnb", name) for name in MIRRORED[1:]] + [("xmcb", name) for name in CASCODES[1:]]
-    for first, second in pairs:
-        (xa, ya), (xb, yb) = centroid(floor.places[first]), centroid(floor.places[second])
-        if abs(xa - xb) > 0.01 or abs(ya - yb) > 0.01:
-            raise SystemExit(f"layout: {first} and {second} are off a common centroid: {(xa, ya)} {(xb, yb)}")
+    check_centroids(floor.places, pairs)
     print("layout: every schematic device drawn at its size and junctions, matched sets on a common centroid")
 
 
@@ -261,6 +258,7 @@ def main():
     finish(floor)
     verify(floor)
     write(library, floor.cell, GDS, PNG, "fx_bias layout, drawn by make layout (python3 layout/fx_bias.py)")
+
 
 if __name__ == "__main__":
     main()
