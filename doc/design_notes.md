@@ -70,7 +70,7 @@ These entries come from `signoff sim signoff/fx_amp.toml amp` and from a deck of
 
 ## fx_bias
 
-These entries come from `signoff run signoff/fx_bias.toml -j 2` and from scratch decks of the schematic, made while drawing the block (layout/fx_bias.py).
+These entries come from `signoff run signoff/fx_bias.toml -j 2` and from scratch decks of the schematic, made while drawing the block (layout/fx_bias.py) on commits 3a1fb41 and 8294c01.
 
 **IBIAS sank its 10 uA in power-down.** xmse held IBIAS at VSS while EN was low, so the bias source's current flowed to ground (design review D2). xmse is gone, and an NMOS gated by EN (xmsg) sits in series under the start-up device xmsu, so a source that rises to its compliance on the open pin cannot pull PG down. VCM is pulled to VSS and every IREF pin to VDD while EN is low, so no bias node floats. fx_bias alone draws 17 nA at tt with EN low, IBIAS included.
 
@@ -82,7 +82,7 @@ These entries come from `signoff run signoff/fx_bias.toml -j 2` and from scratch
 
 ## Capacitor banks
 
-These entries come from `signoff sim signoff/fx_capbank.toml bank --corner tt` on the extraction and from `signoff run signoff/fx_capbank.toml -j 2`, made while drawing the three cells (layout/fx_capbank.py). Each figure is the worst of the twelve errors of bank_capacitance (three sizes, CODE 0 and 15 of both ranges), against its limit of 1 %. The schematic reads within 0.034 % throughout.
+These entries come from `signoff sim signoff/fx_capbank.toml bank --corner tt` on the extraction and from `signoff run signoff/fx_capbank.toml -j 2`, made while drawing the three cells (layout/fx_capbank.py): the first cut on commit 5d667e8, the shields on cc8b6bd, the split routing on a8bc5c3 to e75405d. Each figure is the worst of the twelve errors of bank_capacitance (three sizes, CODE 0 and 15 of both ranges), against its limit of 1 %. The schematic reads within 0.034 % throughout.
 
 **Sizes drawn to four digits.** The PCell call keeps four significant digits, so a 37.195 um plate was drawn at 37.2 um. The large plates are on a 10 nm step and the FN fingers on 50 nm, and the schematic carries those sizes.
 
@@ -128,7 +128,7 @@ These entries come from `signoff sim signoff/fx_capbank.toml bank --corner tt` o
 
 **Operating points took 8 to 10 minutes once the banks were extracted.** Magic leaves the poly between the contacts of each rppd head and the resistor's body as a net of its own, and signoff ties every such net to ground through 1e15 Ohm. The banks' hold resistors bring 45 of them to each bank, 540 to the filter, beside 102 in the six amplifiers. With that many nodes held only by 1e15 Ohm, the stepped operating point of the wide bench took 8.5 minutes at ss_hot and over 10 at ff_cold, against seconds with the banks as schematics. The filter's configurations now set ngspice's rshunt to 1e12 Ohm, a 1 TOhm resistor from every node to ground, and the same operating point takes 12 s (a scratch deck at ss_hot, where outip moved by 1 uV). Unlike the 10 GOhm shunt of the earlier note, every bank node now has its 200 kOhm hold, so the shunt sets no node's level, and at most 1.3 pA flows in each.
 
-**Every filter bench ran three to four times slower on the drawn banks.** The first CI run with every block extracted (commit f543b8a) took about 4 minutes for each image sample and 7 to 9 minutes for each function run, against 1.2 and 2.1 minutes with the banks as schematics. Each bank's extraction holds 81 rppd segments for its nine holds, 32 switch fingers and 39 dummy MIMs with both plates on B, so the filter's operating point had 3,507 nodes against 746. foulex/chains.py now writes each bank's extraction for the filter's benches with each hold's segments as one rppd of the summed length (its inner nodes' wiring capacitance moved to the two ends by their place along the chain), the shorted dummies left out and identical fingers merged (1,779 nodes). The wide bench at tt then took 53 s against 149 s in that run, on a loaded machine, and read CODE 6 at -0.11 % and +2.04 % with 0.59 dB against -0.19 % and +1.91 % with 0.59 dB on the full extraction (`signoff sim signoff/foulex.toml wide --corner tt`). The edges move by up to 0.13 %, most likely from the end resistance and body capacitance of the heads between segments, which the joined resistor leaves out. signoff/fx_capbank.toml still signs off Magic's netlist as it stands.
+**Every filter bench ran three to four times slower on the drawn banks.** The first CI run with every block extracted (commit f543b8a) took about 4 minutes for each image sample and 7 to 9 minutes for each function run, against 1.2 and 2.1 minutes with the banks as schematics. Each bank's extraction holds 81 rppd segments for its nine holds, 32 switch fingers and 39 dummy MIMs with both plates on B, so the filter's operating point had 3,507 nodes against 746. foulex/chains.py now writes each bank's extraction for the filter's benches with each hold's segments as one rppd of the summed length (its inner nodes' wiring capacitance moved to the two ends by their place along the chain), the shorted dummies left out and identical fingers merged (1,779 nodes). The wide bench at tt then took 53 s against 149 s in that run, on a loaded machine, and read CODE 6 at -0.11 % and +2.04 % with 0.59 dB against -0.19 % and +1.91 % with 0.59 dB on the full extraction (`signoff sim signoff/foulex.toml wide --corner tt` on the tree committed as b144f58, against the CI run of f543b8a). The edges move by up to 0.13 %, most likely from the end resistance and body capacitance of the heads between segments, which the joined resistor leaves out. signoff/fx_capbank.toml still signs off Magic's netlist as it stands.
 
 **The bias source drove the open IBIAS pin to 5.3 V.** With IBIAS left open in power-down, the fixture's ideal 10 uA source from VDD pushed the pin to 5.28 V in the start-up bench's unpowered state at tt. The fixture now feeds IBIAS from a PMOS mirror on a copy of VDD, through an ammeter, so the source stops at its compliance and i(vdd) stays the VDD pin's current.
 
