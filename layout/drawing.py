@@ -1,4 +1,5 @@
 # Drawing helpers for the Foulex layouts
+import atexit
 import json
 import os
 import re
@@ -201,28 +202,64 @@ def ring(cell, kind, x0, y0, x1, y1, w=RING_WIDTH):
         rect(cell, "NWell", x0 - w - 0.24, y0 - w - 0.24, x1 + w + 0.24, y1 + w + 0.24)
 
 
-
+# One KLayout process per drawing script makes every PCell that the script asks for, a request a line,
+# because KLayout takes about 5 seconds to load the kit's PCell library and under a second to make a cell
 PCELL_SCRIPT = '''
 import json
+import sys
 import pya
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-pcell = layout.create_cell(device, "SG13_dev", json.loads(params_json))
-if pcell is None:
-    raise SystemExit("no PCell " + device)
-top = layout.create_cell(cell_name)
-top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
-top.flatten(True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-options.add_cell(top.cell_index())
-layout.write(output, options)
+for line in sys.stdin:
+    request = json.loads(line)
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    pcell = layout.create_cell(request["device"], "SG13_dev", request["params"])
+    if pcell is None:
+        print("pcell-error no PCell " + request["device"], flush=True)
+        continue
+    top = layout.create_cell(request["name"])
+    top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
+    top.flatten(True)
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    options.add_cell(top.cell_index())
+    layout.write(request["output"], options)
+    print("pcell-done " + request["name"], flush=True)
 '''
+
+_klayout = None
+
+
+def _end_klayout():
+    _klayout.stdin.close()
+    _klayout.wait()
+
+
+def _make_pcell(device, params, name, gds):
+    """Ask the script's KLayout process for one PCell, starting it on the first request."""
+    global _klayout
+    if _klayout is None:
+        script = PCELLS / "pcell_klayout.py"
+        script.write_text(PCELL_SCRIPT)
+        _klayout = subprocess.Popen(["klayout", "-zz", "-r", str(script)], stdin=subprocess.PIPE,
+                                    stdout=subprocess.PIPE, text=True,
+                                    env=dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT)))
+        atexit.register(_end_klayout)
+    request = {"device": device, "params": params, "name": name, "output": str(gds)}
+    _klayout.stdin.write(json.dumps(request) + "\n")
+    _klayout.stdin.flush()
+    while True:
+        line = _klayout.stdout.readline()
+        if not line:
+            raise SystemExit(f"layout: KLayout ended before it made PCell {name} (exit {_klayout.wait()})")
+        if line.startswith("pcell-error"):
+            raise SystemExit(f"layout: {line.strip()}")
+        if line.strip() == f"pcell-done {name}":
+            return
 
 
 def pcell(library, prefix, device, **params):
-    """One kit PCell, run alone in KLayout and cached under build/pcells, as a flat gdstk cell."""
+    """One kit PCell, made by the script's KLayout process and cached under build/pcells, as a flat gdstk cell."""
     name = prefix + "_" + device + "".join(f"_{key}{value}" for key, value in sorted(params.items()))
     name = name.replace(".", "p")
     for existing in library.cells:
@@ -232,15 +269,10 @@ def pcell(library, prefix, device, **params):
     gds, stamp = PCELLS / f"{name}.gds", PCELLS / f"{name}.json"
     wanted = json.dumps({"device": device, "params": params}, sort_keys=True)
 
-    # Run the PCell only when its parameters changed
+    # Make the PCell only when its parameters changed
     if not (gds.exists() and stamp.exists() and stamp.read_text() == wanted):
-        script = PCELLS / "pcell_klayout.py"
-        script.write_text(PCELL_SCRIPT)
         print(f"layout: PCell {device} {params}", flush=True)
-        subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"device={device}",
-                        "-rd", f"params_json={json.dumps(params)}", "-rd", f"cell_name={name}",
-                        "-rd", f"output={gds}"],
-                       env=dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT)), check=True, stdout=subprocess.DEVNULL)
+        _make_pcell(device, params, name, gds)
         stamp.write_text(wanted)
 
     # Drop the PCell's texts so that only the top cell's labels name nets
