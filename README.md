@@ -102,7 +102,7 @@ There are four configurations. Each drawn block has one of kind analog, which ch
 | `signoff/fx_bias.toml` | fx_bias | startup_bias, bias bench (benches/fx_bias_startup.sp) | powerdown_bias and vcm_error (stretch) |
 | `signoff/foulex.toml` | the filter | every row of the specification | the rows and faults under Benches and Planted faults |
 
-`signoff/foulex.toml` simulates every analog block as its extraction: fx_bias as Magic's extraction of its layout, the twelve banks as Magic's extraction with each hold's rppd segments written as one resistor, the shorted dummy MIMs left out and identical fingers merged by `foulex/chains.py` (which moves the wide-range edges at tt by up to 0.13 %, doc/design_notes.md), and fx_amp as Magic's extraction as `signoff extract` writes it, with each set of identical parallel fingers (same nets, width, length and junction areas) written as one device with m by `foulex/fingers.py`. signoff compares each netlist with the schematic and with Magic's wiring before it simulates it (doc/design_notes.md has the comparison of the merged amplifier with Magic's own netlist). In a mismatch sample each merged device draws one width and length offset for all its fingers, so that part of the mismatch reads larger than it would on the separate fingers, and threshold and mobility draws scale with the merged size as the kit writes them. The decoder's standard cells run from the kit's SPICE. The filter's configuration sets ngspice's rshunt to 1e12 Ohm, because Magic leaves a small poly piece at the head of every drawn rppd segment as a net of its own, and signoff ties each such net through 1e15 Ohm. Without the shunt the filter's operating points took 8 to 10 minutes (doc/design_notes.md, Filter).
+`signoff/foulex.toml` simulates every analog block as its extraction: fx_bias as Magic's extraction of its layout, the twelve banks as Magic's extraction with each hold's rppd segments written as one resistor, the shorted dummy MIMs left out and identical fingers merged by `foulex/chains.py` (which moves the wide-range edges at tt by up to 0.13 %, doc/design_notes.md), and fx_amp as Magic's extraction as `signoff extract` writes it, with each set of identical parallel fingers (same nets, width, length and junction areas) written as one device with m by `foulex/fingers.py`. signoff compares each netlist with the schematic and with Magic's wiring before it simulates it (doc/design_notes.md has the comparison of the merged amplifier with Magic's own netlist). In a mismatch sample each merged device draws one width and length offset for all its fingers, so that part of the mismatch reads larger than it would on the separate fingers, and threshold and mobility draws scale with the merged size as the kit writes them. The decoder's standard cells run from the kit's SPICE. The filter's configuration sets ngspice's rshunt to 1e12 Ohm, because Magic leaves a small poly piece at the head of every drawn rppd segment as a net of its own, and signoff ties each such net through 1e15 Ohm. Without the shunt the filter's operating points took 8 to 10 minutes (doc/design_notes.md, Filter). It also selects ngspice's KLU solver, which solves the same operating points about three times as fast as the default Sparse 1.3 (doc/design_notes.md, Benches).
 
 Set up and run the four sign-offs on a fresh machine:
 
