@@ -3,8 +3,10 @@ import atexit
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -230,6 +232,23 @@ for line in sys.stdin:
 _klayout = None
 
 
+_scratch_folder = None
+
+
+def _scratch():
+    """This script's own folder for KLayout's scripts and temporary files.
+
+    The kit's PCell library writes and deletes fixed-name files in the temporary
+    folder as it loads, so scripts drawn side by side would race for them.
+    """
+    global _scratch_folder
+    if _scratch_folder is None:
+        PCELLS.mkdir(parents=True, exist_ok=True)
+        _scratch_folder = Path(tempfile.mkdtemp(prefix="klayout_", dir=PCELLS))
+        atexit.register(shutil.rmtree, _scratch_folder, True)
+    return _scratch_folder
+
+
 def _end_klayout():
     _klayout.stdin.close()
     _klayout.wait()
@@ -239,11 +258,11 @@ def _make_pcell(device, params, name, gds):
     """Ask the script's KLayout process for one PCell, starting it on the first request."""
     global _klayout
     if _klayout is None:
-        script = PCELLS / "pcell_klayout.py"
+        script = _scratch() / "pcell_klayout.py"
         script.write_text(PCELL_SCRIPT)
         _klayout = subprocess.Popen(["klayout", "-zz", "-r", str(script)], stdin=subprocess.PIPE,
                                     stdout=subprocess.PIPE, text=True,
-                                    env=dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT)))
+                                    env=dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT), TMPDIR=str(_scratch())))
         atexit.register(_end_klayout)
     request = {"device": device, "params": params, "name": name, "output": str(gds)}
     _klayout.stdin.write(json.dumps(request) + "\n")
@@ -660,14 +679,14 @@ def render(gds, png, comment, top_height, width_um):
     """A small picture of the layout, with the command that made it in its text."""
     from PIL import Image, PngImagePlugin
 
-    script = PCELLS / "render_klayout.py"
+    script = _scratch() / "render_klayout.py"
     script.write_text(RENDER)
     raw = PCELLS / f"{gds.stem}_raw.png"
     height = 900
     width = max(200, int(height * width_um / top_height))
     subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"png={raw}",
                     "-rd", f"lyp={KIT_KLAYOUT / 'tech/sg13g2.lyp'}", "-rd", f"width={width}", "-rd", f"height={height}"],
-                   check=True, stdout=subprocess.DEVNULL)
+                   env=dict(os.environ, TMPDIR=str(_scratch())), check=True, stdout=subprocess.DEVNULL)
     image = Image.open(raw).convert("RGB").quantize(colors=64)
     info = PngImagePlugin.PngInfo()
     info.add_text("Comment", comment)

@@ -176,6 +176,8 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 
 **CI took 36.8 minutes with every block drawn.** Two causes, both outside the circuit. The build took 7.4 minutes of it, because layout/drawing.py started KLayout once for each of the 76 PCells that the five cells use, and each start spends about 5 seconds loading the kit's PCell library before it makes a cell in well under one. The filter's benches then took 209 bench-minutes, and most of each operating point went into ngspice's default Sparse 1.3 solver: on the stability bench's tt deck from that CI run, an operating point of 5 Newton iterations took 3.9 s, and a 51-point AC sweep 0.9 s (scratch runs with ngspice's rusage). Each of the stability bench's 72 loop runs repeats the operating point, because ngspice solves it again before every AC sweep. Now one KLayout process per drawing script makes every PCell that the script asks for, and `make -j4 all` draws the three scripts side by side, which builds the five cells in 12 s with every polygon, reference and label identical to those of the CI run of 3aecd8f. The filter's configurations add ngspice's `klu` option, with which the same operating point took 1.3 s and the AC sweep 0.45 s. On that deck the AC results of both solvers differ by at most 3.9e-5 relative, and the three amplifier outputs printed from both operating points by under 2 nV. `signoff sim signoff/foulex.toml stability --corner tt` on commit 9607b3f read 64.7863 and 59.4082 degrees in 3.2 minutes, the start-up bench 1.57492 us and 2.5951 mV in 3.8 minutes, and two image samples 31.4925 and 31.5206 dB in 1.1 minutes, each the same to the digits that the CI run of 1359c93 recorded.
 
+**The parallel build raced inside the kit's PCell library.** The first `.ci/run` of commit 7d2e359 stopped 10 s into `make -j4 all`: fx_amp's KLayout process found no cmim PCell, because the kit's PCell library, as it loads, writes each preprocessed module to a fixed name in the temporary folder (/tmp/bondpad_code_pre.py among them) and deletes it after importing it, and fx_bias's process, loading at the same moment, had deleted the file first. A build of the three scripts side by side had passed once before the commit, so the race is not seen every time. Each drawing script now gives its KLayout processes a folder of its own under build/pcells, as TMPDIR and for their scripts, and removes it when it ends. Three builds from an empty build/ with `make -j4 all` then passed, in 14 to 17 s, with the five cells identical to those of the CI run of 3aecd8f.
+
 ## Mode changes
 
 The modes bench (benches/modes.py) shows that CODE and RANGE can be changed while the filter carries a signal, and it reads the power-down current. It starts from the enabled operating point at CODE 0 in the wide range, found by Newton from a settled .nodeset, with a 5 MHz positive-frequency tone of 200 mVppd per channel on the four inputs through their 1 kOhm pins, rising from zero over its first period. It steps the four CODE pins together from 0 to 15 at 1.5 us and RANGE from 0 to 1 at 7.5 us, each pin through its 1 kOhm with a 1 ns edge, in one 13.5 us transient through the synthesised decoder. Each step's figure is the time until the tone's amplitude and phase on both differential outputs stay within 1 % and 1 degree of their values over the last 1 us before the next step, followed by a DFT over the one period that ends at each time, and until both output common modes stay within 20 mV of their final means (design review D7). The one-period window lags by up to 200 ns, so the figure reads that much long at most. A second run from the enabled operating point, with no tone, lowers EN at 0.5 us and reads the power-down current of the VDD and IBIAS pins together over 9 to 10 us after EN falls, with an ammeter in the supply of fx_bias, fx_ctrl and each slice (design review D2 and D6). The bench refuses a record that does not start within 1 mV of the operating point, and one in which the decoder outputs do not follow the pins.
