@@ -21,11 +21,12 @@ NOISE_SWEEP = "10 1meg 50meg"
 CA_FACTORS = (0.92, 0.96, 1.0, 1.04, 1.08)
 
 
-def deck_lines(slice_file, top_file=ROOT / "spice/foulex.sp"):
-    """Bench deck around the corner's header and cells."""
+def deck_lines(slice_file, top_file=ROOT / "spice/foulex.sp", sparse=False):
+    """Bench deck around the corner's header and cells, on Sparse 1.3 where it runs a noise analysis."""
     return [
         "Foulex filter bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
+        *([trim.SPARSE] if sparse else []),
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'build/spice/fx_ctrl.sp'}",
         f".include {slice_file}",
@@ -188,7 +189,7 @@ def main():
     run = trim.run_name(bench)
     print(f"{bench}: corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
     params = dict(rng=trim.RANGES[range_name]["bit"], **trim.code_bits(trim.START_CODE))
-    session = trim.SettledSession(folder, "filter", deck_lines(slice_file), params, run)
+    session = trim.SettledSession(folder, "filter", deck_lines(slice_file, sparse=bench == "noise"), params, run)
     try:
         {
             "wide": lambda: range_bench(session, "wide"),

@@ -57,7 +57,7 @@ def amplifier_figures(folder, run):
     """Run the amplifier's block deck at the corner; its figures and its two AC runs for the fit."""
     body = (ROOT / "benches/model_amp.sp").read_text().splitlines()
     deck = folder / "model_amp.sp"
-    deck.write_text("\n".join([body[0], f".include {os.environ['SIGNOFF_HEADER']}",
+    deck.write_text("\n".join([body[0], f".include {os.environ['SIGNOFF_HEADER']}", trim.SPARSE,
                                f".include {os.environ['SIGNOFF_NETLIST']}", *body[1:], ".end"]) + "\n")
     for name in ("model_amp_input.txt", "model_amp_output.txt"):
         (folder / name).unlink(missing_ok=True)

@@ -100,10 +100,11 @@ def metered_top(folder):
     return path
 
 
-def deck_lines(title, steps, top=None, tone=False):
+def deck_lines(title, steps, top=None, tone=False, sparse=False):
     return [
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
+        *([trim.SPARSE] if sparse else []),
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'build/spice/fx_ctrl.sp'}",
         f".include {ROOT / 'spice/fx_slice.sp'}",
@@ -204,7 +205,7 @@ def power_down_run(folder, vdd, run):
     """EN falls with no signal; returns the filter's current and each block's, late in the EN-low record."""
     steps = {"ven ens 0 {vdd*en}": f"ven ens 0 {pulse('{vdd}', 0, ENABLE_FALL)}"}
     params = dict(rng=1, en=1, amp1=0, amp2=0, **trim.code_bits(15))
-    lines = deck_lines("Foulex power-down bench", steps, metered_top(folder))
+    lines = deck_lines("Foulex power-down bench", steps, metered_top(folder), sparse=True)
     session = trim.SettledSession(folder, "powerdown", lines, params, run)
     meters = [f"i(v.xdut.vmeter_{name})" for name in BLOCKS]
     try:

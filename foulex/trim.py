@@ -36,6 +36,12 @@ STEPPED_OP = "optran 1 1 1 0 0 0\nop"
 # Newton alone: no gmin or source stepping and no transient operating point
 NEWTON_ONLY = "optran 1 0 0 0 0 0"
 
+# The filter's configurations select ngspice's KLU solver, which solves the extracted filter's operating
+# points about three times as fast as Sparse 1.3. A deck that runs a noise analysis, which ngspice does not
+# run under KLU, and the power-down deck, whose operating point KLU did not find at ff_cold, take Sparse 1.3
+# again with this line after the corner's header.
+SPARSE = ".option sparse"
+
 
 def run_name(bench):
     """Bench, corner and mismatch sample of this run, for messages."""

@@ -178,6 +178,8 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 
 **The parallel build raced inside the kit's PCell library.** The first `.ci/run` of commit 7d2e359 stopped 10 s into `make -j4 all`: fx_amp's KLayout process found no cmim PCell, because the kit's PCell library, as it loads, writes each preprocessed module to a fixed name in the temporary folder (/tmp/bondpad_code_pre.py among them) and deletes it after importing it, and fx_bias's process, loading at the same moment, had deleted the file first. A build of the three scripts side by side had passed once before the commit, so the race is not seen every time. Each drawing script now gives its KLayout processes a folder of its own under build/pcells, as TMPDIR and for their scripts, and removes it when it ends. Three builds from an empty build/ with `make -j4 all` then passed, in 14 to 17 s, with the five cells identical to those of the CI run of 3aecd8f.
 
+**ngspice runs no noise analysis under KLU, and KLU found no power-down operating point at ff_cold.** The `.ci/run` of commit 87e1cee, the first with the `klu` option, failed the filter's sign-off on three rows while every other row matched the run of 1359c93 to within 1e-5 relative (start-up at ff_hot 1.07506 against 1.07498 us). The noise and model benches stopped at their noise analyses with ngspice's "Noise simulation is not (yet) supported with 'option KLU'", at every corner. The modes bench at ff_cold found its power-down run's operating point neither by gmin and source stepping nor by Newton from the power-on state, where Sparse 1.3 had found it by stepping in the run of 1359c93; in power-down most bias nodes are held by off devices alone, and the failure was caught as an error, not a fallback. The noise bench, the model bench's amplifier deck and the modes bench's power-down deck now put `.option sparse` after the corner's header (foulex/trim.py, SPARSE). `signoff sim signoff/foulex.toml noise --corner tt` then read 22.9247 nV/rtHz, the model bench at tt -0.11772 dB, and the modes bench at ff_cold 1.025 us and 0.0251197 uA, each equal to the run of 1359c93, on the tree of commit 87e1cee with this change.
+
 ## Mode changes
 
 The modes bench (benches/modes.py) shows that CODE and RANGE can be changed while the filter carries a signal, and it reads the power-down current. It starts from the enabled operating point at CODE 0 in the wide range, found by Newton from a settled .nodeset, with a 5 MHz positive-frequency tone of 200 mVppd per channel on the four inputs through their 1 kOhm pins, rising from zero over its first period. It steps the four CODE pins together from 0 to 15 at 1.5 us and RANGE from 0 to 1 at 7.5 us, each pin through its 1 kOhm with a 1 ns edge, in one 13.5 us transient through the synthesised decoder. Each step's figure is the time until the tone's amplitude and phase on both differential outputs stay within 1 % and 1 degree of their values over the last 1 us before the next step, followed by a DFT over the one period that ends at each time, and until both output common modes stay within 20 mV of their final means (design review D7). The one-period window lags by up to 200 ns, so the figure reads that much long at most. A second run from the enabled operating point, with no tone, lowers EN at 0.5 us and reads the power-down current of the VDD and IBIAS pins together over 9 to 10 us after EN falls, with an ammeter in the supply of fx_bias, fx_ctrl and each slice (design review D2 and D6). The bench refuses a record that does not start within 1 mV of the operating point, and one in which the decoder outputs do not follow the pins.
