@@ -16,7 +16,7 @@ Each integrator carries a cross-coupled compensation branch. C_a, from the twin'
 
 ## Results
 
-The figures below come from the `.ci/run` on a fresh clone of commit 1359c93, beside the shared folder and with an empty HOME, which took 36.7 minutes on 8 cores. `signoff/foulex.toml` and `signoff/fx_amp.toml` and `signoff/fx_bias.toml` ended with SIGNOFF PASS, and `signoff/fx_capbank.toml` with SIGNOFF OPEN on its one row, bank_capacitance, which stands in `signoff/pending` (below). In the filter's benches every analog block is an extraction: fx_amp in all six positions, the twelve banks and fx_bias (see Running it). The decoder's standard cells run from the kit's SPICE, which is why signoff labels the one plain-deck row (supply) "on the schematic". Each figure is the worst over the five locked corners, with the least and greatest in brackets (and over 30 fixed-seed mismatch samples at tt for image rejection). The logic and flow rows have no corner: the logic bench simulates the RTL and the gate netlist in Icarus, and the flow times the routed fx_ctrl at the slow and fast Liberty corners. doc/datasheet.md gives the least, typical and greatest figure of every row.
+The figures below come from the `.ci/run` on a fresh clone of commit eeccba4, beside the shared folder and with an empty HOME, which took 19.9 minutes on 8 cores. The run of commit 1359c93, from which the datasheet's plots are drawn, gave every figure of the four configurations to within 1e-5 relative of these (it solved with ngspice's Sparse 1.3 where this run used KLU, see Time of the run). `signoff/foulex.toml` and `signoff/fx_amp.toml` and `signoff/fx_bias.toml` ended with SIGNOFF PASS, and `signoff/fx_capbank.toml` with SIGNOFF OPEN on its one row, bank_capacitance, which stands in `signoff/pending` (below). In the filter's benches every analog block is an extraction: fx_amp in all six positions, the twelve banks and fx_bias (see Running it). The decoder's standard cells run from the kit's SPICE, which is why signoff labels the one plain-deck row (supply) "on the schematic". Each figure is the worst over the five locked corners, with the least and greatest in brackets (and over 30 fixed-seed mismatch samples at tt for image rejection). The logic and flow rows have no corner: the logic bench simulates the RTL and the gate netlist in Icarus, and the flow times the routed fx_ctrl at the slow and fast Liberty corners. doc/datasheet.md gives the least, typical and greatest figure of every row.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures below come from the `.ci/run` on a fresh clone of commit 1359c93, be
 | Two-tone IM3, 12 and 14 MHz, each 400 mVppd at the output | at most -40 | -52.578 (-65.501 to -52.578) | dBc | ss_hot | met, every block extracted |
 | Worst differential-loop phase margin, every amplifier in place, both ranges | at least 55 | 60.101 (60.101 to 68.636) | deg | ff_cold | met, every block extracted |
 | Worst common-mode-loop phase margin, every amplifier in place, both ranges | at least 50 | 54.591 (54.591 to 66.373) | deg | ff_hot | met, every block extracted |
-| Enable to settled output common mode and offset, within 20 mV | at most 5 | 2.1316 (1.075 to 2.1316) | us | ss_cold | met, every block extracted |
+| Enable to settled output common mode and offset, within 20 mV | at most 5 | 2.1316 (1.0751 to 2.1316) | us | ss_cold | met, every block extracted |
 | Supply current, enabled, no signal | at most 12 | 10.298 | mA | tt | met, every analog block extracted (signoff says schematic for the decoder's kit cells) |
 | Model minus transistors, gain at +13 MHz | at least -0.5, at most 0.5 | -0.12744 (-0.12744 to -0.089939) | dB | ss_cold | met, every block extracted |
 | Logic bench mismatches against its reference model | at most 0 | 0 |  | no corner | met, Icarus on the RTL and the gate netlist |
@@ -68,26 +68,26 @@ doc/amplifier.md gives the amp bench's figures at every corner on the schematic 
 
 ### Time of the run
 
-The whole `.ci/run` took 36.7 minutes on 8 cores, 6 minutes over the 30-minute aim. Installing, building and testing took 7.7 minutes, most of it KLayout drawing the new cells' PCells one at a time in the fresh clone. The filter's sign-off then took 29.0 minutes (27.5 for its benches and 1.4 for its two faults), and beside it the three block configurations ran one after another with one job each: fx_bias 3.1 minutes, fx_capbank 1.4 and fx_amp 19.2, whose two faults redraw and re-extract the amplifier (from the logs' file times). The share of each bench in the filter's sign-off, from its run folders' start and end times (209 bench-minutes in all, with eight runs at a time):
+The whole `.ci/run` took 19.9 minutes on 8 cores, within the 30-minute aim. Installing, building and testing took 0.8 minutes: each drawing script makes all of its PCells in one KLayout process, and `make -j4 all` runs the three scripts side by side. The filter's sign-off then took 18.0 minutes (16.6 for its benches and 1.2 for its two faults), and beside it the three block configurations ran one after another with one job each: fx_bias 2.8 minutes, fx_capbank 1.2 and fx_amp 15.2, whose two faults redraw and re-extract the amplifier (from the logs' file times). The share of each bench in the filter's sign-off, from the first and last file times of each run folder (122 bench-minutes in all, with eight runs at a time):
 
 | Bench | Runs | Minutes in all | Share | Longest run (minutes) |
 |---|---|---|---|---|
-| image | 30 | 47.8 | 23 % | 1.8 |
-| stability | 5 | 47.0 | 22 % | 9.7 |
-| startup | 5 | 30.1 | 14 % | 7.1 |
-| modes | 5 | 21.4 | 10 % | 4.5 |
-| im3 | 5 | 18.4 | 9 % | 4.0 |
-| function | 5 | 13.6 | 7 % | 2.9 |
-| model | 5 | 7.5 | 4 % | 1.7 |
-| noise | 5 | 6.6 | 3 % | 1.6 |
-| narrow | 5 | 5.9 | 3 % | 2.0 |
-| wide | 5 | 4.4 | 2 % | 1.1 |
-| no_branch | 5 | 3.4 | 2 % | 0.8 |
-| flow | 1 | 2.0 | 1 % | 2.0 |
-| supply | 1 | 1.0 | 0 % | 1.0 |
+| image | 30 | 28.7 | 24 % | 1.1 |
+| startup | 5 | 20.6 | 17 % | 4.6 |
+| modes | 5 | 17.9 | 15 % | 3.8 |
+| stability | 5 | 16.3 | 13 % | 3.6 |
+| im3 | 5 | 9.2 | 8 % | 2.0 |
+| function | 5 | 8.8 | 7 % | 1.9 |
+| model | 5 | 4.9 | 4 % | 1.1 |
+| noise | 5 | 4.9 | 4 % | 1.2 |
+| narrow | 5 | 3.4 | 3 % | 1.3 |
+| wide | 5 | 2.5 | 2 % | 0.6 |
+| no_branch | 5 | 2.4 | 2 % | 0.7 |
+| flow | 1 | 1.7 | 1 % | 1.7 |
+| supply | 1 | 0.8 | 1 % | 0.8 |
 | logic | 1 | under 0.1 | 0 % | under 0.1 |
 
-With every block extracted the filter has 1,779 nodes at its operating point against 746 with the banks and the bias as schematics, and every bench takes two to three times as long as in the run of commit 033baee (97 bench-minutes). The modes bench also carries a 13.5 us tone transient now. An earlier run on Magic's full bank netlists (commit f543b8a, stopped after 38 minutes) took about 4 minutes an image sample, which foulex/chains.py cut to 1.6.
+With every block extracted the filter has 1,779 nodes at its operating point against 746 with the banks and the bias as schematics. The run of commit 1359c93, on ngspice's default Sparse 1.3 solver and with the PCells made one KLayout process each, took 36.7 minutes and 209 bench-minutes. The filter's configurations now select ngspice's KLU solver, which solves the same operating points about three times as fast; the noise bench, the model bench's amplifier deck and the modes bench's power-down run keep Sparse 1.3, since ngspice runs no noise analysis under KLU and KLU found no power-down operating point at ff_cold (doc/design_notes.md, Benches). Two earlier runs of this session failed: the run of 7d2e359 in its build, where two KLayout processes drawing side by side raced for a file that the kit's PCell library writes to the temporary folder, and the run of 87e1cee on those three benches.
 
 ## Running it
 

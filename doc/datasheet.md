@@ -76,7 +76,7 @@ Every corner keeps at least one code in hand at either end of the array, which t
 
 ## Performance
 
-The table gives every row of the specification and of the project's own configuration, with its least and greatest figure over the five corners and its typical figure (at tt), from the `.ci/run` on a fresh clone of commit 1359c93. The analog rows are simulated on the transistor-level filter with every analog block as its extraction: fx_amp in all six positions, the twelve banks and fx_bias. The decoder's standard cells run from the kit's SPICE. The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (ss with rppd and cap_cmim at wcs, 1.08 V, -40 and 125 C) and ff_cold and ff_hot (ff with rppd and cap_cmim at bcs, 1.32 V, -40 and 125 C). Every trimmed figure is taken at the code that the trim chose at that corner. The logic and flow rows have no corner, so their one figure stands in the typical column.
+The table gives every row of the specification and of the project's own configuration, with its least and greatest figure over the five corners and its typical figure (at tt), from the `.ci/run` on a fresh clone of commit eeccba4, which gave every figure of the run of commit 1359c93 (the run behind the plots below) to within 1e-5 relative. The analog rows are simulated on the transistor-level filter with every analog block as its extraction: fx_amp in all six positions, the twelve banks and fx_bias. The decoder's standard cells run from the kit's SPICE. The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (ss with rppd and cap_cmim at wcs, 1.08 V, -40 and 125 C) and ff_cold and ff_hot (ff with rppd and cap_cmim at bcs, 1.32 V, -40 and 125 C). Every trimmed figure is taken at the code that the trim chose at that corner. The logic and flow rows have no corner, so their one figure stands in the typical column.
 
 | Parameter | Least | Typical | Greatest | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
