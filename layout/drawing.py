@@ -229,9 +229,8 @@ for line in sys.stdin:
     print("pcell-done " + request["name"], flush=True)
 '''
 
+# The script's KLayout process and its own temporary folder, made on the first PCell
 _klayout = None
-
-
 _scratch_folder = None
 
 
