@@ -174,11 +174,11 @@ Scratch runs of the enable-after-ramp case to 4 us at ss_hot_rc_bcs (fx_amp extr
 
 **Noise bench minutes in its own parser.** In the CI run of commit 0795649 the noise bench at ss_hot took 7.5 minutes after its .noise run, which itself takes about 4 s on the extraction (a scratch run of the wide bench's tt deck): ngspice prints 43,630 noise vectors for the extracted filter, and the bench kept a name as a whole device by comparing it with every other name, about 2 x 10^9 comparisons. It now looks up the name's own prefixes at each underscore, which keeps the same names (tests/test_benches.py) in under a second.
 
-**CI took 36.7 to 37 minutes with every block drawn.** Two causes, both outside the circuit, in the runs of 1359c93 and 3aecd8f. The build took 7.4 minutes of the second, because layout/drawing.py started KLayout once for each of the 76 PCells that the five cells use, and each start spends about 5 seconds loading the kit's PCell library before it makes a cell in well under one. The filter's benches then took 209 bench-minutes, and most of each operating point went into ngspice's default Sparse 1.3 solver: on the stability bench's tt deck from that CI run, an operating point of 5 Newton iterations took 3.9 s, and a 51-point AC sweep 0.9 s (scratch runs with ngspice's rusage). Each of the stability bench's 72 loop runs repeats the operating point, because ngspice solves it again before every AC sweep. Now one KLayout process per drawing script makes every PCell that the script asks for, and `make -j4 all` draws the three scripts side by side, which builds the five cells in 12 s with every polygon, reference and label identical to those of the CI run of 3aecd8f. The filter's configurations add ngspice's `klu` option, with which the same operating point took 1.3 s and the AC sweep 0.45 s. On that deck the AC results of both solvers differ by at most 3.9e-5 relative, and the three amplifier outputs printed from both operating points by under 2 nV. `signoff sim signoff/foulex.toml stability --corner tt` on commit 9607b3f read 64.7863 and 59.4082 degrees in 3.2 minutes, the start-up bench 1.57492 us and 2.5951 mV in 3.8 minutes, and two image samples 31.4925 and 31.5206 dB in 1.1 minutes, each the same to the digits that the CI run of 1359c93 recorded.
+**CI took 36.7 to 37 minutes with every block drawn.** Two causes, both outside the circuit, in the runs of 1359c93 and 3aecd8f. The build took 7.4 minutes of the second, because layout/drawing.py started KLayout once for each of the 76 PCells that the five cells use, and each start spends about 5 seconds loading the kit's PCell library before it makes a cell in well under one. The filter's benches then took 209 bench-minutes, and most of each operating point went into ngspice's default Sparse 1.3 solver: on the stability bench's tt deck from that CI run, an operating point of 5 Newton iterations took 3.9 s, and a 51-point AC sweep 0.9 s (scratch runs with ngspice's rusage). Each of the stability bench's 72 loop runs repeats the operating point, because ngspice solves it again before every AC sweep. Now one KLayout process per drawing script makes every PCell that the script asks for, and `make -j4 all` draws the three scripts side by side, which builds the five cells in 12 s with every polygon, reference and label identical to those of the CI run of 3aecd8f. The filter's configurations add ngspice's `klu` option, with which the same operating point took 1.3 s and the AC sweep 0.45 s. On that deck (every block extracted, CI run of 3aecd8f) the AC results of both solvers differ by at most 3.9e-5 relative, and the three amplifier outputs printed from both operating points by under 2 nV. `signoff sim signoff/foulex.toml stability --corner tt` on commit 9607b3f, every block extracted, read 64.7863 and 59.4082 degrees in 3.2 minutes, the start-up bench 1.57492 us and 2.5951 mV in 3.8 minutes, and two image samples 31.4925 and 31.5206 dB in 1.1 minutes, each the same to the digits that the CI run of 1359c93 recorded.
 
 **The parallel build raced inside the kit's PCell library.** The first `.ci/run` of commit 7d2e359 stopped 10 s into `make -j4 all`: fx_amp's KLayout process found no cmim PCell, because the kit's PCell library, as it loads, writes each preprocessed module to a fixed name in the temporary folder (/tmp/bondpad_code_pre.py among them) and deletes it after importing it, and fx_bias's process, loading at the same moment, had deleted the file first. A build of the three scripts side by side had passed once before the commit, so the race is not seen every time. Each drawing script now gives its KLayout processes a folder of its own under build/pcells, as TMPDIR and for their scripts, and removes it when it ends. Three builds from an empty build/ with `make -j4 all` then passed, in 14 to 17 s, with the five cells identical to those of the CI run of 3aecd8f.
 
-**ngspice runs no noise analysis under KLU, and KLU found no power-down operating point at ff_cold.** The `.ci/run` of commit 87e1cee, the first with the `klu` option, failed the filter's sign-off on three rows while every other row matched the run of 1359c93 to within 1e-5 relative (start-up at ff_hot 1.07506 against 1.07498 us). The noise and model benches stopped at their noise analyses with ngspice's "Noise simulation is not (yet) supported with 'option KLU'", at every corner. The modes bench at ff_cold found its power-down run's operating point neither by gmin and source stepping nor by Newton from the power-on state, where Sparse 1.3 had found it by stepping in the run of 1359c93; in power-down most bias nodes are held by off devices alone, and the failure was caught as an error, not a fallback. The noise bench, the model bench's amplifier deck and the modes bench's power-down deck now put `.option sparse` after the corner's header (foulex/trim.py, SPARSE). `signoff sim signoff/foulex.toml noise --corner tt` then read 22.9247 nV/rtHz, the model bench at tt -0.11772 dB, and the modes bench at ff_cold 1.025 us and 0.0251197 uA, each equal to the run of 1359c93, on the tree of commit 87e1cee with this change. The `.ci/run` of commit eeccba4 was then green in 19.9 minutes, with every figure within 1e-5 relative of the run of 1359c93 (README, Time of the run).
+**ngspice runs no noise analysis under KLU, and KLU found no power-down operating point at ff_cold.** The `.ci/run` of commit 87e1cee, the first with the `klu` option, failed the filter's sign-off on three rows while every other row matched the run of 1359c93 to within 1e-5 relative (start-up at ff_hot 1.07506 against 1.07498 us). The noise and model benches stopped at their noise analyses with ngspice's "Noise simulation is not (yet) supported with 'option KLU'", at every corner. The modes bench at ff_cold found its power-down run's operating point neither by gmin and source stepping nor by Newton from the power-on state, where Sparse 1.3 had found it by stepping in the run of 1359c93; in power-down most bias nodes are held by off devices alone, and the failure was caught as an error, not a fallback. The noise bench, the model bench's amplifier deck and the modes bench's power-down deck now put `.option sparse` after the corner's header (foulex/trim.py, SPARSE). `signoff sim signoff/foulex.toml noise --corner tt`, every block extracted, then read 22.9247 nV/rtHz, the model bench at tt -0.11772 dB, and the modes bench at ff_cold 1.025 us and 0.0251197 uA, each equal to the run of 1359c93, on the tree of commit 87e1cee with this change. The `.ci/run` of commit eeccba4 was then green in 19.9 minutes, with every figure within 1e-5 relative of the run of 1359c93 (README, Time of the run).
 
 ## Mode changes
 
