@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 all: logic variants layout extract
 
-logic: build/spice/fx_ctrl.sp
+logic: build/spice/fx_ctrl.sp build/spice/fx_pair.sp
 
 build/logic/fx_ctrl.json: rtl/fx_ctrl.sv rtl/fx_ctrl.tcl
 	mkdir -p build/logic
@@ -15,6 +15,13 @@ build/logic/fx_ctrl.json: rtl/fx_ctrl.sv rtl/fx_ctrl.tcl
 
 build/spice/fx_ctrl.sp: build/logic/fx_ctrl.json foulex/gates.py
 	$(PYTHON) -m foulex.gates $< $@
+
+build/logic/fx_pair.json: rtl/fx_pair.sv rtl/fx_pair.tcl
+	mkdir -p build/logic
+	yosys -q -c rtl/fx_pair.tcl > build/logic/fx_pair.log
+
+build/spice/fx_pair.sp: build/logic/fx_pair.json foulex/gates.py
+	$(PYTHON) -m foulex.gates $< $@ --top fx_pair
 
 variants: build/spice/fx_slice_nobranch.sp
 

@@ -46,7 +46,7 @@ vqn2 sqn sqn1 dc 0 sin(0 {amp2/2} {freq2} 0 0 {270-90*side})
 rqn sqn inqn 1k noisy=0
 
 * filter and its ADC loads
-xdut vdd vss ibias en range code3 code2 code1 code0 inip inin inqp inqn outip outin outqp outqn foulex
+xdut vdd vss ibias en range code3 code2 code1 code0 inip inin inqp inqn outip outin outqp outqn vcmout foulex
 cloadip outip 0 1p
 cloadin outin 0 1p
 cloadqp outqp 0 1p

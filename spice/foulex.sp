@@ -1,7 +1,7 @@
 * foulex complex band-pass filter
 
 .subckt foulex VDD VSS IBIAS EN RANGE CODE3 CODE2 CODE1 CODE0 INIP ININ INQP INQN
-+ OUTIP OUTIN OUTQP OUTQN
++ OUTIP OUTIN OUTQP OUTQN VCM
 
 * Bias and switch decoder
 xbias VDD VSS IBIAS EN IREF1 IREF2 IREF3 IREF4 IREF5 IREF6 VCM fx_bias
