@@ -438,3 +438,100 @@ def tone_settling_time(time, signals, frequency, edge_time, end_time, final_wind
             return None
         settle = max(settle, grid[last + 1] - edge_time)
     return float(settle)
+
+
+def _parts(name, out_i, out_q):
+    out_i, out_q = _finite(name, out_i, out_q)
+    if out_i.shape != out_q.shape:
+        raise ValueError(f"{name}: {out_i.size} I phasors for {out_q.size} Q phasors")
+    out_i, out_q = out_i.astype(complex), out_q.astype(complex)
+    return (out_i + 1j * out_q) / 2, np.conj(out_i - 1j * out_q) / 2
+
+
+def _scalar(value):
+    return complex(value) if np.ndim(value) == 0 else value
+
+
+def complex_parts(out_i, out_q):
+    """Parts of z = I + jQ at +f and -f from the AC phasors of the I and Q outputs, as (positive, negative).
+
+    The negative part is the complex amplitude of z's exp(-j w t) term, so for
+    a source at -f it is the gain at -f, as the positive part is for +f.
+    """
+    positive, negative = _parts("complex_parts", out_i, out_q)
+    return _scalar(positive), _scalar(negative)
+
+
+def complex_tone(time, out_i, out_q, frequency, start, stop):
+    """Complex amplitude of z = i + jq at a signed frequency from a DFT over [start, stop] of a non-uniform transient.
+
+    A tone A exp(j(2 pi f t + phi)) returns A exp(j phi) for either sign of f.
+    """
+    if not np.isfinite(frequency) or frequency == 0:
+        raise ValueError(f"complex_tone: no tone at {frequency} Hz")
+    grid, samples_i = _uniform_window("complex_tone", time, out_i, start, stop, [abs(frequency)])
+    _, samples_q = _uniform_window("complex_tone", time, out_q, start, stop, [abs(frequency)])
+    samples = samples_i + 1j * samples_q
+    return complex(np.sum(samples * np.exp(-2j * np.pi * frequency * grid)) / grid.size)
+
+
+def _side(name, side):
+    if side not in (1, -1) or isinstance(side, bool):
+        raise ValueError(f"{name}: side is {side!r}, not +1 or -1")
+
+
+def _ratio_db(name, unwanted, wanted):
+    unwanted, wanted = np.abs(unwanted), np.abs(wanted)
+    if np.any(wanted == 0):
+        raise ValueError(f"{name}: zero gain")
+    if np.any(unwanted == 0):
+        raise ValueError(f"{name}: unwanted part exactly zero")
+    figure = 20 * np.log10(wanted / unwanted)
+    return float(figure) if figure.ndim == 0 else figure
+
+
+def antenna_image_db(wanted_i, wanted_q, image_i, image_q, side):
+    """Image rejection in dB of one antenna at the summed outputs.
+
+    side is +1 for antenna 1, whose band lies at +f, and -1 for antenna 2, whose
+    band lies at -f. wanted_i and wanted_q are the output phasors with the
+    antenna driven in its band, image_i and image_q with it driven at the
+    mirror frequency, and each run is read at the frequency of its own source.
+    """
+    _side("antenna_image_db", side)
+    wanted_positive, wanted_negative = _parts("antenna_image_db", wanted_i, wanted_q)
+    image_positive, image_negative = _parts("antenna_image_db", image_i, image_q)
+    if wanted_positive.shape != image_positive.shape:
+        raise ValueError(f"antenna_image_db: {wanted_positive.size} wanted and {image_positive.size} image phasors")
+    if side > 0:
+        return _ratio_db("antenna_image_db", image_negative, wanted_positive)
+    return _ratio_db("antenna_image_db", image_positive, wanted_negative)
+
+
+def crosstalk_db(out_i, out_q, side):
+    """Part at the other sign of frequency over the part in the antenna's own band, in dB.
+
+    out_i and out_q are the summed output phasors with the antenna driven in its
+    own band, side +1 for antenna 1 (+f) and -1 for antenna 2 (-f). The result
+    is negative for a receiver that keeps the antennas apart.
+    """
+    _side("crosstalk_db", side)
+    positive, negative = _parts("crosstalk_db", out_i, out_q)
+    if side > 0:
+        return -_ratio_db("crosstalk_db", negative, positive)
+    return -_ratio_db("crosstalk_db", positive, negative)
+
+
+def combined_noise(density, combiner_gain):
+    """Per-channel input-referred noise density from the quadrature combiner's output.
+
+    The combiner passes only the +f part of z, so noise lying at -f is not
+    counted. Its gain for the quadrature source adds both channels' signal in
+    amplitude, while their noise adds in power, hence the factor sqrt(2).
+    """
+    density, gain = _finite("combined_noise", density, combiner_gain)
+    if np.any(np.real(density) < 0) or np.any(np.imag(density) != 0):
+        raise ValueError("combined_noise: a density must be real and not negative")
+    if np.any(np.abs(gain) == 0):
+        raise ValueError("combined_noise: zero gain")
+    return np.sqrt(2) * np.real(density) / np.abs(gain)

@@ -551,3 +551,207 @@ def test_tone_settling_refuses_bad_records():
         measure.tone_settling_time(TONE_TIME, [garbled], TONE, TONE_EDGE, TONE_END, 1e-6)
     with pytest.raises(ValueError, match="periods"):
         measure.tone_settling_time(TONE_TIME, [stepped_tone()], TONE, TONE_EDGE, TONE_END, 1.01e-6)
+
+
+# Complex parts and tones of the dual receiver
+def quadrature(positive, negative):
+    """I and Q phasors of z = positive exp(jwt) + negative exp(-jwt)."""
+    positive, negative = np.asarray(positive, dtype=complex), np.asarray(negative, dtype=complex)
+    return positive + np.conj(negative), -1j * (positive - np.conj(negative))
+
+
+def test_complex_parts_of_known_tones():
+    wanted = 0.7 * np.exp(0.4j)
+    assert measure.complex_parts(*quadrature(wanted, 0)) == (pytest.approx(wanted), pytest.approx(0))
+    assert measure.complex_parts(*quadrature(0, wanted)) == (pytest.approx(0), pytest.approx(wanted))
+
+    # a tone at +f has Q lagging I, one at -f has Q leading I
+    assert measure.complex_parts(1.0, -1j) == (pytest.approx(1), pytest.approx(0))
+    assert measure.complex_parts(1.0, 1j) == (pytest.approx(0), pytest.approx(1))
+
+    positive = np.array([0.3 * np.exp(1.1j), 2.0, -0.5j])
+    negative = np.array([0.02 * np.exp(-2.0j), 1e-3, 0.4])
+    found = measure.complex_parts(*quadrature(positive, negative))
+    assert np.allclose(found[0], positive, rtol=1e-12, atol=0)
+    assert np.allclose(found[1], negative, rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("out_i, out_q", [
+    (np.array([1.0, np.nan]), np.array([1j, 1j])),
+    (np.array([1.0, 2.0]), np.array([1j])),
+    (np.array([]), np.array([])),
+    (1.0, complex(np.inf, 0)),
+])
+def test_complex_parts_refuses_bad_phasors(out_i, out_q):
+    with pytest.raises(ValueError):
+        measure.complex_parts(out_i, out_q)
+
+
+def complex_record(tones, offset=0.4, seed=2):
+    """Uneven transient of z = sum of A exp(j(2 pi f t + phi)) over (A, f, phi), as time, i and q."""
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(0.2e-9, 0.8e-9, size=4000))))
+    time = time[time <= 1.7e-6]
+    z = sum(amplitude * np.exp(1j * (2 * np.pi * frequency * time + phase)) for amplitude, frequency, phase in tones)
+    return time, offset + z.real, offset + z.imag
+
+
+def test_complex_tone_separates_both_signs():
+    time, out_i, out_q = complex_record([(0.3, 13e6, 0.4), (0.12, -13e6, -1.1), (0.05, 5e6, 2.0)])
+    for amplitude, frequency, phase in [(0.3, 13e6, 0.4), (0.12, -13e6, -1.1)]:
+        found = measure.complex_tone(time, out_i, out_q, frequency, 0.6e-6, 1.6e-6)
+        assert abs(found) == pytest.approx(amplitude, rel=1e-3)
+        assert np.angle(found) == pytest.approx(phase, abs=1e-3)
+
+
+def test_complex_tone_agrees_with_parts():
+    positive, negative = 0.2 * np.exp(-0.7j), 0.03 * np.exp(2.5j)
+    out_i, out_q = quadrature(positive, negative)
+    time = np.linspace(0, 1.7e-6, 3401)
+    wave_i = np.real(out_i * np.exp(2j * np.pi * 13e6 * time))
+    wave_q = np.real(out_q * np.exp(2j * np.pi * 13e6 * time))
+    assert measure.complex_tone(time, wave_i, wave_q, 13e6, 0.6e-6, 1.6e-6) == pytest.approx(positive, rel=1e-4)
+    assert measure.complex_tone(time, wave_i, wave_q, -13e6, 0.6e-6, 1.6e-6) == pytest.approx(negative, rel=1e-4)
+
+
+def garbled_records():
+    time, out_i, out_q = complex_record([(0.3, 13e6, 0.4), (0.12, -13e6, -1.1)])
+    holed = out_q.copy()
+    holed[1200] = np.nan
+    return [
+        ("short time vector", (time[:-20], out_i, out_q, 13e6, 0.6e-6, 1.6e-6)),
+        ("short Q record", (time, out_i, out_q[:-20], 13e6, 0.6e-6, 1.6e-6)),
+        ("nan in Q", (time, out_i, holed, 13e6, 0.6e-6, 1.6e-6)),
+        ("window beyond the record", (time, out_i, out_q, -13e6, 0.8e-6, 1.8e-6)),
+        ("record cut before the window ends", (time[time < 1.5e-6], out_i[time < 1.5e-6], out_q[time < 1.5e-6],
+                                               13e6, 0.6e-6, 1.6e-6)),
+        ("not whole periods", (time, out_i, out_q, -13e6, 0.6e-6, 1.65e-6)),
+        ("no frequency", (time, out_i, out_q, 0.0, 0.6e-6, 1.6e-6)),
+        ("nan frequency", (time, out_i, out_q, float("nan"), 0.6e-6, 1.6e-6)),
+    ]
+
+
+@pytest.mark.parametrize("case", range(len(garbled_records())))
+def test_complex_tone_refuses_bad_records(case):
+    _, arguments = garbled_records()[case]
+    with pytest.raises(ValueError):
+        measure.complex_tone(*arguments)
+
+
+# Image and crosstalk of the dual receiver
+def path(in_i, in_q, scale=1.0, gain_i=1.0, phase_i=0.0, gain_q=1.0, phase_q=0.0):
+    """One foulex as ideal Chebyshev phasors at 13 MHz, its capacitance scaled, with an I/Q error at its outputs."""
+    positive, negative = measure.complex_parts(in_i, in_q)
+    ahead, mirror = (complex(chebyshev(frequency, scale)[0]) for frequency in (13e6, -13e6))
+    out_i, out_q = quadrature(ahead * positive, mirror * negative)
+    return out_i * gain_i * np.exp(1j * phase_i), out_q * gain_q * np.exp(1j * phase_q)
+
+
+def dual(antenna, side, path1=None, path2=None):
+    """Summed I and Q phasors with one antenna driven by a quadrature source at side times 13 MHz."""
+    in_i, in_q = 1.0, -1j * side
+    if antenna == 1:
+        out_i, out_q = path(in_i, in_q, **(path1 or {}))
+    else:
+        # path 2 takes I and Q exchanged and gives them back exchanged
+        out_q, out_i = path(in_q, in_i, **(path2 or {}))
+    return out_i / 2, out_q / 2
+
+
+def figures(path1=None, path2=None):
+    """Image and crosstalk of antenna 1 and antenna 2."""
+    image1 = measure.antenna_image_db(*dual(1, 1, path1, path2), *dual(1, -1, path1, path2), 1)
+    image2 = measure.antenna_image_db(*dual(2, -1, path1, path2), *dual(2, 1, path1, path2), -1)
+    crosstalk1 = measure.crosstalk_db(*dual(1, 1, path1, path2), 1)
+    crosstalk2 = measure.crosstalk_db(*dual(2, -1, path1, path2), -1)
+    return image1, image2, crosstalk1, crosstalk2
+
+
+PATH1 = dict(gain_i=1.02, phase_q=np.radians(0.5))
+PATH2 = dict(scale=1.015, gain_q=0.995, phase_i=np.radians(-1.5))
+
+
+def test_dual_image_of_matched_paths():
+    expected = 20 * np.log10(abs(chebyshev(13e6) / chebyshev(-13e6)))
+    assert expected == pytest.approx(32.8, abs=0.1)
+    wanted, image = dual(1, 1), dual(1, -1)
+    assert measure.antenna_image_db(*wanted, *image, 1) == pytest.approx(expected, abs=1e-9)
+    assert measure.antenna_image_db(*dual(2, -1), *dual(2, 1), -1) == pytest.approx(expected, abs=1e-9)
+    assert measure.complex_parts(*wanted)[0] == pytest.approx(chebyshev(13e6)[0] / 2)
+
+    # read on the wrong side, each run's part at its own frequency is missing
+    with pytest.raises(ValueError, match="zero gain"):
+        measure.antenna_image_db(*wanted, *image, -1)
+
+
+def test_dual_antennas_exchanged():
+    image1, image2, crosstalk1, crosstalk2 = figures(PATH1, PATH2)
+    assert abs(image1 - image2) > 0.05 and abs(crosstalk1 - crosstalk2) > 1.0
+
+    # I and Q exchanged turn each antenna's records into the other antenna's
+    wanted_i, wanted_q = dual(1, 1, PATH1, PATH2)
+    image_i, image_q = dual(1, -1, PATH1, PATH2)
+    assert measure.antenna_image_db(wanted_q, wanted_i, image_q, image_i, -1) == pytest.approx(image1, abs=1e-9)
+    assert measure.crosstalk_db(wanted_q, wanted_i, -1) == pytest.approx(crosstalk1, abs=1e-9)
+    wanted_i, wanted_q = dual(2, -1, PATH1, PATH2)
+    image_i, image_q = dual(2, 1, PATH1, PATH2)
+    assert measure.antenna_image_db(wanted_q, wanted_i, image_q, image_i, 1) == pytest.approx(image2, abs=1e-9)
+    assert measure.crosstalk_db(wanted_q, wanted_i, 1) == pytest.approx(crosstalk2, abs=1e-9)
+
+    # the two paths exchanged exchange the antennas' figures
+    assert figures(PATH2, PATH1) == pytest.approx((image2, image1, crosstalk2, crosstalk1), abs=1e-9)
+
+
+def crosstalk_theory_db(gain, phase):
+    """Image term of an I/Q amplitude ratio and phase error, in dB."""
+    return 10 * np.log10((1 - 2 * gain * np.cos(phase) + gain**2) / (1 + 2 * gain * np.cos(phase) + gain**2))
+
+
+@pytest.mark.parametrize("gain, phase_deg", [(1.02, 0.0), (1.0, 1.0), (0.99, -2.0)])
+def test_crosstalk_of_unequal_i_and_q(gain, phase_deg):
+    expected = crosstalk_theory_db(gain, np.radians(phase_deg))
+    on_i = dict(gain_i=gain, phase_i=np.radians(phase_deg))
+    on_q = dict(gain_q=gain, phase_q=np.radians(phase_deg))
+    for errors in (on_i, on_q):
+        assert measure.crosstalk_db(*dual(1, 1, path1=errors), 1) == pytest.approx(expected, abs=1e-9)
+        assert measure.crosstalk_db(*dual(2, -1, path2=errors), -1) == pytest.approx(expected, abs=1e-9)
+    assert -60 < expected < -30
+
+
+@pytest.mark.parametrize("arguments", [
+    (np.array([1.0, 2.0]), np.array([-1j, -2j]), 0),
+    (np.array([1.0, 2.0]), np.array([-1j, -2j]), 2),
+    (np.array([1.0, 2.0]), np.array([-1j, -2j]), True),
+    (np.array([1.0, np.nan]), np.array([-1j, -2j]), 1),
+    (np.array([1.0, 2.0]), np.array([-1j]), 1),
+    (np.array([1.0, 1.0]), np.array([1j, -1j]), 1),
+    (np.array([1.0, 1.0]), np.array([1j, -1j]), -1),
+    (np.array([0.0, 0.0]), np.array([0.0, 0.0]), 1),
+])
+def test_crosstalk_refuses_bad_phasors(arguments):
+    with pytest.raises(ValueError):
+        measure.crosstalk_db(*arguments)
+
+
+def test_dual_image_refuses_bad_phasors():
+    wanted, image = dual(1, 1, PATH1), dual(1, -1, PATH1)
+    with pytest.raises(ValueError):
+        measure.antenna_image_db(*wanted, *image, 0)
+    with pytest.raises(ValueError):
+        measure.antenna_image_db(*wanted, 0.0, 0.0, 1)
+    with pytest.raises(ValueError):
+        measure.antenna_image_db(0.0, 0.0, *image, 1)
+    with pytest.raises(ValueError):
+        measure.antenna_image_db(*wanted, image[0], np.nan, 1)
+    with pytest.raises(ValueError):
+        measure.antenna_image_db(np.array([1.0, 1.0]), np.array([-1j, -1j]), 1.0, 1j, 1)
+
+
+# Noise through the quadrature combiner
+def test_combined_noise():
+    assert measure.combined_noise(2e-9, np.sqrt(2) * np.exp(-0.8j)) == pytest.approx(2e-9, rel=1e-12)
+    assert measure.combined_noise(np.array([1e-9, 3e-9]), np.array([2.0, 1.0])) == pytest.approx(
+        [np.sqrt(2) * 0.5e-9, np.sqrt(2) * 3e-9], rel=1e-12)
+    for density, gain in [(1e-9, 0.0), (np.nan, 1.0), (-1e-9, 1.0), (1e-9, np.inf)]:
+        with pytest.raises(ValueError):
+            measure.combined_noise(density, gain)
