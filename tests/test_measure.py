@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy import optimize, signal
 
-from foulex import kit, measure
+from foulex import kit, measure, spicedata
 from foulex.spicedata import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -755,3 +755,54 @@ def test_combined_noise():
     for density, gain in [(1e-9, 0.0), (np.nan, 1.0), (-1e-9, 1.0), (1e-9, np.inf)]:
         with pytest.raises(ValueError):
             measure.combined_noise(density, gain)
+
+
+def combiner_case(folder, pole):
+    combiner = Path(__file__).parent.parent / "benches" / "combiner.sp"
+    folder = run_case("noise_combined.sp", folder, [("../../benches/combiner.sp", str(combiner)),
+                                                    (".param pole=1 ", f".param pole={pole} ")])
+    spicedata.check_log((folder / "run.log").read_text(), f"noise_combined.sp, pole={pole}")
+    freq, (out_i, out_q, combined, ahead, mirror) = read_wrdata(folder / "gain.txt", vectors=5,
+                                                                complex_values=True, rows=3)
+    noise_freq, (density_i,) = read_wrdata(folder / "noise_i.txt", rows=3)
+    combined_freq, (density_combined,) = read_wrdata(folder / "noise_combined.txt", rows=3)
+    assert freq[1] == noise_freq[1] == combined_freq[1] == 13e6
+    return dict(out_i=out_i[1], out_q=out_q[1], combined=combined[1], ahead=ahead, mirror=mirror,
+                density_i=density_i[1], density_combined=density_combined[1])
+
+
+def test_combiner_on_quadrature_tones(tmp_path):
+    # sources fed straight to two more combiners, at +13 MHz and at -13 MHz
+    case = combiner_case(tmp_path, 1)
+    assert abs(case["ahead"][1]) == pytest.approx(np.sqrt(2), rel=1e-6)
+    assert abs(case["mirror"][1]) < 1e-6
+    assert abs(case["mirror"][0]) > 0.05 and abs(case["mirror"][2]) > 0.05
+
+
+def test_combiner_reads_the_resistor(tmp_path):
+    case = combiner_case(tmp_path, 1)
+    expected = np.sqrt(4 * BOLTZMANN * 300.15 * 1e3)
+    per_channel = measure.noise_per_channel(case["density_i"], abs(case["out_i"]))
+    combined = measure.combined_noise(case["density_combined"], case["combined"])
+    print(f"combiner, pole at +13 MHz: noise_per_channel {1e9 * per_channel:.4f}, "
+          f"combined_noise {1e9 * combined:.4f}, 4kTR {1e9 * expected:.4f} nV/rtHz")
+    assert per_channel == pytest.approx(expected, rel=0.02)
+    assert combined == pytest.approx(expected, rel=0.02)
+    assert combined == pytest.approx(per_channel, rel=0.02)
+
+
+def test_combiner_refuses_noise_at_minus_13(tmp_path):
+    ahead = combiner_case(tmp_path / "ahead", 1)
+    mirrored = combiner_case(tmp_path / "mirrored", -1)
+    positive, _ = measure.complex_parts(mirrored["out_i"], mirrored["out_q"])
+    own, _ = measure.complex_parts(ahead["out_i"], ahead["out_q"])
+    ratio = mirrored["density_combined"] / mirrored["density_i"]
+    print(f"combiner, pole at -13 MHz: I pin {1e9 * mirrored['density_i']:.4f}, "
+          f"combiner {1e9 * mirrored['density_combined']:.4f} nV/rtHz, {20 * np.log10(ratio):.1f} dB")
+
+    # the I pin reads the same noise whichever sign it lies at, the combiner only that at +13 MHz
+    assert mirrored["density_i"] == pytest.approx(ahead["density_i"], rel=1e-3)
+    # by symmetry the mirrored network's gain at -13 MHz is the other's at +13 MHz
+    assert abs(positive) == pytest.approx(0.01, rel=0.01)
+    assert ratio == pytest.approx(np.sqrt(2) * abs(positive) / np.hypot(abs(positive), abs(own)), rel=0.02)
+    assert ratio < 0.03
