@@ -513,7 +513,9 @@ def crosstalk_db(out_i, out_q, side):
 
     out_i and out_q are the summed output phasors with the antenna driven in its
     own band, side +1 for antenna 1 (+f) and -1 for antenna 2 (-f). The result
-    is negative for a receiver that keeps the antennas apart.
+    is negative for a receiver that keeps the antennas apart. Phasors of exactly
+    symmetric I and Q, as a run without mismatch can print, leave exactly zero
+    at the other sign and raise ValueError, because they hold no figure.
     """
     _side("crosstalk_db", side)
     positive, negative = _parts("crosstalk_db", out_i, out_q)
