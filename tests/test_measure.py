@@ -683,6 +683,10 @@ def test_dual_image_of_matched_paths():
     with pytest.raises(ValueError, match="zero gain"):
         measure.antenna_image_db(*wanted, *image, -1)
 
+    # matched I and Q leave nothing at the other sign, so no crosstalk figure
+    with pytest.raises(ValueError, match="exactly zero"):
+        measure.crosstalk_db(*wanted, 1)
+
 
 def test_dual_antennas_exchanged():
     image1, image2, crosstalk1, crosstalk2 = figures(PATH1, PATH2)
