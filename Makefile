@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic variants layout extract tables synthesis test signoff crossed ca-sweep codes yield plots logic-bench flow clean
+.PHONY: all logic variants layout extract tables synthesis test signoff crossed ca-sweep codes yield dual-corners plots logic-bench flow clean
 
 all: logic variants layout extract
 
@@ -103,6 +103,14 @@ yield: all
 	signoff sim benches/sweeps.toml yield --corner tt -j 2 --out build/model/yield_sim > build/model/yield.log 2>&1; \
 	status=$$?; cat build/model/yield.log; \
 	$(PYTHON) benches/model.py yield-report build/model doc/model_yield.png || status=1; exit $$status
+
+# Dual receiver transients (gain, IM3, supply and modes) at the four corners that CI leaves out, into doc/dual.md
+dual-corners: all
+	mkdir -p build
+	signoff sim signoff/foulex.toml dual_tones dual_modes --corner ss_cold,ss_hot,ff_cold,ff_hot -j 4 \
+		--out build/dual_corners > build/dual_corners.log 2>&1; \
+	status=$$?; cat build/dual_corners.log; \
+	$(PYTHON) benches/dual.py corners-report build/dual_corners build/dual_corners.log doc/dual.md || status=1; exit $$status
 
 # Datasheet plots in doc/ from a whole sign-off run (RUN) and the model's yield set of make yield
 RUN ?= build/signoff/foulex

@@ -58,10 +58,10 @@ def pulse(start_level, end_level, time):
     return f"pwl(0 {start_level} {time:g} {start_level} {time + EDGE:g} {end_level})"
 
 
-def fixture(steps, tone=False):
-    """The common fixture with this run's control pins, and the rising tone on the four inputs if asked."""
+def fixture(steps, tone=False, path=ROOT / "benches/fixture.sp"):
+    """A fixture with this run's control pins, and the rising tone on the four inputs if asked."""
     lines = []
-    for line in (ROOT / "benches/fixture.sp").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         for old, new in steps.items():
             if line == old:
                 line = new
