@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""fx_ctrl logic bench"""
+"""Logic bench of the decoders"""
 
 import os
 import re
@@ -10,17 +10,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-TESTBENCH = ROOT / "benches/logic/fx_ctrl_tb.sv"
+GATE_MODELS = [CELL_MODELS / "sg13g2_stdcell.v", CELL_MODELS / "sg13g2_udp.v"]
 
-DESIGNS = {
-    "rtl": [ROOT / "rtl/fx_ctrl.sv"],
-    "gates": [ROOT / "build/logic/fx_ctrl.v", CELL_MODELS / "sg13g2_stdcell.v", CELL_MODELS / "sg13g2_udp.v"],
+# Decoders, each with its own testbench, and the checks that each test makes when it runs to its end
+DECODERS = {
+    "fx_ctrl": {"function": 2208, "unknown": 1027},
+    "fx_pair": {"function": 36, "unknown": 13},
 }
+DESIGNS = ("rtl", "gates")
 
-# Checks that each test makes when it runs to its end
-CHECKS = {"function": 2208, "unknown": 1027}
-
-SUMMARY = re.compile(r"fx_ctrl_tb summary: test=(\w+) design=(\w+) checks=(\d+) failures=(\d+) unknowns=(\d+)")
+SUMMARY = re.compile(r"(\w+)_tb summary: test=(\w+) design=(\w+) checks=(\d+) failures=(\d+) unknowns=(\d+)")
 # Icarus reports some run-time faults and carries on with exit status 0
 SIMULATOR_FAULT = re.compile(r"\berror\b|\bfatal\b|\bsorry\b", re.IGNORECASE)
 # The kit's cell models draw these for timing checks that the bench does not use
@@ -31,50 +30,60 @@ class BenchError(RuntimeError):
     pass
 
 
-def parse_run(text, test, design):
+def parse_run(text, decoder, test, design):
     """Failures and unknowns from one run's output, which must hold exactly one whole summary line."""
+    where = f"{decoder} {design} {test}"
     for line in text.splitlines():
         if SIMULATOR_FAULT.search(line):
-            raise BenchError(f"{design} {test}: the simulator reported '{line.strip()}'")
+            raise BenchError(f"{where}: the simulator reported '{line.strip()}'")
     found = [line for line in text.splitlines() if "summary" in line]
     if len(found) != 1:
-        raise BenchError(f"{design} {test}: expected one summary line, found {len(found)}")
+        raise BenchError(f"{where}: expected one summary line, found {len(found)}")
     match = SUMMARY.fullmatch(found[0].strip())
     if match is None:
-        raise BenchError(f"{design} {test}: unreadable summary line '{found[0].strip()}'")
-    name, label, checks, failures, unknowns = match.groups()
-    if (name, label) != (test, design):
-        raise BenchError(f"{design} {test}: the summary is for {label} {name}")
-    if int(checks) != CHECKS[test]:
-        raise BenchError(f"{design} {test}: {checks} checks made, {CHECKS[test]} expected")
+        raise BenchError(f"{where}: unreadable summary line '{found[0].strip()}'")
+    bench, name, label, checks, failures, unknowns = match.groups()
+    if (bench, name, label) != (decoder, test, design):
+        raise BenchError(f"{where}: the summary is for {bench} {label} {name}")
+    expected = DECODERS[decoder][test]
+    if int(checks) != expected:
+        raise BenchError(f"{where}: {checks} checks made, {expected} expected")
     return int(failures), int(unknowns)
 
 
-def compile_design(design, folder):
-    sources = [TESTBENCH] + DESIGNS[design]
-    for path in sources:
+def sources(decoder, design):
+    """Testbench and design files of one decoder, as RTL or as the gate netlist."""
+    testbench = ROOT / f"benches/logic/{decoder}_tb.sv"
+    if design == "rtl":
+        return [testbench, ROOT / f"rtl/{decoder}.sv"]
+    return [testbench, ROOT / f"build/logic/{decoder}.v"] + GATE_MODELS
+
+
+def compile_design(decoder, design, folder):
+    paths = sources(decoder, design)
+    for path in paths:
         if not path.is_file():
-            raise BenchError(f"{design}: {path} is missing")
-    image = folder / f"{design}.vvp"
+            raise BenchError(f"{decoder} {design}: {path} is missing")
+    image = folder / f"{decoder}_{design}.vvp"
     image.unlink(missing_ok=True)
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources],
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in paths],
                           cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / f"{design}.compile.log").write_text(log)
+    (folder / f"{decoder}_{design}.compile.log").write_text(log)
     notes = [line for line in log.splitlines() if line.strip() and KNOWN_COMPILE_NOTE not in line]
     if done.returncode != 0 or notes or not image.is_file():
-        raise BenchError(f"{design}: iverilog failed ({done.returncode}): {notes[:1]}")
+        raise BenchError(f"{decoder} {design}: iverilog failed ({done.returncode}): {notes[:1]}")
     return image
 
 
-def run_test(image, design, test, folder):
+def run_test(image, decoder, design, test, folder):
     done = subprocess.run(["vvp", "-n", str(image), f"+test={test}", f"+design={design}"],
                           cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    (folder / f"{design}_{test}.log").write_text(text)
+    (folder / f"{decoder}_{design}_{test}.log").write_text(text)
     if done.returncode != 0:
-        raise BenchError(f"{design} {test}: vvp exited with {done.returncode}")
-    return parse_run(text, test, design)
+        raise BenchError(f"{decoder} {design} {test}: vvp exited with {done.returncode}")
+    return parse_run(text, decoder, test, design)
 
 
 def main():
@@ -84,20 +93,26 @@ def main():
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
 
-    # Run both tests on the RTL and on the gate netlist
-    failures = unknowns = 0
-    for design in DESIGNS:
-        print(f"logic: compiling {design}", flush=True)
-        image = compile_design(design, folder)
-        for test in CHECKS:
-            found_failures, found_unknowns = run_test(image, design, test, folder)
-            print(f"logic: {design} {test}: {CHECKS[test]} checks, {found_failures} failures, "
-                  f"{found_unknowns} unknowns", flush=True)
-            failures += found_failures
-            unknowns += found_unknowns
+    # Run both tests of each decoder on its RTL and on its gate netlist
+    counts = {}
+    for decoder, checks in DECODERS.items():
+        counts[decoder] = [0, 0]
+        for design in DESIGNS:
+            print(f"logic: compiling {decoder} {design}", flush=True)
+            image = compile_design(decoder, design, folder)
+            for test in checks:
+                failures, unknowns = run_test(image, decoder, design, test, folder)
+                print(f"logic: {decoder} {design} {test}: {checks[test]} checks, {failures} failures, "
+                      f"{unknowns} unknowns", flush=True)
+                counts[decoder][0] += failures
+                counts[decoder][1] += unknowns
 
-    print(f"failures = {failures}")
-    print(f"unknowns = {unknowns}")
+    for decoder, (failures, unknowns) in counts.items():
+        short = decoder.removeprefix("fx_")
+        print(f"{short}_failures = {failures}")
+        print(f"{short}_unknowns = {unknowns}")
+    print(f"failures = {sum(failures for failures, _ in counts.values())}")
+    print(f"unknowns = {sum(unknowns for _, unknowns in counts.values())}")
 
 
 if __name__ == "__main__":

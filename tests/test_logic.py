@@ -33,38 +33,76 @@ def case(name):
 # Logic bench runs
 
 def test_clean_run(logic):
-    assert logic.parse_run(case("logic_function_rtl.log"), "function", "rtl") == (0, 0)
+    assert logic.parse_run(case("logic_function_rtl.log"), "fx_ctrl", "function", "rtl") == (0, 0)
 
 
 def test_faulty_run_counts(logic):
-    assert logic.parse_run(case("logic_unknown_fault.log"), "unknown", "gates") == (767, 2056)
+    assert logic.parse_run(case("logic_unknown_fault.log"), "fx_ctrl", "unknown", "gates") == (767, 2056)
 
 
 def test_run_for_another_test_fails(logic):
     with pytest.raises(logic.BenchError, match="summary is for"):
-        logic.parse_run(case("logic_function_rtl.log"), "unknown", "rtl")
+        logic.parse_run(case("logic_function_rtl.log"), "fx_ctrl", "unknown", "rtl")
     with pytest.raises(logic.BenchError, match="summary is for"):
-        logic.parse_run(case("logic_function_rtl.log"), "function", "gates")
+        logic.parse_run(case("logic_function_rtl.log"), "fx_ctrl", "function", "gates")
 
 
 def test_cut_run_fails(logic):
     with pytest.raises(logic.BenchError, match="one summary line"):
-        logic.parse_run(case("logic_cut.log"), "function", "rtl")
+        logic.parse_run(case("logic_cut.log"), "fx_ctrl", "function", "rtl")
 
 
 def test_garbled_summary_fails(logic):
     with pytest.raises(logic.BenchError, match="unreadable"):
-        logic.parse_run(case("logic_garbled.log"), "function", "rtl")
+        logic.parse_run(case("logic_garbled.log"), "fx_ctrl", "function", "rtl")
 
 
 def test_short_run_fails(logic):
     with pytest.raises(logic.BenchError, match="1104 checks"):
-        logic.parse_run(case("logic_short.log"), "function", "rtl")
+        logic.parse_run(case("logic_short.log"), "fx_ctrl", "function", "rtl")
 
 
 def test_simulator_error_fails(logic):
     with pytest.raises(logic.BenchError, match="simulator reported"):
-        logic.parse_run(case("logic_vvp_error.log"), "function", "rtl")
+        logic.parse_run(case("logic_vvp_error.log"), "fx_ctrl", "function", "rtl")
+
+
+def test_clean_pair_run(logic):
+    assert logic.parse_run(case("logic_pair_unknown_gates.log"), "fx_pair", "unknown", "gates") == (0, 0)
+
+
+def test_faulty_pair_run_counts(logic):
+    # EN2 taken from DUAL alone: 6 checks and 17 output moves with EN low
+    assert logic.parse_run(case("logic_pair_unknown_fault.log"), "fx_pair", "unknown", "rtl") == (23, 14)
+
+
+def test_pair_run_read_as_the_other_decoder_fails(logic):
+    with pytest.raises(logic.BenchError, match="summary is for fx_pair"):
+        logic.parse_run(case("logic_pair_unknown_gates.log"), "fx_ctrl", "unknown", "gates")
+    with pytest.raises(logic.BenchError, match="summary is for fx_ctrl"):
+        logic.parse_run(case("logic_function_rtl.log"), "fx_pair", "function", "rtl")
+
+
+def test_cut_pair_run_fails(logic):
+    with pytest.raises(logic.BenchError, match="one summary line"):
+        logic.parse_run(case("logic_pair_cut.log"), "fx_pair", "unknown", "gates")
+
+
+def test_garbled_pair_summary_fails(logic):
+    with pytest.raises(logic.BenchError, match="unreadable"):
+        logic.parse_run(case("logic_pair_garbled.log"), "fx_pair", "unknown", "gates")
+
+
+def test_pair_run_of_the_wrong_length_fails(logic):
+    text = case("logic_pair_unknown_gates.log").replace("checks=13", "checks=12")
+    with pytest.raises(logic.BenchError, match="12 checks made, 13 expected"):
+        logic.parse_run(text, "fx_pair", "unknown", "gates")
+
+
+def test_every_decoder_has_its_testbench(logic):
+    for decoder in logic.DECODERS:
+        for design in logic.DESIGNS:
+            assert logic.sources(decoder, design)[0].is_file()
 
 
 # Flow reports
