@@ -110,10 +110,10 @@ plots:
 	$(PYTHON) -m foulex.plots $(RUN) build/model/yield_tt.csv
 
 # Control logic: the Icarus bench, and the OpenROAD flow in build/flow
-logic-bench: build/logic/fx_ctrl.json
+logic-bench: logic
 	$(PYTHON) benches/logic.py
 
-flow: build/logic/fx_ctrl.json
+flow: logic
 	$(PYTHON) benches/flow.py
 
 clean:

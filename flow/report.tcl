@@ -1,4 +1,4 @@
-# fx_ctrl routed timing at one corner
+# Routed timing at one corner
 
 proc report_line { name value } {
   puts "flow_report: $name = $value"

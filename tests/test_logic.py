@@ -108,8 +108,8 @@ def test_every_decoder_has_its_testbench(logic):
 # Flow reports
 
 def test_known_reports(flow):
-    slow = flow.parse_report(case("flow_report_slow.log"), "slow")
-    fast = flow.parse_report(case("flow_report_fast.log"), "fast")
+    slow = flow.parse_report(case("flow_report_slow.log"), "slow", 9)
+    fast = flow.parse_report(case("flow_report_fast.log"), "fast", 9)
     assert slow["setup_slack_ns"] == pytest.approx(6.1818)
     assert slow["hold_slack_ns"] == pytest.approx(12.5158)
     assert slow["antenna_nets"] == 0
@@ -120,31 +120,66 @@ def test_known_reports(flow):
 
 def test_report_of_another_corner_fails(flow):
     with pytest.raises(flow.FlowError, match="for corner slow"):
-        flow.parse_report(case("flow_report_slow.log"), "fast")
+        flow.parse_report(case("flow_report_slow.log"), "fast", 9)
 
 
 def test_fast_report_lacks_the_layout_checks(flow):
     with pytest.raises(flow.FlowError, match="antenna_nets"):
-        flow.parse_report(case("flow_report_fast.log"), "slow")
+        flow.parse_report(case("flow_report_fast.log"), "slow", 9)
 
 
 def test_missing_line_fails(flow):
     with pytest.raises(flow.FlowError, match="hold_slack_ns"):
-        flow.parse_report(case("flow_report_missing.log"), "slow")
+        flow.parse_report(case("flow_report_missing.log"), "slow", 9)
 
 
 def test_garbled_line_fails(flow):
     with pytest.raises(flow.FlowError, match="setup_slack_ns is not a number"):
-        flow.parse_report(case("flow_report_garbled.log"), "slow")
+        flow.parse_report(case("flow_report_garbled.log"), "slow", 9)
 
 
 def test_untimed_outputs_fail(flow):
     text = case("flow_report_slow.log").replace("setup_endpoints = 9", "setup_endpoints = 0")
     with pytest.raises(flow.FlowError, match="0 setup endpoints"):
-        flow.parse_report(text, "slow")
+        flow.parse_report(text, "slow", 9)
     text = case("flow_report_slow.log").replace("hold_slack_ns = 12.5158", "hold_slack_ns = 1e+30")
     with pytest.raises(flow.FlowError, match="no path"):
-        flow.parse_report(text, "slow")
+        flow.parse_report(text, "slow", 9)
+
+
+def test_known_pair_reports(flow):
+    slow = flow.parse_report(case("flow_pair_report_slow.log"), "slow", 3)
+    fast = flow.parse_report(case("flow_pair_report_fast.log"), "fast", 3)
+    assert slow["setup_slack_ns"] == pytest.approx(6.4290)
+    assert slow["hold_slack_ns"] == pytest.approx(13.0901)
+    assert slow["antenna_nets"] == 0
+    assert fast["setup_slack_ns"] == pytest.approx(7.3382)
+    assert fast["electrical_violations"] == 0
+    assert flow.worst_slack(slow) == pytest.approx(6.4290)
+
+
+def test_report_read_with_the_other_decoder_fails(flow):
+    with pytest.raises(flow.FlowError, match="3 setup endpoints timed, not 9"):
+        flow.parse_report(case("flow_pair_report_slow.log"), "slow", 9)
+    with pytest.raises(flow.FlowError, match="9 setup endpoints timed, not 3"):
+        flow.parse_report(case("flow_report_slow.log"), "slow", 3)
+
+
+def test_cut_pair_report_fails(flow):
+    with pytest.raises(flow.FlowError, match="setup_slack_ns"):
+        flow.parse_report(case("flow_pair_report_cut.log"), "slow", 3)
+
+
+def test_garbled_pair_report_fails(flow):
+    with pytest.raises(flow.FlowError, match="unreadable report line"):
+        flow.parse_report(case("flow_pair_report_garbled.log"), "fast", 3)
+
+
+def test_every_decoder_has_its_flow_files(flow):
+    for name in flow.PREFIXES:
+        assert (flow.FLOW / name / "config.mk").is_file()
+        assert (flow.FLOW / name / "constraint.sdc").is_file()
+    assert [prefix for prefix in flow.PREFIXES.values()] == ["", "pair_"]
 
 
 def test_worst_slack_in_both_orders(flow):

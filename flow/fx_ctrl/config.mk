@@ -1,6 +1,6 @@
 # fx_ctrl flow settings
 
-FOULEX_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+FOULEX_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))../..)
 FOULEX_FLOW := $(FOULEX_ROOT)/flow
 
 export DESIGN_NAME = fx_ctrl
@@ -9,7 +9,7 @@ export PLATFORM = ihp-sg13g2
 # Lay out the project's own gate netlist, the one that the logic bench and the filter runs use
 export SYNTH_NETLIST_FILES = $(FOULEX_ROOT)/build/logic/fx_ctrl.v
 export VERILOG_FILES = $(FOULEX_ROOT)/rtl/fx_ctrl.sv
-export SDC_FILE = $(FOULEX_FLOW)/constraint.sdc
+export SDC_FILE = $(FOULEX_FLOW)/fx_ctrl/constraint.sdc
 
 # Timing corners
 export CORNERS = slow fast
