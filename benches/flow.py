@@ -107,11 +107,11 @@ def route_metrics(logs):
     try:
         metrics = json.loads(read_file(logs / "5_2_route.json"))
     except json.JSONDecodeError as error:
-        raise FlowError(f"5_2_route.json: {error}") from None
+        raise FlowError(f"{logs / '5_2_route.json'}: {error}") from None
     found = {}
     for key in ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"):
         if not isinstance(metrics.get(key), int):
-            raise FlowError(f"5_2_route.json has no count {key}")
+            raise FlowError(f"{logs / '5_2_route.json'} has no count {key}")
         found[key] = metrics[key]
     return found["detailedroute__route__drc_errors"], found["detailedroute__antenna__violating__nets"]
 
@@ -178,7 +178,7 @@ def route_decoder(name, folder):
     results = folder / f"results/ihp-sg13g2/{name}/base"
     reports = folder / f"reports/ihp-sg13g2/{name}/base"
     route_drc, route_antennas = route_metrics(folder / f"logs/ihp-sg13g2/{name}/base")
-    listed = count_drc(read_file(reports / "5_route_drc.rpt"), "5_route_drc.rpt")
+    listed = count_drc(read_file(reports / "5_route_drc.rpt"), f"{name} 5_route_drc.rpt")
     if listed != route_drc:
         raise FlowError(f"{name}: the router recorded {route_drc} DRC errors and listed {listed}")
     print(f"flow: {name}: router: {route_drc} DRC violations, {route_antennas} antenna nets", flush=True)
@@ -192,7 +192,7 @@ def route_decoder(name, folder):
               f"{found['electrical_violations']:.0f} slew, capacitance or fanout violations", flush=True)
 
     # Check the final layout again
-    final_drc = count_drc(read_file(Path(figures["slow"]["drc_report"])), "final_drc.rpt")
+    final_drc = count_drc(read_file(Path(figures["slow"]["drc_report"])), f"{name} final_drc.rpt")
     final_antennas = int(figures["slow"]["antenna_nets"])
     print(f"flow: {name}: final layout: {final_drc} DRC violations, {final_antennas} antenna nets", flush=True)
 
