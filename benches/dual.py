@@ -168,24 +168,33 @@ def ac_bench(session):
         write_plot_sweeps(session)
 
 
-def noise_bench(session):
-    """Antenna 1's input-referred density at +13 MHz through the quadrature combiner, both paths on."""
-    trim.search(session, "wide")
-    drive(session, 1, 1)
-    _, values = session.ac(CENTRE, CENTRE, 1, ["v(combined)", *OUTPUTS], "noise_gain")
-    combined_gain = values[0][0]
-    out_i, _ = trim.differential(values[1:])
-    output = session.analysis("noise v(combined) vip1 lin 1 13meg 13meg 1\nprint all")
-    densities = noise_contributions(output)
-    total = densities.pop("spectrum")
-    for name, value in sorted(densities.items(), key=lambda item: -item[1])[:8]:
-        print(f"contributor {name}: {1e9 * value:.3g} nV/rtHz at the combiner", flush=True)
+def noise_run(folder, run, nodeset, params):
+    """Antenna 1's input-referred density at +13 MHz through the quadrature combiner, both paths on.
 
-    # the I pin alone counts path 2's noise at -13 MHz too, printed for comparison
-    pin = session.analysis("noise v(outip,outin) vip1 lin 1 13meg 13meg 1\nprint onoise_spectrum")
-    pin_density = noise_contributions(pin)["spectrum"]
-    print(f"dual: I pin alone reads {1e9 * measure.noise_per_channel(pin_density, abs(out_i[0])):.3f} nV/rtHz "
-          f"(both signs of frequency)", flush=True)
+    ngspice runs no noise analysis under KLU, so this is a second session on
+    Sparse 1.3 that starts from the trimmed session's state and code.
+    """
+    fixture = FIXTURE.read_text() + "xcombiner outip outin outqp outqn combined combiner\n"
+    lines = deck_lines("Foulex dual receiver noise bench", fixture, True, [f".include {ROOT / 'benches/combiner.sp'}"])
+    session = trim.SettledSession(folder, "noise", lines, params, run, nodeset=nodeset)
+    try:
+        drive(session, 1, 1)
+        _, values = session.ac(CENTRE, CENTRE, 1, ["v(combined)", *OUTPUTS], "noise_gain")
+        combined_gain = values[0][0]
+        out_i, _ = trim.differential(values[1:])
+        output = session.analysis("noise v(combined) vip1 lin 1 13meg 13meg 1\nprint all")
+        densities = noise_contributions(output)
+        total = densities.pop("spectrum")
+        for name, value in sorted(densities.items(), key=lambda item: -item[1])[:8]:
+            print(f"contributor {name}: {1e9 * value:.3g} nV/rtHz at the combiner", flush=True)
+
+        # the I pin alone counts path 2's noise at -13 MHz too, printed for comparison
+        pin = session.analysis("noise v(outip,outin) vip1 lin 1 13meg 13meg 1\nprint onoise_spectrum")
+        pin_density = noise_contributions(pin)["spectrum"]
+    finally:
+        session.close()
+    print(f"dual: the I pin alone reads {1e9 * measure.noise_per_channel(pin_density, abs(out_i[0])):.3f} nV/rtHz, "
+          f"both signs of frequency", flush=True)
     say("vin_nv", 1e9 * measure.combined_noise(total, combined_gain))
 
 
@@ -352,17 +361,16 @@ def main():
     if bench == "modes":
         modes_bench(folder, float(os.environ["SIGNOFF_VDD"]), run)
         return
-    fixture = FIXTURE.read_text()
-    extra = []
-    if bench == "noise":
-        extra = [f".include {ROOT / 'benches/combiner.sp'}"]
-        fixture += "xcombiner outip outin outqp outqn combined combiner\n"
-    session = open_session(folder, run, deck_lines("Foulex dual receiver bench", fixture, bench == "noise", extra))
+    session = open_session(folder, run, deck_lines("Foulex dual receiver bench", FIXTURE.read_text()))
     try:
-        {"ac": ac_bench, "noise": noise_bench, "tones": tones_bench}[bench](session)
+        {"ac": ac_bench, "tones": tones_bench}[bench](session)
     finally:
         session.close()
     print(f"dual {bench}: settling runs {session.settles}", flush=True)
+
+    # noise at the corners, where there is no mismatch draw
+    if bench == "ac" and not os.environ.get("SIGNOFF_SEED"):
+        noise_run(folder, run, session.nodeset, session.params)
 
 
 if __name__ == "__main__":

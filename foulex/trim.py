@@ -163,7 +163,7 @@ class SettledSession(Session):
     so that the repeated analysis sees the same excitation.
     """
 
-    def __init__(self, folder, name, lines, params, run, report=print):
+    def __init__(self, folder, name, lines, params, run, report=print, nodeset=None):
         self.alters = {}
         self.name = name
         self.lines = list(lines)
@@ -172,7 +172,14 @@ class SettledSession(Session):
         self.settles = 0
         self.run = run
         self.folder = Path(folder)
-        super().__init__(self.settled_deck(), folder, run)
+        super().__init__(self.settled_deck() if nodeset is None else self.seeded_deck(nodeset), folder, run)
+
+    def seeded_deck(self, nodeset):
+        """The session deck around a state that another session of the same circuit settled."""
+        self.nodeset = Path(nodeset)
+        body = [*self.lines, ".param " + " ".join(f"{key}={value}" for key, value in self.params.items())]
+        self.report(f"{self.run}: {self.name} starts from {self.nodeset.name}")
+        return write_deck(self.folder / f"{self.name}.sp", [*body, f".include {self.nodeset}"])
 
     def settled_deck(self):
         """Settle the deck at the present parameters and write the session deck around that state."""

@@ -177,6 +177,25 @@ def test_settled_session_keeps_its_alters(tmp_path):
         run.close()
 
 
+def test_seeded_session_starts_from_another_state(tmp_path):
+    """A second session of the same circuit takes the first one's state and settles only when Newton fails."""
+    lines = (CASES / "settle_rc.sp").read_text().replace(".end", "").splitlines()
+    first = trim.SettledSession(tmp_path, "rc", lines, dict(unused=1), "rc at tt", report=lambda message: None)
+    first.close()
+    messages = []
+    run = FailOnce(tmp_path, "rc_noise", lines, dict(unused=2), "rc at tt", report=messages.append,
+                   nodeset=first.nodeset)
+    try:
+        assert run.settles == 0 and run.nodeset == first.nodeset
+        assert f".include {first.nodeset}" in (tmp_path / "rc_noise.sp").read_text()
+        run.analysis("op")
+        assert run.settles == 1
+        assert run.value("v(mid)") == pytest.approx(0.6, abs=1e-6)
+    finally:
+        run.close()
+    assert any("starts from rc_settle_nodeset.sp" in message for message in messages)
+
+
 def test_seed_takes_the_stepped_operating_point(tmp_path):
     deck = trim.write_deck(tmp_path / "rc_settle.sp", (CASES / "settle_rc.sp").read_text().replace(".end", "").splitlines())
     path, count, how = trim.seed(deck, tmp_path, "rc at tt", report=lambda message: None)
