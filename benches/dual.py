@@ -102,13 +102,13 @@ def response_table(session, antenna, sign, name):
     return freq, 20 * np.log10(np.abs(positive if sign > 0 else negative))
 
 
-def write_plot_sweeps(session):
+def write_plot_sweeps(session, code):
     """Both antennas at both signs of frequency, for the datasheet's plot."""
     columns = {}
     for antenna in (1, 2):
         for sign in (1, -1):
             freq, columns[(antenna, sign)] = response_table(session, antenna, sign, f"plot_{antenna}_{sign:+d}")
-    lines = ["# summed pins, same-frequency gain for a 1 V quadrature source on one antenna",
+    lines = [f"# summed pins, code {code}, same-frequency gain for a 1 V quadrature source on one antenna",
              "# frequency_hz antenna1_pos_db antenna1_neg_db antenna2_pos_db antenna2_neg_db"]
     for index, frequency in enumerate(freq):
         values = [columns[key][index] for key in ((1, 1), (1, -1), (2, 1), (2, -1))]
@@ -165,7 +165,7 @@ def ac_bench(session):
         say("crosstalk_db", max(crosstalks))
 
     if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
-        write_plot_sweeps(session)
+        write_plot_sweeps(session, code)
 
 
 def noise_run(folder, run, nodeset, params):

@@ -112,6 +112,27 @@ def read_response(path):
     return table[:, 0], table[:, 1], codes[0]
 
 
+def read_dual_response(path):
+    """Signed-frequency gains of both antennas at the summed pins, and the code that the header names.
+
+    The columns are antenna 1 at +f and at -f, then antenna 2 at +f and at -f,
+    each the same-frequency part of the complex output in dB.
+    """
+    header = [line for line in Path(path).read_text().splitlines() if line.startswith("#")]
+    codes = [int(found) for line in header for found in re.findall(r"\bcode (\d+)\b", line)]
+    try:
+        table = np.loadtxt(path, comments="#", ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if table.shape[1] != 5 or table.shape[0] < 10:
+        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected at least 10 of 5")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: frequencies must rise and every value be finite")
+    if len(codes) != 1:
+        raise ValueError(f"{path}: the header names {len(codes)} codes, not one")
+    return table[:, 0], table[:, 1:], codes[0]
+
+
 def read_model(path):
     """Image rejection of every sample in the model's yield set."""
     column = model.YIELD_COLUMNS.index("irr_db")
@@ -272,6 +293,29 @@ class Plots:
         self.finish(figure, "startup.png", folders, missing)
         return missing
 
+    def dual(self):
+        path = self.sources.path("dual_ac", "tt", "response_dual.txt")
+        if path is None:
+            return ["dual_ac tt"]
+        freq, gains, code = read_dual_response(path)
+        band = trim.RANGES["wide"]
+        figure, axis = self.figure()
+        mhz = freq / 1e6
+        for antenna, color, (positive, negative) in ((1, "tab:blue", (0, 1)), (2, "tab:red", (2, 3))):
+            axis.plot(mhz, gains[:, positive], color=color, label=f"antenna {antenna}")
+            axis.plot(-mhz, gains[:, negative], color=color)
+        for edge in (band["low"], band["high"]):
+            for sign in (1, -1):
+                axis.axvline(sign * edge / 1e6, color="gray", lw=0.6, ls=":")
+        axis.set_ylim(-50, 5)
+        axis.set_xlabel("Signed frequency (MHz)")
+        axis.set_ylabel("Gain to the summed I + jQ (dB)")
+        axis.set_title(f"foulex_dual at tt, both paths on, CODE {code} from path 1's trim", fontsize=10)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7, loc="lower center", ncol=2)
+        self.finish(figure, "response_dual.png", [path.parent], [])
+        return []
+
     def image(self):
         if not self.sources.model.is_file():
             self.sources.missing.append(self.sources.model)
@@ -312,6 +356,7 @@ def main(argv=None):
             plots.gather(bench, name)
         for case in STARTUP_CASES:
             sources.path("startup", "tt", f"{case}.txt")
+        sources.path("dual_ac", "tt", "response_dual.txt")
         if not sources.model.is_file():
             sources.missing.append(sources.model)
         if sources.missing:
@@ -327,6 +372,7 @@ def main(argv=None):
         "response_branch.png": plots.branch(),
         "noise_density.png": plots.noise(),
         "startup.png": plots.startup(),
+        "response_dual.png": plots.dual(),
         "image_histogram.png": plots.image(),
     }
     for name, gaps in missing.items():

@@ -40,7 +40,21 @@ def make_run(root, cells=EXTRACTED, skip=()):
         level = np.where(time < 2e-6, 0.0, 0.4)
         for case in plots.STARTUP_CASES:
             wrdata(root / "spec/startup" / corner / f"{case}.txt", time, [level, level, level, level, -0.01 + 0 * time])
+    dual = root / "spec/dual_ac/tt"
+    dual.mkdir(parents=True, exist_ok=True)
+    (dual / "cells.spice").write_text(cells)
+    if ("dual_ac", "tt") not in skip:
+        (dual / "response_dual.txt").write_text(dual_text(6))
     return root
+
+
+def dual_text(code):
+    freq = np.linspace(0.5e6, 40e6, 80)
+    wanted = -((freq - 13e6) / 10e6) ** 2
+    image = -30 + 0 * freq
+    return (f"# summed pins, code {code}, same-frequency gain\n# frequency_hz a1_pos a1_neg a2_pos a2_neg\n"
+            + "".join(f"{value:.6e} {a:.4f} {b:.4f} {b:.4f} {a:.4f}\n"
+                      for value, a, b in zip(freq, wanted, image)))
 
 
 def make_model(path, header=",".join(model.YIELD_COLUMNS)):
@@ -56,8 +70,8 @@ def test_every_plot_is_drawn_and_small(tmp_path):
     plots.main([str(run), str(model), "--doc", str(tmp_path / "doc")])
     names = sorted(path.name for path in (tmp_path / "doc").glob("*.png"))
     print(f"drawn: {names}")
-    assert names == ["image_histogram.png", "noise_density.png", "response_branch.png", "response_narrow.png",
-                     "response_wide.png", "startup.png"]
+    assert names == ["image_histogram.png", "noise_density.png", "response_branch.png", "response_dual.png",
+                     "response_narrow.png", "response_wide.png", "startup.png"]
     for path in (tmp_path / "doc").glob("*.png"):
         assert path.stat().st_size < 80 * 1024
 
@@ -142,3 +156,28 @@ def test_response_reading(tmp_path):
     path.write_text("\n".join(lines[:6]) + "\n")
     with pytest.raises(ValueError, match="rows"):
         plots.read_response(path)
+
+
+def test_dual_response_reading(tmp_path):
+    path = tmp_path / "response_dual.txt"
+    path.write_text(dual_text(6))
+    freq, gains, code = plots.read_dual_response(path)
+    assert code == 6 and freq.size == 80 and gains.shape == (80, 4)
+    assert gains[:, 0].max() == pytest.approx(0.0, abs=0.05) and gains[0, 1] == -30
+    lines = dual_text(6).splitlines()
+    path.write_text("\n".join(lines[:2] + [" ".join(line.split()[:4]) for line in lines[2:]]) + "\n")
+    with pytest.raises(ValueError, match="columns"):
+        plots.read_dual_response(path)
+    path.write_text("\n".join(lines[:20]) + "\nnan 1 2 3 4\n")
+    with pytest.raises(ValueError, match="finite|rise"):
+        plots.read_dual_response(path)
+    path.write_text(dual_text(6).replace("code 6", "no code"))
+    with pytest.raises(ValueError, match="code"):
+        plots.read_dual_response(path)
+
+
+def test_missing_dual_record_names_itself(tmp_path):
+    run = make_run(tmp_path / "run", skip={("dual_ac", "tt")})
+    model = make_model(tmp_path / "yield_tt.csv")
+    with pytest.raises(SystemExit, match="dual_ac/tt/response_dual.txt"):
+        plots.main([str(run), str(model), "--doc", str(tmp_path / "doc")])

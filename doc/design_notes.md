@@ -223,3 +223,17 @@ The first version of the bench applied no input, stepped CODE at 0.5 us, RANGE a
 **Indexed vectors in the amplifier deck.** The model's amplifier deck first ran one AC analysis at 13 and 20 MHz and indexed the result, and ngspice refused the index ("indexing a scalar") and echoed empty figures. The deck now runs one single-point AC analysis per frequency, and an empty figure fails the bench (tests/test_model.py).
 
 **Upper band droops in the model.** At every corner the model's gain at +13 MHz was 0.14 to 0.16 dB under the transistors', but at 21.3 MHz it was 0.4 to 0.6 dB under them, and in the narrow range at ss_hot its upper edge read -22 % against -1.8 % on transistors. Two causes were found by taking the virtual-ground, first-stage and output phasors of all six amplifiers from a transistor AC sweep at the trimmed code (ss_hot and tt, both ranges). First, PSP's cdd is the intrinsic drain capacitance alone, about 1e-23 F on an open switch, so the model left out the switches' overlap and junction capacitance and the whole capacitance of a closed switch. The virtual ground carried 220 fF (wide) and 700 fF (narrow) more than the model at ss_hot, most of it the closed FN switch in the narrow range. Second, the amplifier's own phase in place was 1 to 3 degrees behind the voltage gain fitted on the block bench's load, and differed between positions. With the measured in-place gain put into the model and the switch capacitance added, the narrow upper edge at ss_hot came to -2.06 % against -1.82 %. The model now takes the switch capacitance as cdd + cgdol + cjd open and as the sum of both sides less the mutual terms closed, and it writes fx_amp as two transconductance stages fitted on two AC runs of the block deck, with each position's own load in the nodal equations. That left the lower wide edge 1.9 % (ss_hot) and 2.7 % (ss_cold) low, and the current balance showed 4.3 uS and about 19 fF per closed segment at ss_hot: the segment's 200 kOhm hold, which a closed switch puts on the virtual ground, and the hold's body capacitance. With the holds and the body capacitance of every rppd end in the model, every trimmed edge is within 0.4 % and every ripple within 0.02 dB of the transistors' at all five corners in both ranges (doc/model.md, commit faf7f06).
+
+## Dual receiver
+
+**Holds tied straight to VCM pulled path 1's common mode down.** fx_sum first tied each of path 2's four outputs to path 1's VCM through its own 80 um NMOS. When DUAL fell at tt in the mode bench (`signoff sim signoff/foulex.toml dual_modes --corner tt`, and a 5 us deck of the same circuit with VCM and both paths' outputs recorded), VCM fell from 0.40 to 0.07 V and took about 1.5 us to return, and path 1's outputs fell with it. Path 2's output stages go on sinking current for about a microsecond while its bias decays, and the holds fed that current from VCM's 1.7 kOhm divider. Antenna 1's tone still settled in 0.46 us at tt, but path 1 ran far from its common mode. Each pair is now held by one 80 um switch across it, which keeps the difference at zero, and each pin is tied to VCM through 1 um of NMOS and 19 kOhm of rppd. In the same deck VCM now dips to 0.32 V for about 0.2 us, while path 2's own outputs fall to 0.07 V and recover in about 1 us.
+
+**HOLD driver too weak for its load.** ABC mapped HOLD to sg13g2_nand2_1, whose limit is 0.3 pF, and HOLD then carried 0.53 pF of hold gates and wire. rtl/fx_pair.tcl changes that one cell to sg13g2_nand2_2 (0.6 pF) and stops if the mapped netlist no longer has exactly one nand2_1 on HOLD.
+
+**EN1 as a bare wire.** Yosys wrote EN1 = EN as an assignment, while the SPICE writer put a buffer in, so the Verilog and SPICE netlists differed. Yosys's insbuf now puts sg13g2_buf_1 into the netlist itself.
+
+**Liberty scan-cell pins overwrote the pin capacitances.** The test_cell groups of the scan flip-flops repeat their pins without a capacitance, and the load reader took the last one. It now reads pins at cell depth only.
+
+**No noise under KLU in one session.** The first noise bench ran the whole trim on Sparse 1.3 because ngspice refuses a noise analysis under KLU, and it took 3.2 minutes at tt against 1.6 for the AC bench. Sending `option sparse` and `reset` in the KLU session did not change the solver (ngspice still refused the noise analysis). The AC bench now trims under KLU, and at each corner a second session on Sparse 1.3 starts from the first one's settled state at the trimmed code and runs only the combiner's gain and the noise.
+
+**Crosstalk has no figure without mismatch.** With no mismatch draw the two paths' I and Q are symmetric, and the crosstalk figure read -163 dB at tt, a figure of rounding alone. The AC bench prints crosstalk only for mismatch samples, where dual_crosstalk is judged.
