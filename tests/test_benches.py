@@ -52,3 +52,48 @@ def test_noise_contributions_match_the_pairwise_rule(filter_bench):
 def test_noise_contributions_need_the_total(filter_bench):
     with pytest.raises(RuntimeError, match="onoise_spectrum"):
         filter_bench.noise_contributions("onoise_n.x1.r1 = 1e-9\n")
+
+
+@pytest.fixture(scope="module")
+def dual_bench():
+    spec = importlib.util.spec_from_file_location("dual_bench", ROOT / "benches/dual.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_values(folder, rows):
+    (folder / "spec").mkdir(parents=True)
+    text = "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},dB,extracted\n" for row, where, value in rows)
+    (folder / "spec/values.csv").write_text(text)
+
+
+def test_dual_corners_report_lists_every_row(dual_bench, tmp_path):
+    rows = [(row, corner, value) for row, value in (("dual_gain", 0.2), ("dual_im3", -55), ("dual_supply", 21),
+                                                    ("dual_modes", 0.5))
+            for corner in dual_bench.OTHER_CORNERS]
+    write_values(tmp_path / "run", rows)
+    (tmp_path / "run.log").write_text("all ran\n")
+    assert dual_bench.corners_report(tmp_path / "run", tmp_path / "run.log", tmp_path / "dual.md")
+    text = (tmp_path / "dual.md").read_text()
+    print(text)
+    assert "| dual_gain | at least -0.5, at most 0.5 | dB | 0.2 | 0.2 | 0.2 | 0.2 |" in text
+    assert "Every row is met" in text
+
+
+def test_dual_corners_report_keeps_misses_and_failed_runs(dual_bench, tmp_path):
+    rows = [(row, corner, value) for row, value in (("dual_gain", 0.2), ("dual_im3", -55), ("dual_supply", 21))
+            for corner in dual_bench.OTHER_CORNERS if (row, corner) != ("dual_gain", "ss_hot")]
+    rows.append(("dual_gain", "ss_hot", 0.62))
+    write_values(tmp_path / "run", rows)
+    (tmp_path / "run.log").write_text("dual_modes ss_cold: the run failed\n")
+    assert not dual_bench.corners_report(tmp_path / "run", tmp_path / "run.log", tmp_path / "dual.md")
+    text = (tmp_path / "dual.md").read_text()
+    assert "0.62 (missed)" in text and "dual_gain is missed at ss_hot (0.62)." in text
+    assert text.count("| no figure") == 4 and "dual_modes ss_cold: the run failed" in text
+
+
+def test_dual_corners_report_needs_its_values(dual_bench, tmp_path):
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(FileNotFoundError):
+        dual_bench.corners_report(tmp_path / "run", tmp_path / "run.log", tmp_path / "dual.md")
