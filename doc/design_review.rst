@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed, and a second reading of the plan added cases S1 to S3. The first working circuit was reviewed again before corners and layout, which gave C1 to C7, and the finished filter with the plan for the drawn core was reviewed a third time, which gave D2, D3 and D6 to D8 (D1, D4 and D5 concern the dual-antenna receiver, which is not built yet). Each row gives the failing case, its severity, the fix, and the test or run that covers it. The tests are in ``tests/`` and the runs are benches of ``signoff/foulex.toml`` unless a row names another configuration.
+The plan was reviewed before any circuit was designed, and a second reading of the plan added cases S1 to S3. The first working circuit was reviewed again before corners and layout, which gave C1 to C7, and the finished filter with the plan for the drawn core was reviewed a third time, which gave D2, D3 and D6 to D8, and D1, D4 and D5 for the dual-antenna receiver. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The tests are in ``tests/`` and the runs are benches of ``signoff/foulex.toml`` unless a row names another configuration.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,11 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - moderate
      - A stretch row of the project's configuration, ``ripple_no_branch``, prints it beside the wide bench at every corner.
      - sign-off table of every CI run
+   * - D1
+     - The dual noise row read sqrt(2) times the summed I pin's density over the quadrature gain, which counts path 2's noise at -13 MHz at full density and R_P/2 at a tenth of its value, so it would read 33.6 nV/rtHz at tt and 39.1 at ss_hot against 30 while antenna 1's receiver sees 27.6.
+     - serious
+     - The dual noise is read through a noiseless quadrature combiner on the summed pins (benches/combiner.sp: an RC low-pass on I and an RC high-pass on Q with noiseless resistors, 90 degrees apart, equal at 13 MHz), and sqrt(2) times its density is referred to the input through the combiner's own gain for antenna 1's quadrature source. The AC bench prints the I pin's reading beside it.
+     - dual_ac bench at every corner, row ``dual_noise``; ``test_combined_noise``, ``test_combiner_on_quadrature_tones``, ``test_combiner_reads_the_resistor``, ``test_combiner_refuses_noise_at_minus_13``
    * - D2
      - Power-down grounded IBIAS through xmse, so the bias source's 10 uA flowed to VSS, and the modes bench fed IBIAS from a supply of its own and left that current out.
      - serious
@@ -117,6 +122,16 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - serious
      - The banks are drawn as three cells, each with the locked row ``bank_capacitance`` on its extraction (CODE 0 and 15 of both ranges, within 1 %), and every filter bench simulates their extractions. The project's rows ``trim_code_margin_wide`` and ``trim_code_margin_narrow`` hold the trimmed code between 1 and 14, and the wide and narrow benches print the chosen code's neighbours' scores. ``bank_capacitance`` reads +1.14 % and stands in ``signoff/pending`` (doc/design_notes.md, Capacitor banks).
      - bank bench of ``signoff/fx_capbank.toml`` at tt; wide and narrow benches at every corner
+   * - D4
+     - The dual transients, at every corner, would have taken the filter's sign-off past the 30-minute CI aim.
+     - moderate
+     - The dual transients (gain, IM3, modes and supply) run at tt in CI. ``make dual-corners`` runs them at the other four corners and records every result, misses too, in doc/dual.md. The AC bench trims on KLU and runs the noise in a second session on Sparse 1.3 at the corners alone.
+     - CI run time in the README; ``make dual-corners`` (doc/dual.md); ``test_dual_corners_report_lists_every_row``, ``test_dual_corners_report_keeps_misses_and_failed_runs``
+   * - D5
+     - With separate enables, EN1 low and EN2 high left path 2 running with path 1's outputs held by nothing, and foulex had no VCM pin for the holds.
+     - moderate
+     - Pins EN and DUAL, decoded by fx_pair (EN1 = EN, EN2 = EN and DUAL, HOLD = not EN2) in the same logic bench and flow as fx_ctrl, and foulex brings fx_bias's VCM out as a pin. fx_sum holds path 2's outputs with a switch across each pair and weak ties to path 1's VCM, because holds tied straight to VCM pulled it to 0.07 V when DUAL fell (doc/design_notes.md, Dual receiver).
+     - logic bench (fx_pair's function and enable-low tests on the RTL and the gate netlist), rows ``logic_bench``, ``logic_unknowns``, ``pair_flow_violations``, ``pair_slack_slow``, ``pair_slack_fast``; dual_modes bench at tt, rows ``dual_modes`` and ``dual_supply``, which also checks EN1, EN2 and HOLD at the end of each mode
    * - D6
      - Power-down left 36 uA at tt and 185 uA at ff_hot, most of it the rescue dividers, which EN did not switch, and the rest with bias nodes floating.
      - serious
