@@ -96,13 +96,14 @@ codes: all
 	status=$$?; cat build/model/codes.log; \
 	$(PYTHON) benches/model.py codes-report build/model doc/model_codes.png || status=1; exit $$status
 
-# Model yield over 10,000 mismatch samples at tt, outside CI, into build/model/yield_tt.csv and doc/model_yield.png
+# Model yield over 10,000 mismatch samples at tt, outside CI: the filter into build/model/yield_tt.csv and
+# doc/model_yield.png, the dual receiver into build/model/dual_tt.csv and doc/model_dual.png
 yield: all
 	mkdir -p build/model
-	rm -f build/model/yield_tt.csv
-	signoff sim benches/sweeps.toml yield --corner tt -j 2 --out build/model/yield_sim > build/model/yield.log 2>&1; \
+	rm -f build/model/yield_tt.csv build/model/dual_tt.csv
+	signoff sim benches/sweeps.toml yield dual_yield --corner tt -j 2 --out build/model/yield_sim > build/model/yield.log 2>&1; \
 	status=$$?; cat build/model/yield.log; \
-	$(PYTHON) benches/model.py yield-report build/model doc/model_yield.png || status=1; exit $$status
+	$(PYTHON) benches/model.py yield-report build/model doc/model_yield.png doc/model_dual.png || status=1; exit $$status
 
 # Datasheet plots in doc/ from a whole sign-off run (RUN) and the model's yield set of make yield
 RUN ?= build/signoff/foulex

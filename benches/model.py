@@ -26,6 +26,10 @@ YIELD_SEED = 20261219
 YIELD_CHUNK = 50
 IMAGE_LIMITS_DB = (30.0, 34.0)
 
+# Dual receiver: its image row and crosstalk stretch row
+DUAL_IMAGE_LIMIT_DB = 30.0
+DUAL_CROSSTALK_LIMIT_DB = -40.0
+
 # Switch states at which the netlist values are read, (range, code): every segment closed, then every one open
 CLOSED = (1, 15)
 OPEN = (0, 0)
@@ -148,6 +152,28 @@ def bank_values(folder, run, queries):
     return values
 
 
+def summer_deck(folder):
+    """fx_sum as its schematic with both paths on (HOLD low) and every signal node at VCM."""
+    lines = ["Foulex summer values", f".include {os.environ['SIGNOFF_HEADER']}", f".include {ROOT / 'spice/fx_sum.sp'}",
+             "vvdd vdd 0 {vdd}", "vvcm vcm 0 {vdd/3}",
+             f"{model.SUMMER_PATH} vdd 0 0 vcm" + " vcm" * 12 + " fx_sum", ".end"]
+    path = folder / "summer_values.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def summer_values(folder, run):
+    """fx_sum's values by name (model.summer_queries) from its operating point at the corner."""
+    session = trim.Session(summer_deck(folder), folder, run)
+    try:
+        session.analysis("op")
+        queries = model.summer_queries()
+        printed = query(session, queries.values())
+    finally:
+        session.close()
+    return {name: printed[expression] for name, expression in queries.items()}
+
+
 def netlist_values(session):
     """Every value that the model reads, from the session's flattened netlist in both switch states.
 
@@ -172,7 +198,7 @@ def open_session(folder, run, range_name="wide"):
     return trim.SettledSession(folder, "filter", filter_bench.deck_lines(ROOT / "spice/fx_slice.sp"), params, run)
 
 
-def corner_model(folder, run, session):
+def corner_model(folder, run, session, adc_load=model.ADC_LOAD):
     """The model at the session's corner from the amplifier bench and the netlist."""
     figures, freq, runs = amplifier_figures(folder, run)
     noise = figures["onoise_spectrum"] / 10 ** (figures["gain13_db"] / 20)
@@ -188,15 +214,15 @@ def corner_model(folder, run, session):
     fitted = {name: getattr(amplifier, name) for name in model.FIT_START}
     (folder / "model_values.json").write_text(json.dumps(dict(amplifier=figures, transconductance=fitted,
                                                               netlist=values), indent=1))
-    filt, spread = model.from_netlist(values, amplifier, float(os.environ["SIGNOFF_TEMP"]))
+    filt, spread = model.from_netlist(values, amplifier, float(os.environ["SIGNOFF_TEMP"]), adc_load)
     return filt, spread
 
 
-def untrimmed_model(folder, run):
+def untrimmed_model(folder, run, adc_load=model.ADC_LOAD):
     """The model at the corner from a session of its own, with no transistor trim."""
     session = open_session(folder, run)
     try:
-        return corner_model(folder, run, session)
+        return corner_model(folder, run, session, adc_load)
     finally:
         session.close()
 
@@ -301,6 +327,81 @@ def mismatch_yield(folder, run):
     print("codes taken: " + ", ".join(f"{code} x {count}" for code, count in zip(codes_taken, counts)), flush=True)
 
 
+def dual_yield(folder, run):
+    """Antenna gain, image and crosstalk of the dual receiver over fixed-seed mismatch of both paths and R_P."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    filt, spread = untrimmed_model(folder, run, adc_load=0.0)
+    summer, sigma = model.summer_from_netlist(summer_values(folder, run))
+    say("r_p_ohm", 1 / summer.g_path.mean())
+    say("r_p_sigma_pct", 100 * sigma.mean())
+    say("summed_pin_ff", 1e15 * summer.c_sum.mean())
+    say("path1_output_ff", 1e15 * summer.c_path[0].mean())
+    say("path2_output_ff", 1e15 * summer.c_path[1].mean())
+    pair = model.dual(filt, summer)
+
+    # Nominal receiver at its own trimmed code
+    codes, figures, trimmed = model.dual_sample_figures(model.pick_dual(pair, np.newaxis))
+    say("nominal_code", codes[0])
+    for name in ("gain1_db", "gain2_db", "image_db", "crosstalk_db"):
+        say(f"nominal_{name}", figures[name][0])
+    for name, value in zip(("edge_low_pct", "edge_high_pct", "ripple_db"), trimmed[0]):
+        say(f"nominal_{name}", value)
+
+    # Draw every sample up front with fixed seeds, then trim and measure in chunks
+    drawn = model.draw_dual(pair, spread, sigma, YIELD_SAMPLES, YIELD_SEED)
+    rows = []
+    start = time.monotonic()
+    for first in range(0, YIELD_SAMPLES, YIELD_CHUNK):
+        index = np.arange(first, min(first + YIELD_CHUNK, YIELD_SAMPLES))
+        codes, figures, trimmed = model.dual_sample_figures(model.pick_dual(drawn, index))
+        for position, sample in enumerate(index):
+            low, high, ripple = trimmed[position]
+            rows.append([int(sample), int(codes[position])]
+                        + [float(figures[name][position]) for name in model.ANTENNA_FIGURES] + [ripple, low, high])
+        if (first // YIELD_CHUNK) % 20 == 19:
+            print(f"{run}: {len(rows)} samples, {time.monotonic() - start:.0f} s", flush=True)
+
+    table = np.array([row[2:] for row in rows], dtype=float)
+    if not np.all(np.isfinite(table)):
+        raise RuntimeError(f"{run}: a sample has a figure that is not finite")
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    with open(OUTPUT / f"dual_{corner}.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(model.DUAL_COLUMNS)
+        for row in rows:
+            writer.writerow(row[:2] + [f"{value:.6g}" for value in row[2:]])
+
+    say("samples", len(rows))
+    for name, value in dual_summary(table).items():
+        say(name, value)
+    codes_taken, counts = np.unique([row[1] for row in rows], return_counts=True)
+    print("codes taken: " + ", ".join(f"{code} x {count}" for code, count in zip(codes_taken, counts)), flush=True)
+
+
+def dual_summary(table):
+    """Yield, mean, sigma and worst of the dual figures, by printed name, from rows of DUAL_COLUMNS[2:]."""
+    column = {name: table[:, index] for index, name in enumerate(model.DUAL_COLUMNS[2:])}
+    column["image_db"] = np.minimum(column["image1_db"], column["image2_db"])
+    column["crosstalk_db"] = np.maximum(column["crosstalk1_db"], column["crosstalk2_db"])
+    summary = {}
+    for name, limit, passes, worst in (("image1", DUAL_IMAGE_LIMIT_DB, np.greater_equal, np.min),
+                                       ("image2", DUAL_IMAGE_LIMIT_DB, np.greater_equal, np.min),
+                                       ("image", DUAL_IMAGE_LIMIT_DB, np.greater_equal, np.min),
+                                       ("crosstalk1", DUAL_CROSSTALK_LIMIT_DB, np.less_equal, np.max),
+                                       ("crosstalk2", DUAL_CROSSTALK_LIMIT_DB, np.less_equal, np.max),
+                                       ("crosstalk", DUAL_CROSSTALK_LIMIT_DB, np.less_equal, np.max)):
+        values = column[f"{name}_db"]
+        summary[f"{name}_yield_pct"] = 100 * np.mean(passes(values, limit))
+        summary[f"{name}_mean_db"] = values.mean()
+        summary[f"{name}_sigma_db"] = values.std()
+        summary[f"{name}_worst_db"] = worst(values)
+    for name in ("gain1", "gain2"):
+        summary[f"{name}_mean_db"] = column[f"{name}_db"].mean()
+        summary[f"{name}_sigma_db"] = column[f"{name}_db"].std()
+    summary["ripple_worst_db"] = column["ripple_db"].max()
+    return summary
+
+
 def locked_corners():
     with open(ROOT / "signoff/foulex.limits.toml", "rb") as handle:
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
@@ -366,8 +467,8 @@ def codes_report(folder, picture):
     print(f"codes: plot in {picture}")
 
 
-def yield_report(folder, picture):
-    """Summarise yield_tt.csv and plot its image and ripple distributions."""
+def yield_report(folder, picture, dual_picture):
+    """Summarise yield_tt.csv and dual_tt.csv and plot their distributions."""
     rows = read_rows(Path(folder) / "yield_tt.csv", model.YIELD_COLUMNS)
     image = np.array([float(row[2]) for row in rows])
     ripple = np.array([float(row[3]) for row in rows])
@@ -395,17 +496,56 @@ def yield_report(folder, picture):
     figure.tight_layout()
     figure.savefig(picture, dpi=80)
     print(f"yield: plot in {picture}")
+    dual_report(folder, dual_picture)
+
+
+def dual_report(folder, picture):
+    """Summarise dual_tt.csv and plot the image and crosstalk of both antennas."""
+    rows = read_rows(Path(folder) / "dual_tt.csv", model.DUAL_COLUMNS)
+    try:
+        table = np.array([row[2:] for row in rows], dtype=float)
+    except ValueError as error:
+        raise SystemExit(f"dual: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise SystemExit("dual: a figure in dual_tt.csv is not finite")
+    summary = dual_summary(table)
+    for name, limit in (("image", f"at least {DUAL_IMAGE_LIMIT_DB:g}"), ("crosstalk", f"at most {DUAL_CROSSTALK_LIMIT_DB:g}")):
+        for antenna in ("1", "2", ""):
+            key = name + antenna
+            label = f"antenna {antenna}" if antenna else "receiver"
+            print(f"dual: {name} of the {label}: {summary[key + '_yield_pct']:.2f} % {limit} dB, "
+                  f"mean {summary[key + '_mean_db']:.2f} dB, sigma {summary[key + '_sigma_db']:.2f} dB, "
+                  f"worst {summary[key + '_worst_db']:.2f} dB")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3))
+    for axis, (name, limit) in zip(axes, (("image", DUAL_IMAGE_LIMIT_DB), ("crosstalk", DUAL_CROSSTALK_LIMIT_DB))):
+        for antenna in (1, 2):
+            values = table[:, model.DUAL_COLUMNS.index(f"{name}{antenna}_db") - 2]
+            axis.hist(values, bins=60, histtype="step", label=f"antenna {antenna}")
+        axis.axvline(limit, color="k", linestyle=":")
+        axis.set_xlabel(f"{name} (dB)", fontsize=8)
+        axis.set_ylabel("samples", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"Dual receiver model, {len(rows)} mismatch samples at tt (make yield)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=80)
+    print(f"dual: plot in {picture}")
 
 
 def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else "model"
     if bench in ("codes-report", "yield-report"):
-        {"codes-report": codes_report, "yield-report": yield_report}[bench](*sys.argv[2:4])
+        {"codes-report": codes_report, "yield-report": yield_report}[bench](*sys.argv[2:])
         return
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     run = trim.run_name(bench)
     print(f"{bench}: corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
-    {"model": agreement, "codes": codes, "yield": mismatch_yield}[bench](folder, run)
+    {"model": agreement, "codes": codes, "yield": mismatch_yield, "dual_yield": dual_yield}[bench](folder, run)
 
 
 if __name__ == "__main__":

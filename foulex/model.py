@@ -359,7 +359,7 @@ def system(filt, freqs, range_bit, codes):
     return matrix, branch
 
 
-def nodal(filt, freqs, range_bit, codes):
+def nodal(filt, freqs, range_bit, codes, output_load=None):
     """Virtual-ground matrix of the filter with transconductance amplifiers, for every code and frequency.
 
     The unknowns are the six virtual grounds e and the six outputs y. Every output node sums the amplifier's
@@ -368,6 +368,7 @@ def nodal(filt, freqs, range_bit, codes):
         y = (to_output @ e) / own, own = sum of the output's branches and loads - y_oy
     Putting that into the virtual-ground rows leaves a 6 x 6 matrix in e. Returns it, a dict of from_output
     (the outputs' terms in the virtual-ground rows), to_output and own, and the branch admittances.
+    output_load adds an admittance from each output to a node outside the filter, shape (..., 6) per row.
     """
     omega = 2 * np.pi * np.asarray(freqs, dtype=float)
     s = 1j * omega
@@ -394,6 +395,8 @@ def nodal(filt, freqs, range_bit, codes):
                 from_output[..., row, column] += sign * value
                 to_output[..., column, row] += sign * value
                 own[..., column] += value
+    if output_load is not None:
+        own = own + np.asarray(output_load)[..., None, None, :]
     matrix = from_output @ (to_output / own[..., None]) + _diagonal(diagonal)
     return matrix, dict(from_output=from_output, to_output=to_output, own=own), branch
 
@@ -614,8 +617,12 @@ class Spread:
     c_segment: np.ndarray
 
 
-def from_netlist(values, amplifier, temperature_c):
-    """The Filter and its Spread from netlist values by name (netlist_queries), which must all be present."""
+def from_netlist(values, amplifier, temperature_c, adc_load=ADC_LOAD):
+    """The Filter and its Spread from netlist values by name (netlist_queries), which must all be present.
+
+    adc_load is the capacitance on each output pin of the last stage, the bench's 1 pF unless a summer
+    carries it instead.
+    """
     missing = [name for name in netlist_queries() if name not in values]
     if missing:
         raise ValueError(f"from_netlist: {len(missing)} values missing, first {missing[0]}")
@@ -704,7 +711,7 @@ def from_netlist(values, amplifier, temperature_c):
                 segments["c_switch_far"][at] = open_switch_capacitance(switch_op(switch, "open"), SWITCH_OPEN_FAR)
                 segments["r_hold"][at] = resistance(f"{bank}.{HOLDS[segment]}")[0]
                 segments["c_hold"][at] = end(f"{bank}.{HOLDS[segment]}")
-    arrays["c_output"][:, :, ORDER - 1] += ADC_LOAD
+    arrays["c_output"][:, :, ORDER - 1] += adc_load
 
     filt = Filter(**arrays, **segments, amplifier=amplifier, temperature=temperature_c + 273.15)
     return filt, Spread(**sigma, c_segment=sigma_segment)
@@ -768,3 +775,301 @@ def from_design(design, amplifier, temperature_c=27.0):
                   c_switch_closed=zeros, c_switch_far=zeros, r_hold=zeros + math.inf, c_hold=zeros,
                   c_node=per_stage(design.vg_cap),
                   c_output=per_stage(0.0), amplifier=amplifier, temperature=temperature_c + 273.15)
+
+
+# Dual receiver
+
+# fx_sum under the summer deck's instance, by path (a is path 1, b is path 2), summed channel and pin
+SUMMER_PATH = "xsum"
+SUMMER_SIDES = ("a", "b")
+SUMMER_HOLD = "xmh{name}"
+SUMMER_RESISTOR = "xrp{side}{name}"
+SUMMER_WIRE = "xcw{side}{name}"
+SUMMER_OUTPUT_WIRE = "xcwo{name}"
+
+# Drives of the dual figures: (antenna, sign of its frequency)
+DUAL_DRIVES = ((1, +1), (1, -1), (2, -1), (2, +1))
+
+# Antenna figures of the dual receiver, and the columns of its yield set
+ANTENNA_FIGURES = ("gain1_db", "gain2_db", "image1_db", "image2_db", "crosstalk1_db", "crosstalk2_db")
+DUAL_COLUMNS = ["sample", "code", *ANTENNA_FIGURES, "ripple_db", "edge_low_pct", "edge_high_pct"]
+
+
+@dataclass
+class Summer:
+    """fx_sum by path, summed channel and pin, shape (..., 2, 2, 2).
+
+    g_path is R_P as a conductance from the path's output to the summed pin, and c_path the capacitance
+    to ground at the path's end (wiring, R_P's end and, on path 2, the open hold). c_sum, shape (..., 2, 2),
+    loads each summed pin (the ADC pin, wiring and both R_P ends).
+    """
+    g_path: np.ndarray
+    c_path: np.ndarray
+    c_sum: np.ndarray
+
+
+@dataclass
+class Dual:
+    """Two filters, each without the ADC load, and the summer that joins them.
+
+    Path 2 takes antenna 2 with I and Q exchanged. With outputs_exchanged its I output drives the summed Q
+    pins and its Q output the summed I pins, as foulex_dual wires them.
+    """
+    first: Filter
+    second: Filter
+    summer: Summer
+    outputs_exchanged: bool = True
+
+
+def summer_queries():
+    """ngspice expressions for fx_sum's values, by name, for the summer deck (xsum, HOLD low)."""
+    queries = {}
+    for _, _, name in _pin_names():
+        for side in SUMMER_SIDES:
+            path = f"{SUMMER_PATH}.{SUMMER_RESISTOR.format(side=side, name=name)}"
+            for key in ("r_dc", "l", "w", "a1", "p1"):
+                queries[f"{path}.{key}"] = f"@n.{path}.nr1[{key}]"
+            wire = f"{SUMMER_PATH}.{SUMMER_WIRE.format(side=side, name=name)}"
+            queries[wire] = f"@c.{wire}.c1[capacitance]"
+        wire = f"{SUMMER_PATH}.{SUMMER_OUTPUT_WIRE.format(name=name)}"
+        queries[wire] = f"@c.{wire}.c1[capacitance]"
+        hold = f"{SUMMER_PATH}.{SUMMER_HOLD.format(name=name)}"
+        for key in SWITCH_OPEN:
+            queries[f"{hold}.open.{key}"] = f"@n.{hold}.nsg13_lv_nmos[{key}]"
+    return queries
+
+
+def summer_from_netlist(values, adc_load=ADC_LOAD):
+    """The Summer and R_P's relative sigma (shape (2, 2, 2)) from values by name (summer_queries)."""
+    missing = [name for name in summer_queries() if name not in values]
+    if missing:
+        raise ValueError(f"summer_from_netlist: {len(missing)} values missing, first {missing[0]}")
+    for name in summer_queries():
+        if not math.isfinite(values[name]):
+            raise ValueError(f"summer_from_netlist: {name} is {values[name]}")
+
+    g_path, c_path, sigma = np.zeros((2, 2, 2)), np.zeros((2, 2, 2)), np.zeros((2, 2, 2))
+    c_sum = np.full((2, 2), adc_load)
+    for channel, pin, name in _pin_names():
+        c_sum[channel, pin] += values[f"{SUMMER_PATH}.{SUMMER_OUTPUT_WIRE.format(name=name)}"]
+        for side_index, side in enumerate(SUMMER_SIDES):
+            path = f"{SUMMER_PATH}.{SUMMER_RESISTOR.format(side=side, name=name)}"
+            resistance = values[f"{path}.r_dc"]
+            if resistance <= 0:
+                raise ValueError(f"summer_from_netlist: {path} has {resistance} ohm")
+            end = rppd_end(values[f"{path}.a1"], values[f"{path}.p1"])
+            where = (side_index, channel, pin)
+            g_path[where] = 1 / resistance
+            sigma[where] = rppd_sigma(values[f"{path}.l"], values[f"{path}.w"])
+            c_path[where] = end + values[f"{SUMMER_PATH}.{SUMMER_WIRE.format(side=side, name=name)}"]
+            c_sum[channel, pin] += end
+        hold = f"{SUMMER_PATH}.{SUMMER_HOLD.format(name=name)}"
+        c_path[1, channel, pin] += open_switch_capacitance({key: values[f"{hold}.open.{key}"] for key in SWITCH_OPEN})
+    return Summer(g_path=g_path, c_path=c_path, c_sum=c_sum), sigma
+
+
+def _summed_channel(path, outputs_exchanged=True):
+    """The summed channel that each of a path's own output channels drives."""
+    return (1, 0) if path == 1 and outputs_exchanged else (0, 1)
+
+
+def dual(filt, summer, second=None, outputs_exchanged=True):
+    """A Dual from one filter without its ADC load (or two), with the summer's loads on each path's outputs."""
+    paths = []
+    for path, base in enumerate((filt, filt if second is None else second)):
+        c_output = np.array(base.c_output, dtype=float)
+        for channel, summed in enumerate(_summed_channel(path, outputs_exchanged)):
+            c_output[..., channel, :, ORDER - 1] += summer.c_path[..., path, summed, :]
+        paths.append(replace(base, c_output=c_output))
+    return Dual(first=paths[0], second=paths[1], summer=summer, outputs_exchanged=outputs_exchanged)
+
+
+def _path_ports(filt, freqs, range_bit, codes, sources, g_out):
+    """Last-stage outputs of one path as y = a + B u, u being the far end of each channel's R_P.
+
+    sources (D, 2) are the path's own I and Q input phasors for each drive, and g_out (..., 2) the R_P
+    conductance on each own output channel. Returns a (..., K, F, D, 2) and B (..., K, F, 2, 2).
+    """
+    sources = np.asarray(sources, dtype=complex)
+    drives = sources.shape[0]
+    last = slice(2 * ORDER - 2, 2 * ORDER)
+    if isinstance(filt.amplifier, Transconductance):
+        load = np.zeros(np.shape(g_out)[:-1] + (2 * ORDER,))
+        load[..., last] = g_out
+        matrix, parts, branch = nodal(filt, freqs, range_bit, codes, load)
+        own = parts["own"]
+    else:
+        # an ideal output is a voltage source that R_P cannot load
+        matrix, branch = system(filt, freqs, range_bit, codes)
+
+    # Source columns, then one column for each R_P's far end at 1 V
+    columns = drives + (2 if isinstance(filt.amplifier, Transconductance) else 0)
+    rhs = np.zeros(matrix.shape[:-1] + (columns,), dtype=complex)
+    rhs[..., 0, :drives] = -branch["forward"][..., 0, 0, None] * sources[:, 0]
+    rhs[..., 1, :drives] = -branch["forward"][..., 1, 0, None] * sources[:, 1]
+    if not isinstance(filt.amplifier, Transconductance):
+        solution = np.linalg.solve(matrix, rhs)
+        a = np.swapaxes(solution[..., last, :], -1, -2)
+        return a, np.zeros(a.shape[:-2] + (2, 2), dtype=complex)
+
+    g = np.asarray(g_out)[..., None, None, :]
+    for channel in range(2):
+        row = 2 * ORDER - 2 + channel
+        rhs[..., drives + channel] = -parts["from_output"][..., :, row] * (g[..., channel] / own[..., row])[..., None]
+    solution = np.linalg.solve(matrix, rhs)
+    outputs = (parts["to_output"][..., last, :] @ solution) / own[..., last, None]
+    a = np.swapaxes(outputs[..., :drives], -1, -2)
+    ports = outputs[..., drives:] + _diagonal(g / own[..., last])
+    return a, ports
+
+
+def summed(pair, freqs, range_bit=0, codes=(7,), drives=DUAL_DRIVES):
+    """Differential summed I and Q, shape (..., K, F, D, 2), for each drive (antenna, sign) of 1 V per channel.
+
+    An antenna's quadrature source drives I at 0 degrees and Q at -90 degrees for a positive sign. Path 2
+    takes antenna 2's Q on its I inputs and its I on its Q inputs. The other antenna's inputs rest at the
+    source resistance.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    s = 2j * np.pi * freqs
+    system_matrix = 0
+    rhs = 0
+    for path, filt in enumerate((pair.first, pair.second)):
+        sources = np.zeros((len(drives), 2), dtype=complex)
+        for index, (antenna, sign) in enumerate(drives):
+            if antenna == path + 1:
+                source = np.array([1.0, -1j * sign])
+                sources[index] = source[::-1] if path == 1 else source
+        channels = _summed_channel(path, pair.outputs_exchanged)
+        g_out = pair.summer.g_path[..., path, list(channels), :].mean(axis=-1)
+        a, ports = _path_ports(filt, freqs, range_bit, codes, sources, g_out)
+
+        # KCL at the summed pins: sum over paths of P^T G ((I - B) P S - a)
+        permutation = np.zeros((2, 2))
+        permutation[[0, 1], list(channels)] = 1
+        g = g_out[..., None, None, :, None]
+        system_matrix = system_matrix + permutation.T @ (g * (np.eye(2) - ports)) @ permutation
+        rhs = rhs + permutation.T @ (g * np.swapaxes(a, -1, -2))
+    load = s[:, None] * pair.summer.c_sum.mean(axis=-1)[..., None, :]
+    system_matrix = system_matrix + _diagonal(load)[..., None, :, :, :]
+    return np.swapaxes(np.linalg.solve(system_matrix, rhs), -1, -2)
+
+
+def complex_parts(out_i, out_q):
+    """Magnitudes of the parts of z = I + jQ at +f and at -f from AC phasors; non-finite phasors raise."""
+    out_i, out_q = np.asarray(out_i), np.asarray(out_q)
+    if out_i.shape != out_q.shape:
+        raise ValueError(f"complex_parts: I has shape {out_i.shape} and Q {out_q.shape}")
+    if not (np.all(np.isfinite(out_i)) and np.all(np.isfinite(out_q))):
+        raise ValueError("complex_parts: a phasor is not finite")
+    return np.abs(out_i + 1j * out_q) / 2, np.abs(out_i - 1j * out_q) / 2
+
+
+def antenna_figures(outputs):
+    """Gain, image and crosstalk of both antennas in dB from summed I and Q for DUAL_DRIVES, shape (..., 4, 2)."""
+    outputs = np.asarray(outputs)
+    if outputs.shape[-2:] != (len(DUAL_DRIVES), 2):
+        raise ValueError(f"antenna_figures: outputs of shape {outputs.shape}, not (..., {len(DUAL_DRIVES)}, 2)")
+    plus, minus = complex_parts(outputs[..., 0], outputs[..., 1])
+    one_up, one_down, two_down, two_up = (DUAL_DRIVES.index(drive) for drive in ((1, 1), (1, -1), (2, -1), (2, 1)))
+    wanted_one, wanted_two = plus[..., one_up], minus[..., two_down]
+    if np.any(wanted_one == 0) or np.any(wanted_two == 0):
+        raise ValueError("antenna_figures: an antenna has no gain in its own band")
+
+    # A matched receiver has no crosstalk at all, which reads minus infinity
+    with np.errstate(divide="ignore"):
+        figures = dict(gain1_db=20 * np.log10(wanted_one), gain2_db=20 * np.log10(wanted_two),
+                       image1_db=20 * np.log10(wanted_one / minus[..., one_down]),
+                       image2_db=20 * np.log10(wanted_two / plus[..., two_up]),
+                       crosstalk1_db=20 * np.log10(minus[..., one_up] / wanted_one),
+                       crosstalk2_db=20 * np.log10(plus[..., two_down] / wanted_two))
+    figures["image_db"] = np.minimum(figures["image1_db"], figures["image2_db"])
+    figures["crosstalk_db"] = np.maximum(figures["crosstalk1_db"], figures["crosstalk2_db"])
+    return figures
+
+
+def dual_figures(pair, range_name="wide", codes=(7,)):
+    """Antenna figures at the range's centre (antenna_figures) for each code, each of shape (..., K)."""
+    outputs = summed(pair, [CENTRE[range_name]], trim.RANGES[range_name]["bit"], codes)[..., 0, :, :]
+    return antenna_figures(outputs)
+
+
+class _Unswept(Exception):
+    """A code that the trim search asks for and that has not been swept yet."""
+
+    def __init__(self, code):
+        super().__init__(code)
+        self.code = code
+
+
+def _pick(obj, index):
+    """Samples at index (an integer array) of a drawn Filter or Summer."""
+    return replace(obj, **{name: value[index] for name, value in obj.__dict__.items() if isinstance(value, np.ndarray)})
+
+
+def pick_dual(pair, index):
+    """Samples at index of a drawn Dual."""
+    return replace(pair, first=_pick(pair.first, index), second=_pick(pair.second, index),
+                   summer=_pick(pair.summer, index))
+
+
+def dual_sample_figures(pair, range_name="wide"):
+    """Shared code and antenna figures for each sample of a drawn Dual (leading axis).
+
+    The code is the trim rule's on antenna 1 at the summed pins. The search runs for every sample at once,
+    sweeping each round only the codes that some sample asks for next, and a sample's code is the one
+    that the search over all sixteen would take.
+    """
+    bit = trim.RANGES[range_name]["bit"]
+    freq = np.linspace(*trim.sweep(range_name))
+    count = pair.first.c_fixed.shape[0]
+    results = [{} for _ in range(count)]
+    chosen = np.full(count, -1)
+
+    # Each round sweeps every asked-for code once, so sixteen rounds are enough
+    for _ in range(len(trim.CODES) + 1):
+        asked = {}
+        for index in np.flatnonzero(chosen < 0):
+
+            def evaluate(code, known=results[index]):
+                if code not in known:
+                    raise _Unswept(code)
+                return known[code]
+
+            try:
+                chosen[index] = trim.search_codes(evaluate)[0]
+            except _Unswept as missing:
+                asked.setdefault(missing.code, []).append(index)
+        if not asked:
+            break
+        for code, indices in asked.items():
+            outputs = summed(pick_dual(pair, np.array(indices)), freq, bit, [code], [(1, +1)])[:, 0, :, 0, :]
+            for index, out in zip(indices, outputs):
+                results[index][code] = trim.figures(range_name, freq, (out[:, 0], out[:, 1]))
+    else:
+        raise RuntimeError("dual_sample_figures: the trim search did not end within sixteen rounds")
+
+    # Figures of every sample at its own code
+    figures = {name: np.zeros(count) for name in ("image_db", "crosstalk_db") + ANTENNA_FIGURES}
+    for code in np.unique(chosen):
+        indices = np.flatnonzero(chosen == code)
+        at_code = dual_figures(pick_dual(pair, indices), range_name, [int(code)])
+        for name in figures:
+            figures[name][indices] = at_code[name][:, 0]
+    return chosen, figures, [results[index][chosen[index]] for index in range(count)]
+
+
+def draw_summer(summer, sigma, count, seed):
+    """count mismatch samples of a Summer, every R_P on its own."""
+    factor = 1 + sigma * np.random.default_rng(seed).standard_normal((count,) + summer.g_path.shape)
+    return Summer(g_path=summer.g_path / factor, c_path=np.broadcast_to(summer.c_path, factor.shape),
+                  c_sum=np.broadcast_to(summer.c_sum, (count,) + summer.c_sum.shape))
+
+
+def draw_dual(pair, spread, sigma, count, seed):
+    """count samples of a Dual: path 1 with seed, path 2 with seed + 1 and the summer with seed + 2.
+
+    Path 1 of each sample is then the filter of the same sample in draw(filt, spread, count, seed).
+    """
+    return replace(pair, first=draw(pair.first, spread, count, seed), second=draw(pair.second, spread, count, seed + 1),
+                   summer=draw_summer(pair.summer, sigma, count, seed + 2))

@@ -226,3 +226,180 @@ def test_draws_repeat_with_the_seed():
     assert np.std(first.c_fixed / filt.c_fixed) == pytest.approx(0.01, rel=0.2)
     rows = model.sample_figures(model.take(first, 0, 3))
     assert len(rows) == 3 and all(code in trim.CODES for code, *_ in rows)
+
+
+# Dual receiver
+def fast_transconductance():
+    # a finite output conductance, so each path's output impedance loads the summer
+    return replace(light_transconductance(1e-3), gm1=0.1)
+
+
+def summer(r_p=2000.0, c_adc=1e-12):
+    return model.Summer(g_path=np.full((2, 2, 2), 1 / r_p), c_path=np.full((2, 2, 2), 50e-15),
+                        c_sum=np.full((2, 2), c_adc))
+
+
+def channel_error(filt, channel, factor, stage=0):
+    c_fixed = filt.c_fixed.copy()
+    c_fixed[..., channel, :, stage] *= factor
+    return replace(filt, c_fixed=c_fixed)
+
+
+def mirrored(pair):
+    """The same receiver seen through I and Q exchanged everywhere: path 2 becomes path 1 and back."""
+    swap = [1, 0]
+    mirror = model.Summer(g_path=pair.summer.g_path[..., ::-1, swap, :], c_path=pair.summer.c_path[..., ::-1, swap, :],
+                          c_sum=pair.summer.c_sum[..., swap, :])
+    return model.Dual(first=pair.second, second=pair.first, summer=mirror)
+
+
+def test_matched_dual_puts_antenna_2_at_minus_13():
+    filt = ideal_filter(fast_transconductance())
+    alone = model.code_figures(filt, "wide", [0])[0]["gain_db"]
+    figures = model.dual_figures(model.dual(filt, summer()))
+    print(f"model: filter {alone:.4f} dB, antenna 1 {figures['gain1_db'][0]:.4f} dB, antenna 2 "
+          f"{figures['gain2_db'][0]:.4f} dB, image {figures['image_db'][0]:.2f} dB")
+    assert figures["gain2_db"][0] == pytest.approx(figures["gain1_db"][0], abs=1e-6)
+
+    # The summer halves the filter's 6 dB and its R_P/2 pole takes about 0.03 dB at 13 MHz
+    assert figures["gain1_db"][0] == pytest.approx(alone - 20 * math.log10(2) - 0.03, abs=0.02)
+    assert abs(figures["gain1_db"][0]) < 0.1
+    assert figures["image1_db"][0] == pytest.approx(figures["image2_db"][0], abs=1e-6)
+    assert figures["image_db"][0] > 30
+    assert figures["crosstalk_db"][0] < -200
+
+
+def test_ideal_amplifiers_in_the_dual_receiver():
+    figures = model.dual_figures(model.dual(ideal_filter(), summer()))
+    assert figures["gain1_db"][0] == pytest.approx(figures["gain2_db"][0], abs=1e-9)
+    assert figures["image_db"][0] == pytest.approx(32.81, abs=0.01)
+
+
+def test_exchanging_the_antennas_exchanges_the_figures():
+    filt = ideal_filter(fast_transconductance())
+    g_path = np.full((2, 2, 2), 1 / 2000.0)
+    g_path[0, 0, 0] *= 1.004
+    g_path[1, 1, 1] /= 1.003
+    pair = model.dual(channel_error(filt, 0, 1.01), replace(summer(), g_path=g_path),
+                      channel_error(filt, 1, 0.98, stage=1))
+    plain = model.dual_figures(pair)
+    exchanged = model.dual_figures(mirrored(pair))
+    print("model: " + ", ".join(f"{name} {plain[name][0]:.3f} / {exchanged[name][0]:.3f}"
+                                for name in model.ANTENNA_FIGURES))
+    for one, two in (("gain1_db", "gain2_db"), ("image1_db", "image2_db"), ("crosstalk1_db", "crosstalk2_db")):
+        assert exchanged[one][0] == pytest.approx(plain[two][0], abs=1e-9)
+        assert exchanged[two][0] == pytest.approx(plain[one][0], abs=1e-9)
+    assert abs(plain["crosstalk1_db"][0] - plain["crosstalk2_db"][0]) > 1
+
+
+def test_path_2_outputs_not_exchanged_back_put_antenna_2_at_plus_13():
+    filt = ideal_filter(fast_transconductance())
+    pair = model.dual(filt, summer(), channel_error(filt, 0, 1.01), outputs_exchanged=False)
+    outputs = model.summed(pair, [13e6], drives=[(2, -1)])[0, 0, 0]
+    plus, minus = model.complex_parts(outputs[0], outputs[1])
+    figures = model.dual_figures(pair)
+    print(f"model: antenna 2 at +13 MHz {20 * math.log10(plus):.2f} dB, at -13 MHz {20 * math.log10(minus):.2f} dB, "
+          f"image {figures['image2_db'][0]:.2f} dB")
+    assert 20 * math.log10(plus) == pytest.approx(figures["gain1_db"][0], abs=0.1)
+    assert figures["image2_db"][0] < 30
+    assert figures["image_db"][0] < 30
+
+
+@pytest.mark.parametrize("errors", [(1.005, 1.03), (1.03, 1.005)])
+def test_unequal_iq_mismatch_gives_the_crosstalk_of_the_worse(errors):
+    filt = ideal_filter(fast_transconductance())
+    pair = model.dual(channel_error(filt, 0, errors[0]), summer(), channel_error(filt, 0, errors[1]))
+    figures = model.dual_figures(pair)
+    worse = "crosstalk1_db" if errors[0] > errors[1] else "crosstalk2_db"
+    better = "crosstalk2_db" if worse == "crosstalk1_db" else "crosstalk1_db"
+    print(f"model: I errors {errors}, crosstalk {figures['crosstalk1_db'][0]:.2f} and "
+          f"{figures['crosstalk2_db'][0]:.2f} dB")
+    assert figures["crosstalk_db"][0] == figures[worse][0]
+    assert figures[worse][0] > figures[better][0] + 10
+
+    # The same errors in the other order give the same receiver figure
+    swapped = model.dual_figures(model.dual(channel_error(filt, 0, errors[1]), summer(),
+                                            channel_error(filt, 0, errors[0])))
+    assert swapped["crosstalk_db"][0] == pytest.approx(figures["crosstalk_db"][0], abs=1e-6)
+
+
+def banked_filter():
+    # a 16-code bank like fx_capbank's, 0.76 to 1.30 of the nominal capacitance
+    filt = ideal_filter(fast_transconductance())
+    c_segment = filt.c_segment.copy()
+    for bit in range(4):
+        c_segment[..., model.SEGMENTS.index(f"TW{bit}")] = 0.036 * 2 ** bit * filt.c_fixed
+    return replace(filt, c_fixed=0.76 * filt.c_fixed, c_segment=c_segment, r_switch=np.full_like(c_segment, 1.0))
+
+
+def test_dual_trim_takes_the_code_of_the_whole_search():
+    filt = banked_filter()
+    shape = filt.c_fixed.shape
+    spread = model.Spread(**{name: np.full(shape, 0.02) for name in ("r_forward", "c_forward", "r_cross", "c_cross",
+                                                                      "g_loss", "g_back", "c_fixed")},
+                          c_segment=np.full(filt.c_segment.shape, 0.02))
+    drawn = model.draw_dual(model.dual(filt, summer()), spread, np.full((2, 2, 2), 0.003), 4, 11)
+    codes, figures, trimmed = model.dual_sample_figures(drawn)
+    freq = np.linspace(*trim.sweep("wide"))
+    every = model.summed(drawn, freq, 0, list(trim.CODES), [(1, +1)])[..., 0, :]
+    for sample in range(4):
+        results = {code: trim.figures("wide", freq, (every[sample, code, :, 0], every[sample, code, :, 1]))
+                   for code in trim.CODES}
+        assert codes[sample] == measure.choose_code(results)
+        assert trimmed[sample] == results[codes[sample]]
+    print(f"model: dual codes {list(codes)}, image {np.round(figures['image_db'], 2)}")
+    assert np.all(np.isfinite(figures["crosstalk_db"]))
+
+
+def test_dual_draws_repeat_and_path_1_is_the_filter_draw():
+    filt = ideal_filter()
+    shape = filt.c_fixed.shape
+    spread = model.Spread(**{name: np.full(shape, 0.01) for name in ("r_forward", "c_forward", "r_cross", "c_cross",
+                                                                      "g_loss", "g_back", "c_fixed")},
+                          c_segment=np.full(filt.c_segment.shape, 0.01))
+    sigma = np.full((2, 2, 2), 0.003)
+    first = model.draw_dual(model.dual(filt, summer()), spread, sigma, 20, 5)
+    second = model.draw_dual(model.dual(filt, summer()), spread, sigma, 20, 5)
+    assert np.array_equal(first.summer.g_path, second.summer.g_path)
+    assert np.array_equal(first.first.c_fixed, model.draw(filt, spread, 20, 5).c_fixed)
+    assert not np.array_equal(first.first.c_fixed, first.second.c_fixed)
+    assert np.std(first.summer.g_path * 2000) == pytest.approx(0.003, rel=0.3)
+
+
+def summer_values():
+    values = {}
+    for name in model.summer_queries():
+        key = name.rsplit(".", 1)[-1]
+        values[name] = dict(r_dc=2000.0, l=15.2e-6, w=2e-6, a1=16e-12, p1=18e-6, cdd=1e-25, cgdol=31e-15,
+                            cjd=15e-15).get(key, 52e-15)
+    return values
+
+
+def test_summer_from_its_netlist_values():
+    found, sigma = model.summer_from_netlist(summer_values())
+    print(f"model: R_P {1 / found.g_path[0, 0, 0]:.1f} ohm, sigma {100 * sigma[0, 0, 0]:.3f} %, summed pin "
+          f"{found.c_sum[0, 0] * 1e15:.1f} fF, path 2 output {found.c_path[1, 0, 0] * 1e15:.1f} fF")
+    assert found.g_path == pytest.approx(np.full((2, 2, 2), 1 / 2000.0))
+    assert sigma[0, 0, 0] == pytest.approx(model.rppd_sigma(15.2e-6, 2e-6))
+    end = model.rppd_end(16e-12, 18e-6)
+    assert found.c_sum[1, 1] == pytest.approx(1e-12 + 52e-15 + 2 * end)
+    assert found.c_path[0, 1, 0] == pytest.approx(52e-15 + end)
+    assert found.c_path[1, 1, 0] == pytest.approx(52e-15 + end + 46e-15 + 1e-25)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "zero"])
+def test_garbled_summer_values_fail(change):
+    values = summer_values()
+    name = "xsum.xrpbqn.r_dc"
+    if change == "missing":
+        del values[name]
+    else:
+        values[name] = dict(nan=math.nan, zero=0.0)[change]
+    with pytest.raises(ValueError):
+        model.summer_from_netlist(values)
+
+
+@pytest.mark.parametrize("outputs", [np.full((4, 2), np.nan + 0j), np.ones((3, 2)), np.zeros((4, 2))])
+def test_garbled_summed_outputs_fail(outputs):
+    with pytest.raises(ValueError):
+        model.antenna_figures(outputs)
