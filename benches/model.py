@@ -512,8 +512,8 @@ def dual_report(folder, picture):
     for name, limit in (("image", f"at least {DUAL_IMAGE_LIMIT_DB:g}"), ("crosstalk", f"at most {DUAL_CROSSTALK_LIMIT_DB:g}")):
         for antenna in ("1", "2", ""):
             key = name + antenna
-            label = f"antenna {antenna}" if antenna else "receiver"
-            print(f"dual: {name} of the {label}: {summary[key + '_yield_pct']:.2f} % {limit} dB, "
+            label = f"antenna {antenna}" if antenna else "the receiver"
+            print(f"dual: {name} of {label}: {summary[key + '_yield_pct']:.2f} % {limit} dB, "
                   f"mean {summary[key + '_mean_db']:.2f} dB, sigma {summary[key + '_sigma_db']:.2f} dB, "
                   f"worst {summary[key + '_worst_db']:.2f} dB")
 

@@ -403,3 +403,40 @@ def test_garbled_summer_values_fail(change):
 def test_garbled_summed_outputs_fail(outputs):
     with pytest.raises(ValueError):
         model.antenna_figures(outputs)
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+@pytest.mark.parametrize("damage", ["nan", "word", "cut", "header"])
+def test_garbled_dual_set_stops_the_report(tmp_path, damage):
+    bench = load_bench()
+    row = "0,6,-0.09,-0.09,31.4,31.4,-55.0,-56.0,0.66,1.1,2.8"
+    lines = [",".join(model.DUAL_COLUMNS), row, row.replace("0,6", "1,6", 1)]
+    if damage == "nan":
+        lines[2] = lines[2].replace("-56.0", "nan")
+    elif damage == "word":
+        lines[2] = lines[2].replace("31.4", "high", 1)
+    elif damage == "cut":
+        lines[2] = lines[2].rsplit(",", 2)[0]
+    else:
+        lines[0] = lines[0].replace("crosstalk2_db", "crosstalk_db")
+    (tmp_path / "dual_tt.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit):
+        bench.dual_report(tmp_path, tmp_path / "dual.png")
+    assert not (tmp_path / "dual.png").exists()
+
+
+def test_dual_set_summary(tmp_path):
+    bench = load_bench()
+    rows = np.array([[-0.09, -0.09, 31.4, 31.2, -55.0, -38.0, 0.66, 1.1, 2.8],
+                     [-0.08, -0.10, 29.0, 31.6, -60.0, -58.0, 0.70, 1.0, 2.9]])
+    summary = bench.dual_summary(rows)
+    assert summary["image_yield_pct"] == 50 and summary["image_worst_db"] == 29.0
+    assert summary["image2_mean_db"] == pytest.approx(31.4)
+    assert summary["crosstalk_yield_pct"] == 50 and summary["crosstalk_worst_db"] == -38.0
+    assert summary["crosstalk1_yield_pct"] == 100

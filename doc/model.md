@@ -145,27 +145,112 @@ The plot was drawn by `make codes` on commit faf7f06 and comes from the model. S
 
 ## Mismatch yield
 
-`make yield` runs the yield bench at tt: 10,000 samples of capacitor and resistor mismatch (seed 20261219), each trimmed by the trim rule over its 16 wide-range codes. It writes build/model/yield_tt.csv with the header `sample,code,irr_db,ripple_db,edge_low_pct,edge_high_pct` and doc/model_yield.png. The run on commit faf7f06 took 8.1 minutes (about 7 of them for the samples) and printed:
+`make yield` runs the yield bench at tt: 10,000 samples of capacitor and resistor mismatch (seed 20261219), each trimmed by the trim rule over its 16 wide-range codes. It writes build/model/yield_tt.csv with the header `sample,code,irr_db,ripple_db,edge_low_pct,edge_high_pct` and doc/model_yield.png. The same target runs the dual receiver's bench beside it (see Dual receiver). The run on commit d47d2d4, whose circuit is that of commit e942517, took 10.0 minutes for both benches side by side on 2 cores (9.0 and 8.6 minutes of samples) and printed:
 
 | Figure | Value |
 |---|---|
 | image rejection at least 30 dB | 100 % of samples |
 | image rejection at least 34 dB | 0 % |
-| worst image rejection | 30.31 dB |
-| mean and sigma of image rejection | 31.59 dB, 0.24 dB |
-| ripple median, 99th percentile, worst | 0.576, 0.602, 0.621 dB |
-| worst edges | -3.29 % low, +0.74 % high |
-| codes taken | 7 in every sample |
+| worst image rejection | 30.08 dB |
+| mean and sigma of image rejection | 31.19 dB, 0.28 dB |
+| ripple median, 99th percentile, worst | 0.673, 0.709, 0.732 dB |
+| worst edges | +2.45 % low, +3.36 % high |
+| codes taken | 6 in 7430 samples, 7 in 2570 |
 
-No sample reads under 30 dB on the model. The image bench on transistors, over 30 samples at tt in the `.ci/run` on commit 1234a0e (README.md), had a mean of 31.53 dB, a sigma of 0.29 dB and a worst of 30.85 dB, against the model's 31.59 dB and 0.24 dB here. The model's spread leaves out MOS mismatch, so this yield is an estimate from the model and says nothing that the image row on transistors does not.
+No sample reads under 30 dB on the model. The image bench on transistors, over 30 samples at tt in the `.ci/run` on commit eeccba4 (README.md), ranged from 31.10 to 31.71 dB and trimmed to code 6, as most samples do here. The model's spread leaves out MOS mismatch, so this yield is an estimate from the model and says nothing that the image row on transistors does not. The run on commit faf7f06, before the banks and fx_bias were drawn and C_a was raised, had read a mean of 31.59 dB, a sigma of 0.24 dB and a worst of 30.31 dB, with code 7 in every sample.
 
 ![Image rejection and ripple over 10,000 mismatch samples](model_yield.png)
 
-The plot was drawn by `make yield` on commit faf7f06 and comes from the model.
+The plot was drawn by `make yield` on commit d47d2d4 and comes from the model.
 
 ## Drawn banks
 
-The banks are drawn blocks now, and every transistor bench simulates Magic's extraction of their layouts, whose devices carry no schematic names. The model therefore reads the banks' element values (units, switches, holds) by name from the three bank schematics, in a deck of their own at the corner (bank_values.sp in the run's folder) with every bank under the filter's instance names and every node at VCM, once with every switch closed and once with every switch open. Each bank's bottom plates on its output are an estimate of 7.1 aF per um2 of MIM, as the schematics carried before they were drawn. The extraction's wiring is not in the model: about 50 fF from each virtual ground to VSS, 190 to 250 fF from each output to VSS, and the 0.9 to 1.1 % of bank capacitance that bank_capacitance reads (doc/design_notes.md, Capacitor banks). On the first runs with every block extracted, the model's gain at +13 MHz stayed within 0.11 dB of the transistors' at ss_hot, but its wide lower edge at ss_hot read 3.30 % against the transistors' 7.04 % and its ripple 0.75 dB against 0.88 dB (`signoff sim signoff/foulex.toml model --corner ss_hot`, commit fd50b70, with C_a at 2.05 times the one-pole value). The band-shape agreement of the tables above holds for the banks as schematics only, and `make codes` and `make yield` were not run again on the drawn banks.
+The banks are drawn blocks now, and every transistor bench simulates Magic's extraction of their layouts, whose devices carry no schematic names. The model therefore reads the banks' element values (units, switches, holds) by name from the three bank schematics, in a deck of their own at the corner (bank_values.sp in the run's folder) with every bank under the filter's instance names and every node at VCM, once with every switch closed and once with every switch open. Each bank's bottom plates on its output are an estimate of 7.1 aF per um2 of MIM, as the schematics carried before they were drawn. The extraction's wiring is not in the model: about 50 fF from each virtual ground to VSS, 190 to 250 fF from each output to VSS, and the 0.9 to 1.1 % of bank capacitance that bank_capacitance reads (doc/design_notes.md, Capacitor banks). On the first runs with every block extracted, the model's gain at +13 MHz stayed within 0.11 dB of the transistors' at ss_hot, but its wide lower edge at ss_hot read 3.30 % against the transistors' 7.04 % and its ripple 0.75 dB against 0.88 dB (`signoff sim signoff/foulex.toml model --corner ss_hot`, commit fd50b70, with C_a at 2.05 times the one-pole value). The band-shape agreement of the tables above holds for the banks as schematics only. `make codes` was not run again on the drawn banks, and `make yield` was (Mismatch yield).
+
+## Dual receiver
+
+The model of foulex_dual joins two filters through fx_sum. Path 1 is the filter above. Path 2 is a second filter with its own mismatch draw. It takes antenna 2 with I and Q exchanged at its inputs, and its I output drives the summed Q pins and its Q output the summed I pins. Both paths are on (EN and DUAL high), so HOLD is low and the four holds are open.
+
+Each path is solved as above, with R_P running from each last-stage output to a node outside the filter. The path's 6 x 6 matrix is solved with one column per source and one column for the far end of each channel's R_P at 1 V, which gives the two outputs as y = a + B u. Here a is the response to the source, u the voltage at the far end of R_P and B the path's output response to it. With ideal amplifiers the outputs are voltage sources and B is zero. The summed I and Q pins S are then two more nodes:
+
+```
+(s C_sum + sum over paths of P^T G (1 - B) P) S = sum over paths of P^T G a
+```
+
+G holds a path's R_P conductances, and P maps each of its output channels to the summed channel that it drives (straight for path 1, exchanged for path 2). The loads are:
+
+| Node | Load |
+|---|---|
+| each path output pin | R_P to the summed pin, R_P's end capacitance and the 52 fF wiring estimate of fx_sum; on path 2 also the open hold's drain (cdd + cgdol + cjd, 46.7 fF at tt) |
+| each summed pin | the 1 pF ADC pin, the 17 fF wiring estimate and the ends of both R_P |
+
+The open holds are included because the model carries the open capacitance of every bank switch. Each path's last stage drops the 1 pF of the single filter (from_netlist with adc_load 0), because the summed pin carries it. fx_sum is not drawn, so its wiring is the schematic's estimate.
+
+The values come from spice/fx_sum.sp in an operating-point deck of its own at the corner (summer_values.sp in the run's folder), with HOLD low and every signal pin at VCM. ngspice prints r_dc, l, w, a1 and p1 of each R_P, the capacitance of each wiring estimate and the open capacitance of each hold by instance name. At tt R_P reads 1999.2 ohm. Every R_P draws its own mismatch with the rppd sigma above, 0.304 % for w = 2 um and l = 15.2 um. The draws use fixed seeds: path 1 takes seed 20261219 (so path 1 of sample n is sample n of the filter's yield set), path 2 takes 20261220 and the summer 20261221.
+
+### Figures
+
+The trim rule runs on antenna 1's response at the summed pins (the I and Q gains over the wide trim sweep), and both paths take that code. The search runs for every sample of a chunk at once and sweeps only the codes that some sample asks for next, which gives the code that a sweep of all 16 would give (tests/test_model.py). The figures are then read at 13 MHz from the summed differential I and Q phasors, for a 1 V quadrature source per channel on one antenna with the other antenna's pins resting on their source resistors. The part of z = I + jQ at +13 MHz has magnitude |I + jQ| / 2 and the part at -13 MHz |I - jQ| / 2.
+
+| Figure | Definition |
+|---|---|
+| gain of antenna 1 | part at +13 MHz, antenna 1 driven at +13 MHz |
+| gain of antenna 2 | part at -13 MHz, antenna 2 driven at -13 MHz |
+| image of antenna 1 | its gain over the part at -13 MHz with antenna 1 driven at -13 MHz |
+| image of antenna 2 | its gain over the part at +13 MHz with antenna 2 driven at +13 MHz |
+| crosstalk of antenna 1 | part at -13 MHz over its gain, antenna 1 driven at +13 MHz |
+| crosstalk of antenna 2 | part at +13 MHz over its gain, antenna 2 driven at -13 MHz |
+| image of the receiver | the lesser of the two images, held to at least 30 dB |
+| crosstalk of the receiver | the larger of the two, held to at most -40 dB (a stretch row) |
+
+A matched receiver has no crosstalk at all, and the model then reads it near -320 dB from rounding.
+
+The dual_yield bench prints the nominal receiver at tt before it draws any mismatch:
+
+| Figure at tt | Model |
+|---|---|
+| code | 6 |
+| gain of antenna 1 and of antenna 2 | -0.091 dB, -0.090 dB |
+| image of antenna 1 and of antenna 2 | 31.38 dB, 31.38 dB |
+| crosstalk | none |
+| ripple and edges at the summed pins | 0.66 dB, +1.11 %, +2.81 % |
+
+The summer halves the filter's 5.94 dB at code 6, so each antenna reaches the summed pins near 0 dB. Antenna 2 reads 0.0007 dB more than antenna 1, because the open holds load path 2's outputs.
+
+### Yield
+
+`make yield` runs the dual_yield bench of benches/sweeps.toml beside the filter's yield bench: 10,000 samples at tt, each trimmed as above. It writes build/model/dual_tt.csv with the header `sample,code,gain1_db,gain2_db,image1_db,image2_db,crosstalk1_db,crosstalk2_db,ripple_db,edge_low_pct,edge_high_pct` (ripple and edges are antenna 1's at the summed pins) and doc/model_dual.png. The run on commit d47d2d4 (see Mismatch yield) printed:
+
+| Figure | Antenna 1 | Antenna 2 | Receiver |
+|---|---|---|---|
+| image at least 30 dB | 100 % | 100 % | 100 % |
+| image mean and sigma | 31.38 dB, 0.05 dB | 31.38 dB, 0.04 dB | 31.37 dB, 0.04 dB |
+| worst image | 31.29 dB | 31.30 dB | 31.29 dB |
+| crosstalk at most -40 dB | 100 % | 100 % | 100 % |
+| crosstalk mean and sigma | -58.92 dB, 6.58 dB | -59.02 dB, 6.60 dB | -55.58 dB, 4.68 dB |
+| worst crosstalk | -43.64 dB | -44.08 dB | -43.64 dB |
+| gain mean and sigma | -0.091 dB, 0.027 dB | -0.090 dB, 0.027 dB | |
+
+The shared code was 6 in 9940 samples and 7 in 60. The worst ripple at the summed pins was 0.75 dB, and the worst edges +2.84 % and +3.21 %. Eleven samples (0.11 %) read crosstalk above -45 dB, the design value of the plan, and 10.9 % above -50 dB.
+
+The dual image spreads by 0.04 dB where the filter's image figure spreads by 0.28 dB. The filter's figure reads each output pin alone, so the part of the -13 MHz tone that I and Q mismatch mirrors to +13 MHz adds to it or takes from it. The dual figures keep that mirrored part apart, and it is what the crosstalk figure reads. Scratch runs of 500 samples with one source of mismatch at a time (an uncommitted script under build/, on the same corner values) put the receiver's crosstalk at a mean of -57.4 dB and a worst of -48.0 dB from the filters' mismatch alone, and at -64.0 dB and -48.9 dB from R_P alone, so both matter. MOS mismatch is not drawn, so a gain or phase difference between the I and Q amplifiers adds crosstalk that these figures leave out.
+
+![Image and crosstalk of both antennas over 10,000 mismatch samples](model_dual.png)
+
+The plot was drawn by `make yield` on commit d47d2d4 and comes from the model.
+
+### Against the transistors
+
+The project's row dual_image runs the transistor receiver at every corner and over 10 fixed-seed samples at tt. Its figures at tt belong in the last column below. That run had not been made when this section was written.
+
+| Figure at tt | Model, nominal | Model, 10,000 samples | Transistors, 10 samples (dual_image) |
+|---|---|---|---|
+| image of antenna 1, mean | 31.38 dB | 31.38 dB | not run yet |
+| image of antenna 2, mean | 31.38 dB | 31.38 dB | not run yet |
+| image of the receiver, worst | 31.38 dB | 31.29 dB | not run yet |
+| crosstalk of the receiver, worst | none | -43.64 dB | not run yet |
+
+With path 2's outputs not exchanged back (the dual fault of the plan), the model puts antenna 2's wanted tone at +13 MHz, and its image figure reads -24.7 dB in the test of tests/test_model.py.
 
 ## Planted fault
 
