@@ -231,7 +231,7 @@ The summer halves the filter's 5.94 dB at code 6, so each antenna reaches the su
 | worst crosstalk | -43.64 dB | -44.08 dB | -43.64 dB |
 | gain mean and sigma | -0.091 dB, 0.027 dB | -0.090 dB, 0.027 dB | |
 
-The shared code was 6 in 9940 samples and 7 in 60. The worst ripple at the summed pins was 0.75 dB, and the worst edges +2.84 % and +3.21 %. Eleven samples (0.11 %) read crosstalk above -45 dB, the design value of the plan, and 10.9 % above -50 dB.
+The shared code was 6 in 9940 samples and 7 in 60. The worst ripple at the summed pins was 0.75 dB, and the worst edges +2.84 % and +3.21 %. Eleven samples (0.11 %) read crosstalk above -45 dB, the receiver's design value, and 10.9 % above -50 dB.
 
 The dual image spreads by 0.04 dB where the filter's image figure spreads by 0.28 dB. The filter's figure reads each output pin alone, so the part of the -13 MHz tone that I and Q mismatch mirrors to +13 MHz adds to it or takes from it. The dual figures keep that mirrored part apart, and it is what the crosstalk figure reads. Scratch runs of 500 samples with one source of mismatch at a time (an uncommitted script under build/, on the same corner values) put the receiver's crosstalk at a mean of -57.4 dB and a worst of -48.0 dB from the filters' mismatch alone, and at -64.0 dB and -48.9 dB from R_P alone, so both matter. MOS mismatch is not drawn, so a gain or phase difference between the I and Q amplifiers adds crosstalk that these figures leave out.
 
@@ -250,7 +250,7 @@ The project's row dual_image runs the transistor receiver at every corner and ov
 | image of the receiver, worst | 31.38 dB | 31.29 dB | not run yet |
 | crosstalk of the receiver, worst | none | -43.64 dB | not run yet |
 
-With path 2's outputs not exchanged back (the dual fault of the plan), the model puts antenna 2's wanted tone at +13 MHz, and its image figure reads -24.7 dB in the test of tests/test_model.py.
+With path 2's outputs not exchanged back, the slip that the dual fault plants, the model puts antenna 2's wanted tone at +13 MHz, and its image figure reads -24.7 dB in the test of tests/test_model.py.
 
 ## Planted fault
 
