@@ -1003,7 +1003,7 @@ class _Unswept(Exception):
 
 
 def _pick(obj, index):
-    """Samples at index (an integer array) of a drawn Filter or Summer."""
+    """Samples at index (an integer array) of a drawn Filter or Summer; np.newaxis makes a batch of one."""
     return replace(obj, **{name: value[index] for name, value in obj.__dict__.items() if isinstance(value, np.ndarray)})
 
 
