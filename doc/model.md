@@ -145,7 +145,7 @@ The plot was drawn by `make codes` on commit faf7f06 and comes from the model. S
 
 ## Mismatch yield
 
-`make yield` runs the yield bench at tt: 10,000 samples of capacitor and resistor mismatch (seed 20261219), each trimmed by the trim rule over its 16 wide-range codes. It writes build/model/yield_tt.csv with the header `sample,code,irr_db,ripple_db,edge_low_pct,edge_high_pct` and doc/model_yield.png. The same target runs the dual receiver's bench beside it (see Dual receiver). The run on commit d47d2d4, whose circuit is that of commit e942517, took 10.0 minutes for both benches side by side on 2 cores (9.0 and 8.6 minutes of samples) and printed:
+`make yield` runs the yield bench at tt: 10,000 samples of capacitor and resistor mismatch (seed 20261219), each trimmed by the trim rule over its 16 wide-range codes. It writes build/model/yield_tt.csv with the header `sample,code,irr_db,ripple_db,edge_low_pct,edge_high_pct` and doc/model_yield.png. The same target runs the dual receiver's bench beside it (see Dual receiver). The run on commit d47d2d4, whose circuit is that of commit e942517, took 10.0 minutes for both benches side by side on 2 cores (9.0 and 8.6 minutes of samples). The run on commit 310c05c wrote the same two sets, byte for byte, in 11.1 minutes while the machine carried other work. They printed:
 
 | Figure | Value |
 |---|---|
