@@ -782,7 +782,10 @@ def from_design(design, amplifier, temperature_c=27.0):
 # fx_sum under the summer deck's instance, by path (a is path 1, b is path 2), summed channel and pin
 SUMMER_PATH = "xsum"
 SUMMER_SIDES = ("a", "b")
-SUMMER_HOLD = "xmh{name}"
+# Each held pin is one side of the switch across its pair (the P pin its drain) and the drain of its own tie
+SUMMER_HOLDS = {"ip": ("xmhi", SWITCH_OPEN), "in": ("xmhi", SWITCH_OPEN_FAR),
+                "qp": ("xmhq", SWITCH_OPEN), "qn": ("xmhq", SWITCH_OPEN_FAR)}
+SUMMER_TIE = "xmt{name}"
 SUMMER_RESISTOR = "xrp{side}{name}"
 SUMMER_WIRE = "xcw{side}{name}"
 SUMMER_OUTPUT_WIRE = "xcwo{name}"
@@ -833,10 +836,16 @@ def summer_queries():
             queries[wire] = f"@c.{wire}.c1[capacitance]"
         wire = f"{SUMMER_PATH}.{SUMMER_OUTPUT_WIRE.format(name=name)}"
         queries[wire] = f"@c.{wire}.c1[capacitance]"
-        hold = f"{SUMMER_PATH}.{SUMMER_HOLD.format(name=name)}"
-        for key in SWITCH_OPEN:
-            queries[f"{hold}.open.{key}"] = f"@n.{hold}.nsg13_lv_nmos[{key}]"
+        for device, keys in _hold_sides(name):
+            for key in keys:
+                queries[f"{device}.open.{key}"] = f"@n.{device}.nsg13_lv_nmos[{key}]"
     return queries
+
+
+def _hold_sides(name):
+    """The open switches of fx_sum on one of path 2's pins, each with the keys of the side that faces it."""
+    hold, keys = SUMMER_HOLDS[name]
+    return ((f"{SUMMER_PATH}.{hold}", keys), (f"{SUMMER_PATH}.{SUMMER_TIE.format(name=name)}", SWITCH_OPEN))
 
 
 def summer_from_netlist(values, adc_load=ADC_LOAD):
@@ -863,8 +872,9 @@ def summer_from_netlist(values, adc_load=ADC_LOAD):
             sigma[where] = rppd_sigma(values[f"{path}.l"], values[f"{path}.w"])
             c_path[where] = end + values[f"{SUMMER_PATH}.{SUMMER_WIRE.format(side=side, name=name)}"]
             c_sum[channel, pin] += end
-        hold = f"{SUMMER_PATH}.{SUMMER_HOLD.format(name=name)}"
-        c_path[1, channel, pin] += open_switch_capacitance({key: values[f"{hold}.open.{key}"] for key in SWITCH_OPEN})
+        for device, keys in _hold_sides(name):
+            c_path[1, channel, pin] += open_switch_capacitance({key: values[f"{device}.open.{key}"] for key in keys},
+                                                               keys)
     return Summer(g_path=g_path, c_path=c_path, c_sum=c_sum), sigma
 
 
