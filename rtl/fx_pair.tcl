@@ -15,7 +15,7 @@ yosys hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
 
 # size the HOLD driver
-# HOLD drives the gates of fx_sum's four 80 um holds, 0.53 pF with its wire (python3 -m foulex.loads),
+# HOLD drives the gates of fx_sum's two 80 um holds and four ties, 0.30 pF with its wire (python3 -m foulex.loads),
 # past the 0.3 pF that a size-1 cell may drive, so its NAND2 takes the kit's stronger size (0.6 pF).
 yosys select -assert-count 1 w:HOLD %ci1:+\[Y\] t:sg13g2_nand2_1 %i
 yosys chtype -set sg13g2_nand2_2 w:HOLD %ci1:+\[Y\] t:sg13g2_nand2_1 %i

@@ -104,7 +104,7 @@ fx_pair decodes the dual receiver's pins EN and DUAL into the enables of its two
 | DUAL | in | 1 runs both antennas, 0 antenna 1 alone |
 | EN1 | out | EN1 = EN, the EN pin of path 1 |
 | EN2 | out | EN2 = EN and DUAL, the EN pin of path 2 |
-| HOLD | out | HOLD = not EN2, the gates of fx_sum's four hold switches |
+| HOLD | out | HOLD = not EN2, the gates of fx_sum's holds (a switch across each of path 2's output pairs and four ties to VCM) |
 
 | EN | DUAL | EN1 | EN2 | HOLD | Mode |
 |---|---|---|---|---|---|
@@ -116,7 +116,7 @@ With EN low the outputs do not depend on DUAL, so an unknown or floating DUAL ca
 
 ### Synthesis
 
-The Yosys script (rtl/fx_pair.tcl) changes two things after mapping. HOLD drives 0.53 pF (below), and the sg13g2_nand2_1 that ABC chooses may drive 0.3 pF, so the script changes that cell to sg13g2_nand2_2, whose limit is 0.6 pF. The script asserts that exactly one sg13g2_nand2_1 drives HOLD, so a change of the RTL that gives another structure stops `make logic` rather than leaving HOLD on a weak cell. EN1 is EN itself, and the script places an sg13g2_buf_1 between the two pins, so the logic bench, the SPICE netlist and the flow all see a cell there. The gate netlist holds sg13g2_and2_1 (EN2), sg13g2_nand2_2 (HOLD) and sg13g2_buf_1 (EN1).
+The Yosys script (rtl/fx_pair.tcl) changes two things after mapping. HOLD drives 0.30 pF (below), and the sg13g2_nand2_1 that ABC chooses may drive 0.3 pF, so the script changes that cell to sg13g2_nand2_2, whose limit is 0.6 pF. The script asserts that exactly one sg13g2_nand2_1 drives HOLD, so a change of the RTL that gives another structure stops `make logic` rather than leaving HOLD on a weak cell. EN1 is EN itself, and the script places an sg13g2_buf_1 between the two pins, so the logic bench, the SPICE netlist and the flow all see a cell there. The gate netlist holds sg13g2_and2_1 (EN2), sg13g2_nand2_2 (HOLD) and sg13g2_buf_1 (EN1).
 
 ### Testbench
 
@@ -155,9 +155,9 @@ The wiring is an estimate at 0.173 fF/um, since the dual receiver has no layout.
 | Output | Gates | MOS W (um) | MOS gate (fF) | Cell pins (fF) | Wire (fF) | Load (fF) |
 |---|---|---|---|---|---|---|
 | EN1, EN2 | 10 MOS gates in fx_bias, 9 cell inputs in fx_ctrl | 7.50 | 35.2 | 22.9 | 173.0 | 231.0 |
-| HOLD | 4 holds in fx_sum, w = 80 um, l = 0.13 um | 320.00 | 458.4 | 0 | 69.2 | 527.6 |
+| HOLD | 2 holds across the pairs in fx_sum, w = 80 um, and 4 ties, w = 1 um, all l = 0.13 um | 164.00 | 234.9 | 0 | 69.2 | 304.1 |
 
-The loads come from `python3 -m foulex.loads --decoder fx_pair` on commit bd854b0.
+The loads come from `python3 -m foulex.loads --decoder fx_pair` on commit cb2dfa6. HOLD first drove four 80 um holds, one from each pin to VCM, and carried 527.6 fF (commit bd854b0), until fx_sum took a switch across each pair (doc/design_notes.md, Dual receiver).
 
 ### Flow
 

@@ -169,7 +169,7 @@ The banks are drawn blocks now, and every transistor bench simulates Magic's ext
 
 ## Dual receiver
 
-The model of foulex_dual joins two filters through fx_sum. Path 1 is the filter above. Path 2 is a second filter with its own mismatch draw. It takes antenna 2 with I and Q exchanged at its inputs, and its I output drives the summed Q pins and its Q output the summed I pins. Both paths are on (EN and DUAL high), so HOLD is low and the four holds are open.
+The model of foulex_dual joins two filters through fx_sum. Path 1 is the filter above. Path 2 is a second filter with its own mismatch draw. It takes antenna 2 with I and Q exchanged at its inputs, and its I output drives the summed Q pins and its Q output the summed I pins. Both paths are on (EN and DUAL high), so HOLD is low and fx_sum's holds (a switch across each of path 2's output pairs and a tie from each of its pins to VCM) are open.
 
 Each path is solved as above, with R_P running from each last-stage output to a node outside the filter. The path's 6 x 6 matrix is solved with one column per source and one column for the far end of each channel's R_P at 1 V, which gives the two outputs as y = a + B u. Here a is the response to the source, u the voltage at the far end of R_P and B the path's output response to it. With ideal amplifiers the outputs are voltage sources and B is zero. The summed I and Q pins S are then two more nodes:
 
@@ -181,12 +181,12 @@ G holds a path's R_P conductances, and P maps each of its output channels to the
 
 | Node | Load |
 |---|---|
-| each path output pin | R_P to the summed pin, R_P's end capacitance and the 52 fF wiring estimate of fx_sum; on path 2 also the open hold's drain (cdd + cgdol + cjd, 46.7 fF at tt) |
+| each path output pin | R_P to the summed pin, R_P's end capacitance and the 52 fF wiring estimate of fx_sum; on path 2 also its side of the open switch across the pair (cdd + cgdol + cjd on the P pin, css + cgsol + cjs on the N pin) and the drain of its open tie |
 | each summed pin | the 1 pF ADC pin, the 17 fF wiring estimate and the ends of both R_P |
 
 The open holds are included because the model carries the open capacitance of every bank switch. Each path's last stage drops the 1 pF of the single filter (from_netlist with adc_load 0), because the summed pin carries it. fx_sum is not drawn, so its wiring is the schematic's estimate.
 
-The values come from spice/fx_sum.sp in an operating-point deck of its own at the corner (summer_values.sp in the run's folder), with HOLD low and every signal pin at VCM. ngspice prints r_dc, l, w, a1 and p1 of each R_P, the capacitance of each wiring estimate and the open capacitance of each hold by instance name. At tt R_P reads 1999.2 ohm. Every R_P draws its own mismatch with the rppd sigma above, 0.304 % for w = 2 um and l = 15.2 um. The draws use fixed seeds: path 1 takes seed 20261219 (so path 1 of sample n is sample n of the filter's yield set), path 2 takes 20261220 and the summer 20261221.
+The values come from spice/fx_sum.sp in an operating-point deck of its own at the corner (summer_values.sp in the run's folder), with HOLD low and every signal pin at VCM. ngspice prints r_dc, l, w, a1 and p1 of each R_P, the capacitance of each wiring estimate and the open capacitance of each hold and tie by instance name. At tt R_P reads 1999.2 ohm. Every R_P draws its own mismatch with the rppd sigma above, 0.304 % for w = 2 um and l = 15.2 um. The draws use fixed seeds: path 1 takes seed 20261219 (so path 1 of sample n is sample n of the filter's yield set), path 2 takes 20261220 and the summer 20261221.
 
 ### Figures
 
