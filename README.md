@@ -14,6 +14,17 @@ Each integrator carries a cross-coupled compensation branch. C_a, from the twin'
   EN RANGE CODE --> fx_ctrl --> switches of the twelve capacitor banks
 ```
 
+foulex_dual, the second deliverable, lets two antennas share one ADC pair (after A Receiver Architecture for Dual-Antenna Systems, Section III). Antenna 1's mixer puts its channel at +13 MHz, and antenna 2's mixer, with one LO phase negated, puts its channel at -13 MHz with Q leading I. Path 1 is foulex. Path 2 is a second foulex with I and Q exchanged at its inputs and exchanged back at its outputs, which makes it the negative-frequency filter. The passive summer fx_sum adds the two paths' I outputs and their Q outputs through matched resistors, so the complex output I + jQ holds antenna 1 at positive frequencies and antenna 2 at negative ones, each at 0 dB, and the receiver separates them after the ADCs. The decoder fx_pair powers path 2 down and holds its outputs when only antenna 1 is used.
+
+```
+  IN1 I,Q -----------------> foulex, path 1 ----------------> R_P --+
+                                                                     +--> OUTIP/OUTIN, OUTQP/OUTQN (1 pF per pin)
+  IN2 I,Q --(I, Q exchanged)--> foulex, path 2 --(exchanged)--> R_P --+
+                                                   holds to path 1's VCM while path 2 is off
+  EN, DUAL --> fx_pair --> EN1 (path 1), EN2 (path 2), HOLD (fx_sum)
+  IBIAS1, IBIAS2, RANGE, CODE --> path 1 and path 2, one code for both
+```
+
 ## Results
 
 The figures below come from the `.ci/run` on a fresh clone of commit eeccba4, beside the shared folder and with an empty HOME, which took 19.9 minutes on 8 cores. The run of commit 1359c93, from which the datasheet's plots are drawn, gave every figure of the four configurations to within 1e-5 relative of these (it solved with ngspice's Sparse 1.3 where this run used KLU, see Time of the run). `signoff/foulex.toml` and `signoff/fx_amp.toml` and `signoff/fx_bias.toml` ended with SIGNOFF PASS, and `signoff/fx_capbank.toml` with SIGNOFF OPEN on its one row, bank_capacitance, which stands in `signoff/pending` (below). In the filter's benches every analog block is an extraction: fx_amp in all six positions, the twelve banks and fx_bias (see Running it). The decoder's standard cells run from the kit's SPICE, which is why signoff labels the one plain-deck row (supply) "on the schematic". Each figure is the worst over the five locked corners, with the least and greatest in brackets (and over 30 fixed-seed mismatch samples at tt for image rejection). The logic and flow rows have no corner: the logic bench simulates the RTL and the gate netlist in Icarus, and the flow times the routed fx_ctrl at the slow and fast Liberty corners. doc/datasheet.md gives the least, typical and greatest figure of every row.
@@ -130,26 +141,46 @@ make test
 | CODE3 to CODE0 | input | CMOS, a higher code adds capacitance and lowers the band |
 | INIP, ININ, INQP, INQN | input | common mode VDD/3, driven through 1 kOhm per pin, Q lags I by 90 degrees for a positive frequency |
 | OUTIP, OUTIN, OUTQP, OUTQN | output | common mode VDD/3, 1 pF load per pin |
+| VCM | output | fx_bias's VDD/3, for fx_sum's holds in foulex_dual, not for a load of its own |
+
+foulex_dual has these pins:
+
+| Pin | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IBIAS1, IBIAS2 | input | 10 uA into each pin, IBIAS1 for path 1 and IBIAS2 for path 2 |
+| EN | input | CMOS, high enables the receiver |
+| DUAL | input | CMOS, high runs both antennas, low antenna 1 alone |
+| RANGE, CODE3 to CODE0 | input | CMOS, as for foulex, shared by both paths |
+| IN1IP, IN1IN, IN1QP, IN1QN | input | antenna 1, common mode VDD/3 through 1 kOhm per pin, channel at +13 MHz (Q lags I) |
+| IN2IP, IN2IN, IN2QP, IN2QN | input | antenna 2, common mode VDD/3 through 1 kOhm per pin, channel at -13 MHz (Q leads I) |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | summed outputs, common mode VDD/3, 1 pF load per pin |
+
+| EN | DUAL | Path 1 | Path 2 | Mode |
+|---|---|---|---|---|
+| 0 | any | off | off, outputs held | power-down |
+| 1 | 0 | on | off, outputs held at path 1's VCM | antenna 1 alone, at 0 dB on the summed pins |
+| 1 | 1 | on | on | both antennas, each at 0 dB |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/` | the hand-written circuits: fx_ota, fx_cmfb and fx_amp, fx_bias, the three banks fx_capbank1 to fx_capbank3, fx_slice and the top level foulex |
+| `spice/` | the hand-written circuits: fx_ota, fx_cmfb and fx_amp, fx_bias, the three banks fx_capbank1 to fx_capbank3, fx_slice, the top level foulex, and fx_sum and foulex_dual of the dual receiver |
 | `layout/` | the gdstk scripts that draw fx_amp, the three banks (fx_capbank.py) and fx_bias from the kit's PCells, and drawing.py, the helpers they share (PCell placement, vias, guard rings, labels, the picture) |
-| `rtl/` | fx_ctrl, the capacitor-switch decoder, and its Yosys script |
-| `flow/` | the OpenROAD flow settings and timing constraints of fx_ctrl |
+| `rtl/` | fx_ctrl, the capacitor-switch decoder, fx_pair, the dual receiver's enable decoder, and their Yosys scripts |
+| `flow/` | the OpenROAD flow settings and timing constraints of fx_ctrl and fx_pair |
 | `foulex/` | sizing tables, filter synthesis, the filter model, gate netlist writer, decoder loads, the merging of the extraction's parallel fingers, trim search, measurement code and the datasheet plots |
-| `benches/` | the filter, model, logic and flow benches that `signoff` runs, the logic testbench, and the amplifier, bank and bias block benches |
+| `benches/` | the filter, dual receiver, model, logic and flow benches that `signoff` runs, their fixtures, the quadrature combiner of the dual noise bench, the logic testbenches, and the amplifier, bank and bias block benches |
 | `signoff/` | the four sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement, trim, synthesis and netlist code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, filter synthesis, the amplifier, the model, the control logic, the crossed corners, the C_a sweep, design notes, the design review table and the plots |
 
-`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp, fx_capbank1 to fx_capbank3 and fx_bias into build/gds/ and redraws their pictures in doc/, and `make extract` (part of `make all`) writes their extractions under build/extracted/, with the merged netlist of fx_amp that the filter's benches simulate in build/extracted/fx_amp_fingers.spice. Four long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners (doc/ca_sweep.md), `make codes` runs the model over all 32 codes at the five corners, and `make yield` runs it over 10,000 mismatch samples at tt (doc/model.md). `make logic-bench` and `make flow` run the logic testbench and the OpenROAD flow of fx_ctrl alone (doc/logic.md). `make plots` draws the datasheet's plots into doc/ from a whole sign-off run and the set that `make yield` leaves (`make plots RUN=FOLDER` reads another run's folder).
+`make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp, fx_capbank1 to fx_capbank3 and fx_bias into build/gds/ and redraws their pictures in doc/, and `make extract` (part of `make all`) writes their extractions under build/extracted/, with the merged netlist of fx_amp that the filter's benches simulate in build/extracted/fx_amp_fingers.spice. Five long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners (doc/ca_sweep.md), `make codes` runs the model over all 32 codes at the five corners, and `make yield` runs it over 10,000 mismatch samples at tt (doc/model.md). `make dual-corners` runs the dual receiver's transient benches (dual_tones and dual_modes) at the four corners other than tt and records every figure, misses too, in doc/dual.md. `make yield` also runs the dual receiver's model over 10,000 samples. `make logic-bench` and `make flow` run the logic testbenches and the OpenROAD flows of fx_ctrl and fx_pair alone (doc/logic.md). `make plots` draws the datasheet's plots into doc/ from a whole sign-off run and the set that `make yield` leaves (`make plots RUN=FOLDER` reads another run's folder).
 
 ## Benches
 
-Every filter bench drives the inputs with a quadrature source through 1 kOhm per pin at VDD/3 and loads each output with 1 pF. Every fixture feeds IBIAS from a 10 uA PMOS mirror on a copy of VDD through an ammeter, so the source stops at its compliance when the pin is open in power-down. The trimmed benches choose the code in one ngspice session per corner or mismatch sample. The trim takes the code with the least max(ripple / 1.5 dB, abs(lower edge error) / 8 %, abs(upper edge error) / 8 %). It evaluates CODE 7, then the code that CODE 7's mean edge error points to, and then further codes only while an unevaluated code could still score better: both edge errors fall as the code rises, so the evaluated neighbours bound every other code's score. Each session starts from a solved state: one operating point with gmin and source stepping, or 10 us from power-on where that fails, written as .nodeset lines, from which Newton alone finds every later operating point. A run whose operating point falls back to a transient one fails.
+Every filter bench drives the inputs with a quadrature source through 1 kOhm per pin at VDD/3 and loads each output with 1 pF. Every fixture feeds IBIAS from a 10 uA PMOS mirror on a copy of VDD through an ammeter, so the source stops at its compliance when the pin is open in power-down. The trimmed benches choose the code in one ngspice session per corner or mismatch sample. The trim takes the code with the least max(ripple / 1.5 dB, abs(lower edge error) / 8 %, abs(upper edge error) / 8 %). It evaluates CODE 7, then the code that CODE 7's mean edge error points to, and then further codes only while an unevaluated code could still score better: both edge errors fall as the code rises, so the evaluated neighbours bound every other code's score. Each session starts from a solved state: one operating point with gmin and source stepping, or 10 us from power-on where that fails, written as .nodeset lines, from which Newton alone finds every later operating point. A run whose operating point falls back to a transient one fails. The dual receiver's fixture (benches/fixture_dual.sp) drives each antenna from its own quadrature source through 1 kOhm per pin, feeds IBIAS1 and IBIAS2 from two outputs of one PMOS mirror and loads each summed pin with 1 pF.
 
 | Bench | What it measures |
 |---|---|
@@ -164,8 +195,11 @@ Every filter bench drives the inputs with a quadrature source through 1 kOhm per
 | supply | supply current from the enabled operating point |
 | modes | CODE stepped from 0 to 15 and then RANGE from 0 to 1 in one transient while a 5 MHz tone of 200 mVppd per channel runs, through the decoder's gate netlist, to the tone's amplitude and phase within 1 % and 1 degree of their final values and the output common mode within 20 mV, and in a second run the power-down current of the VDD and IBIAS pins together with EN low, block by block |
 | model | the amplifier's gain, bandwidth, input admittance and noise from a block deck, the element values from ngspice (the banks' from their schematics in a deck of their own), and the trimmed filter's gain at +13 MHz on transistors, against the model at the same code (doc/model.md) |
-| logic | the self-checking Icarus testbench of fx_ctrl on the RTL and on the gate netlist, with an enable-low start from unknown inputs (doc/logic.md) |
-| flow | fx_ctrl through the stock OpenROAD flow, timed at the slow and fast corners with a 5 % derate (doc/logic.md) |
+| logic | the self-checking Icarus testbenches of fx_ctrl and fx_pair on the RTL and on the gate netlists, with an enable-low start from unknown inputs (doc/logic.md) |
+| flow | fx_ctrl and fx_pair through the stock OpenROAD flow, each timed at the slow and fast corners with a 5 % derate (doc/logic.md) |
+| dual_ac | foulex_dual with both paths on: path 1 trimmed on antenna 1's response at the summed pins, path 2's ripple and edges at that code with antenna 2 at negative frequencies, and the image and crosstalk of both antennas from the same-frequency parts of I + jQ at 13 MHz, at every corner and 10 mismatch samples at tt (crosstalk at the samples only). At each corner a second session on Sparse 1.3 reads antenna 1's noise at +13 MHz through a noiseless quadrature combiner (benches/combiner.sp), and at tt the bench writes both antennas' responses at both signs of frequency for the datasheet |
+| dual_tones | at tt, antenna 1 at +13 MHz and antenna 2 at -13 MHz with another amplitude in one transient, each gain read from the summed I and Q by a complex DFT, then antenna 1's two tones at 12 and 14 MHz of 400 mVppd each at path 1's output with path 2 on and idle |
+| dual_modes | at tt, DUAL stepped low, high and low again while antenna 1 carries a 5 MHz tone, the time until its amplitude and phase at the summed pins are back within 1 % and 1 degree, and the supply current of each mode |
 
 ## Planted faults
 
@@ -178,4 +212,5 @@ Each fault is a patch that `signoff run` applies to a copy of the project. Its f
 | narrow_extra_decade | signoff/foulex.toml | the narrow-fixed plates of the last slice's bank sized for an extra of 4.10p instead of 0.410p, in its schematic and so in its layout, which the model reads too | the row edge_high_narrow |
 | bank_switches_swapped | signoff/fx_capbank.toml | the layout script places the switches of narrow bits 0 and 1 in each other's places, so each closes the other bit's units | lvs |
 | narrow_switches_ungated | signoff/foulex.toml | the narrow tuning bits of fx_ctrl gated by RANGE instead of EN and RANGE | the row logic_bench |
+| dual_unexchanged_outputs | signoff/foulex.toml | path 2's outputs wired to the summer in their own order, so antenna 2's channel leaves path 2 at +13 MHz | the row dual_image |
 
