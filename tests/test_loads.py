@@ -193,9 +193,10 @@ def test_known_pair_loads(tmp_path):
 
 def test_pair_loads_on_the_project_netlists():
     found = loads.output_loads(PAIR)
-    assert found["HOLD"]["devices"] == 4
-    assert found["HOLD"]["width"] == pytest.approx(320e-6)
-    assert found["HOLD"]["gate"] == pytest.approx(loads.GATE_CAPACITANCE[("sg13_lv_nmos", 130, "vcm")] * 41.6e-12)
+    # two 80 um switches across path 2's output pairs and four 1 um ties, all at L = 0.13 um
+    assert found["HOLD"]["devices"] == 6
+    assert found["HOLD"]["width"] == pytest.approx(164e-6)
+    assert found["HOLD"]["gate"] == pytest.approx(loads.GATE_CAPACITANCE[("sg13_lv_nmos", 130, "vcm")] * 21.32e-12)
     assert found["EN1"]["total"] == pytest.approx(found["EN2"]["total"])
 
     # fx_bias has ten gates on EN and the gate netlist of fx_ctrl nine cell inputs
