@@ -111,7 +111,8 @@ dual-corners: all
 	signoff sim signoff/foulex.toml dual_tones dual_modes --corner ss_cold,ss_hot,ff_cold,ff_hot -j 4 \
 		--out build/dual_corners > build/dual_corners.log 2>&1; \
 	status=$$?; cat build/dual_corners.log; \
-	$(PYTHON) benches/dual.py corners-report build/dual_corners build/dual_corners.log doc/dual.md || status=1; exit $$status
+	$(PYTHON) benches/dual.py corners-report build/dual_corners build/dual_corners.log doc/dual.md \
+		$$(git rev-parse --short HEAD) || status=1; exit $$status
 
 # Datasheet plots in doc/ from a whole sign-off run (RUN) and the model's yield set of make yield
 RUN ?= build/signoff/foulex
