@@ -145,7 +145,7 @@ The plot was drawn by `make codes` on commit faf7f06 and comes from the model. S
 
 ## Mismatch yield
 
-`make yield` runs the yield bench at tt: 10,000 samples of capacitor and resistor mismatch (seed 20261219), each trimmed by the trim rule over its 16 wide-range codes. It writes build/model/yield_tt.csv with the header `sample,code,irr_db,ripple_db,edge_low_pct,edge_high_pct` and doc/model_yield.png. The same target runs the dual receiver's bench beside it (see Dual receiver). The run on commit d47d2d4, whose circuit is that of commit e942517, took 10.0 minutes for both benches side by side on 2 cores (9.0 and 8.6 minutes of samples). The run on commit 310c05c wrote the same two sets, byte for byte, in 11.1 minutes while the machine carried other work. They printed:
+`make yield` runs the yield bench at tt: 10,000 samples of capacitor and resistor mismatch (seed 20261219), each trimmed by the trim rule over its 16 wide-range codes. It writes build/model/yield_tt.csv with the header `sample,code,irr_db,ripple_db,edge_low_pct,edge_high_pct` and doc/model_yield.png. The same target runs the dual receiver's bench beside it (see Dual receiver). The run on commit d47d2d4, whose circuit is that of commit e942517, took 10.0 minutes for both benches side by side on 2 cores (9.0 and 8.6 minutes of samples). The run on commit 310c05c wrote the same two sets, byte for byte, in 11.1 minutes while the machine carried other work. The run on commit cb2dfa6, after fx_sum's holds became a switch across each of path 2's output pairs with weak ties to VCM (doc/design_notes.md, Dual receiver), took 10.4 minutes and printed every figure below to the digits shown. They printed:
 
 | Figure | Value |
 |---|---|
@@ -161,7 +161,7 @@ No sample reads under 30 dB on the model. The image bench on transistors, over 3
 
 ![Image rejection and ripple over 10,000 mismatch samples](model_yield.png)
 
-The plot was drawn by `make yield` on commit d47d2d4 and comes from the model.
+The plot was drawn by `make yield` on commit cb2dfa6 and comes from the model.
 
 ## Drawn banks
 
@@ -237,7 +237,7 @@ The dual image spreads by 0.04 dB where the filter's image figure spreads by 0.2
 
 ![Image and crosstalk of both antennas over 10,000 mismatch samples](model_dual.png)
 
-The plot was drawn by `make yield` on commit d47d2d4 and comes from the model.
+The plot was drawn by `make yield` on commit cb2dfa6 and comes from the model.
 
 ### Against the transistors
 
