@@ -95,21 +95,27 @@ def commit():
     return f"commit {head}" + (" with uncommitted changes" if changes else "")
 
 
-def read_response(path):
-    """Frequency and I gain in dB from a bench's response.txt, and the code its header names."""
+def _read_table(path, columns):
+    """A response table of at least 10 rows with rising frequency, and the one code that its header names."""
     header = [line for line in Path(path).read_text().splitlines() if line.startswith("#")]
     codes = [int(found) for line in header for found in re.findall(r"\bcode (\d+)\b", line)]
     try:
         table = np.loadtxt(path, comments="#", ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-    if table.shape[1] != 2 or table.shape[0] < 10:
-        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected at least 10 of 2")
+    if table.shape[1] != columns or table.shape[0] < 10:
+        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected at least 10 of {columns}")
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: frequencies must rise and every value be finite")
     if len(codes) != 1:
         raise ValueError(f"{path}: the header names {len(codes)} codes, not one")
-    return table[:, 0], table[:, 1], codes[0]
+    return table, codes[0]
+
+
+def read_response(path):
+    """Frequency and I gain in dB from a bench's response.txt, and the code its header names."""
+    table, code = _read_table(path, 2)
+    return table[:, 0], table[:, 1], code
 
 
 def read_dual_response(path):
@@ -118,19 +124,8 @@ def read_dual_response(path):
     The columns are antenna 1 at +f and at -f, then antenna 2 at +f and at -f,
     each the same-frequency part of the complex output in dB.
     """
-    header = [line for line in Path(path).read_text().splitlines() if line.startswith("#")]
-    codes = [int(found) for line in header for found in re.findall(r"\bcode (\d+)\b", line)]
-    try:
-        table = np.loadtxt(path, comments="#", ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if table.shape[1] != 5 or table.shape[0] < 10:
-        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected at least 10 of 5")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise ValueError(f"{path}: frequencies must rise and every value be finite")
-    if len(codes) != 1:
-        raise ValueError(f"{path}: the header names {len(codes)} codes, not one")
-    return table[:, 0], table[:, 1:], codes[0]
+    table, code = _read_table(path, 5)
+    return table[:, 0], table[:, 1:], code
 
 
 def read_model(path):

@@ -66,7 +66,7 @@ The loads come from `python3 -m foulex.loads` on commit bd854b0, with the drawn 
 
 ## OpenROAD flow
 
-benches/flow.py takes build/logic/fx_ctrl.v through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (flow/fx_ctrl/config.mk), in build/flow/fx_ctrl when you run `make flow` and in the folder fx_ctrl of its signoff folder as the bench `flow`. The same run then routes fx_pair. The netlist is given as SYNTH_NETLIST_FILES, so the flow places and routes the cells that the logic bench and the filter's benches simulate, and adds only the buffers that its repair steps need.
+benches/flow.py takes build/logic/fx_ctrl.v through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (flow/fx_ctrl/config.mk, which sets the decoder's name and takes the settings that both decoders share from flow/decoder.mk), in build/flow/fx_ctrl when you run `make flow` and in the folder fx_ctrl of its signoff folder as the bench `flow`. The same run then routes fx_pair. The netlist is given as SYNTH_NETLIST_FILES, so the flow places and routes the cells that the logic bench and the filter's benches simulate, and adds only the buffers that its repair steps need.
 
 | Setting | Value |
 |---|---|
@@ -161,7 +161,7 @@ The loads come from `python3 -m foulex.loads --decoder fx_pair` on commit cb2dfa
 
 ### Flow
 
-flow/fx_pair/config.mk and flow/fx_pair/constraint.sdc repeat fx_ctrl's settings with fx_pair's netlist. The SDC has the same virtual clock of the register bank (20 ns), the same 40 % input and 20 % output budgets, the same input drive and derate, and the loads above. The flow runs in the folder fx_pair beside fx_ctrl's, in the same run of benches/flow.py, which prints `pair_violations`, `pair_slack_slow_ns` and `pair_slack_fast_ns` after fx_ctrl's figures. They are made as fx_ctrl's are, over three outputs.
+flow/fx_pair/config.mk takes fx_ctrl's settings from flow/decoder.mk with fx_pair's netlist, and flow/fx_pair/constraint.sdc repeats fx_ctrl's constraints. The SDC has the same virtual clock of the register bank (20 ns), the same 40 % input and 20 % output budgets, the same input drive and derate, and the loads above. The flow runs in the folder fx_pair beside fx_ctrl's, in the same run of benches/flow.py, which prints `pair_violations`, `pair_slack_slow_ns` and `pair_slack_fast_ns` after fx_ctrl's figures. They are made as fx_ctrl's are, over three outputs.
 
 | Figure | Slow | Fast |
 |---|---|---|
