@@ -128,19 +128,22 @@ def ac_bench(session):
     code, results = trim.search(session, "wide")
     first = results[code]
 
-    # path 2 at path 1's code, antenna 2 at negative frequencies
-    drive(session, 2, -1)
-    freq, values = session.ac(*trim.sweep("wide"), OUTPUTS, "path2_sweep")
-    second = trim.figures("wide", freq, trim.differential(values))
-    for path, (low, high, ripple) in ((1, first), (2, second)):
-        print(f"dual: path {path} at code {code}: edges {low:+.2f} % {high:+.2f} %, ripple {ripple:.3f} dB", flush=True)
-        say(f"ripple{path}_db", ripple)
-        say(f"edge_low{path}_pct", low)
-        say(f"edge_high{path}_pct", high)
     say("code", code)
-    say("ripple_db", max(first[2], second[2]))
-    say("edge_low_pct", max(first[0], second[0], key=abs))
-    say("edge_high_pct", max(first[1], second[1], key=abs))
+
+    # path 2 at path 1's code, antenna 2 at negative frequencies, at the corners where their rows are held
+    if not os.environ.get("SIGNOFF_SEED"):
+        drive(session, 2, -1)
+        freq, values = session.ac(*trim.sweep("wide"), OUTPUTS, "path2_sweep")
+        second = trim.figures("wide", freq, trim.differential(values))
+        for path, (low, high, ripple) in ((1, first), (2, second)):
+            print(f"dual: path {path} at code {code}: edges {low:+.2f} % {high:+.2f} %, ripple {ripple:.3f} dB",
+                  flush=True)
+            say(f"ripple{path}_db", ripple)
+            say(f"edge_low{path}_pct", low)
+            say(f"edge_high{path}_pct", high)
+        say("ripple_db", max(first[2], second[2]))
+        say("edge_low_pct", max(first[0], second[0], key=abs))
+        say("edge_high_pct", max(first[1], second[1], key=abs))
 
     # image and crosstalk, in an order that needs the fewest resets
     runs = {}
@@ -164,8 +167,6 @@ def ac_bench(session):
     if crosstalks:
         say("crosstalk_db", max(crosstalks))
 
-    if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
-        write_plot_sweeps(session, code)
 
 
 def noise_run(folder, run, nodeset, params):
@@ -229,7 +230,8 @@ def im3_run(session):
 
 
 def tones_bench(session):
-    trim.search(session, "wide")
+    code, _ = trim.search(session, "wide")
+    write_plot_sweeps(session, code)
     gain_run(session)
     im3_run(session)
 
@@ -367,13 +369,11 @@ def main():
         return
     session = open_session(folder, run, deck_lines("Foulex dual receiver bench", FIXTURE.read_text()))
     try:
-        {"ac": ac_bench, "tones": tones_bench}[bench](session)
+        {"ac": ac_bench, "tones": tones_bench, "noise": lambda session: trim.search(session, "wide")}[bench](session)
     finally:
         session.close()
     print(f"dual {bench}: settling runs {session.settles}", flush=True)
-
-    # noise at the corners, where there is no mismatch draw
-    if bench == "ac" and not os.environ.get("SIGNOFF_SEED"):
+    if bench == "noise":
         noise_run(folder, run, session.nodeset, session.params)
 
 

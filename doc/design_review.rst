@@ -110,8 +110,8 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - D1
      - The dual noise row read sqrt(2) times the summed I pin's density over the quadrature gain, which counts path 2's noise at -13 MHz at full density and R_P/2 at a tenth of its value, so it would read 33.6 nV/rtHz at tt and 39.1 at ss_hot against 30 while antenna 1's receiver sees 27.6.
      - serious
-     - The dual noise is read through a noiseless quadrature combiner on the summed pins (benches/combiner.sp: an RC low-pass on I and an RC high-pass on Q with noiseless resistors, 90 degrees apart, equal at 13 MHz), and sqrt(2) times its density is referred to the input through the combiner's own gain for antenna 1's quadrature source. The AC bench prints the I pin's reading beside it.
-     - dual_ac bench at every corner, row ``dual_noise``; ``test_combined_noise``, ``test_combiner_on_quadrature_tones``, ``test_combiner_reads_the_resistor``, ``test_combiner_refuses_noise_at_minus_13``
+     - The dual noise is read through a noiseless quadrature combiner on the summed pins (benches/combiner.sp: an RC low-pass on I and an RC high-pass on Q with noiseless resistors, 90 degrees apart, equal at 13 MHz), and sqrt(2) times its density is referred to the input through the combiner's own gain for antenna 1's quadrature source. The noise bench prints the I pin's reading beside it.
+     - dual_noise bench at every corner, row ``dual_noise``; ``test_combined_noise``, ``test_combiner_on_quadrature_tones``, ``test_combiner_reads_the_resistor``, ``test_combiner_refuses_noise_at_minus_13``
    * - D2
      - Power-down grounded IBIAS through xmse, so the bias source's 10 uA flowed to VSS, and the modes bench fed IBIAS from a supply of its own and left that current out.
      - serious
@@ -125,7 +125,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - D4
      - The dual transients, at every corner, would have taken the filter's sign-off past the 30-minute CI aim.
      - moderate
-     - The dual transients (gain, IM3, modes and supply) run at tt in CI. ``make dual-corners`` runs them at the other four corners and records every result, misses too, in doc/dual.md. The AC bench trims on KLU and runs the noise in a second session on Sparse 1.3 at the corners alone.
+     - The dual transients (gain, IM3, modes and supply) run at tt in CI. ``make dual-corners`` runs them at the other four corners and records every result, misses too, in doc/dual.md. The noise bench trims on KLU and runs the noise analysis in a second session on Sparse 1.3.
      - CI run time in the README; ``make dual-corners`` (doc/dual.md); ``test_dual_corners_report_lists_every_row``, ``test_dual_corners_report_keeps_misses_and_failed_runs``
    * - D5
      - With separate enables, EN1 low and EN2 high left path 2 running with path 1's outputs held by nothing, and foulex had no VCM pin for the holds.

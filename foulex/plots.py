@@ -289,9 +289,9 @@ class Plots:
         return missing
 
     def dual(self):
-        path = self.sources.path("dual_ac", "tt", "response_dual.txt")
+        path = self.sources.path("dual_tones", "tt", "response_dual.txt")
         if path is None:
-            return ["dual_ac tt"]
+            return ["dual_tones tt"]
         freq, gains, code = read_dual_response(path)
         band = trim.RANGES["wide"]
         figure, axis = self.figure()
@@ -351,7 +351,7 @@ def main(argv=None):
             plots.gather(bench, name)
         for case in STARTUP_CASES:
             sources.path("startup", "tt", f"{case}.txt")
-        sources.path("dual_ac", "tt", "response_dual.txt")
+        sources.path("dual_tones", "tt", "response_dual.txt")
         if not sources.model.is_file():
             sources.missing.append(sources.model)
         if sources.missing:

@@ -40,10 +40,10 @@ def make_run(root, cells=EXTRACTED, skip=()):
         level = np.where(time < 2e-6, 0.0, 0.4)
         for case in plots.STARTUP_CASES:
             wrdata(root / "spec/startup" / corner / f"{case}.txt", time, [level, level, level, level, -0.01 + 0 * time])
-    dual = root / "spec/dual_ac/tt"
+    dual = root / "spec/dual_tones/tt"
     dual.mkdir(parents=True, exist_ok=True)
     (dual / "cells.spice").write_text(cells)
-    if ("dual_ac", "tt") not in skip:
+    if ("dual_tones", "tt") not in skip:
         (dual / "response_dual.txt").write_text(dual_text(6))
     return root
 
@@ -177,7 +177,7 @@ def test_dual_response_reading(tmp_path):
 
 
 def test_missing_dual_record_names_itself(tmp_path):
-    run = make_run(tmp_path / "run", skip={("dual_ac", "tt")})
+    run = make_run(tmp_path / "run", skip={("dual_tones", "tt")})
     model = make_model(tmp_path / "yield_tt.csv")
-    with pytest.raises(SystemExit, match="dual_ac/tt/response_dual.txt"):
+    with pytest.raises(SystemExit, match="dual_tones/tt/response_dual.txt"):
         plots.main([str(run), str(model), "--doc", str(tmp_path / "doc")])

@@ -197,8 +197,9 @@ Every filter bench drives the inputs with a quadrature source through 1 kOhm per
 | model | the amplifier's gain, bandwidth, input admittance and noise from a block deck, the element values from ngspice (the banks' from their schematics in a deck of their own), and the trimmed filter's gain at +13 MHz on transistors, against the model at the same code (doc/model.md) |
 | logic | the self-checking Icarus testbenches of fx_ctrl and fx_pair on the RTL and on the gate netlists, with an enable-low start from unknown inputs (doc/logic.md) |
 | flow | fx_ctrl and fx_pair through the stock OpenROAD flow, each timed at the slow and fast corners with a 5 % derate (doc/logic.md) |
-| dual_ac | foulex_dual with both paths on: path 1 trimmed on antenna 1's response at the summed pins, path 2's ripple and edges at that code with antenna 2 at negative frequencies, and the image and crosstalk of both antennas from the same-frequency parts of I + jQ at 13 MHz, at every corner and 10 mismatch samples at tt (crosstalk at the samples only). At each corner a second session on Sparse 1.3 reads antenna 1's noise at +13 MHz through a noiseless quadrature combiner (benches/combiner.sp), and at tt the bench writes both antennas' responses at both signs of frequency for the datasheet |
-| dual_tones | at tt, antenna 1 at +13 MHz and antenna 2 at -13 MHz with another amplitude in one transient, each gain read from the summed I and Q by a complex DFT, then antenna 1's two tones at 12 and 14 MHz of 400 mVppd each at path 1's output with path 2 on and idle |
+| dual_ac | foulex_dual with both paths on: path 1 trimmed on antenna 1's response at the summed pins, and the image of both antennas from the same-frequency parts of I + jQ at 13 MHz, at every corner and 10 mismatch samples at tt. At the corners it also gives path 2's ripple and edges at path 1's code with antenna 2 at negative frequencies, and at the samples the crosstalk of both antennas |
+| dual_noise | at every corner, the trim of dual_ac on KLU, then a second session on Sparse 1.3 from the trimmed state that reads antenna 1's input-referred density at +13 MHz through a noiseless quadrature combiner (benches/combiner.sp), with the I pin's own reading printed beside it |
+| dual_tones | at tt, the trim, both antennas' responses at both signs of frequency for the datasheet, then antenna 1 at +13 MHz and antenna 2 at -13 MHz with another amplitude in one transient, each gain read from the summed I and Q by a complex DFT, and antenna 1's two tones at 12 and 14 MHz of 400 mVppd each at path 1's output with path 2 on and idle |
 | dual_modes | at tt, DUAL stepped low, high and low again while antenna 1 carries a 5 MHz tone, the time until its amplitude and phase at the summed pins are back within 1 % and 1 degree, and the supply current of each mode |
 
 ## Planted faults

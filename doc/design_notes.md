@@ -234,6 +234,6 @@ The first version of the bench applied no input, stepped CODE at 0.5 us, RANGE a
 
 **Liberty scan-cell pins overwrote the pin capacitances.** The test_cell groups of the scan flip-flops repeat their pins without a capacitance, and the load reader took the last one. It now reads pins at cell depth only.
 
-**No noise under KLU in one session.** The first noise bench ran the whole trim on Sparse 1.3 because ngspice refuses a noise analysis under KLU, and it took 3.2 minutes at tt against 1.6 for the AC bench. Sending `option sparse` and `reset` in the KLU session did not change the solver (ngspice still refused the noise analysis). The AC bench now trims under KLU, and at each corner a second session on Sparse 1.3 starts from the first one's settled state at the trimmed code and runs only the combiner's gain and the noise.
+**No noise under KLU in one session.** The first noise bench ran the whole trim on Sparse 1.3 because ngspice refuses a noise analysis under KLU, and it took 3.2 minutes at tt against 1.6 for the AC bench. Sending `option sparse` and `reset` in the KLU session did not change the solver (ngspice still refused the noise analysis). The noise bench now trims under KLU, and a second session on Sparse 1.3 starts from the first one's settled state at the trimmed code and runs only the combiner's gain and the noise analyses.
 
 **Crosstalk has no figure without mismatch.** With no mismatch draw the two paths' I and Q are symmetric, and the crosstalk figure read -163 dB at tt, a figure of rounding alone. The AC bench prints crosstalk only for mismatch samples, where dual_crosstalk is judged.
