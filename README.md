@@ -27,7 +27,7 @@ foulex_dual, the second deliverable, lets two antennas share one ADC pair (after
 
 ## Results
 
-The figures below come from the `.ci/run` on a fresh clone of commit eeccba4, beside the shared folder and with an empty HOME, which took 19.9 minutes on 8 cores. The run of commit 1359c93, from which the datasheet's plots are drawn, gave every figure of the four configurations to within 1e-5 relative of these (it solved with ngspice's Sparse 1.3 where this run used KLU, see Time of the run). `signoff/foulex.toml` and `signoff/fx_amp.toml` and `signoff/fx_bias.toml` ended with SIGNOFF PASS, and `signoff/fx_capbank.toml` with SIGNOFF OPEN on its one row, bank_capacitance, which stands in `signoff/pending` (below). In the filter's benches every analog block is an extraction: fx_amp in all six positions, the twelve banks and fx_bias (see Running it). The decoder's standard cells run from the kit's SPICE, which is why signoff labels the one plain-deck row (supply) "on the schematic". Each figure is the worst over the five locked corners, with the least and greatest in brackets (and over 30 fixed-seed mismatch samples at tt for image rejection). The logic and flow rows have no corner: the logic bench simulates the RTL and the gate netlist in Icarus, and the flow times the routed fx_ctrl at the slow and fast Liberty corners. doc/datasheet.md gives the least, typical and greatest figure of every row.
+The figures below come from the `.ci/run` on a fresh clone of commit 4b0e6a2, beside the shared folder and with an empty HOME, which took 25.5 minutes on 8 cores. The filter's figures are the same, to every printed digit, as those of the run of commit eeccba4 before the dual receiver was added, and the datasheet's plots are drawn from this run. `signoff/foulex.toml` and `signoff/fx_amp.toml` and `signoff/fx_bias.toml` ended with SIGNOFF PASS, and `signoff/fx_capbank.toml` with SIGNOFF OPEN on its one row, bank_capacitance, which stands in `signoff/pending` (below). In the filter's benches every analog block is an extraction: fx_amp in all six positions, the twelve banks and fx_bias (see Running it). The decoder's standard cells run from the kit's SPICE, which is why signoff labels the one plain-deck row (supply) "on the schematic". Each figure is the worst over the five locked corners, with the least and greatest in brackets (and over 30 fixed-seed mismatch samples at tt for image rejection). The logic and flow rows have no corner: the logic bench simulates the RTL and the gate netlists of fx_ctrl and fx_pair in Icarus, and the flow times the routed fx_ctrl and fx_pair at the slow and fast Liberty corners. doc/datasheet.md gives the least, typical and greatest figure of every row.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -53,6 +53,9 @@ The figures below come from the `.ci/run` on a fresh clone of commit eeccba4, be
 | Routing and DRC violations of the control logic | at most 0 | 0 |  | no corner | met, routed fx_ctrl |
 | Worst setup or hold slack of the control logic, slow corner | at least 0 | 6.1816 | ns | slow Liberty corner | met, routed fx_ctrl |
 | Worst setup or hold slack of the control logic, fast corner | at least 0 | 7.251 | ns | fast Liberty corner | met, routed fx_ctrl |
+| Routing, DRC and electrical violations of fx_pair | at most 0 | 0 |  | no corner | met, routed fx_pair |
+| Worst setup or hold slack of fx_pair, slow corner | at least 0 | 6.5023 | ns | slow Liberty corner | met, routed fx_pair |
+| Worst setup or hold slack of fx_pair, fast corner | at least 0 | 7.3815 | ns | fast Liberty corner | met, routed fx_pair |
 | Wide-range ripple without C_a and C_p, for comparison with ripple_wide | at most 1.5 | 32.41 (3.5833 to 32.41) | dB | ss_hot | missed (stretch) |
 | CODE 0 to 15, then RANGE 0 to 1, while enabled, to the tone within 1 % and 1 degree and the common mode within 20 mV | at most 5 | 2.1844 (1.025 to 2.1844) | us | ss_cold | met, every block extracted |
 | Final output common mode of either channel against VDD/3, after start-up in both ranges (aim) | at most 8 | 4.8492 (1.3677 to 4.8492) | mV | ss_cold | met (stretch) |
@@ -61,7 +64,25 @@ The figures below come from the `.ci/run` on a fresh clone of commit eeccba4, be
 | Trimmed code of the wide range, one code in hand at either end | at least 1, at most 14 | 1 (1 to 14) |  | ss_hot | met, every block extracted |
 | Trimmed code of the narrow range, one code in hand at either end | at least 1, at most 14 | 1 (1 to 14) |  | ss_cold | met, every block extracted |
 
-The trimmed codes are 6 at tt, 2 at ss_cold, 1 at ss_hot, 14 at ff_cold and 12 at ff_hot in the wide range, and 6, 1, 1, 14 and 13 in the narrow range, so every corner keeps one code in hand at either end of the array. The image figure over the 30 samples ranges from 31.10 to 31.71 dB. With a 5 MHz tone running, the tone settles 0.36 to 0.44 us after the CODE step and 1.03 to 2.18 us after the RANGE step. With EN low the filter draws 54 nA at tt, IBIAS included, and 10.5 uA at ff_hot. Every output common mode settles within 4.85 mV of VDD/3. The five planted faults are caught (see Planted faults).
+The trimmed codes are 6 at tt, 2 at ss_cold, 1 at ss_hot, 14 at ff_cold and 12 at ff_hot in the wide range, and 6, 1, 1, 14 and 13 in the narrow range, so every corner keeps one code in hand at either end of the array. The image figure over the 30 samples ranges from 31.10 to 31.71 dB. With a 5 MHz tone running, the tone settles 0.36 to 0.44 us after the CODE step and 1.03 to 2.18 us after the RANGE step. With EN low the filter draws 54 nA at tt, IBIAS included, and 10.5 uA at ff_hot. Every output common mode settles within 4.85 mV of VDD/3. The six planted faults are caught (see Planted faults).
+
+foulex_dual, from the same run, with every analog block of both paths extracted and fx_sum as its schematic. The AC rows hold at every corner and, for image and crosstalk, over 10 fixed-seed mismatch samples at tt. The transient rows run at tt, and `make dual-corners` records them at the other four corners in doc/dual.md (every row met there except dual_supply at ff_hot, 32.56 mA against the 24 mA budget for tt).
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Gain of each antenna at its own frequency (antenna 1 at +13 MHz, antenna 2 at -13 MHz), the one further from 0 dB | at least -0.5, at most 0.5 | 0.027235 | dB | tt | met, both paths' blocks extracted, fx_sum schematic |
+| Wide-range ripple of either path at the summed pins, at path 1's trimmed code | at most 1.5 | 1.0374 (0.57853 to 1.0374) | dB | ss_cold | met, both paths' blocks extracted, fx_sum schematic |
+| Lower band edge of either path at the summed pins, error against 4.7 MHz | at least -8, at most 8 | 3.2674 (-1.9076 to 3.2674) | % | ss_cold | met, both paths' blocks extracted, fx_sum schematic |
+| Upper band edge of either path at the summed pins, error against 21.3 MHz | at least -8, at most 8 | 2.0095 (-1.5136 to 2.0095) | % | ff_hot | met, both paths' blocks extracted, fx_sum schematic |
+| Image rejection of the worse antenna at the summed pins, every corner | at least 30 | 31.546 (31.546 to 32.375) | dB | ff_hot | met, both paths' blocks extracted, fx_sum schematic |
+| Image rejection of the worse antenna at the summed pins, 10 mismatch samples | at least 30 | 31.578 (31.578 to 31.809) | dB | tt sample 6 | met, both paths' blocks extracted, fx_sum schematic |
+| One antenna's wanted tone in the other antenna's band, the worse antenna, 10 mismatch samples | at most -40 | -49.234 (-61.821 to -49.234) | dB | tt sample 4 | met (stretch), both paths' blocks extracted, fx_sum schematic |
+| Antenna 1's input-referred density at +13 MHz through a noiseless quadrature combiner, both paths on | at most 30 | 27.688 (20.573 to 27.688) | nV/rtHz | ss_hot | met, both paths' blocks extracted, fx_sum schematic |
+| Antenna 1's tones at 12 and 14 MHz, 400 mVppd each at path 1's output, path 2 on and idle | at most -40 | -60.142 | dBc | tt | met, both paths' blocks extracted, fx_sum schematic |
+| Supply current with both paths on, mean over the last 1 us of the DUAL-high segment | at most 24 | 20.613 | mA | tt | met, both paths' blocks extracted, fx_sum schematic |
+| DUAL stepped low to high and back while antenna 1 carries 5 MHz, to the tone within 1 % and 1 degree | at most 5 | 0.36875 | us | tt | met, both paths' blocks extracted, fx_sum schematic |
+
+The trim took the filter's own codes for path 1 at every corner, and path 2 at that code stays within 0.07 % of path 1's edges. Antenna 1 reads +0.027 dB and antenna 2 +0.026 dB at tt. The noise is antenna 1's at +13 MHz of the complex output, through a noiseless quadrature combiner, and the I pin alone would read 33.4 nV/rtHz at tt and 39.2 at ss_hot, because it counts path 2's noise at -13 MHz too. The receiver draws 10.31 mA with DUAL low and 20.61 mA with DUAL high at tt, and the tone on antenna 1 is back within 1 % and 1 degree 0.37 us after DUAL rises and at once after it falls.
 
 The drawn blocks, from the same run:
 
@@ -79,26 +100,30 @@ doc/amplifier.md gives the amp bench's figures at every corner on the schematic 
 
 ### Time of the run
 
-The whole `.ci/run` took 19.9 minutes on 8 cores, within the 30-minute aim. Installing, building and testing took 0.8 minutes: each drawing script makes all of its PCells in one KLayout process, and `make -j4 all` runs the three scripts side by side. The filter's sign-off then took 18.0 minutes (16.6 for its benches and 1.2 for its two faults), and beside it the three block configurations ran one after another with one job each: fx_bias 2.8 minutes, fx_capbank 1.2 and fx_amp 15.2, whose two faults redraw and re-extract the amplifier (from the logs' file times). The share of each bench in the filter's sign-off, from the first and last file times of each run folder (122 bench-minutes in all, with eight runs at a time):
+The whole `.ci/run` took 25.5 minutes on 8 cores, within the 30-minute aim. Installing, building and testing took 0.8 minutes. The filter's sign-off, which now holds the dual receiver's rows too, then took 24.7 minutes (20.6 for its benches and 3.8 for its three faults), and beside it the three block configurations ran one after another with one job each: fx_bias 1.7 minutes, fx_capbank 1.0 and fx_amp 14.3 (from the logs' file times). The share of each bench in the filter's sign-off, from the time of each run folder's command file to its last file (160 bench-minutes in all, with eight runs at a time):
 
 | Bench | Runs | Minutes in all | Share | Longest run (minutes) |
 |---|---|---|---|---|
-| image | 30 | 28.7 | 24 % | 1.1 |
-| startup | 5 | 20.6 | 17 % | 4.6 |
-| modes | 5 | 17.9 | 15 % | 3.8 |
-| stability | 5 | 16.3 | 13 % | 3.6 |
-| im3 | 5 | 9.2 | 8 % | 2.0 |
-| function | 5 | 8.8 | 7 % | 1.9 |
-| model | 5 | 4.9 | 4 % | 1.1 |
-| noise | 5 | 4.9 | 4 % | 1.2 |
-| narrow | 5 | 3.4 | 3 % | 1.3 |
-| wide | 5 | 2.5 | 2 % | 0.6 |
-| no_branch | 5 | 2.4 | 2 % | 0.7 |
-| flow | 1 | 1.7 | 1 % | 1.7 |
-| supply | 1 | 0.8 | 1 % | 0.8 |
+| dual_ac | 15 | 30.5 | 19 % | 3.5 |
+| image | 30 | 25.9 | 16 % | 1.0 |
+| startup | 5 | 18.5 | 12 % | 4.2 |
+| modes | 5 | 15.6 | 10 % | 3.3 |
+| stability | 5 | 15.3 | 10 % | 3.3 |
+| im3 | 5 | 9.3 | 6 % | 2.0 |
+| dual_noise | 5 | 7.8 | 5 % | 1.7 |
+| function | 5 | 6.2 | 4 % | 1.4 |
+| dual_tones | 1 | 6.2 | 4 % | 6.2 |
+| dual_modes | 1 | 6.2 | 4 % | 6.2 |
+| noise | 5 | 4.5 | 3 % | 1.1 |
+| model | 5 | 4.3 | 3 % | 1.0 |
+| flow | 1 | 2.8 | 2 % | 2.8 |
+| narrow | 5 | 2.5 | 2 % | 1.0 |
+| wide | 5 | 1.8 | 1 % | 0.4 |
+| no_branch | 5 | 1.7 | 1 % | 0.6 |
+| supply | 1 | 0.6 | 0 % | 0.6 |
 | logic | 1 | under 0.1 | 0 % | under 0.1 |
 
-With every block extracted the filter has 1,779 nodes at its operating point against 746 with the banks and the bias as schematics. The run of commit 1359c93, on ngspice's default Sparse 1.3 solver and with the PCells made one KLayout process each, took 36.7 minutes and 209 bench-minutes. The filter's configurations now select ngspice's KLU solver, which solves the same operating points about three times as fast; the noise bench, the model bench's amplifier deck and the modes bench's power-down run keep Sparse 1.3, since ngspice runs no noise analysis under KLU and KLU found no power-down operating point at ff_cold (doc/design_notes.md, Benches). Two earlier runs of this session failed: the run of 7d2e359 in its build, where two KLayout processes drawing side by side raced for a file that the kit's PCell library writes to the temporary folder, and the run of 87e1cee on those three benches.
+The dual benches hold twice the filter's nodes (3,567 nodes at the operating point against the filter's 1,779), and they add 51 bench-minutes. signoff starts the benches in the order of the rows that they serve, the locked rows first, so the project's rows in `signoff/foulex.toml` put the single long runs (dual_modes, dual_tones and modes) and the dual receiver's mismatch samples ahead of the short ones. The first run of the dual receiver, on commit 1284408, listed them last and ran its noise inside dual_ac, and it took 32.5 minutes (doc/design_notes.md, Dual receiver). The filter's configurations select ngspice's KLU solver, which solves the extracted filter's operating points about three times as fast as the default Sparse 1.3; the filter's and the dual receiver's noise benches, the model bench's amplifier deck and the modes bench's power-down run keep Sparse 1.3, since ngspice runs no noise analysis under KLU and KLU found no power-down operating point at ff_cold (doc/design_notes.md, Benches).
 
 ## Running it
 

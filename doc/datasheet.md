@@ -76,7 +76,7 @@ Every corner keeps at least one code in hand at either end of the array, which t
 
 ## Performance
 
-The table gives every row of the specification and of the project's own configuration, with its least and greatest figure over the five corners and its typical figure (at tt), from the `.ci/run` on a fresh clone of commit eeccba4, which gave every figure of the run of commit 1359c93 (the run behind the plots below) to within 1e-5 relative. The analog rows are simulated on the transistor-level filter with every analog block as its extraction: fx_amp in all six positions, the twelve banks and fx_bias. The decoder's standard cells run from the kit's SPICE. The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (ss with rppd and cap_cmim at wcs, 1.08 V, -40 and 125 C) and ff_cold and ff_hot (ff with rppd and cap_cmim at bcs, 1.32 V, -40 and 125 C). Every trimmed figure is taken at the code that the trim chose at that corner. The logic and flow rows have no corner, so their one figure stands in the typical column.
+The table gives every row of the specification and of the project's own configuration, with its least and greatest figure over the five corners and its typical figure (at tt), from the `.ci/run` on a fresh clone of commit 4b0e6a2, which is also the run behind the plots below. Its filter figures are the same, to every printed digit, as those of the run of commit eeccba4 before the dual receiver was added. The analog rows are simulated on the transistor-level filter with every analog block as its extraction: fx_amp in all six positions, the twelve banks and fx_bias. The decoder's standard cells run from the kit's SPICE. The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (ss with rppd and cap_cmim at wcs, 1.08 V, -40 and 125 C) and ff_cold and ff_hot (ff with rppd and cap_cmim at bcs, 1.32 V, -40 and 125 C). Every trimmed figure is taken at the code that the trim chose at that corner. The logic and flow rows have no corner, so their one figure stands in the typical column.
 
 | Parameter | Least | Typical | Greatest | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -118,18 +118,18 @@ Supply current and power-down current at every corner, from the same run. The en
 
 The specification holds the supply current at tt only (at most 12 mA), and the project's row powerdown_current holds the power-down current to 5 uA at tt. The constant-gm reference sets the amplifier currents to follow 1/R of rppd and the transistors' thresholds, so the enabled current is lowest at ss_cold and highest at ff_hot. In power-down every bias node sits at its off rail, so what remains is leakage, which rises steeply at 125 C: at ff_hot about 1.2 uA in each amplifier, mostly the off current of its second-stage loads and tail, and 2.5 uA in fx_bias.
 
-The filter model (doc/model.md) gives the image rejection over far more mismatch samples than the transistor benches can run. With capacitor and resistor mismatch drawn from the kit's mismatch models for the devices as drawn (no MOS mismatch), `make yield` at tt, run on a fresh clone of commit 033baee, before the banks and the bias were drawn and C_a raised by 4 %, gives the figures below. It was not run again on the drawn banks.
+The filter model (doc/model.md) gives the image rejection over far more mismatch samples than the transistor benches can run. With capacitor and resistor mismatch drawn from the kit's mismatch models for the devices as drawn (no MOS mismatch), `make yield` at tt on commit cb2dfa6, on the drawn banks and bias, gives the figures below.
 
 | Figure | Model, 10,000 samples at tt |
 |---|---|
 | image rejection at least 30 dB | 100.00 % of samples |
 | image rejection at least 34 dB | 0 % |
-| worst and mean image rejection | 30.31 dB, 31.59 dB (sigma 0.24 dB) |
-| wide-range ripple, median and worst | 0.576 dB, 0.621 dB |
+| worst and mean image rejection | 30.08 dB, 31.19 dB (sigma 0.28 dB) |
+| wide-range ripple, median and worst | 0.673 dB, 0.732 dB |
 
 ## Curves
 
-The response, noise and start-up plots are drawn by the script behind `make plots` from the sign-off run named above, run as `python3 -m foulex.plots build/signoff/foulex build/model/yield_tt.csv --partial` in that clone because the model's yield set was not made again. The image histogram comes from the `make yield` set of commit 033baee, before the banks were drawn. Each plot names its source in its footnote.
+The plots are drawn by the script behind `make plots` from the sign-off run named above, as `python3 -m foulex.plots build/signoff/foulex build/model/yield_tt.csv` in that clone, with the yield set of `make yield` on commit cb2dfa6 copied into it. Each plot names its source in its footnote.
 
 The wide range at the five corners, each at its trimmed code:
 
@@ -163,9 +163,81 @@ The drawn blocks, each by `make layout`: the amplifier, 22,232 um2 (layout/fx_am
 
 ![fx_bias layout](fx_bias_layout.png)
 
+## Dual-antenna receiver
+
+foulex_dual lets two antennas share one pair of ADCs. Antenna 1's quadrature mixer puts its channel at +13 MHz, and antenna 2's mixer, with one LO phase negated, puts its channel at -13 MHz with Q leading I. Path 1 is foulex. Path 2 is a second foulex with I and Q exchanged at its inputs and exchanged back at its outputs, which turns a complex signal x into j conj(x) on the way in and again on the way out, so path 2 passes negative frequencies with no filter netlist of its own. The passive summer fx_sum joins each path's output pin to the summed pin through a matched 2.0 kOhm rppd resistor R_P. Each summed pin is then the mean of the two paths, so each antenna reaches the ADC pins at 0 dB, and the complex output I + jQ holds antenna 1 at positive frequencies and antenna 2 at negative ones. The receiver separates them after the ADCs.
+
+```
+  IN1 I,Q -----------------> foulex, path 1 ----------------> R_P --+
+                                                                     +--> OUTIP/OUTIN, OUTQP/OUTQN (1 pF per pin)
+  IN2 I,Q --(I, Q exchanged)--> foulex, path 2 --(exchanged)--> R_P --+
+                                                   holds to path 1's VCM while path 2 is off
+  EN, DUAL --> fx_pair --> EN1 (path 1), EN2 (path 2), HOLD (fx_sum)
+  IBIAS1, IBIAS2, RANGE, CODE --> path 1 and path 2, one code for both
+```
+
+| Block | Contents | Drawn | Count |
+|---|---|---|---|
+| foulex | the filter above, with fx_bias's VCM brought out as a pin | its blocks as above | 2 |
+| fx_sum | eight R_P of 2.0 kOhm (w = 2 um, l = 15.2 um), an 80 um NMOS switch across each of path 2's two output pairs and a 1 um NMOS tie with 19 kOhm of rppd from each of path 2's pins to path 1's VCM | no, schematic with junction areas and an estimate of its wiring | 1 |
+| fx_pair | EN1 = EN, EN2 = EN and DUAL, HOLD = not EN2, in the kit's standard cells | routed by the stock OpenROAD flow (doc/logic.md) | 1 |
+
+### Pins and modes
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IBIAS1, IBIAS2 | input | 10 uA into each pin, one for each path |
+| EN | input | CMOS, high enables the receiver, low powers both paths down |
+| DUAL | input | CMOS, high runs both antennas, low antenna 1 alone |
+| RANGE, CODE3 to CODE0 | input | CMOS, as for foulex, shared by both paths |
+| IN1IP, IN1IN, IN1QP, IN1QN | input | antenna 1, common mode VDD/3 through 1 kOhm per pin, Q lags I for its channel |
+| IN2IP, IN2IN, IN2QP, IN2QN | input | antenna 2, common mode VDD/3 through 1 kOhm per pin, Q leads I for its channel |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | summed I and Q, common mode VDD/3, 1 pF per pin |
+
+| EN | DUAL | Path 1 | Path 2 | Supply at tt |
+|---|---|---|---|---|
+| 0 | any | off | off, outputs held | leakage |
+| 1 | 0 | on | off, outputs held | 10.31 mA |
+| 1 | 1 | on | on | 20.61 mA |
+
+With DUAL low, path 2 is powered down and fx_sum holds its outputs. A switch across each of its output pairs keeps their difference at zero, and a weak tie holds their common mode at path 1's VCM, so antenna 1 still reaches the summed pins at 0 dB. The code that the trim finds for path 1 serves both paths, because they sit on one die at one temperature. An unknown DUAL with EN low keeps path 2 off (doc/logic.md).
+
+DUAL may be changed while antenna 1 runs. With a 5 MHz tone on antenna 1 at tt, the tone at the summed pins is back within 1 % and 1 degree of its final amplitude and phase 0.37 us after DUAL rises and at once after it falls, and within 0.29 to 0.57 us after DUAL rises at the other corners (doc/dual.md). The common mode of the summed pins moves with path 2, though. After DUAL rises it swings between 0.20 and 0.77 V while path 2 starts, and after DUAL falls it dips to 0.20 V while path 2's output stages run down, and in both cases it is back within 20 mV of VDD/3 after about 0.5 us at tt. An ADC that samples during that time sees the common-mode step.
+
+### Performance
+
+The figures come from the same `.ci/run` as the filter's table above, with every analog block of both paths extracted and fx_sum as its schematic. The AC and noise rows hold at every corner, and the image and crosstalk rows over 10 fixed-seed mismatch samples at tt as well. The transient rows (gain, IM3, supply, mode change) run at tt in CI, and `make dual-corners` gives them at the other corners (doc/dual.md, commit e2e083c, the same circuit).
+
+| Parameter | Least | Typical | Greatest | Limit | Unit |
+|---|---|---|---|---|---|
+| Gain of each antenna at its own frequency, summed pins, transient | -0.40 (ff_cold, dual-corners) | +0.027 (antenna 1), +0.026 (antenna 2) | +0.43 (ss_cold, dual-corners) | at least -0.5, at most 0.5 at tt | dB |
+| Ripple of either path at the summed pins, path 1's code | 0.579 (tt) | 0.579 | 1.037 (ss_cold) | at most 1.5 | dB |
+| Lower band edge of either path, error against 4.7 MHz | -1.91 (ff_cold) | -0.42 | +3.27 (ss_cold) | at least -8, at most 8 | % |
+| Upper band edge of either path, error against 21.3 MHz | -1.51 (ss_cold) | +1.82 | +2.01 (ff_hot) | at least -8, at most 8 | % |
+| Image rejection of the worse antenna, every corner | 31.55 (ff_hot) | 31.75 | 32.37 (ss_cold) | at least 30 | dB |
+| Image rejection of the worse antenna, 10 mismatch samples at tt | 31.58 | | 31.81 | at least 30 | dB |
+| Crosstalk of one antenna's wanted tone into the other's band, 10 mismatch samples at tt | -61.8 | | -49.2 | at most -40 (stretch) | dB |
+| Antenna 1's input-referred noise at +13 MHz, combiner, both paths on | 20.57 (ff_cold) | 23.62 | 27.69 (ss_hot) | at most 30 | nV/rtHz |
+| IM3, antenna 1's tones at 12 and 14 MHz, 400 mVppd each at path 1's output | -64.6 (ff_cold, dual-corners) | -60.14 | -52.3 (ss_hot, dual-corners) | at most -40 | dBc |
+| Supply current, both paths on | 13.06 (ss_cold, dual-corners) | 20.61 | 32.56 (ff_hot, dual-corners) | at most 24 at tt | mA |
+| DUAL stepped low, high and low, antenna 1's tone back within 1 % and 1 degree | 0.29 (ff_hot, dual-corners) | 0.37 | 0.57 (ss_cold, dual-corners) | at most 5 | us |
+
+The trim took the same codes as for the filter alone (6, 2, 1, 14 and 12 at tt, ss_cold, ss_hot, ff_cold and ff_hot), and path 2 at path 1's code stays within 0.07 % of path 1's edges and 0.003 dB of its ripple at every corner, the difference being the open holds on path 2's outputs. The gain at the summed pins is the filter's own gain less 6 dB, so it leans to +0.43 dB at the slow corners and -0.40 dB at the fast ones. The noise is read as antenna 1's receiver reads it, at +13 MHz of the complex output, through a noiseless quadrature combiner on the summed pins. The I pin alone, which cannot tell +13 from -13 MHz and so counts path 2's noise at full density, reads 33.4 nV/rtHz at tt and 39.2 at ss_hot. The 27.69 nV/rtHz at ss_hot is what the filter's own 26.88 gives with the 6.6 nV/rtHz of R_P/2 (1 kOhm on each summed pin at 125 C) added in quadrature.
+
+The supply row is a budget for tt, like the specification's supply current. At ff_hot both paths draw 32.56 mA, twice the filter's 16.3 mA.
+
+The model gives the image and crosstalk over 10,000 samples (doc/model.md). With capacitor and resistor mismatch drawn for both paths and for R_P (no MOS mismatch), `make yield` on commit cb2dfa6 gives both antennas an image of at least 30 dB in every sample (worst 31.29 dB, mean 31.37 dB) and crosstalk under -40 dB in every sample (worst -43.6 dB, mean -55.6 dB).
+
+The response of both antennas at the summed pins at tt, each at both signs of frequency (the same-frequency part of I + jQ for a 1 V quadrature source on one antenna):
+
+![Both antennas at the summed pins](response_dual.png)
+
 ## Control logic
 
 fx_ctrl drives TW[k] = EN and CODE[k], TN[k] = EN and RANGE and CODE[k], and FN = EN and RANGE into the switches of the twelve banks. With EN low every switch is open whatever RANGE and CODE hold, so the control pins may be unknown or floating while the filter is disabled. Through the stock OpenROAD flow, with the outputs loaded by the switch gates and a 50 MHz register clock on the pins, it routes with no violation and keeps 6.18 ns of slack at the slow corner and 7.25 ns at the fast one, with a 5 % derate (doc/logic.md).
+
+fx_pair decodes the dual receiver's EN and DUAL pins into EN1, EN2 and HOLD. It routes with no violation and keeps 6.50 ns of slack at the slow corner and 7.38 ns at the fast one, with HOLD loaded by the gates of fx_sum's switches (doc/logic.md).
 
 ## Limitations
 
@@ -175,3 +247,8 @@ fx_ctrl drives TW[k] = EN and CODE[k], TN[k] = EN and RANGE and CODE[k], and FN 
 - At the hot corners the power-down current rises to 10.5 uA (ff_hot), mostly the off current of the amplifiers' second-stage loads and tails.
 - The decoder runs from its gate netlist, and the decoder's timing counts an estimated 1 mm of wiring on each output. The analog blocks are drawn one by one, and no layout of the whole filter exists.
 - The IM3 row holds each tone at 400 mVppd at the output. Larger signals were not simulated.
+- fx_sum is not drawn. Its wiring is an estimate (300 um from each path's output, 100 um to each summed pin), and no layout of the whole receiver exists.
+- The summed pins' common mode swings by up to 0.37 V for about 0.5 us after a DUAL edge while path 2 starts or runs down (Dual-antenna receiver).
+- Both paths on draw 32.56 mA at ff_hot, against the 24 mA that the dual_supply row holds at tt.
+- The model's dual crosstalk leaves out MOS mismatch between the I and Q amplifiers.
+- The decoder fx_ctrl drives its switch gates with size-1 cells past their 0.3 pF limit in the whole-circuit benches (FN carries 2.93 pF), which the routed flow buffers and the simulated gate netlist does not. It stands in signoff/pending.
