@@ -241,14 +241,16 @@ The plot was drawn by `make yield` on commit cb2dfa6 and comes from the model.
 
 ### Against the transistors
 
-The project's row dual_image runs the transistor receiver at every corner and over 10 fixed-seed samples at tt. Its figures at tt belong in the last column below. That run had not been made when this section was written.
+The project's rows dual_image_samples and dual_crosstalk run the transistor receiver over 10 fixed-seed samples at tt, with every analog block of both paths extracted and fx_sum as its schematic, and the last column comes from the `.ci/run` on commit 4b0e6a2 (README.md).
 
-| Figure at tt | Model, nominal | Model, 10,000 samples | Transistors, 10 samples (dual_image) |
+| Figure at tt | Model, nominal | Model, 10,000 samples | Transistors, 10 samples |
 |---|---|---|---|
-| image of antenna 1, mean | 31.38 dB | 31.38 dB | not run yet |
-| image of antenna 2, mean | 31.38 dB | 31.38 dB | not run yet |
-| image of the receiver, worst | 31.38 dB | 31.29 dB | not run yet |
-| crosstalk of the receiver, worst | none | -43.64 dB | not run yet |
+| image of antenna 1, mean | 31.38 dB | 31.38 dB | 31.76 dB |
+| image of antenna 2, mean | 31.38 dB | 31.38 dB | 31.80 dB |
+| image of the receiver, worst | 31.38 dB | 31.29 dB | 31.58 dB |
+| crosstalk of the receiver, mean and worst | none | -55.58 dB, -43.64 dB | -55.69 dB, -49.23 dB |
+
+The transistors' image reads 0.4 dB above the model's, and its spread over the 10 samples (31.58 to 31.81 dB for the receiver) is wider than the model's 0.04 dB sigma, because the transistors draw MOS mismatch and the model does not. Their crosstalk has about the model's mean, and 10 samples do not reach the model's tail.
 
 With path 2's outputs not exchanged back, the slip that the dual fault plants, the model puts antenna 2's wanted tone at +13 MHz, and its image figure reads -24.7 dB in the test of tests/test_model.py.
 
