@@ -237,3 +237,5 @@ The first version of the bench applied no input, stepped CODE at 0.5 us, RANGE a
 **No noise under KLU in one session.** The first noise bench ran the whole trim on Sparse 1.3 because ngspice refuses a noise analysis under KLU, and it took 3.2 minutes at tt against 1.6 for the AC bench. Sending `option sparse` and `reset` in the KLU session did not change the solver (ngspice still refused the noise analysis). The noise bench now trims under KLU, and a second session on Sparse 1.3 starts from the first one's settled state at the trimmed code and runs only the combiner's gain and the noise analyses.
 
 **Crosstalk has no figure without mismatch.** With no mismatch draw the two paths' I and Q are symmetric, and the crosstalk figure read -163 dB at tt, a figure of rounding alone. The AC bench prints crosstalk only for mismatch samples, where dual_crosstalk is judged.
+
+**CI past its aim with the dual benches.** The first `.ci/run` with the dual receiver, on a fresh clone of commit 1284408, was green but took 32.5 minutes: 25.6 for the filter's benches and 6.3 for its three faults. signoff starts the benches in the order of the rows that they serve, the locked rows first, and the dual rows stood last, so dual_modes (5.5 minutes) started 20 minutes into the run. The dual fault also ran dual_ac's noise session and datasheet sweeps at every corner, two runs at a time. The project's rows now list dual_modes, dual_supply, dual_gain, dual_im3, modes_settle and the dual mismatch samples first, the noise has its own bench (dual_noise, with its own trim), the datasheet sweeps moved to dual_tones, and the mismatch samples skip path 2's sweep, whose rows are held at the corners only. The run on commit 4b0e6a2 took 25.5 minutes, 20.6 for the benches and 3.8 for the faults.

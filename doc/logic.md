@@ -165,12 +165,12 @@ flow/fx_pair/config.mk takes fx_ctrl's settings from flow/decoder.mk with fx_pai
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | 6.429 ns (EN to HOLD) | 7.338 ns (EN to HOLD) |
-| worst hold slack | 13.090 ns (EN to EN1) | 12.445 ns (EN to EN1) |
-| pair_slack_slow_ns, pair_slack_fast_ns | 6.4290 ns | 7.3382 ns |
+| worst setup slack | 6.502 ns (EN to EN2) | 7.381 ns |
+| worst hold slack | 12.503 ns | 12.217 ns |
+| pair_slack_slow_ns, pair_slack_fast_ns | 6.5023 ns | 7.3815 ns |
 | slew, capacitance and fanout violations | 0 | 0 |
 | routing DRC violations (router and final check) | 0 | |
 | antenna nets (router and final check) | 0 | |
 | pair_violations | 0 | |
 
-These come from the extracted layout of the routed block, by `signoff sim signoff/foulex.toml flow -j 1` on commit bd854b0, which met pair_flow_violations, pair_slack_slow and pair_slack_fast. The flow of fx_pair took 1.3 minutes on one core, and the whole bench 2.8 minutes. The routed block holds 7 cells (58 um2) besides fill and taps. The flow removed the EN1 buffer of the gate netlist and buffered every port, so HOLD leaves through an sg13g2_buf_2 with 0.53 pF and a slew of 1.69 ns at the slow corner, and EN1 and EN2 through sg13g2_buf_1 cells at 0.24 of their 0.30 pF. The notes on hold checks, LVS and DRC at the end of fx_ctrl's flow section hold for fx_pair too.
+These come from the extracted layout of the routed block, by the flow bench of the `.ci/run` on commit 4b0e6a2 (README.md), which met pair_flow_violations, pair_slack_slow and pair_slack_fast. The flow of fx_pair took 1.3 minutes on one core there. The flow removed the EN1 buffer of the gate netlist and buffered every port, so HOLD leaves through an sg13g2_buf_8 with 0.31 pF, and EN1 and EN2 through sg13g2_buf_1 cells at 0.24 of their 0.30 pF. Before fx_sum took a switch across each pair, HOLD carried 0.53 pF, and the run on commit bd854b0 gave 6.429 and 7.338 ns, both from EN to HOLD. The notes on hold checks, LVS and DRC at the end of fx_ctrl's flow section hold for fx_pair too.
