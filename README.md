@@ -136,7 +136,7 @@ There are four configurations. Each drawn block has one of kind analog, which ch
 | `signoff/fx_amp.toml` | fx_amp | pm_amp_differential, amp bench (benches/fx_amp_ol.sp) | amp_gain_sign, powerdown_amp (stretch), faults sense_jumper_layer and nulling_resistor_short |
 | `signoff/fx_capbank.toml` | fx_capbank1, fx_capbank2, fx_capbank3, the banks of the three slices | bank_capacitance at tt, bank bench (benches/fx_capbank_ac.sp) | fault bank_switches_swapped |
 | `signoff/fx_bias.toml` | fx_bias | startup_bias, bias bench (benches/fx_bias_startup.sp) | powerdown_bias and vcm_error (stretch) |
-| `signoff/foulex.toml` | the filter | every row of the specification | the rows and faults under Benches and Planted faults |
+| `signoff/foulex.toml` | the filter and foulex_dual | every row of the specification | the rows and faults under Benches and Planted faults, the dual receiver's rows among them |
 
 `signoff/foulex.toml` simulates every analog block as its extraction: fx_bias as Magic's extraction of its layout, the twelve banks as Magic's extraction with each hold's rppd segments written as one resistor, the shorted dummy MIMs left out and identical fingers merged by `foulex/chains.py` (which moves the wide-range edges at tt by up to 0.13 %, doc/design_notes.md), and fx_amp as Magic's extraction as `signoff extract` writes it, with each set of identical parallel fingers (same nets, width, length and junction areas) written as one device with m by `foulex/fingers.py`. signoff compares each netlist with the schematic and with Magic's wiring before it simulates it (doc/design_notes.md has the comparison of the merged amplifier with Magic's own netlist). In a mismatch sample each merged device draws one width and length offset for all its fingers, so that part of the mismatch reads larger than it would on the separate fingers, and threshold and mobility draws scale with the merged size as the kit writes them. The decoder's standard cells run from the kit's SPICE. The filter's configuration sets ngspice's rshunt to 1e12 Ohm, because Magic leaves a small poly piece at the head of every drawn rppd segment as a net of its own, and signoff ties each such net through 1e15 Ohm. Without the shunt the filter's operating points took 8 to 10 minutes (doc/design_notes.md, Filter). It also selects ngspice's KLU solver, which solves the same operating points about three times as fast as the default Sparse 1.3 (doc/design_notes.md, Benches).
 
@@ -199,7 +199,7 @@ foulex_dual has these pins:
 | `benches/` | the filter, dual receiver, model, logic and flow benches that `signoff` runs, their fixtures, the quadrature combiner of the dual noise bench, the logic testbenches, and the amplifier, bank and bias block benches |
 | `signoff/` | the four sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement, trim, synthesis and netlist code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet, filter synthesis, the amplifier, the model, the control logic, the crossed corners, the C_a sweep, design notes, the design review table and the plots |
+| `doc/` | the datasheet, filter synthesis, the amplifier, the model, the control logic, the crossed corners, the C_a sweep, the dual receiver at the other corners (dual.md), design notes, the design review table and the plots |
 
 `make tables` writes the gm/ID, current density, intrinsic gain, f_T and threshold tables of sg13_lv_nmos and sg13_lv_pmos, and the switch on-resistance tables, under `build/tables/`, and redraws `doc/gmid_ft.png` and `doc/vth_l.png`. `make synthesis` writes `doc/synthesis.md`. `make all` synthesises fx_ctrl to the kit's standard cells and writes its gate netlist as SPICE, which every whole-circuit bench uses, `make layout` (part of `make all`) draws fx_amp, fx_capbank1 to fx_capbank3 and fx_bias into build/gds/ and redraws their pictures in doc/, and `make extract` (part of `make all`) writes their extractions under build/extracted/, with the merged netlist of fx_amp that the filter's benches simulate in build/extracted/fx_amp_fingers.spice. Five long runs stay outside CI: `make crossed` runs the amp, bias, wide and start-up benches at the crossed corners of doc/corners.md, `make ca-sweep` runs the wide, narrow and image figures against C_a at the five corners (doc/ca_sweep.md), `make codes` runs the model over all 32 codes at the five corners, and `make yield` runs it over 10,000 mismatch samples at tt (doc/model.md). `make dual-corners` runs the dual receiver's transient benches (dual_tones and dual_modes) at the four corners other than tt and records every figure, misses too, in doc/dual.md. `make yield` also runs the dual receiver's model over 10,000 samples. `make logic-bench` and `make flow` run the logic testbenches and the OpenROAD flows of fx_ctrl and fx_pair alone (doc/logic.md). `make plots` draws the datasheet's plots into doc/ from a whole sign-off run and the set that `make yield` leaves (`make plots RUN=FOLDER` reads another run's folder).
 
