@@ -965,22 +965,12 @@ def summed(pair, freqs, range_bit=0, codes=(7,), drives=DUAL_DRIVES):
     return np.swapaxes(np.linalg.solve(system_matrix, rhs), -1, -2)
 
 
-def complex_parts(out_i, out_q):
-    """Magnitudes of the parts of z = I + jQ at +f and at -f from AC phasors; non-finite phasors raise."""
-    out_i, out_q = np.asarray(out_i), np.asarray(out_q)
-    if out_i.shape != out_q.shape:
-        raise ValueError(f"complex_parts: I has shape {out_i.shape} and Q {out_q.shape}")
-    if not (np.all(np.isfinite(out_i)) and np.all(np.isfinite(out_q))):
-        raise ValueError("complex_parts: a phasor is not finite")
-    return np.abs(out_i + 1j * out_q) / 2, np.abs(out_i - 1j * out_q) / 2
-
-
 def antenna_figures(outputs):
     """Gain, image and crosstalk of both antennas in dB from summed I and Q for DUAL_DRIVES, shape (..., 4, 2)."""
     outputs = np.asarray(outputs)
     if outputs.shape[-2:] != (len(DUAL_DRIVES), 2):
         raise ValueError(f"antenna_figures: outputs of shape {outputs.shape}, not (..., {len(DUAL_DRIVES)}, 2)")
-    plus, minus = complex_parts(outputs[..., 0], outputs[..., 1])
+    plus, minus = (np.abs(part) for part in measure.complex_parts(outputs[..., 0], outputs[..., 1]))
     one_up, one_down, two_down, two_up = (DUAL_DRIVES.index(drive) for drive in ((1, 1), (1, -1), (2, -1), (2, 1)))
     wanted_one, wanted_two = plus[..., one_up], minus[..., two_down]
     if np.any(wanted_one == 0) or np.any(wanted_two == 0):

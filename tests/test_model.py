@@ -296,7 +296,7 @@ def test_path_2_outputs_not_exchanged_back_put_antenna_2_at_plus_13():
     filt = ideal_filter(fast_transconductance())
     pair = model.dual(filt, summer(), channel_error(filt, 0, 1.01), outputs_exchanged=False)
     outputs = model.summed(pair, [13e6], drives=[(2, -1)])[0, 0, 0]
-    plus, minus = model.complex_parts(outputs[0], outputs[1])
+    plus, minus = (abs(part) for part in measure.complex_parts(outputs[0], outputs[1]))
     figures = model.dual_figures(pair)
     print(f"model: antenna 2 at +13 MHz {20 * math.log10(plus):.2f} dB, at -13 MHz {20 * math.log10(minus):.2f} dB, "
           f"image {figures['image2_db'][0]:.2f} dB")
