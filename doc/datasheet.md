@@ -203,7 +203,7 @@ foulex_dual lets two antennas share one pair of ADCs. Antenna 1's quadrature mix
 
 With DUAL low, path 2 is powered down and fx_sum holds its outputs. A switch across each of its output pairs keeps their difference at zero, and a weak tie holds their common mode at path 1's VCM, so antenna 1 still reaches the summed pins at 0 dB. The code that the trim finds for path 1 serves both paths, because they sit on one die at one temperature. An unknown DUAL with EN low keeps path 2 off (doc/logic.md).
 
-DUAL may be changed while antenna 1 runs. With a 5 MHz tone on antenna 1 at tt, the tone at the summed pins is back within 1 % and 1 degree of its final amplitude and phase 0.37 us after DUAL rises and at once after it falls, and within 0.29 to 0.57 us after DUAL rises at the other corners (doc/dual.md). The common mode of the summed pins moves with path 2, though. After DUAL rises it swings between 0.20 and 0.77 V while path 2 starts, and after DUAL falls it dips to 0.20 V while path 2's output stages run down, and in both cases it is back within 20 mV of VDD/3 after about 0.5 us at tt. An ADC that samples during that time sees the common-mode step.
+DUAL may be changed while antenna 1 runs. With a 5 MHz tone on antenna 1 at tt, the tone at the summed pins is back within 1 % and 1 degree of its final amplitude and phase 0.37 us after DUAL rises and at once after it falls, and within 0.29 to 0.57 us after DUAL rises at the other corners (doc/dual.md). The common mode of the summed pins moves with path 2, though. After DUAL rises it swings between 0.20 and 0.77 V while path 2 starts, and after DUAL falls it dips to 0.20 V while path 2's output stages run down, and in both cases it is back within 20 mV of VDD/3 after about 0.5 us at tt (the dual_modes record of the same CI run, both paths' blocks extracted). An ADC that samples during that time sees the common-mode step.
 
 ### Performance
 

@@ -226,7 +226,7 @@ The first version of the bench applied no input, stepped CODE at 0.5 us, RANGE a
 
 ## Dual receiver
 
-**Holds tied straight to VCM pulled path 1's common mode down.** fx_sum first tied each of path 2's four outputs to path 1's VCM through its own 80 um NMOS. When DUAL fell at tt in the mode bench (`signoff sim signoff/foulex.toml dual_modes --corner tt`, and a 5 us deck of the same circuit with VCM and both paths' outputs recorded), VCM fell from 0.40 to 0.07 V and took about 1.5 us to return, and path 1's outputs fell with it. Path 2's output stages go on sinking current for about a microsecond while its bias decays, and the holds fed that current from VCM's 1.7 kOhm divider. Antenna 1's tone still settled in 0.46 us at tt, but path 1 ran far from its common mode. Each pair is now held by one 80 um switch across it, which keeps the difference at zero, and each pin is tied to VCM through 1 um of NMOS and 19 kOhm of rppd. In the same deck VCM now dips to 0.32 V for about 0.2 us, while path 2's own outputs fall to 0.07 V and recover in about 1 us.
+**Holds tied straight to VCM pulled path 1's common mode down.** fx_sum first tied each of path 2's four outputs to path 1's VCM through its own 80 um NMOS. When DUAL fell at tt in the mode bench (`signoff sim signoff/foulex.toml dual_modes --corner tt` on the circuit of commit e942517, every analog block extracted, and a 5 us deck of the same circuit with VCM and both paths' outputs recorded), VCM fell from 0.40 to 0.07 V and took about 1.5 us to return, and path 1's outputs fell with it. Path 2's output stages go on sinking current for about a microsecond while its bias decays, and the holds fed that current from VCM's 1.7 kOhm divider. Antenna 1's tone still settled in 0.46 us at tt, but path 1 ran far from its common mode. Each pair is now held by one 80 um switch across it, which keeps the difference at zero, and each pin is tied to VCM through 1 um of NMOS and 19 kOhm of rppd. In the same deck on the circuit of commit e2e083c, VCM now dips to 0.32 V for about 0.2 us, while path 2's own outputs fall to 0.07 V and recover in about 1 us.
 
 **HOLD driver too weak for its load.** ABC mapped HOLD to sg13g2_nand2_1, whose limit is 0.3 pF, and HOLD then carried 0.53 pF of hold gates and wire. rtl/fx_pair.tcl changes that one cell to sg13g2_nand2_2 (0.6 pF) and stops if the mapped netlist no longer has exactly one nand2_1 on HOLD.
 
@@ -234,8 +234,8 @@ The first version of the bench applied no input, stepped CODE at 0.5 us, RANGE a
 
 **Liberty scan-cell pins overwrote the pin capacitances.** The test_cell groups of the scan flip-flops repeat their pins without a capacitance, and the load reader took the last one. It now reads pins at cell depth only.
 
-**No noise under KLU in one session.** The first noise bench ran the whole trim on Sparse 1.3 because ngspice refuses a noise analysis under KLU, and it took 3.2 minutes at tt against 1.6 for the AC bench. Sending `option sparse` and `reset` in the KLU session did not change the solver (ngspice still refused the noise analysis). The noise bench now trims under KLU, and a second session on Sparse 1.3 starts from the first one's settled state at the trimmed code and runs only the combiner's gain and the noise analyses.
+**No noise under KLU in one session.** The first noise bench ran the whole trim on Sparse 1.3 because ngspice refuses a noise analysis under KLU, and it took 3.2 minutes at tt against 1.6 for the AC bench (`signoff sim` at tt on the circuit of commit e942517, every analog block extracted). Sending `option sparse` and `reset` in the KLU session did not change the solver (ngspice still refused the noise analysis). The noise bench now trims under KLU, and a second session on Sparse 1.3 starts from the first one's settled state at the trimmed code and runs only the combiner's gain and the noise analyses.
 
-**Crosstalk has no figure without mismatch.** With no mismatch draw the two paths' I and Q are symmetric, and the crosstalk figure read -163 dB at tt, a figure of rounding alone. The AC bench prints crosstalk only for mismatch samples, where dual_crosstalk is judged.
+**Crosstalk has no figure without mismatch.** With no mismatch draw the two paths' I and Q are symmetric, and the crosstalk figure read -163 dB at tt (`signoff sim signoff/foulex.toml dual_ac --corner tt` on the circuit of commit e942517, every analog block extracted), a figure of rounding alone. The AC bench prints crosstalk only for mismatch samples, where dual_crosstalk is judged.
 
 **CI past its aim with the dual benches.** The first `.ci/run` with the dual receiver, on a fresh clone of commit 1284408, was green but took 32.5 minutes: 25.6 for the filter's benches and 6.3 for its three faults. signoff starts the benches in the order of the rows that they serve, the locked rows first, and the dual rows stood last, so dual_modes (5.5 minutes) started 20 minutes into the run. The dual fault also ran dual_ac's noise session and datasheet sweeps at every corner, two runs at a time. The project's rows now list dual_modes, dual_supply, dual_gain, dual_im3, modes_settle and the dual mismatch samples first, the noise has its own bench (dual_noise, with its own trim), the datasheet sweeps moved to dual_tones, and the mismatch samples skip path 2's sweep, whose rows are held at the corners only. The run on commit 4b0e6a2 took 25.5 minutes, 20.6 for the benches and 3.8 for the faults.
