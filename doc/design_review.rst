@@ -147,3 +147,8 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - moderate
      - The CMFB's injection mirror is 1:18 and a bleed from IREF keeps its cascode at the current of its level shifter, which centres the offset over corners. The startup bench prints every output common mode against VDD/3 and its worst as ``cm_offset_mv``.
      - startup bench at every corner, project's stretch row ``output_common_mode`` (aim 8 mV)
+   * - D9
+     - A code held from 27 C and 1.2 V misses the wide lower edge at ss_cold.
+     - moderate
+     - The datasheet says to choose it where the filter runs, again when temperature or supply move.
+     - none; benches trim per corner

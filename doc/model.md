@@ -137,7 +137,7 @@ Every wide and narrow figure is now within 0.4 % and 0.02 dB of the transistors'
 | ff_hot | wide | 13 | 0.57 | -0.59, +0.64 | 31.70 | 25.59 |
 | ff_hot | narrow | 13 | 0.65 | +0.90, +0.31 | 31.78 | 25.66 |
 
-The trim rule takes the transistors' own code on the model in both ranges at every corner, and every trimmed figure meets the specification's limits. The lower wide edge at ss_cold (+5.90 %) has the least margin, as on transistors (+6.29 %).
+The trim rule takes the transistors' own code on the model in both ranges at every corner, and every trimmed figure meets the specification's limits. Each corner's figures are at the code chosen at that corner, as the receiver must choose it (doc/datasheet.md, Choosing the range and the code). The lower wide edge at ss_cold (+5.90 %) has the least margin, as on transistors (+6.29 %).
 
 ![Model figures against the code at the five corners](model_codes.png)
 
