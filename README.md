@@ -1,6 +1,6 @@
 # Foulex
 
-Foulex is a fully differential, third-order complex Chebyshev band-pass filter for the 13 MHz low-IF receiver of a 5 GHz industrial radio, in IHP SG13G2 at 1.08 to 1.32 V and -40 to 125 C. Six two-stage Miller amplifiers form three complex integrator pairs. Each integrator is cross-coupled to its twin in the other channel, so the leapfrog low-pass prototype moves to +13 MHz and the image at -13 MHz is rejected. The wide range passes 4.7 to 21.3 MHz at 6 dB, and the narrow range scales the same response to 1.175 to 5.325 MHz by switching four times the capacitance. A 4-bit code trims the band over process and temperature; the receiver chooses it at the temperature and supply where the filter runs, and again when they move (doc/datasheet.md, Choosing the range and the code).
+Foulex is a fully differential, third-order complex Chebyshev band-pass filter for the 13 MHz low-IF receiver of a 5 GHz industrial radio, in IHP SG13G2 at 1.08 to 1.32 V and -40 to 125 C. Six two-stage Miller amplifiers form three complex integrator pairs. Each integrator is cross-coupled to its twin in the other channel, so the leapfrog low-pass prototype moves to +13 MHz and the image at -13 MHz is rejected. The wide range passes 4.7 to 21.3 MHz at 6 dB, and the narrow range scales the same response to 1.175 to 5.325 MHz by switching four times the capacitance. A 4-bit code trims the band over process and temperature; the receiver chooses it where the filter runs (doc/datasheet.md, Choosing the range and the code).
 
 Each integrator carries a cross-coupled compensation branch. C_a, from the twin's output beside the coupling resistor R0, cancels the excess phase that the amplifier's finite bandwidth adds, and C_p across the input resistor restores the droop that C_a causes (after A Receiver Architecture for Dual-Antenna Systems, Section IV-B). The amplifier currents come from a constant-gm reference on rppd, and every compensation capacitor is MIM, so the amplifier bandwidth follows 1/(RC) like the filter and one C_a holds at every corner.
 

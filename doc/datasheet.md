@@ -62,7 +62,7 @@ With EN low the filter draws leakage only. Every resistor string is switched off
 
 RANGE 0 selects the wide range and RANGE 1 the narrow range, which multiplies every integrating capacitance by four. Each bank holds a fixed part of 0.76 of its nominal capacitance and four binary bits of 0.036, 0.072, 0.144 and 0.288, so CODE 0 gives 0.76 and CODE 15 gives 1.30 of nominal, an LSB of 3.6 % of nominal. A higher code lowers the band. The nominal capacitance is defined with the amplifiers in place at tt, where the band centres near CODE 7.
 
-The trim rule takes the code with the least of max(ripple / 1.5 dB, abs(lower edge error) / 8 %, abs(upper edge error) / 8 %), with ripple taken over the nominal passband and each edge where the gain first reaches its passband maximum less 0.6 dB. The filter has no calibration of its own, so the receiver chooses the code at the temperature and supply where the filter runs, and chooses it again when they move. A code chosen once at 27 C and 1.2 V and held does not keep the band edges within 8 %: on slow silicon at -40 C and 1.08 V it leaves the wide range's lower edge outside the limit. The codes that the trim took in the sign-off run, on the transistor-level filter with every analog block extracted, are:
+The trim rule takes the code with the least of max(ripple / 1.5 dB, abs(lower edge error) / 8 %, abs(upper edge error) / 8 %), with ripple taken over the nominal passband and each edge where the gain first reaches its passband maximum less 0.6 dB. The filter has no calibration of its own, so the receiver chooses the code at the temperature and supply where the filter runs, and chooses it again when they move. A code chosen once at 27 C and 1.2 V and held does not keep the band edges within 8 %: on slow silicon at -40 C and 1.08 V it leaves the wide range's lower edge outside the limit (a simulation of the whole filter with every analog block extracted). The codes that the trim took in the sign-off run, on the transistor-level filter with every analog block extracted, are:
 
 | Corner | Process | VDD (V) | Temperature (C) | Wide | Narrow |
 |---|---|---|---|---|---|
@@ -201,7 +201,7 @@ foulex_dual lets two antennas share one pair of ADCs. Antenna 1's quadrature mix
 | 1 | 0 | on | off, outputs held | 10.31 mA |
 | 1 | 1 | on | on | 20.61 mA |
 
-With DUAL low, path 2 is powered down and fx_sum holds its outputs. A switch across each of its output pairs keeps their difference at zero, and a weak tie holds their common mode at path 1's VCM, so antenna 1 still reaches the summed pins at 0 dB. The code that the trim finds for path 1 serves both paths, because they sit on one die at one temperature. It is chosen, as for foulex, at the temperature and supply where the receiver runs and chosen again when they move (see Choosing the range and the code). An unknown DUAL with EN low keeps path 2 off (doc/logic.md).
+With DUAL low, path 2 is powered down and fx_sum holds its outputs. A switch across each of its output pairs keeps their difference at zero, and a weak tie holds their common mode at path 1's VCM, so antenna 1 still reaches the summed pins at 0 dB. The code that the trim finds for path 1 serves both paths, because they sit on one die at one temperature. It is chosen as for foulex (see Choosing the range and the code). An unknown DUAL with EN low keeps path 2 off (doc/logic.md).
 
 DUAL may be changed while antenna 1 runs. With a 5 MHz tone on antenna 1 at tt, the tone at the summed pins is back within 1 % and 1 degree of its final amplitude and phase 0.37 us after DUAL rises and at once after it falls, and within 0.29 to 0.57 us after DUAL rises at the other corners (doc/dual.md). The common mode of the summed pins moves with path 2, though. After DUAL rises it swings between 0.20 and 0.77 V while path 2 starts, and after DUAL falls it dips to 0.20 V while path 2's output stages run down, and in both cases it is back within 20 mV of VDD/3 after about 0.5 us at tt (the dual_modes record of the same CI run, both paths' blocks extracted). An ADC that samples during that time sees the common-mode step.
 
